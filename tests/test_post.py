@@ -1,0 +1,552 @@
+"""Bench post-step tests."""
+
+import itertools
+
+import numpy as np
+import pytest
+
+from violetmatchline import pattern, post, timing
+from violetmatchline.measure import MeasureError, expected_match_vector
+from violetmatchline.search_bench import Search
+
+TIMING = timing.read_timing()
+TCLK = TIMING["tclk"]
+RISE = TIMING["tse_rise"]
+FALL = TIMING["tse_fall"]
+WRITE_END = pattern.ROWS * TIMING["twrite"]
+HOLD_STROBE = TCLK + RISE + 10 * (FALL - RISE)
+
+NS = 1e-9
+UA = 1e-6
+NA = 1e-9
+FEMTO = 1e15
+VDD = 1.2
+RAMP = 1e-15
+LATCH = FALL + 0.2 * NS
+BENCHES = ["macro", "energy", "ratio", "sense", "hold", "leakage"]
+TIMED = [bench for bench in BENCHES if bench != "leakage"]
+
+
+def approx(expected, rel=1e-3, absolute=0.0):
+    """Tolerance without pytest's 1e-12 absolute floor; printed figures carry four digits."""
+    return pytest.approx(expected, rel=rel, abs=absolute)
+
+
+def level(initial, changes):
+    """Knots of a level that settles at each new value exactly at the time given."""
+    knots = [(0.0, initial)]
+    for time, value in changes:
+        knots += [(time - RAMP, knots[-1][1]), (time, value)]
+    return knots
+
+
+def ramp(start, stop, cross, duration=0.1 * NS):
+    """Knots of one edge crossing the midpoint at the time given."""
+    return [(0.0, start), (cross - duration / 2, start), (cross + duration / 2, stop)]
+
+
+def sample(stop, traces, step=50e-12):
+    """Traces given as knots on one time axis holding every knot."""
+    times = [np.arange(0.0, stop, step), [stop]]
+    times += [[time for time, _ in knots] for knots in traces.values()]
+    time = np.unique(np.round(np.concatenate(times), 18))
+    time = time[time <= stop]
+    data = {"time": time}
+    for name, knots in traces.items():
+        knot_times, values = zip(*knots)
+        data[name] = np.interp(time, knot_times, values)
+    return data
+
+
+def write_wrdata(path, stop, traces, step=50e-12):
+    data = sample(stop, traces, step)
+    rows = [" ".join(f"{value: .15e}" for value in row) for row in zip(*data.values())]
+    path.write_text(" " + "  ".join(data) + "\n" + "\n".join(rows) + "\n")
+
+
+def run(bench, capsys):
+    code = post.main([bench])
+    out, err = capsys.readouterr()
+    figures = {}
+    for line in out.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name] = float(value)
+    return code, figures, err
+
+
+def per_bit(match, miss, bias):
+    return ((match + 15 * miss) / 16 + bias / 16) / 16
+
+
+@pytest.fixture
+def run_dir(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    (tmp_path / "run.log").write_text("Initial Transient Solution\nNo. of Data Rows : 400\n")
+    return tmp_path
+
+
+# Energy
+
+def search_pulse(cycle_zero, cycle_one):
+    """Supply current drawn for 2 ns after each SE rise, negative as ngspice reports it."""
+    return level(0.0, [(RISE, -cycle_zero), (RISE + 2 * NS, 0.0),
+                       (TCLK + RISE, -cycle_one), (TCLK + RISE + 2 * NS, 0.0)])
+
+
+def output(vdd, first, second, third=None):
+    """Latched match output of consecutive searches."""
+    values = [first, second] + ([] if third is None else [third])
+    return level(0.0, [(cycle * TCLK + LATCH, value * vdd) for cycle, value in enumerate(values)])
+
+
+def energy_traces(vdd, match_right=True, miss_right=True):
+    return {
+        "v(matchm)": output(vdd, 0, 1 if match_right else 0),
+        "v(matchx)": output(vdd, 1, 0 if miss_right else 1),
+        "v(vddm)": [(0.0, vdd)],
+        "i(vvddm)": search_pulse(70 * UA, 40 * UA),
+        "i(vvddx)": search_pulse(25 * UA, 10 * UA),
+        "i(vvddb)": [(0.0, -2.5 * UA)],
+    }
+
+
+@pytest.mark.parametrize("vdd", [1.08, 1.2, 1.32])
+def test_energy_per_bit(run_dir, capsys, monkeypatch, vdd):
+    monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
+    write_wrdata(run_dir / "energy.txt", 2 * TCLK, energy_traces(vdd))
+    code, figures, err = run("energy", capsys)
+    assert code == 0, err
+
+    # check against the cycle-1 pulses only
+    match = vdd * 40 * UA * 2 * NS * FEMTO
+    miss = vdd * 10 * UA * 2 * NS * FEMTO
+    bias = vdd * 2.5 * UA * TCLK * FEMTO
+    assert figures["match_fj"] == approx(match)
+    assert figures["miss_fj"] == approx(miss)
+    assert figures["bias_fj"] == approx(bias)
+    assert figures["fj_per_bit"] == approx(per_bit(match, miss, bias))
+
+
+def test_energy_per_bit_known_value(run_dir, capsys):
+    write_wrdata(run_dir / "energy.txt", 2 * TCLK, energy_traces(VDD))
+    code, figures, err = run("energy", capsys)
+    assert code == 0, err
+    assert figures["match_fj"] == approx(96.0)
+    assert figures["miss_fj"] == approx(24.0)
+    assert figures["bias_fj"] == approx(12.0)
+    assert figures["fj_per_bit"] == approx(1.828125)
+
+    # make sure swapped match and miss energies would be caught
+    swapped = per_bit(24.0, 96.0, 12.0)
+    assert swapped == approx(5.765625)
+    assert figures["fj_per_bit"] != approx(swapped)
+    assert figures["fj_per_bit"] != approx(per_bit(96.0, 24.0, 0.0))
+
+
+@pytest.mark.parametrize("match_right, miss_right, node", [
+    (False, True, "v(matchm)"),
+    (True, False, "v(matchx)"),
+])
+def test_energy_fails_on_wrong_decision(run_dir, capsys, match_right, miss_right, node):
+    write_wrdata(run_dir / "energy.txt", 2 * TCLK, energy_traces(VDD, match_right, miss_right))
+    code, figures, err = run("energy", capsys)
+    assert code == 1
+    assert node in err
+    assert "fj_per_bit" not in figures
+
+
+def test_energy_fails_on_undecided_output(run_dir, capsys):
+    traces = energy_traces(VDD)
+    traces["v(matchm)"] = [(0.0, 0.5 * VDD)]
+    write_wrdata(run_dir / "energy.txt", 2 * TCLK, traces)
+    code, _, err = run("energy", capsys)
+    assert code == 1
+    assert "undecided" in err
+
+
+def test_missing_vector_fails_with_message(run_dir, capsys):
+    traces = energy_traces(VDD)
+    del traces["i(vvddb)"]
+    write_wrdata(run_dir / "energy.txt", 2 * TCLK, traces)
+    code, _, err = run("energy", capsys)
+    assert code == 1
+    assert "i(vvddb)" in err
+
+
+# Ratio
+
+ML_AT_STROBE = 0.1
+RESTORE = 0.55 * NS
+
+
+def ratio_traces(vdd, reference_right=True, ml_at_strobe=ML_AT_STROBE):
+    strobe = TCLK + FALL
+    traces = energy_traces(vdd)
+    traces.update({
+        "v(rmatchm)": output(vdd, 0, 1 if reference_right else 0),
+        "v(rmatchx)": output(vdd, 1, 0),
+        "v(xref.xrowx.ml0)": [(0.0, vdd), (TCLK + RISE + 0.1 * NS, vdd), (TCLK + 1.0 * NS, 0.16),
+                              (strobe, ml_at_strobe), (strobe + 0.5 * NS, vdd)],
+        "i(vvddrm)": search_pulse(20 * UA, 12 * UA),
+        "i(vvddrx)": level(0.0, [(RISE, -5 * UA), (RISE + 2 * NS, 0.0),
+                                 (TCLK + RISE, -3 * UA), (strobe, -40 * UA), (strobe + RESTORE, 0.0)]),
+    })
+    return traces
+
+
+def test_ratio_known_values(run_dir, capsys):
+    write_wrdata(run_dir / "ratio.txt", 2 * TCLK, ratio_traces(VDD))
+    code, figures, err = run("ratio", capsys)
+    assert code == 0, err
+
+    # restore charge 40 uA x 0.55 ns over a 1.1 V swing
+    assert figures["reference_cml_ff"] == approx(20.0)
+    assert figures["cml_vdd2_fj"] == approx(28.8)
+
+    active = per_bit(96.0, 24.0, 12.0)
+    reference_match = VDD * 12 * UA * 2 * NS * FEMTO
+    reference_miss = VDD * (3 * UA * (FALL - RISE) + 40 * UA * RESTORE) * FEMTO
+    reference = per_bit(reference_match, reference_miss, 0.0)
+    assert reference_miss == approx(31.44)
+    assert reference == approx(1.9546875)
+    assert figures["active_fj_per_bit"] == approx(active)
+    assert figures["reference_miss_line_fj"] == approx(reference_miss)
+    assert figures["reference_fj_per_bit"] == approx(reference)
+    assert figures["energy_ratio"] == approx(active / reference)
+    assert figures["energy_ratio"] != approx(reference / active)
+
+
+def test_ratio_line_capacitance_follows_supply(run_dir, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.32")
+    write_wrdata(run_dir / "ratio.txt", 2 * TCLK, ratio_traces(1.32))
+    code, figures, err = run("ratio", capsys)
+    assert code == 0, err
+    capacitance = 40 * UA * RESTORE / (1.32 - ML_AT_STROBE) * FEMTO
+    assert figures["reference_cml_ff"] == approx(capacitance)
+    assert figures["cml_vdd2_fj"] == approx(capacitance * 1.32 ** 2)
+
+
+def test_ratio_fails_on_wrong_reference_decision(run_dir, capsys):
+    write_wrdata(run_dir / "ratio.txt", 2 * TCLK, ratio_traces(VDD, reference_right=False))
+    code, _, err = run("ratio", capsys)
+    assert code == 1
+    assert "v(rmatchm)" in err
+
+
+def test_ratio_fails_on_small_swing(run_dir, capsys):
+    write_wrdata(run_dir / "ratio.txt", 2 * TCLK, ratio_traces(VDD, ml_at_strobe=0.7))
+    code, figures, err = run("ratio", capsys)
+    assert code == 1
+    assert "swings only" in err
+    assert "reference_cml_ff" not in figures
+
+
+# Sense
+
+SLOPE = 0.25 / NS
+KNEE = TCLK + 1.1 * NS
+ONSET = 0.05 + SLOPE * (KNEE - TCLK - RISE)
+MISS_LEVEL = 0.12
+
+
+def sense_traces(first, second, miss_level=MISS_LEVEL):
+    """One-bit miss, match with a five-fold knee at ONSET, then the miss again."""
+    strobe = TCLK + FALL
+    ml = [(0.0, 0.05), (RISE, 0.05), (FALL, 0.2), (FALL + 0.3 * NS, 0.05),
+          (TCLK + RISE, 0.05), (KNEE, ONSET), (strobe, ONSET + 5 * SLOPE * (strobe - KNEE)),
+          (strobe + 0.1 * NS, VDD), (strobe + 0.3 * NS, VDD), (strobe + 0.6 * NS, 0.05),
+          (2 * TCLK + RISE, 0.05), (2 * TCLK + 1.0 * NS, miss_level - 0.03),
+          (TCLK + strobe, miss_level), (TCLK + strobe + 0.1 * NS, 0.05)]
+    return {"v(match)": output(VDD, 0, first, second), "v(xdut.xrow.ml0)": ml}
+
+
+def test_sense_known_values(run_dir, capsys):
+    assert ONSET == approx(0.25, rel=1e-12)
+    write_wrdata(run_dir / "sense.txt", 3 * TCLK, sense_traces(1, 0), step=20e-12)
+    code, figures, err = run("sense", capsys)
+    assert code == 0, err
+
+    # the central difference blurs the knee by about one grid step of 1.3 ps
+    assert figures["false_decisions"] == 0
+    assert figures["onset_mv"] == approx(250.0, absolute=0.5)
+    assert figures["miss_level_mv"] == approx(120.0)
+    assert figures["sense_margin_mv"] == approx(130.0, absolute=0.5)
+    assert figures["time_to_onset_ns"] == approx(0.8, absolute=0.005)
+    assert figures["timing_margin_ns"] == approx(0.6, absolute=0.005)
+
+
+def test_sense_margin_keeps_sign(run_dir, capsys):
+    write_wrdata(run_dir / "sense.txt", 3 * TCLK, sense_traces(1, 0, miss_level=0.3), step=20e-12)
+    code, figures, err = run("sense", capsys)
+    assert code == 0, err
+    assert figures["miss_level_mv"] == approx(300.0)
+    assert figures["sense_margin_mv"] == approx(-50.0, absolute=0.5)
+
+
+@pytest.mark.parametrize("first, second, wrong", [(0, 0, 1), (1, 1, 1), (0, 1, 2)])
+def test_sense_counts_false_decisions(run_dir, capsys, first, second, wrong):
+    write_wrdata(run_dir / "sense.txt", 3 * TCLK, sense_traces(first, second), step=20e-12)
+    code, figures, err = run("sense", capsys)
+    assert code == 0, err
+    assert figures["false_decisions"] == wrong
+
+
+# Hold
+
+def hold_traces(dip=None, match_at_end=0):
+    fb = [(0.0, VDD), (1.4 * NS, VDD), (1.6 * NS, 0.0), (2.0 * NS, 0.0), (2.3 * NS, VDD)]
+    if dip is not None:
+        time, low = dip
+        fb += [(time - 0.1 * NS, VDD), (time, low), (time + 0.1 * NS, VDD)]
+    ml = [(0.0, 0.0), (RISE, 0.0), (1.5 * NS, VDD), (2.0 * NS, VDD), (2.3 * NS, 0.0),
+          (TCLK + RISE, 0.0), (TCLK + 1.0 * NS, 0.15), (10 * NS, 0.18), (HOLD_STROBE, 0.17),
+          (HOLD_STROBE + 0.5 * NS, 0.5)]
+    match = level(0.0, [(LATCH, VDD), (HOLD_STROBE + 0.2 * NS, match_at_end * VDD)])
+    return {"v(match)": match, "v(xdut.xrow.ml0)": ml, "v(xdut.xrow.xsa.fb)": fb}
+
+
+@pytest.mark.parametrize("dip, match_at_end, false_matches", [
+    (None, 0, 0),
+    ((12 * NS, 0.5), 0, 1),
+    ((12 * NS, 0.65), 0, 0),
+    ((HOLD_STROBE - 0.3 * NS, 0.5), 0, 1),
+    ((TCLK + RISE - 0.3 * NS, 0.2), 0, 0),
+    ((HOLD_STROBE + 0.5 * NS, 0.2), 0, 0),
+    (None, 1, 1),
+    ((12 * NS, 0.5), 1, 2),
+])
+def test_hold_false_matches(run_dir, capsys, dip, match_at_end, false_matches):
+    write_wrdata(run_dir / "hold.txt", HOLD_STROBE + 1 * NS, hold_traces(dip, match_at_end))
+    code, figures, err = run("hold", capsys)
+    assert code == 0, err
+    assert figures["false_matches"] == false_matches
+    assert figures["max_ml_mv"] == approx(180.0)
+
+
+def test_hold_fails_on_sparse_window(run_dir, capsys):
+    traces = {"v(match)": [(0.0, 0.0)], "v(xdut.xrow.ml0)": [(0.0, 0.0)],
+              "v(xdut.xrow.xsa.fb)": [(0.0, VDD)]}
+    write_wrdata(run_dir / "hold.txt", HOLD_STROBE + 1 * NS, traces, step=3 * NS)
+    code, _, err = run("hold", capsys)
+    assert code == 1
+    assert "too few samples" in err
+
+
+# Leakage
+
+def leakage_traces(currents):
+    """Cell supply currents that settle after a start-up surge of 40 nA."""
+    return {f"i(vvss{state})": [(0.0, 40 * NA), (2.5 * NS, current)] for state, current in currents.items()}
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("state", ["0", "1", "x"])
+def test_leakage_of_one_access_device(run_dir, capsys, state, sign):
+    currents = {name: 0.0 for name in "01x"}
+    currents[state] = sign * 0.3 * NA
+    write_wrdata(run_dir / "leakage.txt", 4 * NS, leakage_traces(currents))
+    code, figures, err = run("leakage", capsys)
+    assert code == 0, err
+    assert figures["cell_na"] > 0.0
+    assert figures["cell_na"] == approx(0.3, rel=0.01)
+    assert figures[f"cell_{state}_na"] == approx(0.3, rel=0.01)
+    for other in set("01x") - {state}:
+        assert figures[f"cell_{other}_na"] == 0.0
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations([0.3, 1.1, 0.7])))
+def test_leakage_takes_worst_state(run_dir, capsys, order):
+    currents = {state: value * NA for state, value in zip("01x", order)}
+    write_wrdata(run_dir / "leakage.txt", 4 * NS, leakage_traces(currents))
+    code, figures, err = run("leakage", capsys)
+    assert code == 0, err
+    assert figures["cell_na"] == approx(1.1)
+    for state, value in zip("01x", order):
+        assert figures[f"cell_{state}_na"] == approx(value)
+
+
+# Macro
+
+VBIAS_KICK = 0.004
+VREF_KICK = 0.009
+
+
+def macro_traces(wrong_cells=(), wrong_matches=()):
+    """Written cells and match outputs as the ternary truth has them, with the flips given."""
+    words = pattern.row_words()
+    traces = {}
+    for row, word in enumerate(words):
+        written = row * TIMING["twrite"] + TIMING["twl_fall"]
+        for bit in range(pattern.BITS) if row < 2 else [0]:
+            state = pattern.cell_state(pattern.bit_of(word, bit))
+            for side, value in zip(("qa", "qb"), state):
+                if (row, bit, side) in wrong_cells:
+                    value = 1 - value
+                traces[f"v(xdut.xrow{row}.xc{bit}.{side})"] = level((1 - value) * VDD, [(written, value * VDD)])
+
+    # invert the first search, which is not measured
+    vectors = [expected_match_vector(words, key) for key in pattern.macro_keys()]
+    for row in range(pattern.ROWS):
+        changes = []
+        for cycle, vector in enumerate(vectors):
+            value = vector[row]
+            if cycle == 0 or (cycle, row) in wrong_matches:
+                value = 1 - value
+            changes.append((WRITE_END + cycle * TCLK + LATCH, value * VDD))
+        traces[f"v(match{row})"] = level(0.0, changes)
+
+    # kick the bias nodes in the fully masked search only
+    masked = WRITE_END + pattern.macro_keys().index("X" * pattern.BITS) * TCLK
+    traces["v(xdut.vbias)"] = level(0.7, [(masked + RISE + 0.5 * NS, 0.7 - VBIAS_KICK), (masked + TCLK, 0.7)])
+    traces["v(xdut.vref)"] = level(0.65, [(masked - 2 * NS, 0.65 + 0.02), (masked, 0.65),
+                                          (masked + RISE + 0.5 * NS, 0.65 + VREF_KICK)])
+    return traces
+
+
+def test_macro_all_right(run_dir, capsys):
+    write_wrdata(run_dir / "macro.txt", WRITE_END + 6 * TCLK, macro_traces(), step=0.5 * NS)
+    code, figures, err = run("macro", capsys)
+    assert code == 0, err
+    assert figures["wrong_cells"] == 0
+    assert figures["wrong_match_bits"] == 0
+    assert figures["wrong_bits"] == 0
+    assert figures["vbias_kick_mv"] == approx(VBIAS_KICK * 1e3, rel=1e-3)
+    assert figures["vref_kick_mv"] == approx(VREF_KICK * 1e3, rel=1e-3)
+
+
+def test_macro_counts_flipped_cell_and_match_bit(run_dir, capsys):
+    traces = macro_traces(wrong_cells={(1, 6, "qb")}, wrong_matches={(3, 4)})
+    write_wrdata(run_dir / "macro.txt", WRITE_END + 6 * TCLK, traces, step=0.5 * NS)
+    code, figures, err = run("macro", capsys)
+    assert code == 0, err
+    assert figures["wrong_cells"] == 1
+    assert figures["wrong_match_bits"] == 1
+    assert figures["wrong_bits"] == 2
+
+
+def test_macro_counts_cell_once(run_dir, capsys):
+    traces = macro_traces(wrong_cells={(0, 9, "qa"), (0, 9, "qb"), (15, 0, "qa")})
+    write_wrdata(run_dir / "macro.txt", WRITE_END + 6 * TCLK, traces, step=0.5 * NS)
+    code, figures, err = run("macro", capsys)
+    assert code == 0, err
+    assert figures["wrong_cells"] == 2
+    assert figures["wrong_bits"] == 2
+
+
+def test_macro_counts_last_search(run_dir, capsys):
+    traces = macro_traces(wrong_matches={(5, 0), (5, 15), (1, 1)})
+    write_wrdata(run_dir / "macro.txt", WRITE_END + 6 * TCLK, traces, step=0.5 * NS)
+    code, figures, err = run("macro", capsys)
+    assert code == 0, err
+    assert figures["wrong_match_bits"] == 3
+    assert figures["wrong_bits"] == 3
+
+
+# Search delays
+
+def search_data(edge, match_cross, miss_cross):
+    """Cycle-1 SL15 edge at 4.03 ns after a cycle-0 glitch of the same sense."""
+    low, high = (0.0, VDD) if edge == "rise" else (VDD, 0.0)
+    sl = [(0.0, low), (1.0 * NS, low), (1.05 * NS, high), (1.5 * NS, high), (1.55 * NS, low),
+          (TCLK, low), (TCLK + 0.06 * NS, high)]
+    traces = {
+        "v(xdut.sl15)": sl,
+        "v(matchm)": ramp(0.0, VDD, match_cross),
+        "v(matchx)": ramp(0.0, VDD, FALL + 0.2 * NS) + ramp(VDD, 0.0, miss_cross)[1:],
+    }
+    return sample(2 * TCLK, traces, step=10e-12)
+
+
+def bare_search(vdd=VDD):
+    search = object.__new__(Search)
+    search.vdd = vdd
+    search.timing = TIMING
+    return search
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("match_cross, miss_cross", [(5.90 * NS, 5.95 * NS), (5.98 * NS, 5.88 * NS)])
+def test_search_delays(edge, match_cross, miss_cross):
+    delays = bare_search().delays(search_data(edge, match_cross, miss_cross))
+    assert delays["match"] == approx(match_cross - TCLK - 0.03 * NS, rel=1e-6)
+    assert delays["miss"] == approx(miss_cross - TCLK - 0.03 * NS, rel=1e-6)
+
+
+def test_search_delays_need_cycle_one_edge():
+    data = search_data("rise", 5.9 * NS, 5.95 * NS)
+    data["v(xdut.sl15)"] = np.where(data["time"] < 2 * NS, data["v(xdut.sl15)"], VDD)
+    with pytest.raises(MeasureError):
+        bare_search().delays(data)
+
+
+# Common failures
+
+@pytest.mark.parametrize("bench", BENCHES)
+def test_fails_without_run_dir(run_dir, capsys, monkeypatch, bench):
+    monkeypatch.delenv("SIGNOFF_DIR")
+    code, _, err = run(bench, capsys)
+    assert code == 1
+    assert err.startswith(f"{bench}: ")
+    assert "SIGNOFF_DIR" in err
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+def test_fails_without_wrdata_file(run_dir, capsys, bench):
+    code, _, err = run(bench, capsys)
+    assert code == 1
+    assert f"{bench}.txt" in err
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+def test_fails_without_simulator_log(run_dir, capsys, bench):
+    (run_dir / "run.log").unlink()
+    code, _, err = run(bench, capsys)
+    assert code == 1
+    assert "run.log" in err
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+@pytest.mark.parametrize("failure", ["Warning: source stepping failed", "Error: Timestep too small"])
+def test_fails_on_solver_failure(run_dir, capsys, bench, failure):
+    (run_dir / "run.log").write_text(f"Warning: Dynamic gmin stepping failed\n{failure}\n")
+    code, _, err = run(bench, capsys)
+    assert code == 1
+    assert "can't be trusted" in err
+
+
+def test_recovered_operating_point_is_accepted(run_dir):
+    (run_dir / "run.log").write_text("Warning: Dynamic gmin stepping failed\nInitial Transient Solution\n")
+    post.check_log(run_dir / "run.log")
+
+
+@pytest.mark.parametrize("bench", TIMED)
+@pytest.mark.parametrize("text", ["", "1.2V"])
+def test_fails_without_supply(run_dir, capsys, monkeypatch, bench, text):
+    monkeypatch.setenv("SIGNOFF_VDD", text)
+    code, _, err = run(bench, capsys)
+    assert code == 1
+    assert err.startswith(f"{bench}: ")
+
+
+@pytest.mark.parametrize("bench", TIMED)
+@pytest.mark.parametrize("lines, message", [
+    ([".param tclk=4n", ".param tse_rise=0.3n", ".param tse_fall=1.7n", "tedge 60p"], "unparsed line"),
+    ([".param tclk=4n", ".param tse_rise=0.3n"], "lacks tse_fall"),
+    ([".param tclk=4n", ".param tse_rise=1.7n", ".param tse_fall=0.3n"], "SE edges"),
+])
+def test_fails_on_bad_timing(run_dir, capsys, monkeypatch, bench, lines, message):
+    extra = [".param tedge=60p", ".param twrite=2n", ".param twl_rise=0.4n", ".param twl_fall=1.6n"]
+    path = run_dir / "timing.inc"
+    path.write_text("\n".join(lines + extra) + "\n")
+    monkeypatch.setattr(post, "read_timing", lambda: timing.read_timing(path))
+    code, _, err = run(bench, capsys)
+    assert code == 1
+    assert message in err
+
+
+@pytest.mark.parametrize("argv", [[], ["search"], ["energy", "ratio"]])
+def test_usage(capsys, argv):
+    assert post.main(argv) == 2
+    assert "usage" in capsys.readouterr().err

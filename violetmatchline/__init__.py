@@ -1,0 +1,1 @@
+"""Measurement library for the violetmatchline testbenches."""

@@ -1,0 +1,287 @@
+"""Match-line measurements."""
+
+import math
+from collections.abc import Mapping
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A measurement that cannot be made from the data given."""
+
+
+def _number(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} {value!r} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    return value
+
+
+def _trace(t, *values):
+    try:
+        t = np.asarray(t, dtype=float)
+        values = [np.asarray(v, dtype=float) for v in values]
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"trace is not numeric: {error}") from None
+    if t.ndim != 1 or t.size < 2:
+        raise MeasureError("time must be a 1-D array of at least two samples")
+    for v in values:
+        if v.shape != t.shape:
+            raise MeasureError(f"trace has shape {v.shape} but time has {t.shape}")
+    if not all(np.all(np.isfinite(a)) for a in [t, *values]):
+        raise MeasureError("trace contains non-finite values")
+    if np.any(np.diff(t) <= 0.0):
+        raise MeasureError("time is not strictly increasing")
+    return (t, *values)
+
+
+def _window(t, t_start, t_stop):
+    t_start = _number(t_start, "t_start")
+    t_stop = _number(t_stop, "t_stop")
+    if t_stop <= t_start:
+        raise MeasureError(f"window stop {t_stop:g} s is not after start {t_start:g} s")
+    if t_start < t[0] or t_stop > t[-1]:
+        raise MeasureError(
+            f"window [{t_start:g}, {t_stop:g}] s is outside the data [{t[0]:g}, {t[-1]:g}] s")
+    return t_start, t_stop
+
+
+def _integral(t, y, t_start, t_stop):
+    # Interpolate at both window ends
+    inside = (t > t_start) & (t < t_stop)
+    times = np.concatenate(([t_start], t[inside], [t_stop]))
+    values = np.concatenate(([np.interp(t_start, t, y)], y[inside], [np.interp(t_stop, t, y)]))
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))
+
+
+# Timing
+
+def crossing(t, v, level, edge, after=0.0, before=None):
+    """First time in [after, before] at which v crosses level on the given edge."""
+    t, v = _trace(t, v)
+    level = _number(level, "level")
+    after = _number(after, "after")
+    if before is not None:
+        before = _number(before, "before")
+        if before < after:
+            raise MeasureError(f"before {before:g} s is earlier than after {after:g} s")
+
+    # Find segments that reach the level
+    if edge == "rise":
+        hits = (v[:-1] < level) & (v[1:] >= level)
+    elif edge == "fall":
+        hits = (v[:-1] > level) & (v[1:] <= level)
+    else:
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    index = np.flatnonzero(hits)
+
+    # Interpolate the crossing times
+    t0, t1 = t[index], t[index + 1]
+    v0, v1 = v[index], v[index + 1]
+    times = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    times = times[times >= after]
+    if times.size == 0 or (before is not None and times[0] > before):
+        span = f"between {after:g} s and {before:g} s" if before is not None else f"after {after:g} s"
+        raise MeasureError(f"no {edge} crossing of {level:g} V {span}")
+    return float(times[0])
+
+
+def delay(t, v_from, v_to, level_from, level_to, edge_from, edge_to, after=0.0):
+    """Time from an edge of v_from to the next edge of v_to."""
+    start = crossing(t, v_from, level_from, edge_from, after=after)
+    stop = crossing(t, v_to, level_to, edge_to, after=start)
+    return stop - start
+
+
+def logic_level(t, v, time, vdd, low=0.3, high=0.7):
+    """Logic value of v at one time, 1 above high*vdd and 0 below low*vdd."""
+    t, v = _trace(t, v)
+    time = _number(time, "time")
+    vdd = _number(vdd, "vdd")
+    low = _number(low, "low")
+    high = _number(high, "high")
+    if vdd <= 0.0 or not 0.0 <= low < high <= 1.0:
+        raise MeasureError(f"bad thresholds low={low:g} high={high:g} vdd={vdd:g} V")
+    if time < t[0] or time > t[-1]:
+        raise MeasureError(f"time {time:g} s is outside the data [{t[0]:g}, {t[-1]:g}] s")
+    value = float(np.interp(time, t, v))
+    if value >= high * vdd:
+        return 1
+    if value <= low * vdd:
+        return 0
+    raise MeasureError(f"undecided level {value:.4g} V at {time:g} s")
+
+
+def earliest_correct_strobe(strobes, match_correct, miss_correct):
+    """Earliest strobe time from which every later strobe is also correct."""
+    strobes = list(strobes)
+    match_correct = list(match_correct)
+    miss_correct = list(miss_correct)
+    if not strobes:
+        raise MeasureError("no strobes given")
+    if not len(strobes) == len(match_correct) == len(miss_correct):
+        raise MeasureError("strobes and results differ in length")
+    times = [_number(time, "strobe") for time in strobes]
+    if len(set(times)) != len(times):
+        raise MeasureError("a strobe time is repeated")
+    for flag in match_correct + miss_correct:
+        if flag not in (0, 1):
+            raise MeasureError(f"result {flag!r} is not a boolean")
+
+    # Walk back from the latest strobe
+    results = sorted(zip(times, match_correct, miss_correct))
+    earliest = None
+    for time, match_ok, miss_ok in reversed(results):
+        if not (match_ok and miss_ok):
+            break
+        earliest = time
+    if earliest is None:
+        raise MeasureError(f"decision is still wrong at the latest strobe {results[-1][0]:g} s")
+    return earliest
+
+
+def worst_delay(delays):
+    """Name and value of the largest delay."""
+    if not isinstance(delays, Mapping) or not delays:
+        raise MeasureError("no delays given")
+    values = {name: _number(value, f"delay {name}") for name, value in delays.items()}
+    name = max(values, key=values.get)
+    return name, values[name]
+
+
+# Energy
+
+def supply_energy(t, current, voltage, t_start, t_stop):
+    """Energy delivered by an ngspice voltage source over a window."""
+    if np.ndim(voltage) == 0:
+        voltage = _number(voltage, "voltage")
+        t, current = _trace(t, current)
+    else:
+        t, current, voltage = _trace(t, current, voltage)
+    t_start, t_stop = _window(t, t_start, t_stop)
+
+    # Flip the branch current sign
+    power = -voltage * current
+    return _integral(t, power, t_start, t_stop)
+
+
+def energy_per_bit(e_match, e_miss, e_bias, lines=16, bits=16, misses=15):
+    """Match-line energy per bit per search."""
+    e_match = _number(e_match, "e_match")
+    e_miss = _number(e_miss, "e_miss")
+    e_bias = _number(e_bias, "e_bias")
+    for name, count, least in (("lines", lines, 1), ("bits", bits, 1), ("misses", misses, 0)):
+        if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < least:
+            raise MeasureError(f"{name} must be an integer of at least {least}, not {count!r}")
+    line_energy = (e_match + misses * e_miss) / (misses + 1)
+    return (line_energy + e_bias / lines) / bits
+
+
+def energy_ratio(e_active_per_bit, e_reference_per_bit):
+    """Ratio of active to reference energy per bit."""
+    active = _number(e_active_per_bit, "e_active_per_bit")
+    reference = _number(e_reference_per_bit, "e_reference_per_bit")
+    if reference <= 0.0:
+        raise MeasureError(f"reference energy {reference:g} J is not positive")
+    return active / reference
+
+
+# Search logic
+
+def _ternary(text, name, allowed):
+    if not isinstance(text, str) or not text:
+        raise MeasureError(f"{name} {text!r} is not a non-empty string")
+    text = text.upper()
+    if set(text) - set(allowed):
+        raise MeasureError(f"{name} '{text}' has characters other than {', '.join(allowed)}")
+    return text
+
+
+def ternary_match(word, key):
+    """True if a stored ternary word matches a search key."""
+    word = _ternary(word, "word", "01X")
+    key = _ternary(key, "key", "01X")
+    if len(word) != len(key):
+        raise MeasureError(f"word has {len(word)} bits but key has {len(key)}")
+    return all(w == k or w == "X" or k == "X" for w, k in zip(word, key))
+
+
+def expected_match_vector(words, key):
+    """Match flag of every stored word for one key."""
+    words = list(words)
+    if not words:
+        raise MeasureError("no words given")
+    return [int(ternary_match(word, key)) for word in words]
+
+
+def count_wrong_bits(expected, observed):
+    """Number of positions where observed differs from expected."""
+    expected = list(expected)
+    observed = list(observed)
+    if not expected:
+        raise MeasureError("no bits given")
+    if len(expected) != len(observed):
+        raise MeasureError(f"{len(expected)} expected bits but {len(observed)} observed")
+    for bit in expected + observed:
+        if isinstance(bit, str) or bit not in (0, 1):
+            raise MeasureError(f"bit {bit!r} is not 0 or 1")
+    return sum(int(e != o) for e, o in zip(expected, observed))
+
+
+# Sense amplifier
+
+def feedback_onset(t, v, t_start, t_stop, window=None):
+    """Time and voltage at which positive feedback doubles the charging slope."""
+    t, v = _trace(t, v)
+    t_start, t_stop = _window(t, t_start, t_stop)
+    span = t_stop - t_start
+    window = 0.1 * span if window is None else _number(window, "window")
+    if window <= 0.0 or window >= span:
+        raise MeasureError(f"window {window:g} s does not fit inside {span:g} s")
+
+    # Average the starting slope
+    start_slope = (np.interp(t_start + window, t, v) - np.interp(t_start, t, v)) / window
+    if start_slope <= 0.0:
+        raise MeasureError(f"starting slope {start_slope:g} V/s is not positive")
+
+    # Take the local slope as a central difference over +-0.1 % of t_stop - t_start
+    step = span / 1000.0
+    grid = t_start + step * np.arange(1001)
+    grid[-1] = t_stop
+    level = np.interp(grid, t, v)
+    times = grid[1:-1]
+    slopes = (level[2:] - level[:-2]) / (2.0 * step)
+
+    # Find the first doubling after the window
+    target = 2.0 * start_slope
+    hits = np.flatnonzero((times >= t_start + window) & (slopes >= target))
+    if hits.size == 0:
+        raise MeasureError(f"slope never reaches {target:g} V/s before {t_stop:g} s")
+    index = hits[0]
+    time = times[index]
+    if index > 0 and times[index - 1] >= t_start + window:
+        before = slopes[index - 1]
+        time -= step * (slopes[index] - target) / (slopes[index] - before)
+    return float(time), float(np.interp(time, t, v))
+
+
+def sense_margin(onset_voltage, miss_level):
+    """Onset voltage minus the settled miss-line level, sign kept."""
+    return _number(onset_voltage, "onset_voltage") - _number(miss_level, "miss_level")
+
+
+# Current
+
+def mean_current(t, current, t_start, t_stop):
+    """Time-averaged current over a window, sign kept."""
+    t, current = _trace(t, current)
+    t_start, t_stop = _window(t, t_start, t_stop)
+    return _integral(t, current, t_start, t_stop) / (t_stop - t_start)
+
+
+def leakage_current(t, current, t_start, t_stop):
+    """Magnitude of the mean current over a window."""
+    return abs(mean_current(t, current, t_start, t_stop))

@@ -1,0 +1,236 @@
+"""Bench post steps."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, pattern
+from .measure import MeasureError
+from .timing import read_timing
+from .waveform import read_wrdata, value_at
+
+FEMTO = 1e15
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def supply():
+    text = os.environ.get("SIGNOFF_VDD")
+    if not text:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    return float(text)
+
+
+SOLVER_FAILURES = ("source stepping failed", "timestep too small", "singular matrix", "simulation aborted")
+
+
+def check_log(path):
+    """Fail on a simulator log that shows a failed operating point or transient."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no simulator log {path}")
+    text = path.read_text(errors="replace").lower()
+    for failure in SOLVER_FAILURES:
+        if failure in text:
+            raise MeasureError(f"{path.name} reports '{failure}', so the run's initial state can't be trusted")
+
+
+def load(name):
+    folder = run_dir()
+    check_log(folder / "run.log")
+    return read_wrdata(folder / name)
+
+
+def report(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}")
+
+
+def decision(data, node, time, vdd):
+    return measure.logic_level(data["time"], data[node], time, vdd)
+
+
+def search_cycle_energy(data, current, cycle, timing, vdd):
+    start = cycle * timing["tclk"]
+    return measure.supply_energy(data["time"], data[current], vdd, start, start + timing["tclk"])
+
+
+def check_decisions(data, checks, vdd):
+    """Fail on any wrong latched decision; checks are (node, time, expected)."""
+    for node, time, expected in checks:
+        got = decision(data, node, time, vdd)
+        if got != expected:
+            raise MeasureError(f"{node} reads {got} at {time * 1e9:.2f} ns, expected {expected}")
+
+
+def macro():
+    timing, vdd = read_timing(), supply()
+    data = load("macro.txt")
+    words = pattern.row_words()
+    keys = pattern.macro_keys()
+    write_end = pattern.ROWS * timing["twrite"]
+
+    # check the written cells
+    wrong_cells = 0
+    for row, word in enumerate(words):
+        bits = range(pattern.BITS) if row < 2 else [0]
+        for bit in bits:
+            expected = pattern.cell_state(pattern.bit_of(word, bit))
+            node = f"v(xdut.xrow{row}.xc{bit}"
+            got = (decision(data, node + ".qa)", write_end, vdd), decision(data, node + ".qb)", write_end, vdd))
+            if got != expected:
+                wrong_cells += 1
+                print(f"row {row} bit {bit}: stored {got}, written {expected}")
+
+    # compare every measured search with the ternary truth
+    wrong_match = 0
+    for cycle, key in enumerate(keys):
+        if cycle == 0:
+            continue
+        sample = write_end + (cycle + 1) * timing["tclk"] - 0.1e-9
+        expected = measure.expected_match_vector(words, key)
+        observed = [decision(data, f"v(match{row})", sample, vdd) for row in range(pattern.ROWS)]
+        wrong = measure.count_wrong_bits(expected, observed)
+        wrong_match += wrong
+        print(f"search {cycle} key {key}: expected {''.join(map(str, expected))} "
+              f"observed {''.join(map(str, observed))} wrong {wrong}")
+
+    # measure the bias kick in the fully masked search, where all 16 lines feed back at once
+    masked = write_end + keys.index("X" * pattern.BITS) * timing["tclk"]
+    time = data["time"]
+    window = (time >= masked + timing["tse_rise"]) & (time <= masked + timing["tclk"])
+    for node, name in (("v(xdut.vbias)", "vbias_kick_mv"), ("v(xdut.vref)", "vref_kick_mv")):
+        before = value_at(time, data[node], masked + timing["tse_rise"])
+        report(name, np.abs(data[node][window] - before).max() * 1e3)
+
+    report("wrong_cells", wrong_cells)
+    report("wrong_match_bits", wrong_match)
+    report("wrong_bits", wrong_cells + wrong_match)
+
+
+def energy():
+    timing, vdd = read_timing(), supply()
+    data = load("energy.txt")
+    sample = 2 * timing["tclk"] - 0.1e-9
+    check_decisions(data, [("v(matchm)", sample, 1), ("v(matchx)", sample, 0)], vdd)
+    match = search_cycle_energy(data, "i(vvddm)", 1, timing, vdd)
+    miss = search_cycle_energy(data, "i(vvddx)", 1, timing, vdd)
+    bias = search_cycle_energy(data, "i(vvddb)", 1, timing, vdd)
+    report("match_fj", match * FEMTO)
+    report("miss_fj", miss * FEMTO)
+    report("bias_fj", bias * FEMTO)
+    report("fj_per_bit", measure.energy_per_bit(match, miss, bias) * FEMTO)
+
+
+def ratio():
+    timing, vdd = read_timing(), supply()
+    data = load("ratio.txt")
+    sample = 2 * timing["tclk"] - 0.1e-9
+    check_decisions(data, [("v(matchm)", sample, 1), ("v(matchx)", sample, 0),
+                           ("v(rmatchm)", sample, 1), ("v(rmatchx)", sample, 0)], vdd)
+    active = measure.energy_per_bit(search_cycle_energy(data, "i(vvddm)", 1, timing, vdd),
+                                    search_cycle_energy(data, "i(vvddx)", 1, timing, vdd),
+                                    search_cycle_energy(data, "i(vvddb)", 1, timing, vdd))
+    reference_miss = search_cycle_energy(data, "i(vvddrx)", 1, timing, vdd)
+    reference = measure.energy_per_bit(search_cycle_energy(data, "i(vvddrm)", 1, timing, vdd),
+                                       reference_miss, 0.0)
+
+    # size the reference line from the charge that restores it after the strobe
+    strobe = timing["tclk"] + timing["tse_fall"]
+    end = 2 * timing["tclk"]
+    swing = vdd - value_at(data["time"], data["v(xref.xrowx.ml0)"], strobe)
+    charge = measure.supply_energy(data["time"], data["i(vvddrx)"], 1.0, strobe, end)
+    if swing <= 0.5 * vdd:
+        raise MeasureError(f"reference miss line swings only {swing:.3f} V")
+    line_capacitance = charge / swing
+
+    report("active_fj_per_bit", active * FEMTO)
+    report("reference_fj_per_bit", reference * FEMTO)
+    report("reference_miss_line_fj", reference_miss * FEMTO)
+    report("reference_cml_ff", line_capacitance * FEMTO)
+    report("cml_vdd2_fj", line_capacitance * vdd * vdd * FEMTO)
+    report("energy_ratio", measure.energy_ratio(active, reference))
+
+
+def sense():
+    timing, vdd = read_timing(), supply()
+    data = load("sense.txt")
+    tclk, rise, fall = timing["tclk"], timing["tse_rise"], timing["tse_fall"]
+
+    # count wrong latched decisions, match in cycle 1 and one-bit miss in cycle 2
+    decisions = {}
+    for cycle, expected in ((1, 1), (2, 0)):
+        decisions[cycle] = decision(data, "v(match)", (cycle + 1) * tclk - 0.1e-9, vdd) == expected
+    report("false_decisions", sum(not right for right in decisions.values()))
+    ml = data["v(xdut.xrow.ml0)"]
+    miss_level = value_at(data["time"], ml, 2 * tclk + fall)
+    report("miss_level_mv", miss_level * 1e3)
+
+    # a match that never fed back has no onset, so its margin is left unmeasured
+    if not decisions[1]:
+        print("the match never fed back before the strobe, so no onset or sense margin is given")
+        return
+    start = tclk + rise
+    onset_time, onset = measure.feedback_onset(data["time"], ml, start + 0.1e-9, tclk + fall, window=0.2e-9)
+    report("onset_mv", onset * 1e3)
+    report("time_to_onset_ns", (onset_time - start) * 1e9)
+    report("timing_margin_ns", (tclk + fall - onset_time) * 1e9)
+    report("sense_margin_mv", measure.sense_margin(onset, miss_level) * 1e3)
+
+
+def hold():
+    timing, vdd = read_timing(), supply()
+    data = load("hold.txt")
+    tclk, rise, fall = timing["tclk"], timing["tse_rise"], timing["tse_fall"]
+    start = tclk + rise
+    strobe = start + 10 * (fall - rise)
+    time = data["time"]
+    inside = (time >= start) & (time <= strobe)
+    if inside.sum() < 10:
+        raise MeasureError("hold window holds too few samples")
+
+    # a flip shows as the feedback node falling, or a match latched at the strobe
+    flipped = int(data["v(xdut.xrow.xsa.fb)"][inside].min() < 0.5 * vdd)
+    latched = decision(data, "v(match)", time[-1], vdd)
+    report("max_ml_mv", data["v(xdut.xrow.ml0)"][inside].max() * 1e3)
+    report("false_matches", flipped + latched)
+
+
+def leakage():
+    data = load("leakage.txt")
+    time = data["time"]
+    stop = time[-1]
+    readings = {}
+    for state, node in (("0", "i(vvss0)"), ("1", "i(vvss1)"), ("x", "i(vvssx)")):
+        readings[state] = measure.leakage_current(time, data[node], stop - 1e-9, stop)
+        report(f"cell_{state}_na", readings[state] * 1e9)
+    report("cell_na", max(readings.values()) * 1e9)
+
+
+BENCHES = {"macro": macro, "energy": energy, "ratio": ratio, "sense": sense, "hold": hold, "leakage": leakage}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m violetmatchline.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]]()
+    except (MeasureError, ValueError) as error:
+        print(f"{argv[0]}: {error}", file=sys.stderr)
+        return 1
+    except KeyError as error:
+        print(f"{argv[0]}: the waveform file lacks {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

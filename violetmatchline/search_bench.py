@@ -1,0 +1,144 @@
+"""Search delay at the earliest correct strobe."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from . import measure
+from .measure import MeasureError
+from .post import check_log, report, supply
+from .timing import TIMING_FILE, read_timing
+from .waveform import read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+COARSE_STEP = 50e-12
+FINE_STEP = 10e-12
+SAVED = "v(xdut.sl15) v(se) v(matchm) v(matchx)"
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set")
+    return value
+
+
+def write_spiceinit(folder):
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set ng_nomodcheck", "set num_threads=1"] + [f"osdi {models / name}" for name in OSDI]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def deck(strobe, timing_lines, output):
+    includes = [environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
+                ROOT / "levels" / "rows.sp", ROOT / "levels" / "search_slice.sp",
+                ROOT / "benches" / "stimulus" / "search.inc"]
+    kp = " ".join(f"kp{bit}" for bit in range(16))
+    kn = " ".join(f"kn{bit}" for bit in range(16))
+    return "\n".join(
+        ["violetmatchline search at one strobe"]
+        + [f".include {path}" for path in includes]
+        + timing_lines
+        + [f".param tse_fall={strobe:.6g}",
+           "vvddm vddm 0 {vdd}", "vvddx vddx 0 {vdd}", "vvddb vddb 0 {vdd}",
+           "vvdds vdds 0 {vdd}", "vvddc vddc 0 {vdd}",
+           f"xdut se vddm vddx vddb vdds vddc 0 {kp} {kn} matchm matchx search_slice",
+           "cnextm matchm 0 {cnext}", "cnextx matchx 0 {cnext}",
+           ".option method=gear reltol=1e-4",
+           ".tran 50p {2*tclk}",
+           ".control", f"save {SAVED}", "run", "set wr_singlescale", "set wr_vecnames",
+           f"wrdata {output} {SAVED}", ".endc", ".end"]) + "\n"
+
+
+class Search:
+    def __init__(self):
+        self.folder = Path(environment("SIGNOFF_DIR"))
+        self.vdd = supply()
+        self.timing = read_timing()
+        self.timing_lines = [line for line in TIMING_FILE.read_text().splitlines()
+                             if line.startswith(".param") and not line.split()[1].startswith("tse_fall")]
+        write_spiceinit(self.folder)
+        self.tried = {}
+
+    def simulate(self, strobe):
+        """Run one search pair with the SE falling edge at strobe; return the waveforms."""
+        name = f"strobe_{round(strobe * 1e12)}ps"
+        (self.folder / f"{name}.sp").write_text(deck(strobe, self.timing_lines, f"{name}.txt"))
+        with open(self.folder / f"{name}.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=log,
+                                    stderr=subprocess.STDOUT, timeout=900)
+        if result.returncode:
+            raise MeasureError(f"ngspice failed at strobe {strobe * 1e9:.3f} ns, see {name}.log")
+        check_log(self.folder / f"{name}.log")
+        return read_wrdata(self.folder / f"{name}.txt")
+
+    def decide(self, strobe):
+        data = self.simulate(strobe)
+        sample = 2 * self.timing["tclk"] - 0.1e-9
+        match = measure.logic_level(data["time"], data["v(matchm)"], sample, self.vdd) == 1
+        miss = measure.logic_level(data["time"], data["v(matchx)"], sample, self.vdd) == 0
+        self.tried[strobe] = (match, miss)
+        print(f"strobe {strobe * 1e9:.3f} ns: match {'right' if match else 'wrong'}, "
+              f"miss {'right' if miss else 'wrong'}", flush=True)
+        return data, match and miss
+
+    def delays(self, data):
+        """SL edge at its driver to each MATCH edge, in the measured cycle."""
+        tclk, half = self.timing["tclk"], self.vdd / 2
+        time = data["time"]
+        sl = data["v(xdut.sl15)"]
+        edge = "rise" if sl[-1] > half else "fall"
+        start = measure.crossing(time, sl, half, edge, after=tclk - 0.1e-9)
+        match = measure.crossing(time, data["v(matchm)"], half, "rise", after=start) - start
+        miss = measure.crossing(time, data["v(matchx)"], half, "fall", after=start) - start
+        return {"match": match, "miss": miss}
+
+
+def main():
+    search = Search()
+    tclk = search.timing["tclk"]
+    operating = search.timing["tse_fall"]
+    data, right = search.decide(operating)
+    if not right:
+        raise MeasureError("a decision is wrong at the operating strobe")
+    operating_delays = search.delays(data)
+    kept = {operating: data}
+
+    # walk back coarsely until a decision fails, then forward finely
+    floor = search.timing["tse_rise"] + 0.1e-9
+    strobe, failed = operating, None
+    while strobe - COARSE_STEP > floor:
+        strobe -= COARSE_STEP
+        data, right = search.decide(strobe)
+        if not right:
+            failed = strobe
+            break
+        kept[strobe] = data
+    if failed is not None:
+        strobe = failed + FINE_STEP
+        while strobe < failed + COARSE_STEP - FINE_STEP / 2:
+            data, right = search.decide(strobe)
+            if right:
+                kept[strobe] = data
+            strobe += FINE_STEP
+
+    strobes = sorted(search.tried)
+    earliest = measure.earliest_correct_strobe(strobes, [search.tried[s][0] for s in strobes],
+                                               [search.tried[s][1] for s in strobes])
+    name, delay = measure.worst_delay(search.delays(kept[earliest]))
+    _, operating_delay = measure.worst_delay(operating_delays)
+    print(f"earliest correct strobe {earliest * 1e9:.3f} ns after the clock, worse edge {name}")
+    report("earliest_strobe_ns", earliest * 1e9)
+    report("delay_ns", delay * 1e9)
+    report("operating_delay_ns", operating_delay * 1e9)
+    report("strobe_margin_ns", (operating - earliest) * 1e9)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, ValueError, subprocess.TimeoutExpired) as error:
+        print(f"search: {error}", file=sys.stderr)
+        sys.exit(1)
