@@ -3,6 +3,7 @@ violetmatchline match-line energy
 .include levels/rows.sp
 .include levels/search_slice.sp
 .include benches/stimulus/search.inc
+.param tstrobe={tse_fall}
 
 * supplies
 vvddm vddm 0 {vdd}

@@ -14,6 +14,6 @@ xnr vref vref von vss sg13_lv_nmos w=0.15u l=0.25u       ; a sixth of the MLSA i
 xron von vss vss rhigh w=0.50u l=60.9u                  ; 180 kOhm, VON = 0.18 V at 1 uA
 
 * decoupling
-xcb vdd vbias cap_cmim w=11.5u l=11.5u                   ; 0.2 pF against the kick of 16 sources switching at once
-xcr vref vss cap_cmim w=11.5u l=11.5u                    ; 0.2 pF absorbs the 16 input devices' gate kick
+xcb vdd vbias cap_cmim w=26u l=26u                      ; 1 pF against the per-cycle kick of 32 source drains
+xcr vref vss cap_cmim w=26u l=26u                      ; 1 pF against the gate kick of 16 inputs turning off at once
 .ends ml_bias

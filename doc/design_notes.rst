@@ -12,7 +12,8 @@ The ``mlsa`` bench runs one full row with its bias and search-line drivers throu
 a match and a far-end one-bit miss. The onset is the match-line voltage at which the match trace's
 slope first reaches twice its starting slope, the miss level is the one-bit-miss line at the
 strobe, and the time to onset runs from the SE rising edge. The table below is from
-``signoff sim signoff/violetmatchline.toml mlsa --corner C`` on the schematic.
+``signoff sim signoff/violetmatchline.toml mlsa --corner C`` on the schematic, with the 1 pF bias
+capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -24,33 +25,33 @@ strobe, and the time to onset runs from the SE rising edge. The table below is f
      - Time to onset (ns)
      - Decisions
    * - typical
-     - 42.3
-     - 231.7
-     - 189.5
+     - 42.1
+     - 230.3
+     - 188.3
      - 1.19
      - right
    * - slow
-     - 32.8
+     - 32.7
      - none
      - none
      - none
-     - match lost
+     - match lost, ML at 0.16 V at the strobe
    * - fast
-     - 69.4
-     - 267.5
-     - 198.1
+     - 69.1
+     - 265.8
+     - 196.7
      - 0.78
      - right
    * - sf
-     - 37.1
+     - 36.9
      - none
      - none
      - none
-     - match lost
+     - match lost, ML at 0.20 V at the strobe
    * - fs
-     - 50.6
-     - 181.6
-     - 131.1
+     - 50.4
+     - 180.7
+     - 130.3
      - 1.08
      - right
 
@@ -96,7 +97,7 @@ Miss-line energy
    latch. The feedback switch was removed, the latch became clocked inverters with minimum clock
    devices, the bias PMOS went from L = 0.5 um to 0.25 um at half the width, the bias current was
    halved, and the base current went from 2 uA to 1 uA. A one-bit-miss line now draws 24 fJ and the
-   figure is 1.64 fJ per bit (``energy`` bench, typical).
+   figure is 1.635 fJ per bit (``energy`` bench, typical).
 
 Feedback fighting the hold-low
    Without the switch in its source, the feedback PMOS stayed on for 300 ps after the strobe while
@@ -121,6 +122,26 @@ Operating point at slow
    post step now fails when the simulator log reports failed source stepping, a too-small
    timestep or a singular matrix.
 
+Operating point of the whole circuit at slow
+   The whole circuit at slow spent 19 minutes in true gmin stepping and never reached its
+   transient. The master node of each output latch is dynamic, and at -40 C its off devices leave
+   it with almost no conductance while SE is low. The simulator option ``rshunt=1e12`` places
+   1 TOhm from every node to ground (about 1 pA), below the junction leakage at typical. The
+   operating point then converges at once. The shunts end on ground, not on a cell's own vss pin,
+   so they don't enter the leakage figure.
+
+Bias kick when all lines match
+   The fully masked search of the ``macro`` bench moved VREF by 100 mV and VBIAS by 30 mV at
+   typical with 0.2 pF on each. Sixteen input devices turning off at once release their channel
+   charge into VREF, and the drains of the 32 load and source PMOS swing at every SE edge under
+   VBIAS. Both MIM capacitors went to 1 pF, which brought the VREF kick to 22 mV in the same
+   bench. The two capacitors take about 1,400 um2, close to the area of the cell array.
+
+Metastable latch in the strobe search
+   At fs, a strobe 10 ps short of the earliest correct one left the latch at 0.67 V when its output
+   was sampled, and the search stopped with an error. An undecided output now counts as a wrong
+   decision, and the search goes on.
+
 Energy window at the end of the run
    The energy window closed at the last simulated time, where rounding can put it past the data.
    The energy and ratio runs end 0.1 ns after the measured cycle.
@@ -132,13 +153,16 @@ Onset on a lost match
 
 Open: slow and sf corners
    The bias sets its unit current as (VDD - VSG) / R, so at 1.08 V and -40 C the charging current
-   is about half of typical while VON falls with it. At slow and sf a match then reaches only about
-   0.17 V by the strobe and never feeds back, so ``function``, ``search_delay``,
-   ``operating_delay``, ``strobe_margin`` and ``mismatch_errors`` are open at those corners. The
+   is about half of typical while VON falls with it. At slow and sf a match then reaches only
+   0.16 V and 0.20 V by the strobe in the ``mlsa`` bench and never feeds back. In the whole circuit
+   every match is lost at slow (63 wrong bits), and at sf the two full rows lose theirs (6 wrong
+   bits) while the load rows decide in time. ``function``, ``search_delay``, ``operating_delay``,
+   ``strobe_margin`` and ``mismatch_errors`` are open at those corners. The
    fix is a bias whose charging current holds up at low supply and cold. It belongs to the work
    that closes the corners.
 
 Open: thin energy-ratio margin
-   The ratio reads 0.6999 against the limit of 0.7 on the schematic at typical (``ratio`` bench).
+   The ratio reads 0.6944 against the limit of 0.7 on the schematic at typical (``ratio`` bench in
+   the whole ``signoff run``).
    The extracted row will add wiring capacitance to both schemes, so the margin must be rebuilt
    before that row is signed off.

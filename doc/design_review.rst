@@ -58,8 +58,9 @@ stands in ``signoff/pending``.
      - ``ml_bias`` stays on from its own supply VDDB, with 0.2 pF kit MIM capacitors on VBIAS and
        VREF. The energy counts E_VDDB / 16. The load rows of the whole circuit have live sources
        and MLSAs.
-     - The fully masked search (all 16 lines match) in the ``macro`` bench, and the pytest case of
-       ``energy_per_bit`` with unequal row and bias energies.
+     - The fully masked search (all 16 lines match) in the ``macro`` bench, which prints the kick
+       on VBIAS and VREF during that search (``vbias_kick_mv``, ``vref_kick_mv``), and the pytest
+       case of ``energy_per_bit`` with unequal row and bias energies.
    * - 6
      - The leakage was planned from VDDC, but the access device on the low side of each 6T cell
        leaks from the bitline, which the write driver holds high from VDDW. The figure read about

@@ -62,12 +62,15 @@ def key_waves(keys, start, prefix="", gated=False):
     return waves
 
 
-def se_wave(cycles, start, hold_cycle=None, hold_phases=1, name="se"):
+def se_wave(cycles, start, hold_cycle=None, hold_phases=1, strobe_cycle=None, name="se"):
+    """SE pulses; the strobe of strobe_cycle falls at tstrobe, which the deck defines."""
     wave = Wave(name, 0)
     for cycle in range(cycles):
         wave.set(search_time(start, cycle, "tse_rise"), 1)
         if cycle == hold_cycle:
             wave.set(search_time(start, cycle, f"tse_rise+{hold_phases}*(tse_fall-tse_rise)"), 0)
+        elif cycle == strobe_cycle:
+            wave.set(search_time(start, cycle, "tstrobe"), 0)
         else:
             wave.set(search_time(start, cycle, "tse_fall"), 0)
     return wave
@@ -127,7 +130,7 @@ def two_rows():
 
 def search():
     keys = pattern.sense_keys()[:2]
-    return emit(key_waves(keys, "0") + [se_wave(len(keys), "0")], two_rows())
+    return emit(key_waves(keys, "0") + [se_wave(len(keys), "0", strobe_cycle=1)], two_rows())
 
 
 def sense():

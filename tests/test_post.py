@@ -550,3 +550,37 @@ def test_fails_on_bad_timing(run_dir, capsys, monkeypatch, bench, lines, message
 def test_usage(capsys, argv):
     assert post.main(argv) == 2
     assert "usage" in capsys.readouterr().err
+
+
+def strobe_outputs(match_end, miss_end):
+    """Match outputs settled at the given levels by the sample time of the measured search."""
+    return sample(2 * TCLK, {"v(matchm)": level(0.0, [(TCLK + 2 * NS, match_end)]),
+                             "v(matchx)": level(VDD, [(TCLK + 2 * NS, miss_end)])}, step=10e-12)
+
+
+@pytest.mark.parametrize("match_end, miss_end, right", [
+    (VDD, 0.0, True),
+    (0.0, 0.0, False),
+    (VDD, VDD, False),
+    (0.55 * VDD, 0.0, False),
+    (VDD, 0.45 * VDD, False),
+])
+def test_search_decide_counts_undecided_as_wrong(monkeypatch, capsys, match_end, miss_end, right):
+    search = bare_search()
+    search.tried = {}
+    monkeypatch.setattr(search, "simulate", lambda strobe: strobe_outputs(match_end, miss_end))
+    _, decided = search.decide(1.5 * NS)
+    assert decided is right
+    assert search.tried[1.5 * NS] == (match_end == VDD, miss_end == 0.0)
+    if 0.3 * VDD < match_end < 0.7 * VDD:
+        assert "match undecided" in capsys.readouterr().out
+
+
+def test_search_decide_needs_opposite_first_outcome(monkeypatch):
+    search = bare_search()
+    search.tried = {}
+    data = sample(2 * TCLK, {"v(matchm)": level(VDD, [(TCLK + 2 * NS, VDD)]),
+                             "v(matchx)": level(VDD, [(TCLK + 2 * NS, 0.0)])}, step=10e-12)
+    monkeypatch.setattr(search, "simulate", lambda strobe: data)
+    with pytest.raises(MeasureError, match="opposite outcome"):
+        search.decide(1.5 * NS)

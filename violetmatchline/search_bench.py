@@ -41,7 +41,7 @@ def deck(strobe, timing_lines, output):
         ["violetmatchline search at one strobe"]
         + [f".include {path}" for path in includes]
         + timing_lines
-        + [f".param tse_fall={strobe:.6g}",
+        + [f".param tstrobe={strobe:.6g}",
            "vvddm vddm 0 {vdd}", "vvddx vddx 0 {vdd}", "vvddb vddb 0 {vdd}",
            "vvdds vdds 0 {vdd}", "vvddc vddc 0 {vdd}",
            f"xdut se vddm vddx vddb vdds vddc 0 {kp} {kn} matchm matchx search_slice",
@@ -57,8 +57,7 @@ class Search:
         self.folder = Path(environment("SIGNOFF_DIR"))
         self.vdd = supply()
         self.timing = read_timing()
-        self.timing_lines = [line for line in TIMING_FILE.read_text().splitlines()
-                             if line.startswith(".param") and not line.split()[1].startswith("tse_fall")]
+        self.timing_lines = [line for line in TIMING_FILE.read_text().splitlines() if line.startswith(".param")]
         write_spiceinit(self.folder)
         self.tried = {}
 
@@ -74,14 +73,28 @@ class Search:
         check_log(self.folder / f"{name}.log")
         return read_wrdata(self.folder / f"{name}.txt")
 
+    def latched(self, data, node, sample=None):
+        """The level latched by a search, the measured one by default, or None for an undecided output."""
+        sample = 2 * self.timing["tclk"] - 0.1e-9 if sample is None else sample
+        try:
+            return measure.logic_level(data["time"], data[node], sample, self.vdd)
+        except MeasureError:
+            return None
+
     def decide(self, strobe):
         data = self.simulate(strobe)
-        sample = 2 * self.timing["tclk"] - 0.1e-9
-        match = measure.logic_level(data["time"], data["v(matchm)"], sample, self.vdd) == 1
-        miss = measure.logic_level(data["time"], data["v(matchx)"], sample, self.vdd) == 0
+
+        # check that the unmeasured search left the opposite outcome in both latches
+        before = self.timing["tclk"] + self.timing["tse_rise"]
+        if (self.latched(data, "v(matchm)", before), self.latched(data, "v(matchx)", before)) != (0, 1):
+            raise MeasureError("the unmeasured first search did not latch its opposite outcome")
+        outcomes = {"match": (self.latched(data, "v(matchm)"), 1), "miss": (self.latched(data, "v(matchx)"), 0)}
+        words = []
+        for name, (level, expected) in outcomes.items():
+            words.append(f"{name} {'undecided' if level is None else 'right' if level == expected else 'wrong'}")
+        match, miss = (level == expected for level, expected in outcomes.values())
         self.tried[strobe] = (match, miss)
-        print(f"strobe {strobe * 1e9:.3f} ns: match {'right' if match else 'wrong'}, "
-              f"miss {'right' if miss else 'wrong'}", flush=True)
+        print(f"strobe {strobe * 1e9:.3f} ns: {', '.join(words)}", flush=True)
         return data, match and miss
 
     def delays(self, data):

@@ -20,17 +20,38 @@ edge of SE.
 ## Results
 
 Every figure below is from the schematic with estimated wire loads, simulated in ngspice with the
-kit's sg13_lv models, in the whole `signoff run signoff/violetmatchline.toml` of this revision
-(RESULTS_RUN). No layout has been drawn yet, so no figure is from an extracted netlist. A limit
+kit's sg13_lv models, in one whole `signoff run signoff/violetmatchline.toml` on the sources of
+this revision, which `make check` repeats. No layout has been drawn yet, so no figure is from an extracted netlist. A limit
 that is not met is marked **unmet** and stands in `signoff/pending` with its reason.
 
-RESULTS_TABLE
+| Row | Limit | Corner | Figure | Status |
+|---|---|---|---|---|
+| Wrong bits of the whole circuit at typical alone (`function_typical`) | 0 | typical | 0 | met |
+| Wrong bits of the whole circuit (`function`) | 0 | all five | 0 at typical, fast and fs, 6 at sf, 63 at slow | **unmet** at slow and sf |
+| Search delay at the earliest correct strobe (`search_delay`) | 2.0 ns | all five | 1.737 ns typical, 1.151 ns fast, 1.557 ns fs, none at slow and sf | **unmet** at slow and sf |
+| Search delay, stretch | 1.2 ns | all five | 1.151 ns at fast only | stretch, unmet |
+| Search delay at the operating strobe (`operating_delay`, the project's own row) | 2.0 ns | all five | 1.77 ns typical, 1.75 ns fast, 1.80 ns fs, none at slow and sf | **unmet** at slow and sf |
+| Operating strobe less the earliest correct strobe (`strobe_margin`, the project's own row) | at least 0.3 ns | slow | none at slow (0.20 ns typical, 0.60 ns fast, 0.26 ns fs, printed only) | **unmet** |
+| Match-line energy per bit per search (`ml_energy`) | 2.0 fJ | typical | 1.635 fJ | met |
+| Match-line energy, stretch | 1.0 fJ | typical | 1.635 fJ | stretch, unmet |
+| Energy against the reference scheme (`energy_ratio`) | 0.7 | typical | 0.6944 | met, with a thin margin |
+| False decisions over 100 mismatch samples each (`mismatch_errors`) | 0 | slow, fast | 0 of 100 at fast, 98 of 100 at slow | **unmet** at slow |
+| Smallest sense margin over the samples (`sense_margin`, reported) | reported | slow, fast | 102.4 mV at fast, none at slow | stretch, unmeasured at slow |
+| One-bit miss held for ten sense phases (`feedback_stability`) | 0 | all five | 0 | met |
+| Idle cell leakage in its vss pin (`cell_leakage`) | 4 nA | fast | 2.884 nA | met |
+| Model delay against the extracted row (`model_delay`) | 10 % | typical | not built | **unmet** |
+| Priority encoder bench, reset test and flow (five rows) | 0 and 0 ns | typical | not built | **unmet** |
+
+The energy figure weights one match line (48.6 fJ per search) and fifteen one-bit-miss lines
+(24.1 fJ each) and adds a sixteenth of the bias supply (9.1 fJ per cycle). In the fully masked
+search of the whole circuit, where all 16 lines feed back at once, VBIAS moves by 8.1 mV and VREF
+by 21.1 mV at typical (`vbias_kick_mv`, `vref_kick_mv` of the `macro` bench).
 
 The reference scheme of the ratio is a precharge-high match line with an inverter sense and the
 same output latch, on the same two rows and timing, with its customary search-line reset (both
 lines low while SE is low, the key applied at the SE rising edge). In the same run each of its
-missing lines draws REF_MISS fJ per search, against C_ML VDD<sup>2</sup> = REF_CV2 fJ from its own
-restore charge (C_ML = REF_CML fF).
+missing lines draws 39.4 fJ per search, against C_ML VDD<sup>2</sup> = 31.1 fJ from its own
+restore charge (C_ML = 21.6 fF).
 
 ## Using it
 
@@ -87,6 +108,10 @@ SE rises 0.3 ns later and falls at 1.7 ns, and the latch takes the decision at t
   and WL as estimated capacitance, with their own `ml_precharge` and `mlsa`. Their expected match
   bit follows from column 0 alone.
 
+- Every simulation runs with `rshunt=1e12`, 1 TOhm from every node to ground, because the dynamic
+  master node of each output latch otherwise stops the operating point at slow. The shunts draw
+  about 1 pA and end on ground, not on a cell's vss pin.
+
 ## Benches
 
 | Bench | Circuit | Figures |
@@ -108,7 +133,23 @@ synthetic waveforms with known answers in `tests/`. The planted fault
 
 ## Run times
 
-RUNTIME_TABLE
+Wall time of each run in that whole `signoff run`, on 8 cores with eight ngspice runs at a
+time, each on one thread. The whole run took 817 s (13.6 minutes), of which 250 s were the rerun
+of the planted fault at typical.
+
+| Bench | typical | slow | fast | sf | fs |
+|---|---|---|---|---|---|
+| `macro` | 220 s | 190 s | 224 s | 212 s | 190 s |
+| `search` | 122 s | 14 s | 243 s | 11 s | 161 s |
+| `energy` | 13 s | | | | |
+| `ratio` | 42 s | | | | |
+| `hold` | 12 s | 11 s | 10 s | 10 s | 10 s |
+| `leakage` | | | 2 s | | |
+| `mismatch`, per sample | | 13 s | 15 s | | |
+
+The `search` bench at slow and sf stops after its first run, because that run already fails.
+The `mlsa` bench has no row, so `signoff run` leaves it out. Run it with
+`signoff sim signoff/violetmatchline.toml mlsa --corner C`.
 
 ## Design records
 
