@@ -2,8 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/violetmatchline.toml
-SIM := signoff sim $(CONFIG)
-TYPICAL := build/signoff/violetmatchline.sim
+TYPICAL := build/typical
 
 .PHONY: all setup levels stimulus tables test signoff check typical clean
 
@@ -30,11 +29,10 @@ signoff: all
 check: test signoff
 
 # write and search the pattern at typical, then print the vectors, delay and energy
+# A missed row doesn't stop this job, because the verdict belongs to make check.
 typical: setup all
-	$(SIM) macro --corner typical
-	@grep '^search' $(TYPICAL).macro/spec/macro/typical/post.log
-	$(SIM) search --corner typical
-	$(SIM) energy --corner typical
+	-signoff sim $(CONFIG) macro search energy --corner typical --out $(TYPICAL)
+	@grep '^search' $(TYPICAL)/spec/macro/typical/post.log
 
 clean:
 	rm -rf build

@@ -135,7 +135,13 @@ Bias kick when all lines match
    typical with 0.2 pF on each. Sixteen input devices turning off at once release their channel
    charge into VREF, and the drains of the 32 load and source PMOS swing at every SE edge under
    VBIAS. Both MIM capacitors went to 1 pF, which brought the VREF kick to 22 mV in the same
-   bench. The two capacitors take about 1,400 um2, close to the area of the cell array.
+   bench. The two capacitors take about 1,400 um2 of MIM.
+
+Strobe moved in the unmeasured search
+   The first strobe search moved the SE falling edge of both searches, so at an early strobe the
+   unmeasured search never latched its opposite outcome and the measured miss had no edge to time.
+   Only the measured search's strobe (``tstrobe``) moves now, and the bench fails when the first
+   search has not left the opposite outcome in both latches.
 
 Metastable latch in the strobe search
    At fs, a strobe 10 ps short of the earliest correct one left the latch at 0.67 V when its output
@@ -157,12 +163,11 @@ Open: slow and sf corners
    0.16 V and 0.20 V by the strobe in the ``mlsa`` bench and never feeds back. In the whole circuit
    every match is lost at slow (63 wrong bits), and at sf the two full rows lose theirs (6 wrong
    bits) while the load rows decide in time. ``function``, ``search_delay``, ``operating_delay``,
-   ``strobe_margin`` and ``mismatch_errors`` are open at those corners. The
-   fix is a bias whose charging current holds up at low supply and cold. It belongs to the work
-   that closes the corners.
+   ``strobe_margin`` and ``mismatch_errors`` are open at those corners. The fix is a bias whose
+   charging current holds up at low supply and cold. It belongs to the work that closes the
+   corners.
 
 Open: thin energy-ratio margin
    The ratio reads 0.6944 against the limit of 0.7 on the schematic at typical (``ratio`` bench in
-   the whole ``signoff run``).
-   The extracted row will add wiring capacitance to both schemes, so the margin must be rebuilt
-   before that row is signed off.
+   the whole ``signoff run``). The extracted row will add wiring capacitance to both schemes, so
+   the margin must be rebuilt before that row is signed off.

@@ -55,9 +55,9 @@ stands in ``signoff/pending``.
      - A bias switched by SE had to slew VBIAS by about 0.6 V in every window, and all 16 lines
        matching at once kicked VBIAS by about 50 mV. A bias on VDDML was counted whole.
      - medium
-     - ``ml_bias`` stays on from its own supply VDDB, with 0.2 pF kit MIM capacitors on VBIAS and
-       VREF. The energy counts E_VDDB / 16. The load rows of the whole circuit have live sources
-       and MLSAs.
+     - ``ml_bias`` stays on from its own supply VDDB, with kit MIM capacitors on VBIAS and VREF,
+       raised from 0.2 pF to 1 pF after the fully masked search measured the kick. The energy
+       counts E_VDDB / 16. The load rows of the whole circuit have live sources and MLSAs.
      - The fully masked search (all 16 lines match) in the ``macro`` bench, which prints the kick
        on VBIAS and VREF during that search (``vbias_kick_mv``, ``vref_kick_mv``), and the pytest
        case of ``energy_per_bit`` with unequal row and bias energies.

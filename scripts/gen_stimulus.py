@@ -29,12 +29,11 @@ class Wave:
             self.points.append((f"{time}+tedge", value))
             self.value = value
 
-    def lines(self, node=None):
-        node = node or self.name
+    def lines(self):
         points = " ".join(f"{{{time}}} {{{value}*vdd}}" if time != "0" else f"0 {{{value}*vdd}}"
                           for time, value in self.points)
         return [f"v{self.name} {self.name}_src 0 pwl({points})",
-                f"r{self.name} {self.name}_src {node} {{rsource}}"]
+                f"r{self.name} {self.name}_src {self.name} {{rsource}}"]
 
 
 def search_time(start, cycle, offset="0"):
@@ -76,9 +75,9 @@ def se_wave(cycles, start, hold_cycle=None, hold_phases=1, strobe_cycle=None, na
     return wave
 
 
-def storage_ic(instance, word, bits=range(pattern.BITS)):
+def storage_ic(instance, word):
     lines = []
-    for bit in bits:
+    for bit in range(pattern.BITS):
         qa, qb = pattern.cell_state(pattern.bit_of(word, bit))
         cell = f"{instance}.xc{bit}"
         lines.append(f".ic v({cell}.qa)={{{qa}*vdd}} v({cell}.qab)={{{1 - qa}*vdd}} "
@@ -87,7 +86,7 @@ def storage_ic(instance, word, bits=range(pattern.BITS)):
 
 
 def bias_nodeset(instance="xdut"):
-    # steer the operating point, which fails at slow without a hint on the high-impedance bias nodes
+    # hint the high-impedance bias nodes, where the slow operating point once failed without one
     return [f".nodeset v({instance}.vbias)={{vdd-0.55}} v({instance}.vref)=0.65 v({instance}.xbias.von)=0.15"]
 
 

@@ -63,6 +63,10 @@ Two commands do all the set-up on a fresh machine of this project's kind (with n
 | `make typical` | installs the Python packages, writes the pattern with don't-care bits into the whole circuit at typical and searches it, then prints each match vector beside the expected one, the search delay and the energy per bit |
 | `make check` | installs the Python packages, runs the pytest suite, then `signoff run signoff/violetmatchline.toml`, whole |
 
+`make typical` also prints every row that its three benches feed, as `signoff sim` judges them at
+typical. It shows the row `strobe_margin` there too, though that row holds at slow alone. A missed
+row doesn't stop the job, because the verdict belongs to `make check`.
+
 `signoff` is a tool this project needs. It is installed on the machine, not in the repository.
 Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 every failing item is listed in `signoff/pending`, which `.ci/run` prints after the run.
@@ -82,7 +86,7 @@ committed with their generators in `scripts/`.
 | `bl_driver` | d we bl blb vdd vss | drives a bitline pair while WE is high, holds both high otherwise |
 | `wl_driver` | in wl vdd vss | two inverter stages per row |
 | `ml_precharge` | ml se vbias vdd vss | holds the ML at ground while SE is low, 1 uA base current while SE is high |
-| `ml_bias` | vbias vref vdd vss | always-on unit current, onset replica, 0.2 pF kit MIM capacitors on both outputs |
+| `ml_bias` | vbias vref vdd vss | always-on 1 uA unit current, onset replica, 1 pF kit MIM capacitors on both outputs |
 | `mlsa` | ml se vref vbias match vdd vss | common-gate referenced input with a 6 uA load, feedback PMOS with a clamp, output latch |
 | `ref_sense` | ml se match vdd vss | PMOS precharge, keeper, inverter sense and the MLSA's latch, for the ratio only |
 
@@ -107,7 +111,11 @@ SE rises 0.3 ns later and falls at 1.7 ns, and the latch takes the decision at t
 - In the whole circuit, rows 2 to 15 hold their column-0 cell and lump the other 15 cells of the ML
   and WL as estimated capacitance, with their own `ml_precharge` and `mlsa`. Their expected match
   bit follows from column 0 alone.
-
+- Most of the charging current, 6 of 7 uA at typical, flows from the MLSA's load through its input
+  device into the ML, and `ml_precharge` adds a base current of 1 uA. That current hand-over is what
+  makes the sense node rise at the onset. The plan had the whole 6 uA in `ml_precharge`.
+- Both bias outputs carry 1 pF, not 0.2 pF, because 0.2 pF let VREF move by 100 mV when all 16
+  lines matched at once.
 - Every simulation runs with `rshunt=1e12`, 1 TOhm from every node to ground, because the dynamic
   master node of each output latch otherwise stops the operating point at slow. The shunts draw
   about 1 pA and end on ground, not on a cell's vss pin.
@@ -117,7 +125,7 @@ SE rises 0.3 ns later and falls at 1.7 ns, and the latch takes the decision at t
 | Bench | Circuit | Figures |
 |---|---|---|
 | `macro` | whole circuit: writes 46 cells, then one unmeasured and five measured searches, one fully masked | `wrong_bits` |
-| `search` | two full rows with drivers and bias, strobe moved back from 1.7 ns in 50 ps and then 10 ps steps | `delay_ns`, `operating_delay_ns`, `strobe_margin_ns` |
+| `search` | two full rows with drivers and bias, the measured search's strobe moved back from 1.7 ns in 50 ps and then 10 ps steps | `delay_ns`, `operating_delay_ns`, `strobe_margin_ns` |
 | `energy` | the same two rows, one match and one one-bit miss at the operating timing | `fj_per_bit` |
 | `ratio` | the same rows beside two reference rows | `energy_ratio`, `reference_miss_line_fj`, `cml_vdd2_fj` |
 | `mlsa`, `mismatch` | one full row with its bias and drivers, match then far-end one-bit miss | `false_decisions`, `onset_mv`, `miss_level_mv`, `sense_margin_mv` |
