@@ -9,10 +9,11 @@ violetmatchline match-line energy
 vvddm vddm 0 {vdd}
 vvddx vddx 0 {vdd}
 vvddb vddb 0 {vdd}
+vvddse vddse 0 {vdd}
 vvdds vdds 0 {vdd}
 vvddc vddc 0 {vdd}
 
-xdut se vddm vddx vddb vdds vddc 0 kp0 kp1 kp2 kp3 kp4 kp5 kp6 kp7 kp8 kp9 kp10 kp11 kp12 kp13 kp14 kp15
+xdut se vddm vddx vddb vddse vdds vddc 0 kp0 kp1 kp2 kp3 kp4 kp5 kp6 kp7 kp8 kp9 kp10 kp11 kp12 kp13 kp14 kp15
 + kn0 kn1 kn2 kn3 kn4 kn5 kn6 kn7 kn8 kn9 kn10 kn11 kn12 kn13 kn14 kn15 matchm matchx search_slice
 cnextm matchm 0 {cnext}
 cnextx matchx 0 {cnext}
@@ -20,10 +21,10 @@ cnextx matchx 0 {cnext}
 .option method=gear reltol=1e-4
 .tran 50p {2*tclk+0.1n}
 .control
-save v(se) v(matchm) v(matchx) v(vddm) i(vvddm) i(vvddx) i(vvddb)
+save v(se) v(matchm) v(matchx) v(vddm) i(vvddm) i(vvddx) i(vvddb) i(vvddse)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata energy.txt v(se) v(matchm) v(matchx) v(vddm) i(vvddm) i(vvddx) i(vvddb)
+wrdata energy.txt v(se) v(matchm) v(matchx) v(vddm) i(vvddm) i(vvddx) i(vvddb) i(vvddse)
 .endc
 .end

@@ -21,7 +21,7 @@ xbda idle idle bla blab vddw 0 bl_driver
 xbdb idle idle blb blbb vddw 0 bl_driver
 xsd idle sl vdds 0 sl_driver
 xsdb idle slb vdds 0 sl_driver
-xpre ml idle vbias vddml 0 ml_precharge
+xpre ml vddml vddml vbias vddml 0 ml_precharge
 xcell wl bla blab blb blbb sl slb ml vddc cellvss tcam_cell
 .ends leak_site
 xs0 wl idle vbias vss0 vddc vddw vdds vddml leak_site

@@ -109,6 +109,7 @@ def energy_traces(vdd, match_right=True, miss_right=True):
         "i(vvddm)": search_pulse(70 * UA, 40 * UA),
         "i(vvddx)": search_pulse(25 * UA, 10 * UA),
         "i(vvddb)": [(0.0, -2.5 * UA)],
+        "i(vvddse)": [(0.0, -1.0 * UA)],
     }
 
 
@@ -123,10 +124,12 @@ def test_energy_per_bit(run_dir, capsys, monkeypatch, vdd):
     match = vdd * 40 * UA * 2 * NS * FEMTO
     miss = vdd * 10 * UA * 2 * NS * FEMTO
     bias = vdd * 2.5 * UA * TCLK * FEMTO
+    se = vdd * 1.0 * UA * TCLK * FEMTO
     assert figures["match_fj"] == approx(match)
     assert figures["miss_fj"] == approx(miss)
     assert figures["bias_fj"] == approx(bias)
-    assert figures["fj_per_bit"] == approx(per_bit(match, miss, bias))
+    assert figures["se_driver_fj"] == approx(se)
+    assert figures["fj_per_bit"] == approx(per_bit(match, miss, bias + se))
 
 
 def test_energy_per_bit_known_value(run_dir, capsys):
@@ -136,12 +139,14 @@ def test_energy_per_bit_known_value(run_dir, capsys):
     assert figures["match_fj"] == approx(96.0)
     assert figures["miss_fj"] == approx(24.0)
     assert figures["bias_fj"] == approx(12.0)
-    assert figures["fj_per_bit"] == approx(1.828125)
+    assert figures["se_driver_fj"] == approx(4.8)
+    assert figures["fj_per_bit"] == approx(1.846875)
 
-    # make sure swapped match and miss energies would be caught
-    swapped = per_bit(24.0, 96.0, 12.0)
-    assert swapped == approx(5.765625)
+    # make sure swapped match and miss energies, or a dropped shared supply, would be caught
+    swapped = per_bit(24.0, 96.0, 16.8)
+    assert swapped == approx(5.784375)
     assert figures["fj_per_bit"] != approx(swapped)
+    assert figures["fj_per_bit"] != approx(per_bit(96.0, 24.0, 12.0))
     assert figures["fj_per_bit"] != approx(per_bit(96.0, 24.0, 0.0))
 
 
@@ -190,6 +195,7 @@ def ratio_traces(vdd, reference_right=True, ml_at_strobe=ML_AT_STROBE):
         "v(xref.xrowx.ml0)": [(0.0, vdd), (TCLK + RISE + 0.1 * NS, vdd), (TCLK + 1.0 * NS, 0.16),
                               (strobe, ml_at_strobe), (strobe + 0.5 * NS, vdd)],
         "i(vvddrm)": search_pulse(20 * UA, 12 * UA),
+        "i(vvddrse)": [(0.0, -0.5 * UA)],
         "i(vvddrx)": level(0.0, [(RISE, -5 * UA), (RISE + 2 * NS, 0.0),
                                  (TCLK + RISE, -3 * UA), (strobe, -40 * UA), (strobe + RESTORE, 0.0)]),
     })
@@ -205,12 +211,12 @@ def test_ratio_known_values(run_dir, capsys):
     assert figures["reference_cml_ff"] == approx(20.0)
     assert figures["cml_vdd2_fj"] == approx(28.8)
 
-    active = per_bit(96.0, 24.0, 12.0)
+    active = per_bit(96.0, 24.0, 12.0 + 4.8)
     reference_match = VDD * 12 * UA * 2 * NS * FEMTO
     reference_miss = VDD * (3 * UA * (FALL - RISE) + 40 * UA * RESTORE) * FEMTO
-    reference = per_bit(reference_match, reference_miss, 0.0)
+    reference = per_bit(reference_match, reference_miss, 2.4)
     assert reference_miss == approx(31.44)
-    assert reference == approx(1.9546875)
+    assert reference == approx(1.9640625)
     assert figures["active_fj_per_bit"] == approx(active)
     assert figures["reference_miss_line_fj"] == approx(reference_miss)
     assert figures["reference_fj_per_bit"] == approx(reference)

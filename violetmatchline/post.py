@@ -122,10 +122,12 @@ def energy():
     match = search_cycle_energy(data, "i(vvddm)", 1, timing, vdd)
     miss = search_cycle_energy(data, "i(vvddx)", 1, timing, vdd)
     bias = search_cycle_energy(data, "i(vvddb)", 1, timing, vdd)
+    se = search_cycle_energy(data, "i(vvddse)", 1, timing, vdd)
     report("match_fj", match * FEMTO)
     report("miss_fj", miss * FEMTO)
     report("bias_fj", bias * FEMTO)
-    report("fj_per_bit", measure.energy_per_bit(match, miss, bias) * FEMTO)
+    report("se_driver_fj", se * FEMTO)
+    report("fj_per_bit", measure.energy_per_bit(match, miss, bias + se) * FEMTO)
 
 
 def ratio():
@@ -134,12 +136,13 @@ def ratio():
     sample = 2 * timing["tclk"] - 0.1e-9
     check_decisions(data, [("v(matchm)", sample, 1), ("v(matchx)", sample, 0),
                            ("v(rmatchm)", sample, 1), ("v(rmatchx)", sample, 0)], vdd)
+    shared = (search_cycle_energy(data, "i(vvddb)", 1, timing, vdd)
+              + search_cycle_energy(data, "i(vvddse)", 1, timing, vdd))
     active = measure.energy_per_bit(search_cycle_energy(data, "i(vvddm)", 1, timing, vdd),
-                                    search_cycle_energy(data, "i(vvddx)", 1, timing, vdd),
-                                    search_cycle_energy(data, "i(vvddb)", 1, timing, vdd))
+                                    search_cycle_energy(data, "i(vvddx)", 1, timing, vdd), shared)
     reference_miss = search_cycle_energy(data, "i(vvddrx)", 1, timing, vdd)
     reference = measure.energy_per_bit(search_cycle_energy(data, "i(vvddrm)", 1, timing, vdd),
-                                       reference_miss, 0.0)
+                                       reference_miss, search_cycle_energy(data, "i(vvddrse)", 1, timing, vdd))
 
     # size the reference line from the charge that restores it after the strobe
     strobe = timing["tclk"] + timing["tse_fall"]

@@ -42,9 +42,9 @@ def deck(strobe, timing_lines, output):
         + [f".include {path}" for path in includes]
         + timing_lines
         + [f".param tstrobe={strobe:.6g}",
-           "vvddm vddm 0 {vdd}", "vvddx vddx 0 {vdd}", "vvddb vddb 0 {vdd}",
+           "vvddm vddm 0 {vdd}", "vvddx vddx 0 {vdd}", "vvddb vddb 0 {vdd}", "vvddse vddse 0 {vdd}",
            "vvdds vdds 0 {vdd}", "vvddc vddc 0 {vdd}",
-           f"xdut se vddm vddx vddb vdds vddc 0 {kp} {kn} matchm matchx search_slice",
+           f"xdut se vddm vddx vddb vddse vdds vddc 0 {kp} {kn} matchm matchx search_slice",
            "cnextm matchm 0 {cnext}", "cnextx matchx 0 {cnext}",
            ".option method=gear reltol=1e-4",
            ".tran 50p {2*tclk}",
