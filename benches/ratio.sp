@@ -1,7 +1,7 @@
 violetmatchline energy against a precharge-high match line
 .include benches/timing.inc
 .include levels/rows.sp
-.include levels/search_slice.sp
+.include levels/pair_slice.sp
 .include levels/ref_slice.sp
 .include benches/stimulus/ratio.inc
 
@@ -19,7 +19,7 @@ vvddrse vddrse 0 {vdd}
 
 * active-feedback rows
 xdut se vddm vddx vddb vddse vdds vddc 0 kp0 kp1 kp2 kp3 kp4 kp5 kp6 kp7 kp8 kp9 kp10 kp11 kp12 kp13 kp14 kp15
-+ kn0 kn1 kn2 kn3 kn4 kn5 kn6 kn7 kn8 kn9 kn10 kn11 kn12 kn13 kn14 kn15 matchm matchx search_slice
++ kn0 kn1 kn2 kn3 kn4 kn5 kn6 kn7 kn8 kn9 kn10 kn11 kn12 kn13 kn14 kn15 matchm matchx pair_slice
 cnextm matchm 0 {cnext}
 cnextx matchx 0 {cnext}
 

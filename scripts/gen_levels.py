@@ -133,6 +133,8 @@ def sl_drivers(lines):
 def row_instance(name, cell, wl, match, vddml):
     if cell == "ref_row":
         head = f"x{name} {wl} se_l seb_l {match} {vddml} vddc vss"
+    elif cell == "tcam_row":
+        head = f"x{name} {wl} {PHASES} vbias vref {name}_ml {match} {vddml} vddc vss"
     else:
         head = f"x{name} {wl} {PHASES} vbias vref {match} {vddml} vddc vss"
     return wrap(f"{head} {column_ports()} {cell}")
@@ -157,6 +159,14 @@ def bitlines_high(lines):
             lines.append(f"r{net}{bit} {net}{bit} vddc 10")
 
 
+def write_drivers(lines, wordlines):
+    for bit in range(BITS):
+        lines.append(f"xbda{bit} da{bit} we bla{bit} blab{bit} vddw vss bl_driver")
+        lines.append(f"xbdb{bit} db{bit} we blb{bit} blbb{bit} vddw vss bl_driver")
+    for wordline in wordlines:
+        lines.append(f"xwd{wordline} wlin{wordline} wl{wordline} vddw vss wl_driver")
+
+
 def tcam_slice():
     ports = (f"se we vddml vddb vddse vdds vddw vddc vss {bus('kp')} {bus('kn')} {bus('da')} {bus('db')} "
              f"{bus('wlin', ROWS)} {bus('match', ROWS)}")
@@ -164,11 +174,7 @@ def tcam_slice():
     lines.append("xbias vbias vref vddb vss ml_bias")
     se_phases(lines, ROWS)
     sl_drivers(lines)
-    for bit in range(BITS):
-        lines.append(f"xbda{bit} da{bit} we bla{bit} blab{bit} vddw vss bl_driver")
-        lines.append(f"xbdb{bit} db{bit} we blb{bit} blbb{bit} vddw vss bl_driver")
-    for row in range(ROWS):
-        lines.append(f"xwd{row} wlin{row} wl{row} vddw vss wl_driver")
+    write_drivers(lines, range(ROWS))
     for row in range(2):
         lines.append(row_instance(f"row{row}", "ml_row", f"wl{row}", f"match{row}", "vddml"))
     for row in range(2, ROWS):
@@ -179,24 +185,33 @@ def tcam_slice():
     return "\n".join(lines)
 
 
-def slice_netlist(name, cell, rows, biased=True):
-    """Full rows with search-line drivers, bitlines held high and the absent rows lumped.
+def slice_netlist(name, cell, rows, biased=True, written=False):
+    """Full rows with search-line drivers and the absent rows lumped.
 
-    rows holds (suffix, ML supply, match output) for each row.
+    rows holds (suffix, ML supply, match output) for each row. A written slice has the write
+    drivers, so a bench stores its pattern through them; otherwise the bitlines idle high and a
+    bench sets the pattern with .ic lines.
     """
     supplies = " ".join(supply for _, supply, _ in rows)
     matches = " ".join(match for _, _, match in rows)
     bias_supply = "vddb " if biased else ""
-    ports = f"se {supplies} {bias_supply}vddse vdds vddc vss {bus('kp')} {bus('kn')} {matches}"
+    write_ports = f"{bus('da')} {bus('db')} " + " ".join(f"wlin{suffix}" for suffix, _, _ in rows) if written else ""
+    write_supply = "vddw " if written else ""
+    ports = (f"se {'we ' if written else ''}{supplies} {bias_supply}vddse vdds {write_supply}vddc vss "
+             f"{bus('kp')} {bus('kn')} {write_ports} {matches}")
     lines = [wrap(f".subckt {name} {ports}")]
-    idle_wordlines(lines, [f"wl{suffix}" for suffix, _, _ in rows])
+    if written:
+        write_drivers(lines, [suffix for suffix, _, _ in rows])
+    else:
+        idle_wordlines(lines, [f"wl{suffix}" for suffix, _, _ in rows])
     se_phases(lines, len(rows), "se_l seb_l" if cell == "ref_row" else PHASES)
     if biased:
         lines.append("xbias vbias vref vddb vss ml_bias")
         lines.append(cap("vbias", "vbias", (ROWS - len(rows)) * ROW_VBIAS_LOAD))
         lines.append(cap("vref", "vref", (ROWS - len(rows)) * ROW_VREF_LOAD))
     sl_drivers(lines)
-    bitlines_high(lines)
+    if not written:
+        bitlines_high(lines)
     for suffix, supply, match in rows:
         lines.append(row_instance(f"row{suffix}", cell, f"wl{suffix}", match, supply))
     column_loads(lines, len(rows))
@@ -205,6 +220,9 @@ def slice_netlist(name, cell, rows, biased=True):
 
 
 TWO_ROWS = [("m", "vddm", "matchm"), ("x", "vddx", "matchx")]
+
+# the row that the search and energy benches hold to the drawn layout
+SEARCH_ROW = "ml_row"
 
 
 def main():
@@ -217,7 +235,9 @@ def main():
         "rows.sp": [ml_row(), ref_row(), load_row()],
         "tcam_row.sp": [tcam_row()],
         "tcam_slice.sp": [tcam_slice()],
-        "search_slice.sp": [slice_netlist("search_slice", "ml_row", TWO_ROWS)],
+        "search_slice.sp": [slice_netlist("search_slice", SEARCH_ROW, TWO_ROWS)],
+        "energy_slice.sp": [slice_netlist("energy_slice", SEARCH_ROW, TWO_ROWS, written=True)],
+        "pair_slice.sp": [slice_netlist("pair_slice", "ml_row", TWO_ROWS)],
         "ref_slice.sp": [slice_netlist("ref_slice", "ref_row", TWO_ROWS, biased=False)],
         "sense_slice.sp": [slice_netlist("sense_slice", "ml_row", [("", "vddml", "match")])],
     }

@@ -75,16 +75,6 @@ def se_wave(cycles, start, hold_cycle=None, hold_phases=1, strobe_cycle=None, na
     return wave
 
 
-def storage_ic(instance, word):
-    lines = []
-    for bit in range(pattern.BITS):
-        qa, qb = pattern.cell_state(pattern.bit_of(word, bit))
-        cell = f"{instance}.xc{bit}"
-        lines.append(f".ic v({cell}.qa)={{{qa}*vdd}} v({cell}.qab)={{{1 - qa}*vdd}} "
-                     f"v({cell}.qb)={{{qb}*vdd}} v({cell}.qbb)={{{1 - qb}*vdd}}")
-    return lines
-
-
 def bias_nodeset(instance="xdut"):
     # hint the high-impedance bias nodes, where the slow operating point once failed without one
     return [f".nodeset v({instance}.vbias)={{vdd-0.55}} v({instance}.vref)=0.65 v({instance}.xbias.von)=0.15"]
@@ -97,11 +87,11 @@ def emit(waves, extra=()):
     return HEADER + "\n".join(list(extra) + lines) + "\n"
 
 
-def macro():
-    words = pattern.row_words()
+def write_waves(words, wordlines):
+    """Bitline data, WE and one wordline pulse per word, one write cycle each."""
     data = [Wave(f"d{side}{bit}", 0) for bit in range(pattern.BITS) for side in "ab"]
     enable = Wave("we", 1)
-    lines = [Wave(f"wlin{row}", 0) for row in range(pattern.ROWS)]
+    lines = [Wave(f"wlin{name}", 0) for name in wordlines]
     for row, word in enumerate(words):
         start = f"{row}*twrite" if row else "0"
         for bit in range(pattern.BITS):
@@ -110,26 +100,61 @@ def macro():
             data[2 * bit + 1].set(start, qb)
         lines[row].set(f"{start}+twl_rise", 1)
         lines[row].set(f"{start}+twl_fall", 0)
-    enable.set(WRITE_END, 0)
+    enable.set(f"{len(words)}*twrite", 0)
+    return data + [enable] + lines
+
+
+def preset_write_waves(rows):
+    """The first row stored in the operating point, then the second written in one cycle."""
+    (first_line, first), (second_line, second) = rows
+    data = []
+    for bit in range(pattern.BITS):
+        for side, (now, later) in enumerate(zip(pattern.cell_state(pattern.bit_of(first, bit)),
+                                                pattern.cell_state(pattern.bit_of(second, bit)))):
+            wave = Wave(f"d{'ab'[side]}{bit}", now)
+            wave.set("0.5*twl_rise", later)
+            data.append(wave)
+    enable = Wave("we", 1)
+    enable.set("twrite", 0)
+    held = Wave(f"wlin{first_line}", 1)
+    held.set("tedge", 0)
+    pulsed = Wave(f"wlin{second_line}", 0)
+    pulsed.set("twl_rise", 1)
+    pulsed.set("twl_fall", 0)
+    return data + [enable, held, pulsed]
+
+
+def macro():
     keys = pattern.macro_keys()
-    waves = data + [enable] + lines + key_waves(keys, WRITE_END) + [se_wave(len(keys), WRITE_END)]
+    waves = (write_waves(pattern.row_words(), range(pattern.ROWS)) + key_waves(keys, WRITE_END)
+             + [se_wave(len(keys), WRITE_END)])
     return emit(waves, bias_nodeset())
 
 
 def slice_ics(rows):
     lines = []
     for instance, word in rows:
-        lines += storage_ic(instance, word)
+        lines += pattern.storage_ic(instance, word)
     return lines
 
 
 def two_rows():
-    return bias_nodeset() + slice_ics([("xdut.xrowm", pattern.ROW0), ("xdut.xrowx", pattern.ROW1)])
+    return bias_nodeset() + slice_ics([(f"xdut.xrow{suffix}", word) for suffix, word in pattern.TWO_ROWS])
 
 
 def search():
+    # the strobe search adds the stored pattern itself, named as its netlist names the cells
     keys = pattern.sense_keys()[:2]
-    return emit(key_waves(keys, "0") + [se_wave(len(keys), "0", strobe_cycle=1)], two_rows())
+    return emit(key_waves(keys, "0") + [se_wave(len(keys), "0", strobe_cycle=1)], bias_nodeset())
+
+
+def energy():
+    # write the second row, then the opposite outcome and the measured search
+    keys = pattern.sense_keys()[:2]
+    start = f"{pattern.TWO_ROW_WRITES}*twrite"
+    waves = (preset_write_waves(pattern.TWO_ROWS) + key_waves(keys, start)
+             + [se_wave(len(keys), start, strobe_cycle=1)])
+    return emit(waves, bias_nodeset())
 
 
 def sense():
@@ -157,7 +182,8 @@ def main():
     args = parser.parse_args()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    for name, build in (("macro", macro), ("search", search), ("sense", sense), ("hold", hold), ("ratio", ratio)):
+    for name, build in (("macro", macro), ("search", search), ("energy", energy), ("sense", sense), ("hold", hold),
+                        ("ratio", ratio)):
         print(f"writing {out / name}.inc")
         (out / f"{name}.inc").write_text(build())
 

@@ -7,7 +7,7 @@ import pytest
 
 from violetmatchline import pattern, post, timing
 from violetmatchline.measure import MeasureError, expected_match_vector
-from violetmatchline.search_bench import Search
+from violetmatchline.search_bench import Search, bisect, cell_separator
 
 TIMING = timing.read_timing()
 TCLK = TIMING["tclk"]
@@ -15,6 +15,7 @@ RISE = TIMING["tse_rise"]
 FALL = TIMING["tse_fall"]
 WRITE_END = pattern.ROWS * TIMING["twrite"]
 HOLD_STROBE = TCLK + RISE + 10 * (FALL - RISE)
+WRITTEN = pattern.TWO_ROW_WRITES * TIMING["twrite"]
 
 NS = 1e-9
 UA = 1e-6
@@ -89,6 +90,12 @@ def run_dir(tmp_path, monkeypatch):
 
 # Energy
 
+def shifted(traces, offset=WRITTEN):
+    """Traces delayed by the write cycles that precede the searches."""
+    return {name: [(0.0, knots[0][1])] + [(time + offset, value) for time, value in knots]
+            for name, knots in traces.items()}
+
+
 def search_pulse(cycle_zero, cycle_one):
     """Supply current drawn for 2 ns after each SE rise, negative as ngspice reports it."""
     return level(0.0, [(RISE, -cycle_zero), (RISE + 2 * NS, 0.0),
@@ -116,7 +123,7 @@ def energy_traces(vdd, match_right=True, miss_right=True):
 @pytest.mark.parametrize("vdd", [1.08, 1.2, 1.32])
 def test_energy_per_bit(run_dir, capsys, monkeypatch, vdd):
     monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
-    write_wrdata(run_dir / "energy.txt", 2 * TCLK, energy_traces(vdd))
+    write_wrdata(run_dir / "energy.txt", WRITTEN + 2 * TCLK + 0.1 * NS, shifted(energy_traces(vdd)))
     code, figures, err = run("energy", capsys)
     assert code == 0, err
 
@@ -133,7 +140,7 @@ def test_energy_per_bit(run_dir, capsys, monkeypatch, vdd):
 
 
 def test_energy_per_bit_known_value(run_dir, capsys):
-    write_wrdata(run_dir / "energy.txt", 2 * TCLK, energy_traces(VDD))
+    write_wrdata(run_dir / "energy.txt", WRITTEN + 2 * TCLK + 0.1 * NS, shifted(energy_traces(VDD)))
     code, figures, err = run("energy", capsys)
     assert code == 0, err
     assert figures["match_fj"] == approx(96.0)
@@ -155,7 +162,7 @@ def test_energy_per_bit_known_value(run_dir, capsys):
     (True, False, "v(matchx)"),
 ])
 def test_energy_fails_on_wrong_decision(run_dir, capsys, match_right, miss_right, node):
-    write_wrdata(run_dir / "energy.txt", 2 * TCLK, energy_traces(VDD, match_right, miss_right))
+    write_wrdata(run_dir / "energy.txt", WRITTEN + 2 * TCLK + 0.1 * NS, shifted(energy_traces(VDD, match_right, miss_right)))
     code, figures, err = run("energy", capsys)
     assert code == 1
     assert node in err
@@ -165,7 +172,7 @@ def test_energy_fails_on_wrong_decision(run_dir, capsys, match_right, miss_right
 def test_energy_fails_on_undecided_output(run_dir, capsys):
     traces = energy_traces(VDD)
     traces["v(matchm)"] = [(0.0, 0.5 * VDD)]
-    write_wrdata(run_dir / "energy.txt", 2 * TCLK, traces)
+    write_wrdata(run_dir / "energy.txt", WRITTEN + 2 * TCLK + 0.1 * NS, shifted(traces))
     code, _, err = run("energy", capsys)
     assert code == 1
     assert "undecided" in err
@@ -174,7 +181,7 @@ def test_energy_fails_on_undecided_output(run_dir, capsys):
 def test_missing_vector_fails_with_message(run_dir, capsys):
     traces = energy_traces(VDD)
     del traces["i(vvddb)"]
-    write_wrdata(run_dir / "energy.txt", 2 * TCLK, traces)
+    write_wrdata(run_dir / "energy.txt", WRITTEN + 2 * TCLK + 0.1 * NS, shifted(traces))
     code, _, err = run("energy", capsys)
     assert code == 1
     assert "i(vvddb)" in err
@@ -485,6 +492,75 @@ def test_search_delays_need_cycle_one_edge():
     data["v(xdut.sl15)"] = np.where(data["time"] < 2 * NS, data["v(xdut.sl15)"], VDD)
     with pytest.raises(MeasureError):
         bare_search().delays(data)
+
+
+# Cell node names
+
+SLICE_OF = {"ml_row": "xrowm wlm se_l seb_l rst_l vbias vref matchm vddm vddc vss sl0 ml_row\n",
+            "tcam_row": "xrowm wlm se_l seb_l rst_l vbias vref rowm_ml matchm vddm vddc vss sl0 tcam_row\n"}
+SCHEMATIC_ROW = ".subckt tcam_row wl ml vss\nxc0 wl ml vddc vss tcam_cell\nxpre ml vss ml_precharge\n.ends tcam_row\n"
+EXTRACTED_ROW = ".subckt tcam_row wl ml vss\nXM1 xc0_qa xc0_qab vss vss sg13_lv_nmos w=0.3u l=0.13u\nC1 xc0_qa vss 0.1f\n.ends\n"
+
+
+@pytest.mark.parametrize("row, netlist, separator", [
+    ("ml_row", "", "."),
+    ("tcam_row", SCHEMATIC_ROW, "."),
+    ("tcam_row", EXTRACTED_ROW, "_"),
+])
+def test_cell_separator(row, netlist, separator):
+    assert cell_separator(SLICE_OF[row], netlist) == separator
+
+
+@pytest.mark.parametrize("netlist", ["", ".subckt tcam_row wl ml vss\nC1 ml vss 1f\n.ends\n"])
+def test_cell_separator_fails_on_unknown_row(netlist):
+    with pytest.raises(MeasureError):
+        cell_separator(SLICE_OF["tcam_row"], netlist)
+
+
+def test_storage_ic_names_follow_separator():
+    schematic = pattern.storage_ic("xdut.xrowm", pattern.ROW0)
+    extracted = pattern.storage_ic("xdut.xrowm", pattern.ROW0, "_")
+    assert "v(xdut.xrowm.xc0.qa)" in schematic[0]
+    assert "v(xdut.xrowm.xc0_qa)" in extracted[0]
+    assert len(schematic) == len(extracted) == pattern.BITS
+
+
+# Strobe bisection
+
+def threshold_decider(threshold, calls):
+    def decide(strobe):
+        calls.append(strobe)
+        return strobe >= threshold - 1e-15
+    return decide
+
+
+@pytest.mark.parametrize("threshold, earliest", [(1.234 * NS, 1.24 * NS), (0.87 * NS, 0.87 * NS),
+                                                 (1.69 * NS, 1.69 * NS), (0.41 * NS, 0.41 * NS)])
+def test_bisect_finds_earliest_grid_strobe(threshold, earliest):
+    calls = []
+    found = bisect(threshold_decider(threshold, calls), 0.4 * NS, 1.7 * NS)
+    assert found == approx(earliest, rel=1e-9)
+    assert len(calls) <= 8
+    assert len(set(calls)) == len(calls)
+    assert all(0.4 * NS < strobe < 1.7 * NS for strobe in calls)
+
+
+def test_bisect_reports_one_step_above_floor_when_all_are_right():
+    assert bisect(lambda strobe: True, 0.4 * NS, 1.7 * NS) == approx(0.41 * NS, rel=1e-9)
+
+
+def test_bisect_reports_the_operating_strobe_when_all_earlier_are_wrong():
+    assert bisect(lambda strobe: False, 0.4 * NS, 1.7 * NS) == approx(1.7 * NS, rel=1e-9)
+
+
+def test_bisect_needs_an_interval():
+    with pytest.raises(MeasureError):
+        bisect(lambda strobe: True, 1.7 * NS, 1.7 * NS)
+
+
+def test_bisect_fails_when_the_count_runs_out():
+    with pytest.raises(MeasureError):
+        bisect(lambda strobe: strobe > 1.0 * NS, 0.4 * NS, 1.7 * NS, limit=3)
 
 
 # Common failures

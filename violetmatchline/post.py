@@ -56,8 +56,8 @@ def decision(data, node, time, vdd):
     return measure.logic_level(data["time"], data[node], time, vdd)
 
 
-def search_cycle_energy(data, current, cycle, timing, vdd):
-    start = cycle * timing["tclk"]
+def search_cycle_energy(data, current, cycle, timing, vdd, offset=0.0):
+    start = offset + cycle * timing["tclk"]
     return measure.supply_energy(data["time"], data[current], vdd, start, start + timing["tclk"])
 
 
@@ -117,12 +117,15 @@ def macro():
 def energy():
     timing, vdd = read_timing(), supply()
     data = load("energy.txt")
-    sample = 2 * timing["tclk"] - 0.1e-9
+
+    # the second row is written before the two searches
+    written = pattern.TWO_ROW_WRITES * timing["twrite"]
+    sample = written + 2 * timing["tclk"] - 0.1e-9
     check_decisions(data, [("v(matchm)", sample, 1), ("v(matchx)", sample, 0)], vdd)
-    match = search_cycle_energy(data, "i(vvddm)", 1, timing, vdd)
-    miss = search_cycle_energy(data, "i(vvddx)", 1, timing, vdd)
-    bias = search_cycle_energy(data, "i(vvddb)", 1, timing, vdd)
-    se = search_cycle_energy(data, "i(vvddse)", 1, timing, vdd)
+    match = search_cycle_energy(data, "i(vvddm)", 1, timing, vdd, written)
+    miss = search_cycle_energy(data, "i(vvddx)", 1, timing, vdd, written)
+    bias = search_cycle_energy(data, "i(vvddb)", 1, timing, vdd, written)
+    se = search_cycle_energy(data, "i(vvddse)", 1, timing, vdd, written)
     report("match_fj", match * FEMTO)
     report("miss_fj", miss * FEMTO)
     report("bias_fj", bias * FEMTO)

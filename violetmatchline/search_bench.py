@@ -1,11 +1,13 @@
 """Search delay at the earliest correct strobe."""
 
+import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
 
-from . import measure
+from . import measure, pattern
 from .measure import MeasureError
 from .post import check_log, report, supply
 from .timing import TIMING_FILE, read_timing
@@ -13,9 +15,11 @@ from .waveform import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-COARSE_STEP = 50e-12
-FINE_STEP = 10e-12
+STEP = 10e-12
+MAX_HALVINGS = 12
 SAVED = "v(xdut.sl15) v(se) v(matchm) v(matchx)"
+BUSES = ("kp", "kn")
+SLICE = ROOT / "levels" / "search_slice.sp"
 
 
 def environment(name):
@@ -31,22 +35,42 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def deck(strobe, timing_lines, output):
+def subckt_block(text, name):
+    """Body of one .subckt in a netlist, or None."""
+    match = re.search(rf"^\.subckt\s+{name}\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    return match.group(1) if match else None
+
+
+def cell_separator(slice_text, netlist_text):
+    """'.' where the slice's rows hold tcam_cell instances, '_' where the drawn row is extracted flat."""
+    if not re.search(r"\btcam_row\s*$", slice_text, re.M):
+        return "."
+    block = subckt_block(netlist_text, "tcam_row")
+    if block is None:
+        raise MeasureError("the netlist has no tcam_row")
+    if re.search(r"^x\S*\s.*\btcam_cell\s*$", block, re.M | re.I):
+        return "."
+    if re.search(r"\bxc0_qa\b", block, re.I):
+        return "_"
+    raise MeasureError("tcam_row names its cell nodes neither as a schematic nor as an extraction")
+
+
+def deck(strobe, timing_lines, output, ic_lines):
     includes = [environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
-                ROOT / "levels" / "rows.sp", ROOT / "levels" / "search_slice.sp",
+                ROOT / "levels" / "rows.sp", ROOT / "levels" / "tcam_row.sp", SLICE,
                 ROOT / "benches" / "stimulus" / "search.inc"]
-    kp = " ".join(f"kp{bit}" for bit in range(16))
-    kn = " ".join(f"kn{bit}" for bit in range(16))
+    buses = " ".join(f"{name}{bit}" for name in BUSES for bit in range(pattern.BITS))
+    supplies = ("vddm", "vddx", "vddb", "vddse", "vdds", "vddc")
     return "\n".join(
         ["violetmatchline search at one strobe"]
         + [f".include {path}" for path in includes]
         + timing_lines
-        + [f".param tstrobe={strobe:.6g}",
-           "vvddm vddm 0 {vdd}", "vvddx vddx 0 {vdd}", "vvddb vddb 0 {vdd}", "vvddse vddse 0 {vdd}",
-           "vvdds vdds 0 {vdd}", "vvddc vddc 0 {vdd}",
-           f"xdut se vddm vddx vddb vddse vdds vddc 0 {kp} {kn} matchm matchx search_slice",
-           "cnextm matchm 0 {cnext}", "cnextx matchx 0 {cnext}",
-           ".option method=gear reltol=1e-4",
+        + [f".param tstrobe={strobe:.6g}"]
+        + [f"v{supply} {supply} 0 {{vdd}}" for supply in supplies]
+        + [f"xdut se {' '.join(supplies)} 0 {buses} matchm matchx search_slice",
+           "cnextm matchm 0 {cnext}", "cnextx matchx 0 {cnext}"]
+        + ic_lines
+        + [".option method=gear reltol=1e-4",
            ".tran 50p {2*tclk}",
            ".control", f"save {SAVED}", "run", "set wr_singlescale", "set wr_vecnames",
            f"wrdata {output} {SAVED}", ".endc", ".end"]) + "\n"
@@ -58,13 +82,17 @@ class Search:
         self.vdd = supply()
         self.timing = read_timing()
         self.timing_lines = [line for line in TIMING_FILE.read_text().splitlines() if line.startswith(".param")]
+        separator = cell_separator(SLICE.read_text(), Path(environment("SIGNOFF_NETLIST")).read_text())
+        self.ic_lines = []
+        for suffix, word in pattern.TWO_ROWS:
+            self.ic_lines += pattern.storage_ic(f"xdut.xrow{suffix}", word, separator)
         write_spiceinit(self.folder)
         self.tried = {}
 
     def simulate(self, strobe):
         """Run one search pair with the SE falling edge at strobe; return the waveforms."""
         name = f"strobe_{round(strobe * 1e12)}ps"
-        (self.folder / f"{name}.sp").write_text(deck(strobe, self.timing_lines, f"{name}.txt"))
+        (self.folder / f"{name}.sp").write_text(deck(strobe, self.timing_lines, f"{name}.txt", self.ic_lines))
         with open(self.folder / f"{name}.log", "w") as log:
             result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=log,
                                     stderr=subprocess.STDOUT, timeout=900)
@@ -109,9 +137,29 @@ class Search:
         return {"match": match, "miss": miss}
 
 
+def bisect(decide, floor, operating, step=STEP, limit=MAX_HALVINGS):
+    """Earliest strobe on a grid of step at which decide() is right, between floor and operating.
+
+    The strobe at operating must be right already. floor is taken as wrong and never simulated,
+    so a strobe one step above it is the earliest that can be reported.
+    """
+    low = math.ceil(floor / step - 1e-6)
+    high = round(operating / step)
+    if high <= low:
+        raise MeasureError("the operating strobe is not after the search floor")
+    for _ in range(limit):
+        if high - low <= 1:
+            return high * step
+        middle = (low + high) // 2
+        if decide(middle * step):
+            high = middle
+        else:
+            low = middle
+    raise MeasureError(f"the strobe search did not close within {limit} halvings")
+
+
 def main():
     search = Search()
-    tclk = search.timing["tclk"]
     operating = search.timing["tse_fall"]
     data, right = search.decide(operating)
     if not right:
@@ -119,24 +167,15 @@ def main():
     operating_delays = search.delays(data)
     kept = {operating: data}
 
-    # walk back coarsely until a decision fails, then forward finely
-    floor = search.timing["tse_rise"] + 0.1e-9
-    strobe, failed = operating, None
-    while strobe - COARSE_STEP > floor:
-        strobe -= COARSE_STEP
+    # halve the interval between the floor and the operating strobe
+    def right_at(strobe):
         data, right = search.decide(strobe)
-        if not right:
-            failed = strobe
-            break
-        kept[strobe] = data
-    if failed is not None:
-        strobe = failed + FINE_STEP
-        while strobe < failed + COARSE_STEP - FINE_STEP / 2:
-            data, right = search.decide(strobe)
-            if right:
-                kept[strobe] = data
-            strobe += FINE_STEP
+        if right:
+            kept[strobe] = data
+        return right
 
+    floor = search.timing["tse_rise"] + 0.1e-9
+    bisect(right_at, floor, operating)
     strobes = sorted(search.tried)
     earliest = measure.earliest_correct_strobe(strobes, [search.tried[s][0] for s in strobes],
                                                [search.tried[s][1] for s in strobes])
