@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/violetmatchline.toml
 TYPICAL := build/typical
 
-.PHONY: all setup levels stimulus tables test signoff check typical clean
+.PHONY: all setup levels stimulus tables test signoff check typical crossings clean
 
 all: levels stimulus
 
@@ -33,6 +33,10 @@ check: test signoff
 typical: setup all
 	-signoff sim $(CONFIG) macro search energy --corner typical --out $(TYPICAL)
 	@grep '^search' $(TYPICAL)/spec/macro/typical/post.log
+
+# shortest bench of each block at the crossings of the ranges, outside CI
+crossings: setup all
+	$(PYTHON) scripts/run_crossings.py --out build/crossings
 
 clean:
 	rm -rf build
