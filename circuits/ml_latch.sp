@@ -2,25 +2,30 @@
 * q takes the complement of d at the falling edge of se_l and holds it until the next one.
 .subckt ml_latch d se_l seb_l q vdd vss
 
-* master, transparent while se_l is high
-xpm1 m1a d    vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xpm2 m   seb_l m1a vdd sg13_lv_pmos w=0.15u l=0.13u
-xnm2 m   se_l m1b vss sg13_lv_nmos w=0.15u l=0.13u
-xnm1 m1b d    vss vss sg13_lv_nmos w=0.15u l=0.13u
+* master input, on while se_l is high
+* A clocked inverter leaves d with gate load only, so the MLSA's feedback node sees no contention.
+xpcm pm seb_l vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xpm m d pm vdd sg13_lv_pmos w=0.15u l=0.13u
+xnm m d nm vss sg13_lv_nmos w=0.15u l=0.13u
+xncm nm se_l vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* slave, transparent while se_l is low
-* The master node is dynamic while se_l is low, so the slave holds the decision by charge on it until
-* the next rising edge.
-xps1 s1a m    vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xps2 s   se_l s1a vdd sg13_lv_pmos w=0.15u l=0.13u
-xns2 s   seb_l s1b vss sg13_lv_nmos w=0.15u l=0.13u
-xns1 s1b m    vss vss sg13_lv_nmos w=0.15u l=0.13u
+* master keeper and slave input, on while se_l is low
+* The keeper takes its input from mb, not from s, so it can't fight the slave's new state.
+* Its data devices and the slave's never conduct to the shared clock device together, so the two share it.
+xpmb mb m vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xnmb mb m vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpcl pl se_l vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xps s m pl vdd sg13_lv_pmos w=0.15u l=0.13u
+xns s m nl vss sg13_lv_nmos w=0.15u l=0.13u
+xpk m mb pl vdd sg13_lv_pmos w=0.15u l=0.13u
+xnk m mb nl vss sg13_lv_nmos w=0.15u l=0.13u
+xncl nl seb_l vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* slave keeper, active while se_l is high
-xpk1 k1a q    vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xpk2 s   seb_l k1a vdd sg13_lv_pmos w=0.15u l=0.13u
-xnk2 s   se_l k1b vss sg13_lv_nmos w=0.15u l=0.13u
-xnk1 k1b q    vss vss sg13_lv_nmos w=0.15u l=0.13u
+* slave keeper, on while se_l is high
+xpcs ps seb_l vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xpsk s q ps vdd sg13_lv_pmos w=0.15u l=0.13u
+xnsk s q ns vss sg13_lv_nmos w=0.15u l=0.13u
+xncs ns se_l vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * output
 xpo q s vdd vdd sg13_lv_pmos w=0.30u l=0.13u       ; drives the encoder input, about 2 fF

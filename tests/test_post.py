@@ -23,7 +23,7 @@ FEMTO = 1e15
 VDD = 1.2
 RAMP = 1e-15
 LATCH = FALL + 0.2 * NS
-BENCHES = ["macro", "energy", "ratio", "sense", "hold", "leakage"]
+BENCHES = ["macro", "energy", "ratio", "sense", "hold", "leakage", "phase_load", "latch_hold"]
 TIMED = [bench for bench in BENCHES if bench != "leakage"]
 
 
@@ -148,6 +148,46 @@ def test_energy_per_bit_known_value(run_dir, capsys):
     assert figures["fj_per_bit"] != approx(swapped)
     assert figures["fj_per_bit"] != approx(per_bit(96.0, 24.0, 12.0))
     assert figures["fj_per_bit"] != approx(per_bit(96.0, 24.0, 0.0))
+
+
+def test_energy_breakdown_known_values(run_dir, capsys):
+    write_wrdata(run_dir / "energy.txt", 2 * TCLK, energy_traces(VDD))
+    code, figures, err = run("energy", capsys)
+    assert code == 0, err
+
+    # the 2 ns pulse covers SE high, the 0.3 ns strobe window and 0.3 ns after it
+    assert figures["match_before_fj"] == approx(0.0, absolute=1e-3)
+    assert figures["match_sense_fj"] == approx(VDD * 40 * UA * (FALL - RISE) * FEMTO)
+    assert figures["match_strobe_fj"] == approx(VDD * 40 * UA * 0.3 * NS * FEMTO)
+    assert figures["match_after_fj"] == approx(VDD * 40 * UA * 0.3 * NS * FEMTO)
+    assert figures["miss_sense_fj"] == approx(VDD * 10 * UA * (FALL - RISE) * FEMTO)
+    assert figures["se_driver_per_line_fj"] == approx(VDD * 1.0 * UA * TCLK / 16 * FEMTO)
+    assert figures["bias_per_line_fj"] == approx(VDD * 2.5 * UA * TCLK / 16 * FEMTO)
+    for line in ("match", "miss"):
+        parts = sum(figures[f"{line}_{name}_fj"] for name in post.PHASES_OF_CYCLE)
+        assert parts == approx(figures[f"{line}_fj"])
+
+
+@pytest.mark.parametrize("offset, window", [(-0.2 * NS, "sense"), (0.1 * NS, "strobe"), (0.5 * NS, "after"),
+                                            (-1.5 * NS, "before")])
+def test_energy_breakdown_places_a_pulse(run_dir, capsys, offset, window):
+    # a 0.1 ns pulse of 50 uA at a known place around the cycle-1 strobe
+    start = TCLK + FALL + offset
+    traces = energy_traces(VDD)
+    traces["i(vvddx)"] = level(0.0, [(start, -50 * UA), (start + 0.1 * NS, 0.0)])
+    write_wrdata(run_dir / "energy.txt", 2 * TCLK, traces, step=10e-12)
+    code, figures, err = run("energy", capsys)
+    assert code == 0, err
+    for name in post.PHASES_OF_CYCLE:
+        expected = VDD * 50 * UA * 0.1 * NS * FEMTO if name == window else 0.0
+        assert figures[f"miss_{name}_fj"] == approx(expected, absolute=1e-3)
+
+
+def test_energy_breakdown_rejects_long_strobe_window(run_dir, monkeypatch):
+    monkeypatch.setattr(post, "STROBE_WINDOW", TCLK)
+    data = sample(2 * TCLK, energy_traces(VDD))
+    with pytest.raises(MeasureError):
+        post.phase_energies(data, "i(vvddx)", 1, TIMING, VDD)
 
 
 @pytest.mark.parametrize("match_right, miss_right, node", [
@@ -485,6 +525,134 @@ def test_search_delays_need_cycle_one_edge():
     data["v(xdut.sl15)"] = np.where(data["time"] < 2 * NS, data["v(xdut.sl15)"], VDD)
     with pytest.raises(MeasureError):
         bare_search().delays(data)
+
+
+# Phase load
+
+def phase_edges(vdd, delay=0.0):
+    """SE phases of two cycles with 0.1 ns edges, rst_l rising 0.2 ns after the strobe."""
+    phases = {}
+    for name, high_in_sense, late in (("se_l", True, 0.0), ("seb_l", False, 0.0), ("rst_l", False, 0.2 * NS)):
+        changes = []
+        for cycle in range(2):
+            base = cycle * TCLK + delay
+            first, second = (1, 0) if high_in_sense else (0, 1)
+            changes += [(base + RISE, first), (base + FALL + late, second)]
+        knots = [(0.0, 0.0 if high_in_sense else vdd)]
+        for time, value in changes:
+            knots += [(time - 0.05 * NS, knots[-1][1]), (time + 0.05 * NS, value * vdd)]
+        phases[name] = knots
+    return phases
+
+
+def charge_pulse(edge, charge):
+    """Current of a source that delivers a charge in the 40 ps after an edge's midpoint."""
+    return level(0.0, [(edge, -charge / (40e-12)), (edge + 40e-12, 0.0)])
+
+
+def phase_load_traces(vdd, loads_m, loads_x):
+    phases = phase_edges(vdd)
+    edges = {"se_l": TCLK + RISE, "seb_l": TCLK + FALL, "rst_l": TCLK + FALL + 0.2 * NS}
+    traces = {"v(matchm)": output(vdd, 0, 1), "v(matchx)": output(vdd, 1, 0)}
+    for name, knots in phases.items():
+        traces[f"v(xm.{name})"] = knots
+        traces[f"i(v{name}m)"] = charge_pulse(edges[name], loads_m[name] * vdd)
+        traces[f"i(v{name}x)"] = charge_pulse(edges[name], loads_x[name] * vdd)
+    return traces
+
+
+@pytest.mark.parametrize("vdd", [1.08, 1.32])
+def test_phase_load_known_values(run_dir, capsys, monkeypatch, vdd):
+    monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
+    loads_m = {"se_l": 0.8e-15, "seb_l": 2.0e-15, "rst_l": 0.5e-15}
+    loads_x = {"se_l": 0.6e-15, "seb_l": 3.0e-15, "rst_l": 0.4e-15}
+    write_wrdata(run_dir / "phase_load.txt", 2 * TCLK, phase_load_traces(vdd, loads_m, loads_x), step=10e-12)
+    code, figures, err = run("phase_load", capsys)
+    assert code == 0, err
+    for name in post.PHASES:
+        assert figures[f"{name}_match_ff"] == approx(loads_m[name] * FEMTO)
+        assert figures[f"{name}_miss_ff"] == approx(loads_x[name] * FEMTO)
+        assert figures[f"{name}_ff"] == approx(max(loads_m[name], loads_x[name]) * FEMTO)
+
+
+def test_phase_load_skips_cycle_zero(run_dir, capsys):
+    # a charge on the cycle-0 edge only must not count
+    loads = {"se_l": 1e-15, "seb_l": 1e-15, "rst_l": 1e-15}
+    traces = phase_load_traces(VDD, loads, loads)
+    traces["i(vse_lm)"] = level(0.0, [(RISE, -1e-15 * VDD / 40e-12), (RISE + 40e-12, 0.0)])
+    write_wrdata(run_dir / "phase_load.txt", 2 * TCLK, traces, step=10e-12)
+    code, figures, err = run("phase_load", capsys)
+    assert code == 0, err
+    assert figures["se_l_match_ff"] == approx(0.0, absolute=1e-4)
+    assert figures["se_l_ff"] == approx(1.0)
+
+
+def test_phase_load_fails_on_wrong_decision(run_dir, capsys):
+    loads = {"se_l": 1e-15, "seb_l": 1e-15, "rst_l": 1e-15}
+    traces = phase_load_traces(VDD, loads, loads)
+    traces["v(matchm)"] = output(VDD, 0, 0)
+    write_wrdata(run_dir / "phase_load.txt", 2 * TCLK, traces, step=10e-12)
+    code, _, err = run("phase_load", capsys)
+    assert code == 1
+    assert "v(matchm)" in err
+
+
+# Latch hold
+
+def latch_hold_traces(vdd, droop=0.0, rise=0.0, stop=2 * TCLK + 1.1e-6):
+    phases = phase_edges(vdd)
+    traces = {f"v(xdut.{name})": knots for name, knots in phases.items()}
+    hold = 2 * TCLK + 0.5e-6
+    traces["v(matchm)"] = level(0.0, [(TCLK + LATCH, vdd), (hold, vdd - droop)])
+    traces["v(matchx)"] = level(vdd, [(TCLK + LATCH, 0.0), (hold, rise)])
+    traces["v(se)"] = [(0.0, 0.0)]
+    return traces, stop
+
+
+def test_latch_hold_known_values(run_dir, capsys):
+    traces, stop = latch_hold_traces(VDD, droop=0.05, rise=0.02)
+    write_wrdata(run_dir / "latch_hold.txt", stop, traces, step=1e-9)
+    code, figures, err = run("latch_hold", capsys)
+    assert code == 0, err
+
+    # 0.1 ns linear edges read 80 ps from 10 to 90 %, and rst_l rises 0.2 ns after seb_l
+    for name in post.PHASES:
+        assert figures[f"{name}_rise_ps"] == approx(80.0)
+        assert figures[f"{name}_fall_ps"] == approx(80.0)
+    assert figures["reset_gap_ps"] == approx(200.0)
+    assert figures["reset_after_close_ps"] == approx(200.0 - 80.0)
+    assert figures["match_droop_mv"] == approx(50.0)
+    assert figures["miss_rise_mv"] == approx(20.0)
+    assert figures["worst_droop_mv"] == approx(50.0)
+    assert figures["hold_failures"] == 0
+
+
+@pytest.mark.parametrize("droop, rise, failures", [(0.2, 0.0, 1), (0.0, 0.2, 1), (0.2, 0.3, 2), (0.1, 0.1, 0)])
+def test_latch_hold_counts_lost_outputs(run_dir, capsys, droop, rise, failures):
+    traces, stop = latch_hold_traces(VDD, droop=droop, rise=rise)
+    write_wrdata(run_dir / "latch_hold.txt", stop, traces, step=1e-9)
+    code, figures, err = run("latch_hold", capsys)
+    assert code == 0, err
+    assert figures["hold_failures"] == failures
+    assert figures["worst_droop_mv"] == approx(max(droop, rise) * 1e3)
+
+
+def test_latch_hold_counts_wrong_latched_decision(run_dir, capsys):
+    # a match that never latched reads as a full droop
+    traces, stop = latch_hold_traces(VDD)
+    traces["v(matchm)"] = [(0.0, 0.0)]
+    write_wrdata(run_dir / "latch_hold.txt", stop, traces, step=1e-9)
+    code, figures, err = run("latch_hold", capsys)
+    assert code == 0, err
+    assert figures["hold_failures"] == 1
+
+
+def test_latch_hold_fails_on_short_hold(run_dir, capsys):
+    traces, _ = latch_hold_traces(VDD)
+    write_wrdata(run_dir / "latch_hold.txt", 2 * TCLK + 0.5e-6, traces, step=1e-9)
+    code, _, err = run("latch_hold", capsys)
+    assert code == 1
+    assert "hold lasts" in err
 
 
 # Common failures

@@ -114,6 +114,22 @@ def macro():
     report("wrong_bits", wrong_cells + wrong_match)
 
 
+# The strobe window runs from the SE falling edge past the late reset phase and the latch's settling.
+STROBE_WINDOW = 0.3e-9
+PHASES_OF_CYCLE = ("before", "sense", "strobe", "after")
+
+
+def phase_energies(data, current, cycle, timing, vdd):
+    """Energy of one supply in each part of a search cycle: before SE, SE high, strobe, after."""
+    start = cycle * timing["tclk"]
+    edges = [start, start + timing["tse_rise"], start + timing["tse_fall"],
+             start + timing["tse_fall"] + STROBE_WINDOW, start + timing["tclk"]]
+    if edges[3] >= edges[4]:
+        raise MeasureError("the strobe window runs past the end of the cycle")
+    return {name: measure.supply_energy(data["time"], data[current], vdd, edges[index], edges[index + 1])
+            for index, name in enumerate(PHASES_OF_CYCLE)}
+
+
 def energy():
     timing, vdd = read_timing(), supply()
     data = load("energy.txt")
@@ -123,6 +139,14 @@ def energy():
     miss = search_cycle_energy(data, "i(vvddx)", 1, timing, vdd)
     bias = search_cycle_energy(data, "i(vvddb)", 1, timing, vdd)
     se = search_cycle_energy(data, "i(vvddse)", 1, timing, vdd)
+
+    # split each line's cycle at the SE edges and the end of the strobe window
+    for line, current in (("miss", "i(vvddx)"), ("match", "i(vvddm)")):
+        for name, value in phase_energies(data, current, 1, timing, vdd).items():
+            report(f"{line}_{name}_fj", value * FEMTO)
+    report("se_driver_per_line_fj", se / 16 * FEMTO)
+    report("bias_per_line_fj", bias / 16 * FEMTO)
+
     report("match_fj", match * FEMTO)
     report("miss_fj", miss * FEMTO)
     report("bias_fj", bias * FEMTO)
@@ -205,6 +229,77 @@ def hold():
     report("false_matches", flipped + latched)
 
 
+PHASES = ("se_l", "seb_l", "rst_l")
+
+# An output that leaves 10 % of the supply from its rail during the hold counts as lost.
+HOLD_TIME = 1e-6
+HOLD_BAND = 0.1
+
+
+def edge_charge(data, node, current, edge, after, vdd, before=0.1e-9, settle=0.3e-9):
+    """Charge that a source delivers over the first edge of its net after a time."""
+    time = data["time"]
+    middle = measure.crossing(time, data[node], 0.5 * vdd, edge, after=after)
+    return measure.supply_energy(time, data[current], 1.0, middle - before, middle + settle)
+
+
+def phase_load():
+    tclk, vdd = read_timing()["tclk"], supply()
+    data = load("phase_load.txt")
+    check_decisions(data, [("v(matchm)", 2 * tclk - 0.1e-9, 1), ("v(matchx)", 2 * tclk - 0.1e-9, 0)], vdd)
+
+    # take each phase's rising-edge charge in both rows and keep the larger
+    for phase in PHASES:
+        loads = [edge_charge(data, f"v(xm.{phase})", f"i(v{phase}{row})", "rise", tclk, vdd) / vdd for row in "mx"]
+        report(f"{phase}_match_ff", loads[0] * FEMTO)
+        report(f"{phase}_miss_ff", loads[1] * FEMTO)
+        report(f"{phase}_ff", max(loads) * FEMTO)
+
+
+def latch_hold():
+    timing, vdd = read_timing(), supply()
+    data = load("latch_hold.txt")
+    time = data["time"]
+    tclk, fall = timing["tclk"], timing["tse_fall"]
+
+    # time the cycle-1 phase edges at the strobe
+    strobe = tclk + fall - 0.2e-9
+    seb_rise = measure.crossing(time, data["v(xdut.seb_l)"], 0.5 * vdd, "rise", after=strobe)
+    rst_rise = measure.crossing(time, data["v(xdut.rst_l)"], 0.5 * vdd, "rise", after=strobe)
+    se_closed = measure.crossing(time, data["v(xdut.se_l)"], 0.1 * vdd, "fall", after=strobe)
+    rst_start = measure.crossing(time, data["v(xdut.rst_l)"], 0.1 * vdd, "rise", after=strobe)
+    report("reset_gap_ps", (rst_rise - seb_rise) * 1e12)
+    report("reset_after_close_ps", (rst_start - se_closed) * 1e12)
+    for phase in PHASES:
+        node = data[f"v(xdut.{phase})"]
+        for edge in ("rise", "fall"):
+            report(f"{phase}_{edge}_ps", edge_time(time, node, edge, tclk, vdd) * 1e12)
+
+    # hold both outputs with SE low to the end of the run
+    start = 2 * tclk
+    if time[-1] - start < HOLD_TIME:
+        raise MeasureError(f"the hold lasts {(time[-1] - start) * 1e9:.0f} ns, under {HOLD_TIME * 1e9:.0f} ns")
+    inside = time >= start
+    if inside.sum() < 10:
+        raise MeasureError("hold window holds too few samples")
+    high = data["v(matchm)"][inside]
+    low = data["v(matchx)"][inside]
+    droop = vdd - high.min()
+    rise = low.max()
+    failures = int(droop > HOLD_BAND * vdd) + int(rise > HOLD_BAND * vdd)
+    report("match_droop_mv", droop * 1e3)
+    report("miss_rise_mv", rise * 1e3)
+    report("worst_droop_mv", max(droop, rise) * 1e3)
+    report("hold_failures", failures)
+
+
+def edge_time(time, node, edge, after, vdd):
+    """10 to 90 % transition time of the first edge after a time."""
+    first, last = (0.1, 0.9) if edge == "rise" else (0.9, 0.1)
+    begin = measure.crossing(time, node, first * vdd, edge, after=after)
+    return measure.crossing(time, node, last * vdd, edge, after=begin) - begin
+
+
 def leakage():
     data = load("leakage.txt")
     time = data["time"]
@@ -216,7 +311,8 @@ def leakage():
     report("cell_na", max(readings.values()) * 1e9)
 
 
-BENCHES = {"macro": macro, "energy": energy, "ratio": ratio, "sense": sense, "hold": hold, "leakage": leakage}
+BENCHES = {"macro": macro, "energy": energy, "ratio": ratio, "sense": sense, "hold": hold, "leakage": leakage,
+           "phase_load": phase_load, "latch_hold": latch_hold}
 
 
 def main(argv=None):
