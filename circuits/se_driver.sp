@@ -1,20 +1,17 @@
 * se_driver: sense-enable phases for the array
 .subckt se_driver se se_l seb_l rst_l vdd vss
 
-* input stage
-xpi sen se vdd vdd sg13_lv_pmos w=2.00u l=0.13u     ; about 5 fF on SE
-xni sen se vss vss sg13_lv_nmos w=1.00u l=0.13u
+* seb_l, one stage from SE
+* It leads se_l, so the master's PMOS clock is off before se_l falls and the reference line's
+* precharge can flip d.
+xpb seb_l se vdd vdd sg13_lv_pmos w=5.40u l=0.13u   ; 16 rows of 2.8 fF gates and 0.75 fF wire, 90 ps edges
+xnb seb_l se vss vss sg13_lv_nmos w=2.70u l=0.13u
 
 * se_l, two stages from SE
+xpi sen se vdd vdd sg13_lv_pmos w=1.20u l=0.13u
+xni sen se vss vss sg13_lv_nmos w=0.60u l=0.13u
 xps se_l sen vdd vdd sg13_lv_pmos w=2.20u l=0.13u   ; 16 rows of 0.8 fF gates and 0.75 fF wire, 90 ps edges
 xns se_l sen vss vss sg13_lv_nmos w=1.10u l=0.13u
-
-* seb_l, three stages from SE
-* It lags se_l by one stage, so the latch's master has closed when the load and feedback switch off.
-xpm seb sen vdd vdd sg13_lv_pmos w=1.70u l=0.13u
-xnm seb sen vss vss sg13_lv_nmos w=0.85u l=0.13u
-xpb seb_l seb vdd vdd sg13_lv_pmos w=5.40u l=0.13u  ; 16 rows of 2.8 fF gates and 0.75 fF wire, 90 ps edges
-xnb seb_l seb vss vss sg13_lv_nmos w=2.70u l=0.13u
 
 * delay line for the late phase
 xp1 d1 sen vdd vdd sg13_lv_pmos w=0.30u l=0.13u

@@ -637,6 +637,18 @@ def test_latch_hold_counts_lost_outputs(run_dir, capsys, droop, rise, failures):
     assert figures["worst_droop_mv"] == approx(max(droop, rise) * 1e3)
 
 
+@pytest.mark.parametrize("late", ["v(xdut.se_l)", "v(xdut.seb_l)"])
+def test_latch_hold_closes_on_the_later_phase(run_dir, capsys, late):
+    # delay one phase's strobe edge by 50 ps, which must shorten the margin by 50 ps
+    traces, stop = latch_hold_traces(VDD)
+    traces[late] = [(time + 50e-12 if time > TCLK + FALL - 0.1 * NS and time < TCLK + FALL + 0.1 * NS else time, value)
+                    for time, value in traces[late]]
+    write_wrdata(run_dir / "latch_hold.txt", stop, traces, step=1e-9)
+    code, figures, err = run("latch_hold", capsys)
+    assert code == 0, err
+    assert figures["reset_after_close_ps"] == approx(70.0)
+
+
 def test_latch_hold_counts_wrong_latched_decision(run_dir, capsys):
     # a match that never latched reads as a full droop
     traces, stop = latch_hold_traces(VDD)

@@ -266,10 +266,12 @@ def latch_hold():
     strobe = tclk + fall - 0.2e-9
     seb_rise = measure.crossing(time, data["v(xdut.seb_l)"], 0.5 * vdd, "rise", after=strobe)
     rst_rise = measure.crossing(time, data["v(xdut.rst_l)"], 0.5 * vdd, "rise", after=strobe)
-    se_closed = measure.crossing(time, data["v(xdut.se_l)"], 0.1 * vdd, "fall", after=strobe)
+    # the master is closed once se_l is under 10 % and seb_l over 90 % of the supply
+    closed = max(measure.crossing(time, data["v(xdut.se_l)"], 0.1 * vdd, "fall", after=strobe),
+                 measure.crossing(time, data["v(xdut.seb_l)"], 0.9 * vdd, "rise", after=strobe))
     rst_start = measure.crossing(time, data["v(xdut.rst_l)"], 0.1 * vdd, "rise", after=strobe)
     report("reset_gap_ps", (rst_rise - seb_rise) * 1e12)
-    report("reset_after_close_ps", (rst_start - se_closed) * 1e12)
+    report("reset_after_close_ps", (rst_start - closed) * 1e12)
     for phase in PHASES:
         node = data[f"v(xdut.{phase})"]
         for edge in ("rise", "fall"):
