@@ -1,0 +1,340 @@
+#!/usr/bin/env python3
+"""Critical row layout"""
+
+import argparse
+import pathlib
+
+import gdstk
+
+# MLSA and precharge device widths, um
+MLSA_INPUT_W = 0.90
+MLSA_LOAD_W = 1.50
+MLSA_LOAD_SWITCH_W = 0.15
+MLSA_RESET_W = 0.15
+MLSA_INV_P_W = 0.15
+MLSA_INV_N_W = 0.40
+MLSA_REGEN_W = 0.15
+MLSA_FB_SWITCH_W = 1.00
+MLSA_FB_SOURCE_W = 0.80
+MLSA_CLAMP_W = 0.50
+LATCH_W = 0.15
+LATCH_OUT_P_W = 0.30
+PRE_HOLD_W = 0.15
+PRE_SOURCE_W = 0.25
+PRE_SWITCH_W = 0.30
+
+BITS = 16
+CELL_PITCH = 3.40
+
+LAYER = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0),
+    "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "nwell": (31, 0),
+    "via3": (49, 0), "m4": (50, 0),
+}
+PIN = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2)}
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+class Pen:
+    """Draws rectangles into a cell through a shift and an optional mirror in y."""
+
+    def __init__(self, cell, dx=0.0, dy=0.0, flip=False):
+        self.cell, self.dx, self.dy, self.flip = cell, dx, dy, flip
+
+    def at(self, dx=0.0, dy=0.0, flip=False):
+        return Pen(self.cell, self.dx + dx, self.dy + (-dy if self.flip else dy), self.flip != flip)
+
+    def point(self, x, y):
+        return snap(self.dx + x), snap(self.dy + (-y if self.flip else y))
+
+    def rect(self, layer, x0, y0, x1, y1):
+        ax, ay = self.point(x0, y0)
+        bx, by = self.point(x1, y1)
+        layer, datatype = LAYER[layer]
+        self.cell.add(gdstk.rectangle((min(ax, bx), min(ay, by)), (max(ax, bx), max(ay, by)),
+                                      layer=layer, datatype=datatype))
+
+    def box(self, layer, x, y, width, height):
+        self.rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def label(self, metal, text, x, y, width=0.2, height=0.2):
+        self.box_pin(metal, x, y, width, height)
+        px, py = self.point(x, y)
+        layer, datatype = PIN[metal]
+        self.cell.add(gdstk.Label(text, (px, py), layer=layer, texttype=datatype))
+
+    def box_pin(self, metal, x, y, width, height):
+        ax, ay = self.point(x - width / 2, y - height / 2)
+        bx, by = self.point(x + width / 2, y + height / 2)
+        layer, datatype = PIN[metal]
+        self.cell.add(gdstk.rectangle((min(ax, bx), min(ay, by)), (max(ax, bx), max(ay, by)),
+                                      layer=layer, datatype=datatype))
+
+
+# contacts and vias
+# Every cut gets 0.05 um of metal on two opposite sides (the endcap rules) and the minimum on the others.
+
+def cont(pen, x, y, pad="v", poly=False):
+    pen.box("cont", x, y, 0.16, 0.16)
+    if pad == "v":
+        pen.box("m1", x, y, 0.16, 0.26)
+    elif pad == "h":
+        pen.box("m1", x, y, 0.26, 0.16)
+    if poly:
+        pen.box("poly", x, y, 0.30, 0.30)
+
+
+def via(pen, level, x, y, below=None, above=None):
+    """Via1, Via2 or Via3 at (x, y); below/above give each metal pad as (width, height) or None."""
+    cut = {1: "via1", 2: "via2", 3: "via3"}[level]
+    lower = {1: "m1", 2: "m2", 3: "m3"}[level]
+    upper = {1: "m2", 2: "m3", 3: "m4"}[level]
+    pen.box(cut, x, y, 0.19, 0.19)
+    if below:
+        pen.box(lower, x, y, *below)
+    if above:
+        pen.box(upper, x, y, *above)
+
+
+def poly_to_m2(pen, x, y, m2=(0.20, 0.29)):
+    """Poly contact with Via1 on top."""
+    pen.box("cont", x, y, 0.16, 0.16)
+    pen.box("poly", x, y, 0.30, 0.30)
+    pen.box("m1", x, y, 0.29, 0.32)
+    via(pen, 1, x, y, above=m2)
+
+
+def wire(pen, layer, x0, y0, x1, y1, width):
+    """Straight horizontal or vertical wire, centred on its end points."""
+    half = width / 2
+    if y0 == y1:
+        pen.rect(layer, min(x0, x1), y0 - half, max(x0, x1), y0 + half)
+    else:
+        pen.rect(layer, x0 - half, min(y0, y1), x0 + half, max(y0, y1))
+
+
+def strip(pen, items, bottom, align="bottom"):
+    """Activ of one diffusion strip and its S/D contacts.
+
+    items run left to right as ("c", x) for a contacted terminal and ("g", x, w) for a gate.
+    A gate narrower than a contact region gets a dog-bone, with the wide part 0.07 um from the
+    poly, which is the kit's own rule for small widths. Returns the y of the contact row.
+    """
+    region = max(0.30, max(item[2] for item in items if item[0] == "g"))
+
+    def span(width):
+        if align == "bottom":
+            return bottom, bottom + width
+        middle = bottom + region / 2
+        return middle - width / 2, middle + width / 2
+
+    for index, item in enumerate(items):
+        if item[0] != "g":
+            continue
+        left = items[index - 1][1] if index > 0 else item[1] - 0.25
+        right = items[index + 1][1] if index + 1 < len(items) else item[1] + 0.25
+        y0, y1 = span(item[2])
+        pen.rect("activ", left, y0, right, y1)
+    y0, y1 = span(region)
+    for item in items:
+        if item[0] == "c":
+            pen.rect("activ", item[1] - 0.15, y0, item[1] + 0.15, y1)
+            pen.box("cont", item[1], (y0 + y1) / 2, 0.16, 0.16)
+    return (y0 + y1) / 2
+
+
+def gate(pen, x, length, y0, y1):
+    pen.rect("poly", x - length / 2, y0, x + length / 2, y1)
+
+
+# ternary cell
+# Cell A is drawn in its own frame (vss rail at y = 0, vdd rail above); cell B is the same
+# drawing mirrored about the vdd rail and moved right by one track, so that its bitline
+# contacts get their own tracks.
+
+VDD_Y = 3.08
+VSS_TOP_Y = 2 * VDD_Y
+B_SHIFT = 0.42
+TRACKS = {"bla": -1.27, "blb": -0.85, "sl": -0.43, "slb": 0.83, "blab": 1.27, "blbb": 1.69}
+ML_X = 0.16
+ML_Y = -1.20
+CELL_BOTTOM = -2.25
+CELL_TOP = VSS_TOP_Y + 0.20
+WL_Y = 0.515
+Q_VIA_X = {"a": -0.14, "b": 0.46}
+COMPARE_GATE_Y = -0.50
+
+
+def six_t(pen, q_via_x):
+    """One 6T cell; returns nothing, q is brought to Metal2 at (q_via_x, 1.55)."""
+    n_bottom, p_bottom = 1.00, 2.40
+    xs = {"c0": -1.27, "g1": -0.985, "c1": -0.70, "g2": -0.35, "c2": 0.0, "g3": 0.35,
+          "c3": 0.70, "g4": 0.985, "c4": 1.27}
+
+    # pull-down and access strip
+    n_y = strip(pen, [("c", xs["c0"]), ("g", xs["g1"], 0.20), ("c", xs["c1"]), ("g", xs["g2"], 0.30),
+                      ("c", xs["c2"]), ("g", xs["g3"], 0.30), ("c", xs["c3"]), ("g", xs["g4"], 0.20),
+                      ("c", xs["c4"])], n_bottom)
+
+    # pull-up strip
+    p_y = strip(pen, [("c", xs["c1"]), ("g", xs["g2"], 0.15), ("c", xs["c2"]), ("g", xs["g3"], 0.15),
+                      ("c", xs["c3"])], p_bottom)
+    pen.rect("psd", -1.03, 2.10, 1.03, 2.88)
+
+    # gates
+    y_lo, y_hi = 1.55, 2.00
+    for name in ("g1", "g4"):
+        gate(pen, xs[name], 0.13, WL_Y, n_bottom + 0.20 + 0.18)
+    gate(pen, xs["g2"], 0.13, n_bottom - 0.18, y_hi)
+    gate(pen, xs["g2"], 0.20, y_hi, p_bottom + 0.15 + 0.18)
+    gate(pen, xs["g3"], 0.13, n_bottom - 0.18, y_lo)
+    gate(pen, xs["g3"], 0.20, y_lo, p_bottom + 0.15 + 0.18)
+    cont(pen, xs["g2"], y_hi, "v", poly=True)
+    cont(pen, xs["g3"], y_lo, "v", poly=True)
+
+    # wordline poly, continuous along the row
+    pen.rect("poly", -CELL_PITCH / 2, WL_Y - 0.08, CELL_PITCH / 2, WL_Y + 0.08)
+
+    # storage nodes: straps from the pull-down to the pull-up, jumpers to the opposite gate
+    for x in (xs["c1"], xs["c3"]):
+        pen.rect("m1", x - 0.08, n_y - 0.13, x + 0.08, p_y + 0.13)
+    pen.rect("m1", xs["c1"], y_lo - 0.08, xs["g3"] + 0.08, y_lo + 0.08)
+    pen.rect("m1", xs["g2"] - 0.08, y_hi - 0.08, xs["c3"], y_hi + 0.08)
+    via(pen, 1, q_via_x, y_lo, above=(0.20, 0.29))
+    pen.rect("m1", q_via_x - 0.145, y_lo - 0.105, xs["g3"] + 0.08, y_lo + 0.105)
+
+    # supplies
+    pen.rect("m1", -0.13, 0.0, 0.13, n_y + 0.08)
+    pen.rect("m1", -0.13, p_y - 0.08, 0.13, VDD_Y)
+
+    # bitlines up to their Metal3 tracks
+    for x in (xs["c0"], xs["c4"]):
+        pen.box("m1", x, n_y, 0.21, 0.45)
+        via(pen, 1, x, n_y, above=(0.20, 0.75))
+        via(pen, 2, x, n_y)
+
+    # wordline contact for a metal label
+    cont(pen, -1.60, WL_Y, None, poly=True)
+    pen.box("m1", -1.60, WL_Y, 0.30, 0.32)
+
+
+def rails(pen, x0, x1):
+    """vss rails with their substrate ties, vdd rail with its well tie, NWell."""
+    for y in (0.0, VSS_TOP_Y):
+        pen.rect("activ", x0, y - 0.15, x1, y + 0.15)
+        pen.rect("psd", x0, y - 0.18, x1, y + 0.18)
+        pen.rect("m1", x0, y - 0.15, x1, y + 0.15)
+    pen.rect("activ", x0, VDD_Y - 0.15, x1, VDD_Y + 0.15)
+    pen.rect("m1", x0, VDD_Y - 0.15, x1, VDD_Y + 0.15)
+    pen.rect("nwell", x0, 2.09, x1, VSS_TOP_Y - 2.09)
+
+
+def rail_ends(pen, x0, x1):
+    """NWell and pSD past the ends of the rails' ties."""
+    for x in (x0, x1):
+        side = -1 if x == x0 else 1
+        pen.rect("nwell", x, 2.09, x + side * 0.40, VSS_TOP_Y - 2.09)
+        for y in (0.0, VSS_TOP_Y):
+            pen.rect("psd", x, y - 0.18, x + side * 0.10, y + 0.18)
+
+
+def rail_ties(pen, xs):
+    for x in xs:
+        for y in (0.0, VDD_Y, VSS_TOP_Y):
+            pen.box("cont", x, y, 0.16, 0.16)
+
+
+def compare(pen):
+    """Both compare stacks in one strip with the ML drain shared in the middle."""
+    k0, csa, cda, k2, cdb, csb, k4 = -0.745, -0.455, -0.14, ML_X, 0.46, 0.775, 1.065
+    top = strip(pen, [("c", k0), ("g", csa, 0.22), ("g", cda, 0.22), ("c", k2), ("g", cdb, 0.22),
+                      ("g", csb, 0.22), ("c", k4)], ML_Y - 0.15, align="center")
+    w_top, w_bottom = ML_Y + 0.11, ML_Y - 0.11
+
+    # data gates up to the storage nodes, search gates down to the search lines
+    for x in (cda, cdb):
+        gate(pen, x, 0.13, w_bottom - 0.18, COMPARE_GATE_Y)
+        pen.box("cont", x, COMPARE_GATE_Y, 0.16, 0.16)
+        pen.box("poly", x, COMPARE_GATE_Y, 0.30, 0.30)
+        pen.box("m1", x, COMPARE_GATE_Y, 0.29, 0.32)
+        via(pen, 1, x, COMPARE_GATE_Y, above=(0.20, 0.29))
+    for x, track in ((csa, TRACKS["sl"]), (csb, TRACKS["slb"])):
+        gate(pen, x, 0.13, -1.85, w_top + 0.18)
+        pen.box("poly", track, -1.85, 0.30, 0.30)
+        pen.rect("poly", min(x, track) - 0.065, -1.85 - 0.065, max(x, track) + 0.065, -1.85 + 0.065)
+        pen.box("cont", track, -1.85, 0.16, 0.16)
+        pen.box("m1", track, -1.85, 0.30, 0.32)
+        via(pen, 1, track, -1.85, above=(0.20, 0.75))
+        via(pen, 2, track, -1.85)
+
+    # vss ends up to the rail
+    for x in (k0, k4):
+        pen.rect("m1", x - 0.13, top - 0.08, x + 0.13, 0.0)
+
+    # match line up to Metal4
+    # The Metal2 and Metal3 pads hang down, clear of the data-gate vias above.
+    pen.box("m1", k2, top, 0.21, 0.45)
+    for level, metal in ((1, "m2"), (2, "m3")):
+        via(pen, level, k2, top)
+        pen.rect(metal, k2 - 0.10, top - 0.605, k2 + 0.10, top + 0.145)
+    via(pen, 3, k2, top)
+
+
+def tcam_cell(library):
+    cell = library.new_cell("tcam_cell")
+    pen = Pen(cell)
+    half = CELL_PITCH / 2
+    rails(pen, -half, half)
+    rail_ties(pen, (-1.20, -0.40, 0.40, 1.20))
+    six_t(pen, Q_VIA_X["a"])
+    six_t(pen.at(B_SHIFT, VSS_TOP_Y, flip=True), Q_VIA_X["b"] - B_SHIFT)
+    compare(pen)
+
+    # storage nodes down to the data gates
+    wire(pen, "m2", Q_VIA_X["a"], 1.55, Q_VIA_X["a"], COMPARE_GATE_Y, 0.20)
+    wire(pen, "m2", Q_VIA_X["b"], VSS_TOP_Y - 1.55, Q_VIA_X["b"], COMPARE_GATE_Y, 0.20)
+
+    # column tracks and the match line
+    for x in TRACKS.values():
+        pen.rect("m3", x - 0.10, CELL_BOTTOM, x + 0.10, CELL_TOP)
+    pen.rect("m4", -half, ML_Y - 0.10, half, ML_Y + 0.10)
+    return cell
+
+
+def label_cell(cell):
+    pen = Pen(cell)
+    for name, x in TRACKS.items():
+        pen.label("m3", name, x, CELL_TOP - 0.3)
+    pen.label("m4", "ml", 0.9, ML_Y)
+    pen.label("m1", "vss", 0.8, 0.0)
+    pen.label("m1", "vss", 0.8, VSS_TOP_Y)
+    pen.label("m1", "vdd", 0.8, VDD_Y)
+    pen.label("m1", "wl", -1.60, WL_Y)
+    pen.label("m1", "wl", -1.60 + B_SHIFT, VSS_TOP_Y - WL_Y)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/layout")
+    parser.add_argument("--cell-only", action="store_true", help="write tcam_cell alone, labelled")
+    args = parser.parse_args()
+    out = pathlib.Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = tcam_cell(library)
+    if args.cell_only:
+        label_cell(cell)
+        rail_ends(Pen(cell), -CELL_PITCH / 2, CELL_PITCH / 2)
+        library.write_gds(out / "tcam_cell.gds")
+        print(f"wrote {out / 'tcam_cell.gds'}")
+        return
+
+
+if __name__ == "__main__":
+    main()
