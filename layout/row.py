@@ -234,13 +234,11 @@ def rails(pen, x0, x1):
     pen.rect("nwell", x0, 2.09, x1, VSS_TOP_Y - 2.09)
 
 
-def rail_ends(pen, x0, x1):
-    """NWell and pSD past the ends of the rails' ties."""
-    for x in (x0, x1):
-        side = -1 if x == x0 else 1
-        pen.rect("nwell", x, 2.09, x + side * 0.40, VSS_TOP_Y - 2.09)
-        for y in (0.0, VSS_TOP_Y):
-            pen.rect("psd", x, y - 0.18, x + side * 0.10, y + 0.18)
+def rail_end(pen, x, side):
+    """NWell and pSD past the end of the rails' ties."""
+    pen.rect("nwell", x, 2.09, x + side * 0.40, VSS_TOP_Y - 2.09)
+    for y in (0.0, VSS_TOP_Y):
+        pen.rect("psd", x, y - 0.18, x + side * 0.10, y + 0.18)
 
 
 def rail_ties(pen, xs):
@@ -318,6 +316,275 @@ def label_cell(cell):
     pen.label("m1", "wl", -1.60 + B_SHIFT, VSS_TOP_Y - WL_Y)
 
 
+# sense block: mlsa with its ml_latch, and ml_precharge
+# PMOS strips sit in a row under the vddml rail and NMOS strips in a row over the vss rail,
+# with a channel of Metal3 tracks between them, one track a net. PMOS terminals reach
+# their track on Metal2 and NMOS terminals on Metal4, so the two never cross.
+# Every strip is drawn from its bottom edge, so a wider device only moves the rails.
+
+ROOM = 0.50
+GATE_TO_CONTACT = 0.45
+GATE_PITCH = 0.50
+STRIP_GAP = 0.60
+TRACK_PITCH = 0.42
+SUPPLY = ("vdd", "vss")
+
+
+def p_strips():
+    return [
+        [("c", "vdd"), ("g", "fb", LATCH_W, 0.13), ("j",), ("g", "seb_l", LATCH_W, 0.13), ("c", "m")],
+        [("c", "vdd"), ("g", "m", LATCH_W, 0.13), ("j",), ("g", "se_l", LATCH_W, 0.13), ("c", "s")],
+        [("c", "vdd"), ("g", "match", LATCH_W, 0.13), ("j",), ("g", "seb_l", LATCH_W, 0.13), ("c", "s")],
+        [("c", "vdd"), ("g", "s", LATCH_OUT_P_W, 0.13), ("c", "match")],
+        [("c", "fb"), ("g", "sns", MLSA_INV_P_W, 0.30), ("c", "vdd"), ("g", "fb", MLSA_REGEN_W, 0.13),
+         ("c", "sns")],
+        [("c", "vdd"), ("g", "seb_l", MLSA_FB_SWITCH_W, 0.13), ("j",), ("g", "fb", MLSA_FB_SOURCE_W, 0.13),
+         ("c", "fd")],
+        [("c", "vdd"), ("g", "vbias", PRE_SOURCE_W, 0.25), ("j",), ("g", "seb_l", PRE_SWITCH_W, 0.13),
+         ("c", "ml")],
+        # load PMOS of the onset pair
+        [("c", "vdd"), ("g", "vbias", MLSA_LOAD_W, 0.25), ("j",), ("g", "seb_l", MLSA_LOAD_SWITCH_W, 0.13),
+         ("c", "sns")],
+    ]
+
+
+def n_strips():
+    return [
+        [("c", "m"), ("g", "se_l", LATCH_W, 0.13), ("j",), ("g", "fb", LATCH_W, 0.13), ("c", "vss")],
+        [("c", "s"), ("g", "seb_l", LATCH_W, 0.13), ("j",), ("g", "m", LATCH_W, 0.13), ("c", "vss")],
+        [("c", "s"), ("g", "se_l", LATCH_W, 0.13), ("j",), ("g", "match", LATCH_W, 0.13), ("c", "vss")],
+        [("c", "match"), ("g", "s", LATCH_W, 0.13), ("c", "vss")],
+        [("c", "fb"), ("g", "sns", MLSA_INV_N_W, 0.25), ("c", "vss")],
+        [("c", "sns"), ("g", "rst_l", MLSA_RESET_W, 0.13), ("c", "vss")],
+        [("c", "ml"), ("g", "rst_l", PRE_HOLD_W, 0.13), ("c", "vss")],
+        [("c", "fd"), ("g", "vdd", MLSA_CLAMP_W, 0.13), ("c", "ml")],
+        # common-gate input of the onset pair, under the load PMOS
+        [("c", "sns"), ("g", "vref", MLSA_INPUT_W, 0.25), ("c", "ml")],
+    ]
+
+
+def place(strip_items, x):
+    """x of every item of a strip, and the x after it."""
+    xs = []
+    for index, item in enumerate(strip_items):
+        if index > 0:
+            previous = strip_items[index - 1]
+            if item[0] == "j" or previous[0] == "j":
+                x += GATE_PITCH / 2
+            else:
+                x += GATE_TO_CONTACT
+        xs.append(x)
+    return xs, x + STRIP_GAP
+
+
+def draw_mos_strip(pen, items, xs, gate_y):
+    """Activ, poly and contacts of one strip in a frame where the channel lies below y = 0.
+
+    Returns the terminals as (net, x, y, kind), kind "sd" or "gate", and the top of the
+    Activ; supply terminals are not returned.
+    """
+    widths = [item[2] for item in items if item[0] == "g"]
+    terminals = []
+    top = 0.0
+    for index, item in enumerate(items):
+        x = xs[index]
+        if item[0] == "g":
+            _, net, width, length = item
+            for side in (-1, 1):
+                neighbour = index + side
+                edge = xs[neighbour]
+                if items[neighbour][0] == "j":
+                    other = items[neighbour + side]
+                    if other[2] < width:
+                        edge = x + side * (length / 2 + 0.23)
+                    else:
+                        edge = xs[neighbour + side]
+                pen.rect("activ", min(x, edge), 0.0, max(x, edge), width)
+            stagger = index > 1 and items[index - 1][0] == "j"
+            y_contact = gate_y[1] if stagger else gate_y[0]
+            gate(pen, x, length, y_contact, width + 0.18)
+            cont(pen, x, y_contact, None, poly=True)
+            pen.box("m1", x, y_contact, 0.29, 0.32)
+            terminals.append((net, x, y_contact, "gate"))
+            top = max(top, width)
+        elif item[0] == "c":
+            net = item[1]
+            adjacent = [items[i][2] for i in (index - 1, index + 1) if 0 <= i < len(items) and items[i][0] == "g"]
+            height = max(0.30, max(adjacent))
+            pen.rect("activ", x - 0.15, 0.0, x + 0.15, height)
+            rows = max(1, int((height - 0.30) / 0.34 + 1e-6) + 1)
+            ys = [0.15 + 0.34 * k for k in range(rows)]
+            for y in ys:
+                pen.box("cont", x, y, 0.16, 0.16)
+            pen.rect("m1", x - 0.08, ys[0] - 0.13, x + 0.08, ys[-1] + 0.13)
+            if net in SUPPLY:
+                terminals.append((net, x, None, "supply"))
+            else:
+                pen.rect("m1", x - 0.105, ys[0] - 0.145, x + 0.105, ys[0] + 0.305)
+                terminals.append((net, x, ys[0], "sd"))
+    return terminals, top
+
+
+def sense_block(pen, x_right):
+    """Draws the block with its right edge at x_right and returns the track y of each net."""
+    p_list, n_list = p_strips(), n_strips()
+
+    # columns: the load PMOS gate sits over the input NMOS gate
+    p_xs, x = [], 0.0
+    for items in p_list:
+        xs, x = place(items, x)
+        p_xs.append(xs)
+    n_xs, x = [], 0.0
+    for items in n_list:
+        xs, x = place(items, x)
+        n_xs.append(xs)
+    shift_n = p_xs[-1][1] - n_xs[-1][1]
+    n_xs = [[value + shift_n for value in xs] for xs in n_xs]
+    right = max(p_xs[-1][-1], n_xs[-1][-1]) + 0.15
+    left = min(p_xs[0][0], n_xs[0][0]) - 0.15
+    offset = x_right - right
+    p_xs = [[value + offset for value in xs] for xs in p_xs]
+    n_xs = [[value + offset for value in xs] for xs in n_xs]
+    left += offset
+
+    # rows
+    n_width = max(item[2] for items in n_list for item in items if item[0] == "g")
+    p_width = max(item[2] for items in p_list for item in items if item[0] == "g")
+    n_base = 0.50 + n_width + ROOM
+    nets = sorted({item[1] for items in p_list + n_list for item in items
+                   if item[0] in "cg" and item[1] not in SUPPLY} | {"vdd"})
+    nets.remove("ml")
+    nets.append("ml")
+    track_y = {net: n_base + 1.35 + TRACK_PITCH * k for k, net in enumerate(reversed(nets))}
+    p_base = max(track_y.values()) + 1.20
+    vdd_y = snap(p_base + p_width + ROOM + 0.55)
+
+    n_pen = pen.at(0.0, n_base, flip=True)
+    p_pen = pen.at(0.0, p_base)
+    terminals = []
+    for items, xs in zip(n_list, n_xs):
+        found, _ = draw_mos_strip(n_pen, items, xs, (-0.30, -0.80))
+        terminals += [("n",) + t for t in found]
+    for items, xs in zip(p_list, p_xs):
+        found, _ = draw_mos_strip(p_pen, items, xs, (-0.30, -0.80))
+        terminals += [("p",) + t for t in found]
+
+    # implants and wells
+    pen.rect("psd", left - 0.18, p_base - 0.30, x_right + 0.18, p_base + p_width + 0.30)
+    pen.rect("nwell", left - 0.40, p_base - 0.31, x_right + 0.40, vdd_y + 0.40)
+
+    # supply rails with their ties
+    pen.rect("activ", left - 0.10, vdd_y - 0.15, x_right + 0.10, vdd_y + 0.15)
+    pen.rect("m1", left - 0.80, vdd_y - 0.15, x_right + 0.10, vdd_y + 0.15)
+    pen.rect("activ", left - 0.10, -0.15, x_right, 0.15)
+    pen.rect("psd", left - 0.20, -0.18, x_right, 0.18)
+    pen.rect("m1", left - 0.80, -0.15, x_right, 0.15)
+    x = left + 0.10
+    while x < x_right - 0.10:
+        pen.box("cont", x, vdd_y, 0.16, 0.16)
+        pen.box("cont", x, 0.0, 0.16, 0.16)
+        x += 0.68
+
+    # supply terminals to the rails
+    for side, net, x, y, kind in terminals:
+        if kind != "supply":
+            continue
+        if side == "p":
+            pen.rect("m1", x - 0.08, p_base + 0.02, x + 0.08, vdd_y)
+        else:
+            pen.rect("m1", x - 0.08, 0.0, x + 0.08, n_base - 0.02)
+
+    # the clamp gate takes vddml through its own track
+    x_vdd = left - 0.50
+    via(pen, 1, x_vdd, vdd_y, below=(0.21, 0.29))
+    wire(pen, "m2", x_vdd, vdd_y + 0.145, x_vdd, track_y["vdd"] - 0.145, 0.20)
+    via(pen, 2, x_vdd, track_y["vdd"])
+
+    # terminals to their tracks
+    span = {}
+    for side, net, x, y, kind in terminals:
+        if kind == "supply":
+            continue
+        span.setdefault(net, []).append(x)
+        if side == "p":
+            y_abs = p_base + y
+            via(pen, 1, x, y_abs)
+            # a stub to the nearest track gets the minimum Metal2 area
+            wire(pen, "m2", x, max(y_abs + 0.145, track_y[net] + 0.605), x, track_y[net] - 0.145, 0.20)
+            via(pen, 2, x, track_y[net])
+        else:
+            y_abs = n_base - y
+            via(pen, 1, x, y_abs)
+            via(pen, 2, x, y_abs)
+            via(pen, 3, x, y_abs)
+            pen.rect("m2", x - 0.10, y_abs - 0.605, x + 0.10, y_abs + 0.145)
+            pen.rect("m3", x - 0.10, y_abs - 0.605, x + 0.10, y_abs + 0.145)
+            wire(pen, "m4", x, y_abs - 0.145, x, track_y[net] + 0.145, 0.20)
+            via(pen, 3, x, track_y[net])
+    span["vdd"].append(x_vdd)
+    for net, xs in span.items():
+        x0 = min(xs) - 0.15
+        x1 = max(xs) + 0.15
+        if net not in ("ml", "vdd", "fb", "m", "s", "sns", "fd"):
+            x0 = left - 0.80
+        if net == "ml":
+            x1 = x_right + 0.70
+        pen.rect("m3", x0, track_y[net] - 0.10, x1, track_y[net] + 0.10)
+    return {"left": left - 0.80, "tracks": track_y, "vdd_y": vdd_y, "ml_x": x_right + 0.50}
+
+
+# row
+SENSE_RIGHT = -2.80
+PORTS = ("se_l", "seb_l", "rst_l", "vbias", "vref", "match")
+
+
+def tcam_row(library, cell):
+    top = library.new_cell("tcam_row")
+    for bit in range(BITS):
+        top.add(gdstk.Reference(cell, (bit * CELL_PITCH, 0.0)))
+    pen = Pen(top)
+    left = -CELL_PITCH / 2
+    end = left + BITS * CELL_PITCH
+
+    # far end: rails and wordlines run on, then the two vss rails and the two wordlines are joined
+    x_wl, x_vss, x_stop = end + 0.50, end + 1.10, end + 1.40
+    rails(pen, end, x_stop)
+    rail_end(pen, x_stop, 1)
+    rail_end(pen, left, -1)
+    for y in (WL_Y, VSS_TOP_Y - WL_Y):
+        pen.rect("poly", end, y - 0.08, x_wl, y + 0.08)
+        poly_to_m2(pen, x_wl, y)
+    wire(pen, "m2", x_wl, WL_Y, x_wl, VSS_TOP_Y - WL_Y, 0.20)
+    for y in (0.0, VSS_TOP_Y):
+        via(pen, 1, x_vss, y, above=(0.20, 0.29))
+    wire(pen, "m2", x_vss, 0.0, x_vss, VSS_TOP_Y, 0.20)
+
+    # sense block at the bit-0 end, its vss rail in line with the cells' lower rail
+    block = sense_block(pen, SENSE_RIGHT)
+    pen.rect("activ", SENSE_RIGHT, -0.15, left, 0.15)
+    pen.rect("psd", SENSE_RIGHT, -0.18, left, 0.18)
+    pen.rect("m1", SENSE_RIGHT, -0.15, left, 0.15)
+
+    # match line from the cells to its track
+    ml_track = block["tracks"]["ml"]
+    pen.rect("m4", block["ml_x"] - 0.10, ML_Y - 0.10, left, ML_Y + 0.10)
+    wire(pen, "m4", block["ml_x"], ML_Y - 0.10, block["ml_x"], ml_track + 0.145, 0.20)
+    via(pen, 3, block["ml_x"], ml_track)
+
+    # port labels
+    for bit in range(BITS):
+        for name, x in TRACKS.items():
+            pen.label("m3", f"{name}{bit}", bit * CELL_PITCH + x, CELL_TOP - 0.30)
+    pen.label("m4", "ml", 0.9, ML_Y)
+    pen.label("m1", "vss", 0.8, 0.0)
+    pen.label("m1", "vddc", 0.8, VDD_Y)
+    pen.label("m2", "wl", x_wl, VDD_Y)
+    pen.label("m1", "vddml", block["left"] + 0.20, block["vdd_y"])
+    for name in PORTS:
+        pen.label("m3", name, block["left"] + 0.20, block["tracks"][name])
+    return top
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/layout")
@@ -330,10 +597,14 @@ def main():
     cell = tcam_cell(library)
     if args.cell_only:
         label_cell(cell)
-        rail_ends(Pen(cell), -CELL_PITCH / 2, CELL_PITCH / 2)
+        rail_end(Pen(cell), -CELL_PITCH / 2, -1)
+        rail_end(Pen(cell), CELL_PITCH / 2, 1)
         library.write_gds(out / "tcam_cell.gds")
         print(f"wrote {out / 'tcam_cell.gds'}")
         return
+    tcam_row(library, cell)
+    library.write_gds(out / "tcam_row.gds")
+    print(f"wrote {out / 'tcam_row.gds'}")
 
 
 if __name__ == "__main__":
