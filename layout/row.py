@@ -267,7 +267,8 @@ def compare(pen):
         pen.rect("poly", min(x, track) - 0.065, -1.85 - 0.065, max(x, track) + 0.065, -1.85 + 0.065)
         pen.box("cont", track, -1.85, 0.16, 0.16)
         pen.box("m1", track, -1.85, 0.30, 0.32)
-        via(pen, 1, track, -1.85, above=(0.20, 0.75))
+        via(pen, 1, track, -1.85)
+        pen.rect("m2", track - 0.10, -1.995, track + 0.10, -1.245)
         via(pen, 2, track, -1.85)
 
     # vss ends up to the rail
@@ -275,11 +276,12 @@ def compare(pen):
         pen.rect("m1", x - 0.13, top - 0.08, x + 0.13, 0.0)
 
     # match line up to Metal4
-    # The Metal2 and Metal3 pads hang down, clear of the data-gate vias above.
+    # The Metal2 and Metal3 pads stop short of the data-gate vias above, and the search-line
+    # pads hang below them, to keep the ML's coupling to the search lines small.
     pen.box("m1", k2, top, 0.21, 0.45)
     for level, metal in ((1, "m2"), (2, "m3")):
         via(pen, level, k2, top)
-        pen.rect(metal, k2 - 0.10, top - 0.605, k2 + 0.10, top + 0.145)
+        pen.rect(metal, k2 - 0.10, top - 0.405, k2 + 0.10, top + 0.345)
     via(pen, 3, k2, top)
 
 
@@ -455,7 +457,8 @@ def sense_block(pen, x_right):
                    if item[0] in "cg" and item[1] not in SUPPLY} | {"vdd"})
     nets.remove("ml")
     nets.append("ml")
-    track_y = {net: n_base + 1.35 + TRACK_PITCH * k for k, net in enumerate(reversed(nets))}
+    # The ML track keeps an empty slot above it, away from vref and the clocks.
+    track_y = {net: n_base + 1.35 + TRACK_PITCH * (k + 1 if k else 0) for k, net in enumerate(reversed(nets))}
     p_base = max(track_y.values()) + 1.20
     vdd_y = snap(p_base + p_width + ROOM + 0.55)
 
