@@ -4,9 +4,9 @@ PYTHON ?= python3
 CONFIG := signoff/violetmatchline.toml
 TYPICAL := build/typical
 
-.PHONY: all setup levels stimulus tables test signoff check typical clean
+.PHONY: all setup levels stimulus layout tables test signoff check typical clean
 
-all: levels stimulus
+all: levels stimulus layout
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -16,6 +16,9 @@ levels:
 
 stimulus:
 	$(PYTHON) scripts/gen_stimulus.py
+
+layout:
+	$(PYTHON) layout/row.py --out build/layout
 
 tables:
 	$(PYTHON) scripts/sweep_tables.py --out build/tables

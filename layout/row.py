@@ -163,7 +163,8 @@ B_SHIFT = 0.42
 TRACKS = {"bla": -1.27, "blb": -0.85, "sl": -0.43, "slb": 0.83, "blab": 1.27, "blbb": 1.69}
 ML_X = 0.16
 ML_Y = -1.20
-CELL_BOTTOM = -2.25
+ML_LINE_Y = -2.40
+CELL_BOTTOM = -2.60
 CELL_TOP = VSS_TOP_Y + 0.20
 WL_Y = 0.515
 Q_VIA_X = {"a": -0.14, "b": 0.46}
@@ -276,13 +277,10 @@ def compare(pen):
         pen.rect("m1", x - 0.13, top - 0.08, x + 0.13, 0.0)
 
     # match line up to Metal4
-    # The Metal2 and Metal3 pads stop short of the data-gate vias above, and the search-line
-    # pads hang below them, to keep the ML's coupling to the search lines small.
-    pen.box("m1", k2, top, 0.21, 0.45)
-    for level, metal in ((1, "m2"), (2, "m3")):
-        via(pen, level, k2, top)
-        pen.rect(metal, k2 - 0.10, top - 0.405, k2 + 0.10, top + 0.345)
-    via(pen, 3, k2, top)
+    # match line down to its Metal1 line under the cell
+    # The ML stays on Metal1 with no via stack, because a stack's landing pads sit beside the
+    # search-line tracks and coupled about 0.1 fF per cell to each of them.
+    pen.rect("m1", k2 - 0.08, ML_LINE_Y, k2 + 0.08, top + 0.13)
 
 
 def tcam_cell(library):
@@ -302,7 +300,7 @@ def tcam_cell(library):
     # column tracks and the match line
     for x in TRACKS.values():
         pen.rect("m3", x - 0.10, CELL_BOTTOM, x + 0.10, CELL_TOP)
-    pen.rect("m4", -half, ML_Y - 0.10, half, ML_Y + 0.10)
+    pen.rect("m1", -half, ML_LINE_Y - 0.08, half, ML_LINE_Y + 0.08)
     return cell
 
 
@@ -310,7 +308,7 @@ def label_cell(cell):
     pen = Pen(cell)
     for name, x in TRACKS.items():
         pen.label("m3", name, x, CELL_TOP - 0.3)
-    pen.label("m4", "ml", 0.9, ML_Y)
+    pen.label("m1", "ml", 0.9, ML_LINE_Y, height=0.16)
     pen.label("m1", "vss", 0.8, 0.0)
     pen.label("m1", "vss", 0.8, VSS_TOP_Y)
     pen.label("m1", "vdd", 0.8, VDD_Y)
@@ -562,29 +560,33 @@ def tcam_row(library, cell):
         via(pen, 1, x_vss, y, above=(0.20, 0.29))
     wire(pen, "m2", x_vss, 0.0, x_vss, VSS_TOP_Y, 0.20)
 
-    # sense block at the bit-0 end, its vss rail in line with the cells' lower rail
-    block = sense_block(pen, SENSE_RIGHT)
+    # sense block at the bit-0 end, hung below its vss rail, which is in line with the cells' lower rail
+    # Hanging it below puts the ML track next to the cells' ML line.
+    block_pen = pen.at(0.0, 0.0, flip=True)
+    block = sense_block(block_pen, SENSE_RIGHT)
     pen.rect("activ", SENSE_RIGHT, -0.15, left, 0.15)
     pen.rect("psd", SENSE_RIGHT, -0.18, left, 0.18)
     pen.rect("m1", SENSE_RIGHT, -0.15, left, 0.15)
 
     # match line from the cells to its track
-    ml_track = block["tracks"]["ml"]
-    pen.rect("m4", block["ml_x"] - 0.10, ML_Y - 0.10, left, ML_Y + 0.10)
-    wire(pen, "m4", block["ml_x"], ML_Y - 0.10, block["ml_x"], ml_track + 0.145, 0.20)
-    via(pen, 3, block["ml_x"], ml_track)
+    ml_track, ml_x = -block["tracks"]["ml"], block["ml_x"]
+    pen.rect("m1", ml_x - 0.08, ML_LINE_Y - 0.08, left, ML_LINE_Y + 0.08)
+    pen.rect("m1", ml_x - 0.105, ml_track - 0.145, ml_x + 0.105, ML_LINE_Y + 0.08)
+    via(pen, 1, ml_x, ml_track)
+    pen.rect("m2", ml_x - 0.10, ml_track - 0.145, ml_x + 0.10, ml_track + 0.605)
+    via(pen, 2, ml_x, ml_track)
 
     # port labels
     for bit in range(BITS):
         for name, x in TRACKS.items():
             pen.label("m3", f"{name}{bit}", bit * CELL_PITCH + x, CELL_TOP - 0.30)
-    pen.label("m4", "ml", 0.9, ML_Y)
+    pen.label("m1", "ml", 0.9, ML_LINE_Y, height=0.16)
     pen.label("m1", "vss", 0.8, 0.0)
     pen.label("m1", "vddc", 0.8, VDD_Y)
     pen.label("m2", "wl", x_wl, VDD_Y)
-    pen.label("m1", "vddml", block["left"] + 0.20, block["vdd_y"])
+    block_pen.label("m1", "vddml", block["left"] + 0.20, block["vdd_y"])
     for name in PORTS:
-        pen.label("m3", name, block["left"] + 0.20, block["tracks"][name])
+        block_pen.label("m3", name, block["left"] + 0.20, block["tracks"][name])
     return top
 
 

@@ -204,6 +204,32 @@ def slice_netlist(name, cell, rows, biased=True):
     return "\n".join(lines)
 
 
+def row_bench():
+    """The drawn row with its drivers and bias, the 15 absent rows lumped on the shared wires."""
+    ports = (f"se we vddml vddb vddse vdds vddw vddc vss {bus('kp')} {bus('kn')} {bus('da')} {bus('db')} "
+             "wlin match")
+    lines = [wrap(f".subckt row_bench {ports}")]
+    lines.append("xbias vbias vref vddb vss ml_bias")
+    lines.append(cap("vbias", "vbias", (ROWS - 1) * ROW_VBIAS_LOAD))
+    lines.append(cap("vref", "vref", (ROWS - 1) * ROW_VREF_LOAD))
+    se_phases(lines, 1)
+    sl_drivers(lines)
+    for bit in range(BITS):
+        lines.append(f"xbda{bit} da{bit} we bla{bit} blab{bit} vddw vss bl_driver")
+        lines.append(f"xbdb{bit} db{bit} we blb{bit} blbb{bit} vddw vss bl_driver")
+    lines.append("xwd wlin wl vddw vss wl_driver")
+    lines.append(wrap(f"xrow wl {PHASES} vbias vref ml match vddml vddc vss {column_ports()} tcam_row"))
+
+    # the drawn row carries its own share of the column wires
+    for bit in range(BITS):
+        for net in ("sl", "slb"):
+            lines.append(cap(f"{net}{bit}", f"{net}{bit}", (ROWS - 1) * (COLUMN_WIRE + CELL_SL_LOAD)))
+        for net in ("bla", "blab", "blb", "blbb"):
+            lines.append(cap(f"{net}{bit}", f"{net}{bit}", (ROWS - 1) * (COLUMN_WIRE + CELL_BL_LOAD)))
+    lines.append(".ends row_bench")
+    return "\n".join(lines)
+
+
 TWO_ROWS = [("m", "vddm", "matchm"), ("x", "vddx", "matchx")]
 
 
@@ -220,6 +246,7 @@ def main():
         "search_slice.sp": [slice_netlist("search_slice", "ml_row", TWO_ROWS)],
         "ref_slice.sp": [slice_netlist("ref_slice", "ref_row", TWO_ROWS, biased=False)],
         "sense_slice.sp": [slice_netlist("sense_slice", "ml_row", [("", "vddml", "match")])],
+        "row_bench.sp": [row_bench()],
     }
     for name, parts in blocks.items():
         print(f"writing {out / name}")

@@ -151,13 +151,31 @@ def ratio():
     return emit(waves, ics)
 
 
+def row_search():
+    """One write of the stored row through its drivers, then the searches of the one-row benches."""
+    data = [Wave(f"d{side}{bit}", 0) for bit in range(pattern.BITS) for side in "ab"]
+    for bit in range(pattern.BITS):
+        qa, qb = pattern.cell_state(pattern.bit_of(pattern.ROW0, bit))
+        data[2 * bit].set("0", qa)
+        data[2 * bit + 1].set("0", qb)
+    enable = Wave("we", 1)
+    enable.set("twrite", 0)
+    line = Wave("wlin", 0)
+    line.set("twl_rise", 1)
+    line.set("twl_fall", 0)
+    keys = pattern.sense_keys()
+    waves = data + [enable, line] + key_waves(keys, "twrite") + [se_wave(len(keys), "twrite")]
+    return emit(waves, bias_nodeset())
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="benches/stimulus")
     args = parser.parse_args()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    for name, build in (("macro", macro), ("search", search), ("sense", sense), ("hold", hold), ("ratio", ratio)):
+    for name, build in (("macro", macro), ("search", search), ("sense", sense), ("hold", hold), ("ratio", ratio),
+                        ("row_search", row_search)):
         print(f"writing {out / name}.inc")
         (out / f"{name}.inc").write_text(build())
 

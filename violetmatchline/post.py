@@ -216,7 +216,46 @@ def leakage():
     report("cell_na", max(readings.values()) * 1e9)
 
 
-BENCHES = {"macro": macro, "energy": energy, "ratio": ratio, "sense": sense, "hold": hold, "leakage": leakage}
+def row_search():
+    timing, vdd = read_timing(), supply()
+    data = load("row_search.txt")
+    tclk, start = timing["tclk"], timing["twrite"]
+    time, sl, match = data["time"], data["v(xdut.sl15)"], data["v(match)"]
+
+    # count wrong latched decisions, match in cycle 1 and one-bit miss in cycle 2
+    wrong = 0
+    for cycle, expected in ((1, 1), (2, 0)):
+        sample = start + (cycle + 1) * tclk - 0.1e-9
+        try:
+            got = decision(data, "v(match)", sample, vdd)
+        except MeasureError as error:
+            got = None
+            print(f"cycle {cycle}: {error}")
+        if got != expected:
+            wrong += 1
+            print(f"cycle {cycle}: match reads {got}, expected {expected}")
+    report("wrong_decisions", wrong)
+    if wrong:
+        print("a decision is wrong at the operating strobe, so no delay is given")
+        return
+
+    # delay from the 50% point of the bit-15 search-line edge at its driver to the MATCH edge
+    delays = {}
+    for cycle, name, edge in ((1, "match", "rise"), (2, "miss", "fall")):
+        begin = start + cycle * tclk
+        rising = value_at(time, sl, begin + 0.5 * tclk) > value_at(time, sl, begin - 0.1e-9)
+        sl_time = measure.crossing(time, sl, vdd / 2, "rise" if rising else "fall",
+                                   after=begin - 0.1e-9, before=begin + 0.5 * tclk)
+        out_time = measure.crossing(time, match, vdd / 2, edge, after=sl_time, before=begin + tclk)
+        delays[name] = out_time - sl_time
+        report(f"{name}_delay_ns", delays[name] * 1e9)
+    report("miss_level_mv", value_at(time, data["v(xdut.ml)"], start + 2 * tclk + timing["tse_fall"]) * 1e3)
+    _, worst = measure.worst_delay(delays)
+    report("operating_delay_ns", worst * 1e9)
+
+
+BENCHES = {"macro": macro, "energy": energy, "ratio": ratio, "sense": sense, "hold": hold, "leakage": leakage,
+           "row_search": row_search}
 
 
 def main(argv=None):
