@@ -340,11 +340,11 @@ def p_strips():
          ("c", "sns")],
         [("c", "vdd"), ("g", "seb_l", MLSA_FB_SWITCH_W, 0.13), ("j",), ("g", "fb", MLSA_FB_SOURCE_W, 0.13),
          ("c", "fd")],
-        [("c", "vdd"), ("g", "vbias", PRE_SOURCE_W, 0.25), ("j",), ("g", "seb_l", PRE_SWITCH_W, 0.13),
-         ("c", "ml")],
         # load PMOS of the onset pair
         [("c", "vdd"), ("g", "vbias", MLSA_LOAD_W, 0.25), ("j",), ("g", "seb_l", MLSA_LOAD_SWITCH_W, 0.13),
          ("c", "sns")],
+        [("c", "vdd"), ("g", "vbias", PRE_SOURCE_W, 0.25), ("j",), ("g", "seb_l", PRE_SWITCH_W, 0.13),
+         ("c", "ml")],
     ]
 
 
@@ -356,10 +356,11 @@ def n_strips():
         [("c", "match"), ("g", "s", LATCH_W, 0.13), ("c", "vss")],
         [("c", "fb"), ("g", "sns", MLSA_INV_N_W, 0.25), ("c", "vss")],
         [("c", "sns"), ("g", "rst_l", MLSA_RESET_W, 0.13), ("c", "vss")],
-        [("c", "ml"), ("g", "rst_l", PRE_HOLD_W, 0.13), ("c", "vss")],
-        [("c", "fd"), ("g", "vdd", MLSA_CLAMP_W, 0.13), ("c", "ml")],
-        # common-gate input of the onset pair, under the load PMOS
-        [("c", "sns"), ("g", "vref", MLSA_INPUT_W, 0.25), ("c", "ml")],
+        [("c", "vss"), ("g", "rst_l", PRE_HOLD_W, 0.13), ("c", "ml")],
+        # clamp and the common-gate input of the onset pair, which sits under the load PMOS,
+        # share one ML drain
+        [("c", "fd"), ("g", "vdd", MLSA_CLAMP_W, 0.13), ("c", "ml"), ("g", "vref", MLSA_INPUT_W, 0.25),
+         ("c", "sns")],
     ]
 
 
@@ -438,9 +439,9 @@ def sense_block(pen, x_right):
     for items in n_list:
         xs, x = place(items, x)
         n_xs.append(xs)
-    shift_n = p_xs[-1][1] - n_xs[-1][1]
+    shift_n = p_xs[-2][1] - n_xs[-1][3]
     n_xs = [[value + shift_n for value in xs] for xs in n_xs]
-    right = max(p_xs[-1][-1], n_xs[-1][-1]) + 0.15
+    right = max(p_xs[-1][-1] + 0.45, n_xs[-1][-1]) + 0.15
     left = min(p_xs[0][0], n_xs[0][0]) - 0.15
     offset = x_right - right
     p_xs = [[value + offset for value in xs] for xs in p_xs]
@@ -509,6 +510,12 @@ def sense_block(pen, x_right):
         span.setdefault(net, []).append(x)
         if side == "p":
             y_abs = p_base + y
+            if net == "ml":
+                # Step the ML one column clear of the switch's own seb_l gate before it crosses
+                # the channel, which halves their coupling.
+                pen.rect("m1", x - 0.105, y_abs - 0.145, x + 0.555, y_abs + 0.145)
+                x += 0.45
+                span.setdefault(net, []).append(x)
             via(pen, 1, x, y_abs)
             # a stub to the nearest track gets the minimum Metal2 area
             wire(pen, "m2", x, max(y_abs + 0.145, track_y[net] + 0.605), x, track_y[net] - 0.145, 0.20)
@@ -530,6 +537,7 @@ def sense_block(pen, x_right):
             x0 = left - 0.80
         if net == "ml":
             x1 = x_right + 0.70
+        x1 = max(x1, x0 + 0.75)
         pen.rect("m3", x0, track_y[net] - 0.10, x1, track_y[net] + 0.10)
     return {"left": left - 0.80, "tracks": track_y, "vdd_y": vdd_y, "ml_x": x_right + 0.50}
 
