@@ -323,6 +323,7 @@ def label_cell(cell):
 # Every strip is drawn from its bottom edge, so a wider device only moves the rails.
 
 ROOM = 0.50
+PORTS = ("se_l", "seb_l", "rst_l", "vbias", "vref", "match")
 GATE_TO_CONTACT = 0.45
 GATE_PITCH = 0.50
 STRIP_GAP = 0.60
@@ -331,18 +332,19 @@ SUPPLY = ("vdd", "vss")
 
 
 def p_strips():
+    # output latch, then the feedback, then the load and the precharge source at the ML end
     return [
-        [("c", "vdd"), ("g", "fb", LATCH_W, 0.13), ("j",), ("g", "seb_l", LATCH_W, 0.13), ("c", "m")],
-        [("c", "vdd"), ("g", "m", LATCH_W, 0.13), ("j",), ("g", "se_l", LATCH_W, 0.13), ("c", "s")],
-        [("c", "vdd"), ("g", "match", LATCH_W, 0.13), ("j",), ("g", "seb_l", LATCH_W, 0.13), ("c", "s")],
-        [("c", "vdd"), ("g", "s", LATCH_OUT_P_W, 0.13), ("c", "match")],
+        [("c", "match"), ("g", "s", LATCH_OUT_P_W, 0.13), ("c", "vdd")],
+        [("c", "s"), ("g", "seb_l", LATCH_W, 0.13), ("j",), ("g", "match", LATCH_W, 0.13), ("c", "vdd")],
+        [("c", "s"), ("g", "se_l", LATCH_W, 0.13), ("j",), ("g", "m", LATCH_W, 0.13), ("c", "vdd")],
+        [("c", "m"), ("g", "seb_l", LATCH_W, 0.13), ("j",), ("g", "fb", LATCH_W, 0.13), ("c", "vdd")],
+        [("c", "fd"), ("g", "fb", MLSA_FB_SOURCE_W, 0.13), ("j",), ("g", "seb_l", MLSA_FB_SWITCH_W, 0.13),
+         ("c", "vdd")],
         [("c", "fb"), ("g", "sns", MLSA_INV_P_W, 0.30), ("c", "vdd"), ("g", "fb", MLSA_REGEN_W, 0.13),
          ("c", "sns")],
-        [("c", "vdd"), ("g", "seb_l", MLSA_FB_SWITCH_W, 0.13), ("j",), ("g", "fb", MLSA_FB_SOURCE_W, 0.13),
-         ("c", "fd")],
         # load PMOS of the onset pair
-        [("c", "vdd"), ("g", "vbias", MLSA_LOAD_W, 0.25), ("j",), ("g", "seb_l", MLSA_LOAD_SWITCH_W, 0.13),
-         ("c", "sns")],
+        [("c", "sns"), ("g", "seb_l", MLSA_LOAD_SWITCH_W, 0.13), ("j",), ("g", "vbias", MLSA_LOAD_W, 0.25),
+         ("c", "vdd")],
         [("c", "vdd"), ("g", "vbias", PRE_SOURCE_W, 0.25), ("j",), ("g", "seb_l", PRE_SWITCH_W, 0.13),
          ("c", "ml")],
     ]
@@ -350,18 +352,43 @@ def p_strips():
 
 def n_strips():
     return [
-        [("c", "m"), ("g", "se_l", LATCH_W, 0.13), ("j",), ("g", "fb", LATCH_W, 0.13), ("c", "vss")],
-        [("c", "s"), ("g", "seb_l", LATCH_W, 0.13), ("j",), ("g", "m", LATCH_W, 0.13), ("c", "vss")],
-        [("c", "s"), ("g", "se_l", LATCH_W, 0.13), ("j",), ("g", "match", LATCH_W, 0.13), ("c", "vss")],
         [("c", "match"), ("g", "s", LATCH_W, 0.13), ("c", "vss")],
-        [("c", "fb"), ("g", "sns", MLSA_INV_N_W, 0.25), ("c", "vss")],
-        [("c", "sns"), ("g", "rst_l", MLSA_RESET_W, 0.13), ("c", "vss")],
+        [("c", "s"), ("g", "se_l", LATCH_W, 0.13), ("j",), ("g", "match", LATCH_W, 0.13), ("c", "vss")],
+        [("c", "s"), ("g", "seb_l", LATCH_W, 0.13), ("j",), ("g", "m", LATCH_W, 0.13), ("c", "vss")],
+        [("c", "m"), ("g", "se_l", LATCH_W, 0.13), ("j",), ("g", "fb", LATCH_W, 0.13), ("c", "vss")],
+        # feedback inverter, sense reset, common-gate input under the load PMOS, and clamp,
+        # in one strip, so the sense node and the ML each have one shared drain
+        [("c", "fb"), ("g", "sns", MLSA_INV_N_W, 0.25), ("c", "vss"), ("g", "rst_l", MLSA_RESET_W, 0.13),
+         ("c", "sns"), ("g", "vref", MLSA_INPUT_W, 0.25), ("c", "ml"), ("g", "vdd", MLSA_CLAMP_W, 0.13),
+         ("c", "fd")],
         [("c", "vss"), ("g", "rst_l", PRE_HOLD_W, 0.13), ("c", "ml")],
-        # clamp and the common-gate input of the onset pair, which sits under the load PMOS,
-        # share one ML drain
-        [("c", "fd"), ("g", "vdd", MLSA_CLAMP_W, 0.13), ("c", "ml"), ("g", "vref", MLSA_INPUT_W, 0.25),
-         ("c", "sns")],
     ]
+
+
+def columns(items, xs):
+    """Net and x of every terminal of a strip that needs a track."""
+    return [(item[1], x) for item, x in zip(items, xs) if item[0] in "cg" and item[1] not in ("vss",)
+            and not (item[0] == "c" and item[1] == "vdd")]
+
+
+def pack_tracks(spans, reserved):
+    """Left-edge packing of net spans into channel slots; reserved nets get a slot of their own
+    with an empty slot above it."""
+    slot_of, ends = {}, []
+    for net in reserved:
+        slot_of[net] = len(ends)
+        ends += [float("inf"), float("inf")]
+    for net in sorted((n for n in spans if n not in reserved), key=lambda n: spans[n][0]):
+        x0, x1 = spans[net]
+        for slot, end in enumerate(ends):
+            if end + 0.60 <= x0:
+                break
+        else:
+            slot = len(ends)
+            ends.append(None)
+        ends[slot] = x1
+        slot_of[net] = slot
+    return slot_of, len(ends)
 
 
 def place(strip_items, x):
@@ -439,7 +466,7 @@ def sense_block(pen, x_right):
     for items in n_list:
         xs, x = place(items, x)
         n_xs.append(xs)
-    shift_n = p_xs[-2][1] - n_xs[-1][3]
+    shift_n = p_xs[-2][3] - n_xs[-2][5]
     n_xs = [[value + shift_n for value in xs] for xs in n_xs]
     right = max(p_xs[-1][-1] + 0.45, n_xs[-1][-1]) + 0.15
     left = min(p_xs[0][0], n_xs[0][0]) - 0.15
@@ -448,17 +475,27 @@ def sense_block(pen, x_right):
     n_xs = [[value + offset for value in xs] for xs in n_xs]
     left += offset
 
+    # channel: each net spans its terminals
+    x_vdd = x_right + 0.45
+    spans = {}
+    for items, xs in zip(p_list + n_list, p_xs + n_xs):
+        for net, x in columns(items, xs):
+            if net == "ml" and items in p_list:
+                x += 0.45
+            x0, x1 = spans.get(net, (x, x))
+            spans[net] = (min(x0, x), max(x1, x))
+    spans["vdd"] = (spans["vdd"][0], x_vdd)
+    spans["ml"] = (spans["ml"][0], x_right + 0.95)
+    for net, (x0, x1) in spans.items():
+        spans[net] = (x0 - 0.15, max(x1 + 0.15, x0 + 0.60))
+    slot_of, slots = pack_tracks(spans, ["ml"])
+
     # rows
     n_width = max(item[2] for items in n_list for item in items if item[0] == "g")
     p_width = max(item[2] for items in p_list for item in items if item[0] == "g")
     n_base = 0.50 + n_width + ROOM
-    nets = sorted({item[1] for items in p_list + n_list for item in items
-                   if item[0] in "cg" and item[1] not in SUPPLY} | {"vdd"})
-    nets.remove("ml")
-    nets.append("ml")
-    # The ML track keeps an empty slot above it, away from vref and the clocks.
-    track_y = {net: n_base + 1.35 + TRACK_PITCH * (k + 1 if k else 0) for k, net in enumerate(reversed(nets))}
-    p_base = max(track_y.values()) + 1.20
+    track_y = {net: n_base + 1.35 + TRACK_PITCH * slot for net, slot in slot_of.items()}
+    p_base = n_base + 1.35 + TRACK_PITCH * (slots - 1) + 1.20
     vdd_y = snap(p_base + p_width + ROOM + 0.55)
 
     n_pen = pen.at(0.0, n_base, flip=True)
@@ -477,7 +514,7 @@ def sense_block(pen, x_right):
 
     # supply rails with their ties
     pen.rect("activ", left - 0.10, vdd_y - 0.15, x_right + 0.10, vdd_y + 0.15)
-    pen.rect("m1", left - 0.80, vdd_y - 0.15, x_right + 0.10, vdd_y + 0.15)
+    pen.rect("m1", left - 0.80, vdd_y - 0.15, x_vdd + 0.145, vdd_y + 0.15)
     pen.rect("activ", left - 0.10, -0.15, x_right, 0.15)
     pen.rect("psd", left - 0.20, -0.18, x_right, 0.18)
     pen.rect("m1", left - 0.80, -0.15, x_right, 0.15)
@@ -496,18 +533,15 @@ def sense_block(pen, x_right):
         else:
             pen.rect("m1", x - 0.08, 0.0, x + 0.08, n_base - 0.02)
 
-    # the clamp gate takes vddml through its own track
-    x_vdd = left - 0.50
-    via(pen, 1, x_vdd, vdd_y, below=(0.21, 0.29))
+    # the clamp gate takes vddml through its own track, past the row's right end
+    via(pen, 1, x_vdd, vdd_y, below=(0.21, 0.29), above=(0.20, 0.29))
     wire(pen, "m2", x_vdd, vdd_y + 0.145, x_vdd, track_y["vdd"] - 0.145, 0.20)
     via(pen, 2, x_vdd, track_y["vdd"])
 
     # terminals to their tracks
-    span = {}
     for side, net, x, y, kind in terminals:
         if kind == "supply":
             continue
-        span.setdefault(net, []).append(x)
         if side == "p":
             y_abs = p_base + y
             if net == "ml":
@@ -515,7 +549,6 @@ def sense_block(pen, x_right):
                 # the channel, which halves their coupling.
                 pen.rect("m1", x - 0.105, y_abs - 0.145, x + 0.555, y_abs + 0.145)
                 x += 0.45
-                span.setdefault(net, []).append(x)
             via(pen, 1, x, y_abs)
             # a stub to the nearest track gets the minimum Metal2 area
             wire(pen, "m2", x, max(y_abs + 0.145, track_y[net] + 0.605), x, track_y[net] - 0.145, 0.20)
@@ -529,22 +562,13 @@ def sense_block(pen, x_right):
             pen.rect("m3", x - 0.10, y_abs - 0.605, x + 0.10, y_abs + 0.145)
             wire(pen, "m4", x, y_abs - 0.145, x, track_y[net] + 0.145, 0.20)
             via(pen, 3, x, track_y[net])
-    span["vdd"].append(x_vdd)
-    for net, xs in span.items():
-        x0 = min(xs) - 0.15
-        x1 = max(xs) + 0.15
-        if net not in ("ml", "vdd", "fb", "m", "s", "sns", "fd"):
-            x0 = left - 0.80
-        if net == "ml":
-            x1 = x_right + 0.70
-        x1 = max(x1, x0 + 0.75)
+    for net, (x0, x1) in spans.items():
         pen.rect("m3", x0, track_y[net] - 0.10, x1, track_y[net] + 0.10)
-    return {"left": left - 0.80, "tracks": track_y, "vdd_y": vdd_y, "ml_x": x_right + 0.50}
+    return {"left": left - 0.80, "tracks": track_y, "spans": spans, "vdd_y": vdd_y, "ml_x": x_right + 0.95}
 
 
 # row
-SENSE_RIGHT = -2.80
-PORTS = ("se_l", "seb_l", "rst_l", "vbias", "vref", "match")
+SENSE_RIGHT = -3.30
 
 
 def tcam_row(library, cell):
@@ -594,7 +618,7 @@ def tcam_row(library, cell):
     pen.label("m2", "wl", x_wl, VDD_Y)
     block_pen.label("m1", "vddml", block["left"] + 0.20, block["vdd_y"])
     for name in PORTS:
-        block_pen.label("m3", name, block["left"] + 0.20, block["tracks"][name])
+        block_pen.label("m3", name, block["spans"][name][0] + 0.20, block["tracks"][name])
     return top
 
 
