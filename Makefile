@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/violetmatchline.toml
 TYPICAL := build/typical
 
-.PHONY: all setup levels stimulus layout tables test signoff check typical clean
+.PHONY: all setup levels stimulus layout picture tables test signoff check typical clean
 
 all: levels stimulus layout
 
@@ -19,6 +19,10 @@ stimulus:
 
 layout:
 	$(PYTHON) layout/row.py --out build/layout
+
+# needs the klayout Python module
+picture: layout
+	$(PYTHON) layout/plot.py --gds build/layout/tcam_row.gds --out doc/row_layout.png
 
 tables:
 	$(PYTHON) scripts/sweep_tables.py --out build/tables
