@@ -332,18 +332,13 @@ SUPPLY = ("vdd", "vss")
 
 
 def p_strips():
-    # output latch, then the feedback, then the load and the precharge source at the ML end
+    # output latch, then the feedback source and the precharge source at the ML end
     return [
         [("c", "match"), ("g", "s", LATCH_OUT_P_W, 0.13), ("c", "vdd")],
         [("c", "s"), ("g", "seb_l", LATCH_W, 0.13), ("j",), ("g", "match", LATCH_W, 0.13), ("c", "vdd")],
         [("c", "s"), ("g", "se_l", LATCH_W, 0.13), ("j",), ("g", "m", LATCH_W, 0.13), ("c", "vdd")],
         [("c", "m"), ("g", "seb_l", LATCH_W, 0.13), ("j",), ("g", "fb", LATCH_W, 0.13), ("c", "vdd")],
         [("c", "fd"), ("g", "fb", MLSA_FB_SOURCE_W, 0.13), ("j",), ("g", "seb_l", MLSA_FB_SWITCH_W, 0.13),
-         ("c", "vdd")],
-        [("c", "fb"), ("g", "sns", MLSA_INV_P_W, 0.30), ("c", "vdd"), ("g", "fb", MLSA_REGEN_W, 0.13),
-         ("c", "sns")],
-        # load PMOS of the onset pair
-        [("c", "sns"), ("g", "seb_l", MLSA_LOAD_SWITCH_W, 0.13), ("j",), ("g", "vbias", MLSA_LOAD_W, 0.25),
          ("c", "vdd")],
         [("c", "vdd"), ("g", "vbias", PRE_SOURCE_W, 0.25), ("j",), ("g", "seb_l", PRE_SWITCH_W, 0.13),
          ("c", "ml")],
@@ -356,13 +351,118 @@ def n_strips():
         [("c", "s"), ("g", "se_l", LATCH_W, 0.13), ("j",), ("g", "match", LATCH_W, 0.13), ("c", "vss")],
         [("c", "s"), ("g", "seb_l", LATCH_W, 0.13), ("j",), ("g", "m", LATCH_W, 0.13), ("c", "vss")],
         [("c", "m"), ("g", "se_l", LATCH_W, 0.13), ("j",), ("g", "fb", LATCH_W, 0.13), ("c", "vss")],
-        # feedback inverter, sense reset, common-gate input under the load PMOS, and clamp,
-        # in one strip, so the sense node and the ML each have one shared drain
-        [("c", "fb"), ("g", "sns", MLSA_INV_N_W, 0.25), ("c", "vss"), ("g", "rst_l", MLSA_RESET_W, 0.13),
-         ("c", "sns"), ("g", "vref", MLSA_INPUT_W, 0.25), ("c", "ml"), ("g", "vdd", MLSA_CLAMP_W, 0.13),
-         ("c", "fd")],
-        [("c", "vss"), ("g", "rst_l", PRE_HOLD_W, 0.13), ("c", "ml")],
+        [("c", "fd"), ("g", "vdd", MLSA_CLAMP_W, 0.13), ("c", "ml"), ("g", "rst_l", PRE_HOLD_W, 0.13),
+         ("c", "vss")],
     ]
+
+
+# sense core: the sense node and the feedback inverter on local Metal1
+# The NMOS row hangs from the vss rail and the PMOS row sits right over it, as in the 6T
+# cell, so the sense node is one strap and two jumpers. Columns run 0.45 um apart.
+CORE = {"fb": 0.0, "inv": 0.45, "supply": 0.90, "reset": 1.35, "sns": 1.80, "input": 2.25, "ml": 2.70,
+        "load": 2.75, "load_vdd": 3.20, "vref_via": 3.20, "ml_via": 3.80}
+CORE_N_TOP = 0.60 + max(MLSA_INPUT_W, MLSA_INV_N_W, MLSA_RESET_W) + ROOM - 0.10
+CORE_Y_A = CORE_N_TOP + 0.30
+CORE_Y_B = CORE_Y_A + 0.52
+CORE_P_BOTTOM = CORE_Y_B + 0.40
+
+
+def core_contacts(pen, x, top, height):
+    """Contact column of a top-aligned NMOS region; returns the contact y values."""
+    rows = max(1, int((height - 0.30) / 0.34 + 1e-6) + 1)
+    ys = [top - 0.15 - 0.34 * k for k in range(rows)]
+    for y in ys:
+        pen.box("cont", x, y, 0.16, 0.16)
+    return ys
+
+
+def sense_core(pen, cx):
+    """Draws the core with its feedback column at cx; returns each outside terminal's (x, y)."""
+    c = {name: cx + value for name, value in CORE.items()}
+    nt, pb = CORE_N_TOP, CORE_P_BOTTOM
+    w_inv, w_reset, w_input = MLSA_INV_N_W, MLSA_RESET_W, MLSA_INPUT_W
+
+    # NMOS row, top-aligned: inverter, sense reset, common-gate input
+    pen.rect("activ", c["fb"], nt - w_inv, c["supply"], nt)
+    pen.rect("activ", c["supply"], nt - w_reset, c["sns"], nt)
+    pen.rect("activ", c["sns"], nt - w_input, c["ml"], nt)
+    n_heights = {"fb": max(0.30, w_inv), "supply": max(0.30, w_inv, w_reset), "sns": max(0.30, w_input),
+                 "ml": max(0.30, w_input)}
+    n_ys = {}
+    for name, height in n_heights.items():
+        pen.rect("activ", c[name] - 0.15, nt - height, c[name] + 0.15, nt)
+        n_ys[name] = core_contacts(pen, c[name], nt, height)
+
+    # PMOS row, bottom-aligned: inverter, regenerative pull-up, load switch and load
+    w_p = MLSA_INV_P_W
+    pen.rect("activ", c["fb"], pb, c["supply"], pb + w_p)
+    pen.rect("activ", c["supply"], pb, c["sns"], pb + MLSA_REGEN_W)
+    pen.rect("activ", c["sns"], pb, c["load"], pb + MLSA_LOAD_SWITCH_W)
+    pen.rect("activ", c["load"] - 0.125 - 0.23, pb, c["load_vdd"], pb + MLSA_LOAD_W)
+    for name in ("fb", "supply", "sns"):
+        pen.rect("activ", c[name] - 0.15, pb, c[name] + 0.15, pb + 0.30)
+        pen.box("cont", c[name], pb + 0.15, 0.16, 0.16)
+    load_height = max(0.30, MLSA_LOAD_W)
+    pen.rect("activ", c["load_vdd"] - 0.15, pb, c["load_vdd"] + 0.15, pb + load_height)
+    rows = max(1, int((load_height - 0.30) / 0.34 + 1e-6) + 1)
+    load_ys = [pb + 0.15 + 0.34 * k for k in range(rows)]
+    for y in load_ys:
+        pen.box("cont", c["load_vdd"], y, 0.16, 0.16)
+    p_top = pb + max(MLSA_LOAD_W, 0.30)
+    pen.rect("psd", c["fb"] - 0.33, pb - 0.30, c["load_vdd"] + 0.33, p_top + 0.30)
+    rail_y = snap(p_top + 0.30 + 0.03 + 0.15 + 0.02)
+
+    # gates
+    y_a, y_b = CORE_Y_A, CORE_Y_B
+    gate(pen, c["inv"], 0.25, nt - w_inv - 0.18, y_a)
+    gate(pen, c["inv"], 0.30, y_a, pb + w_p + 0.18)
+    cont(pen, c["inv"], y_a, "v", poly=True)
+    gate(pen, c["reset"], 0.13, 0.95, nt + 0.18)
+    cont(pen, c["reset"], 0.95, None, poly=True)
+    pen.box("m1", c["reset"], 0.95, 0.29, 0.32)
+    gate(pen, c["reset"], 0.13, y_b, pb + MLSA_REGEN_W + 0.18)
+    cont(pen, c["reset"], y_b, "v", poly=True)
+    gate(pen, c["input"], 0.25, nt - w_input - 0.18, y_a)
+    cont(pen, c["input"], y_a, None, poly=True)
+    gate(pen, c["input"], 0.13, y_b, pb + MLSA_LOAD_SWITCH_W + 0.18)
+    cont(pen, c["input"], y_b, None, poly=True)
+    pen.box("m1", c["input"], y_b, 0.29, 0.32)
+    gate(pen, c["load"], 0.25, y_b, p_top + 0.18)
+    cont(pen, c["load"], y_b, None, poly=True)
+    pen.box("m1", c["load"], y_b, 0.29, 0.32)
+
+    # sense node and feedback: straps and jumpers
+    for name in ("fb", "sns"):
+        pen.rect("m1", c[name] - 0.08, min(n_ys[name]) - 0.13, c[name] + 0.08, pb + 0.15 + 0.13)
+    pen.rect("m1", c["inv"] - 0.08, y_a - 0.08, c["sns"], y_a + 0.08)
+    pen.rect("m1", c["fb"], y_b - 0.08, c["reset"] + 0.08, y_b + 0.08)
+
+    # supplies
+    pen.rect("m1", c["supply"] - 0.08, 0.0, c["supply"] + 0.08, max(n_ys["supply"]) + 0.13)
+    pen.rect("m1", c["supply"] - 0.08, pb + 0.02, c["supply"] + 0.08, rail_y)
+    pen.rect("m1", c["load_vdd"] - 0.08, pb + 0.02, c["load_vdd"] + 0.08, rail_y)
+    pen.rect("activ", c["fb"] - 0.15, rail_y - 0.15, c["load_vdd"] + 0.15, rail_y + 0.15)
+    pen.rect("m1", cx - 1.80, rail_y - 0.15, c["load_vdd"] + 0.15, rail_y + 0.15)
+    x = c["fb"]
+    while x <= c["load_vdd"]:
+        pen.box("cont", x, rail_y, 0.16, 0.16)
+        x += 0.68
+    pen.rect("nwell", c["fb"] - 0.46, pb - 0.31, c["load_vdd"] + 0.46, rail_y + 0.40)
+
+    # outside terminals: feedback, reset, load switch, load bias, reference, match line
+    pen.rect("m1", c["fb"] - 0.105, pb - 0.40, c["fb"] + 0.105, pb - 0.11)
+    via(pen, 1, c["fb"], pb - 0.255)
+    via(pen, 1, c["reset"], 0.95)
+    via(pen, 1, c["input"], y_b)
+    via(pen, 1, c["load"], y_b)
+    pen.rect("m1", c["input"] - 0.145, y_a - 0.16, c["vref_via"] + 0.105, y_a + 0.16)
+    via(pen, 1, c["vref_via"], y_a)
+    pen.rect("m1", c["ml"] - 0.13, min(n_ys["ml"]) - 0.13, c["ml"] + 0.13, max(n_ys["ml"]) + 0.08)
+    y_ml = min(n_ys["ml"])
+    pen.rect("m1", c["ml"] - 0.08, y_ml - 0.08, c["ml_via"] + 0.08, y_ml + 0.08)
+    return {"fb": (c["fb"], pb - 0.255), "rst_l": (c["reset"], 0.95), "seb_l": (c["input"], y_b),
+            "vbias": (c["load"], y_b), "vref": (c["vref_via"], y_a), "ml": (c["ml_via"], y_ml),
+            "rail_y": rail_y, "left": cx - 1.60}
 
 
 def columns(items, xs):
@@ -466,7 +566,7 @@ def sense_block(pen, x_right):
     for items in n_list:
         xs, x = place(items, x)
         n_xs.append(xs)
-    shift_n = p_xs[-2][3] - n_xs[-2][5]
+    shift_n = p_xs[-1][-1] - n_xs[-1][-1]
     n_xs = [[value + shift_n for value in xs] for xs in n_xs]
     right = max(p_xs[-1][-1] + 0.45, n_xs[-1][-1]) + 0.15
     left = min(p_xs[0][0], n_xs[0][0]) - 0.15
@@ -475,8 +575,12 @@ def sense_block(pen, x_right):
     n_xs = [[value + offset for value in xs] for xs in n_xs]
     left += offset
 
-    # channel: each net spans its terminals
+    # channel: each net spans its terminals, the core's included
     x_vdd = x_right + 0.45
+    core_x = x_right + 2.10
+    core = {name: (core_x + CORE[column], None) for name, column in
+            (("fb", "fb"), ("rst_l", "reset"), ("seb_l", "input"), ("vbias", "load"), ("vref", "vref_via"),
+             ("ml", "ml_via"))}
     spans = {}
     for items, xs in zip(p_list + n_list, p_xs + n_xs):
         for net, x in columns(items, xs):
@@ -484,8 +588,10 @@ def sense_block(pen, x_right):
                 x += 0.45
             x0, x1 = spans.get(net, (x, x))
             spans[net] = (min(x0, x), max(x1, x))
+    for net, (x, _) in core.items():
+        x0, x1 = spans.get(net, (x, x))
+        spans[net] = (min(x0, x), max(x1, x))
     spans["vdd"] = (spans["vdd"][0], x_vdd)
-    spans["ml"] = (spans["ml"][0], x_right + 0.95)
     for net, (x0, x1) in spans.items():
         spans[net] = (x0 - 0.15, max(x1 + 0.15, x0 + 0.60))
     slot_of, slots = pack_tracks(spans, ["ml"])
@@ -533,10 +639,26 @@ def sense_block(pen, x_right):
         else:
             pen.rect("m1", x - 0.08, 0.0, x + 0.08, n_base - 0.02)
 
-    # the clamp gate takes vddml through its own track, past the row's right end
+    # sense core, its rail fed from the block's vddml rail
+    found = sense_core(pen, core_x)
+    for net in core:
+        x, y = found[net]
+        if net == "ml":
+            pen.rect("m1", x - 0.105, y - 0.08, x + 0.105, track_y[net] + 0.145)
+            via(pen, 1, x, track_y[net])
+            pen.rect("m2", x - 0.10, track_y[net] - 0.605, x + 0.10, track_y[net] + 0.145)
+        else:
+            via(pen, 1, x, y)
+            low, high = min(y, track_y[net]) - 0.145, max(y, track_y[net]) + 0.145
+            wire(pen, "m2", x, low, x, max(high, low + 0.75), 0.20)
+        via(pen, 2, x, track_y[net])
+
+    # the clamp gate takes vddml through its own track, and the same stub feeds the core's rail
+    rail_y = found["rail_y"]
     via(pen, 1, x_vdd, vdd_y, below=(0.21, 0.29), above=(0.20, 0.29))
-    wire(pen, "m2", x_vdd, vdd_y + 0.145, x_vdd, track_y["vdd"] - 0.145, 0.20)
+    wire(pen, "m2", x_vdd, min(rail_y, track_y["vdd"]) - 0.145, x_vdd, vdd_y + 0.145, 0.20)
     via(pen, 2, x_vdd, track_y["vdd"])
+    via(pen, 1, x_vdd, rail_y)
 
     # terminals to their tracks
     for side, net, x, y, kind in terminals:
@@ -564,11 +686,12 @@ def sense_block(pen, x_right):
             via(pen, 3, x, track_y[net])
     for net, (x0, x1) in spans.items():
         pen.rect("m3", x0, track_y[net] - 0.10, x1, track_y[net] + 0.10)
-    return {"left": left - 0.80, "tracks": track_y, "spans": spans, "vdd_y": vdd_y, "ml_x": x_right + 0.95}
+    return {"left": left - 0.80, "tracks": track_y, "spans": spans, "vdd_y": vdd_y, "ml_x": found["ml"][0],
+            "ml_y": found["ml"][1]}
 
 
 # row
-SENSE_RIGHT = -3.30
+SENSE_RIGHT = -8.20
 
 
 def tcam_row(library, cell):
@@ -600,13 +723,9 @@ def tcam_row(library, cell):
     pen.rect("psd", SENSE_RIGHT, -0.18, left, 0.18)
     pen.rect("m1", SENSE_RIGHT, -0.15, left, 0.15)
 
-    # match line from the cells to its track
-    ml_track, ml_x = -block["tracks"]["ml"], block["ml_x"]
+    # match line from the cells to the core's ML column
+    ml_x = block["ml_x"]
     pen.rect("m1", ml_x - 0.08, ML_LINE_Y - 0.08, left, ML_LINE_Y + 0.08)
-    pen.rect("m1", ml_x - 0.105, ml_track - 0.145, ml_x + 0.105, ML_LINE_Y + 0.08)
-    via(pen, 1, ml_x, ml_track)
-    pen.rect("m2", ml_x - 0.10, ml_track - 0.145, ml_x + 0.10, ml_track + 0.605)
-    via(pen, 2, ml_x, ml_track)
 
     # port labels
     for bit in range(BITS):
