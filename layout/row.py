@@ -316,10 +316,11 @@ def label_cell(cell):
     pen.label("m1", "wl", -1.60 + B_SHIFT, VSS_TOP_Y - WL_Y)
 
 
-# sense block: mlsa with its ml_latch, and ml_precharge
+# sense block: ml_latch, the MLSA's feedback source and clamp, and ml_precharge
 # PMOS strips sit in a row under the vddml rail and NMOS strips in a row over the vss rail,
-# with a channel of Metal3 tracks between them, one track a net. PMOS terminals reach
-# their track on Metal2 and NMOS terminals on Metal4, so the two never cross.
+# with a channel of Metal3 tracks between them, packed left to right. PMOS terminals reach
+# their track on Metal2 and NMOS terminals on Metal4, so the two never cross. The sense
+# core (below) sits between this block and the cells.
 # Every strip is drawn from its bottom edge, so a wider device only moves the rails.
 
 ROOM = 0.50
@@ -508,12 +509,9 @@ def place(strip_items, x):
 def draw_mos_strip(pen, items, xs, gate_y):
     """Activ, poly and contacts of one strip in a frame where the channel lies below y = 0.
 
-    Returns the terminals as (net, x, y, kind), kind "sd" or "gate", and the top of the
-    Activ; supply terminals are not returned.
+    Returns the terminals as (net, x, y, kind), kind "sd", "gate" or "supply".
     """
-    widths = [item[2] for item in items if item[0] == "g"]
     terminals = []
-    top = 0.0
     for index, item in enumerate(items):
         x = xs[index]
         if item[0] == "g":
@@ -534,7 +532,6 @@ def draw_mos_strip(pen, items, xs, gate_y):
             cont(pen, x, y_contact, None, poly=True)
             pen.box("m1", x, y_contact, 0.29, 0.32)
             terminals.append((net, x, y_contact, "gate"))
-            top = max(top, width)
         elif item[0] == "c":
             net = item[1]
             adjacent = [items[i][2] for i in (index - 1, index + 1) if 0 <= i < len(items) and items[i][0] == "g"]
@@ -550,11 +547,11 @@ def draw_mos_strip(pen, items, xs, gate_y):
             else:
                 pen.rect("m1", x - 0.105, ys[0] - 0.145, x + 0.105, ys[0] + 0.305)
                 terminals.append((net, x, ys[0], "sd"))
-    return terminals, top
+    return terminals
 
 
 def sense_block(pen, x_right):
-    """Draws the block with its right edge at x_right and returns the track y of each net."""
+    """Draws the block and the sense core right of it; returns where the ports and the ML are."""
     p_list, n_list = p_strips(), n_strips()
 
     # columns: the load PMOS gate sits over the input NMOS gate
@@ -608,10 +605,10 @@ def sense_block(pen, x_right):
     p_pen = pen.at(0.0, p_base)
     terminals = []
     for items, xs in zip(n_list, n_xs):
-        found, _ = draw_mos_strip(n_pen, items, xs, (-0.30, -0.80))
+        found = draw_mos_strip(n_pen, items, xs, (-0.30, -0.80))
         terminals += [("n",) + t for t in found]
     for items, xs in zip(p_list, p_xs):
-        found, _ = draw_mos_strip(p_pen, items, xs, (-0.30, -0.80))
+        found = draw_mos_strip(p_pen, items, xs, (-0.30, -0.80))
         terminals += [("p",) + t for t in found]
 
     # implants and wells
