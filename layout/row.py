@@ -333,12 +333,8 @@ SUPPLY = ("vdd", "vss")
 
 
 def p_strips():
-    # output latch, then the feedback source and the precharge source at the ML end
+    # feedback source, then the precharge source at the ML end
     return [
-        [("c", "match"), ("g", "s", LATCH_OUT_P_W, 0.13), ("c", "vdd")],
-        [("c", "s"), ("g", "seb_l", LATCH_W, 0.13), ("j",), ("g", "match", LATCH_W, 0.13), ("c", "vdd")],
-        [("c", "s"), ("g", "se_l", LATCH_W, 0.13), ("j",), ("g", "m", LATCH_W, 0.13), ("c", "vdd")],
-        [("c", "m"), ("g", "seb_l", LATCH_W, 0.13), ("j",), ("g", "fb", LATCH_W, 0.13), ("c", "vdd")],
         [("c", "fd"), ("g", "fb", MLSA_FB_SOURCE_W, 0.13), ("j",), ("g", "seb_l", MLSA_FB_SWITCH_W, 0.13),
          ("c", "vdd")],
         [("c", "vdd"), ("g", "vbias", PRE_SOURCE_W, 0.25), ("j",), ("g", "seb_l", PRE_SWITCH_W, 0.13),
@@ -348,10 +344,6 @@ def p_strips():
 
 def n_strips():
     return [
-        [("c", "match"), ("g", "s", LATCH_W, 0.13), ("c", "vss")],
-        [("c", "s"), ("g", "se_l", LATCH_W, 0.13), ("j",), ("g", "match", LATCH_W, 0.13), ("c", "vss")],
-        [("c", "s"), ("g", "seb_l", LATCH_W, 0.13), ("j",), ("g", "m", LATCH_W, 0.13), ("c", "vss")],
-        [("c", "m"), ("g", "se_l", LATCH_W, 0.13), ("j",), ("g", "fb", LATCH_W, 0.13), ("c", "vss")],
         [("c", "fd"), ("g", "vdd", MLSA_CLAMP_W, 0.13), ("c", "ml"), ("g", "rst_l", PRE_HOLD_W, 0.13),
          ("c", "vss")],
     ]
@@ -466,6 +458,80 @@ def sense_core(pen, cx):
             "rail_y": rail_y, "left": cx - 1.60}
 
 
+# output latch: clocked inverters on shared diffusion, NMOS under PMOS
+# Gates that both rows share (d, m, q, s) are single poly columns with their contact in the
+# gap. The clocks differ between the rows, so each row's clock gates are contacted on its
+# outer side, and the NMOS ones are stepped half a column aside to keep the vias apart.
+LATCH = {"m": 0.0, "clock1": 0.45, "d": 0.95, "supply1": 1.40, "gate_m": 1.85, "clock4": 2.35, "s": 2.80,
+         "clock5": 3.25, "gate_q": 3.75, "supply2": 4.20, "gate_s": 4.65, "q": 5.10}
+LATCH_WIDTH = 5.10
+LATCH_CLOCKS = (("clock1", "seb_l", "se_l", -0.45), ("clock4", "se_l", "seb_l", 0.45),
+                ("clock5", "seb_l", "se_l", 0.45))
+
+
+def output_latch(pen, lx, rail_y):
+    """Draws ml_latch with its m column at lx; returns its outside terminals as (net, x, y)."""
+    c = {name: lx + value for name, value in LATCH.items()}
+    nt, pb = CORE_N_TOP, CORE_P_BOTTOM
+    y_a, y_b = CORE_Y_A, CORE_Y_B
+    terminals = []
+
+    # diffusion: NMOS row top-aligned, PMOS row bottom-aligned, the output PMOS wider
+    pen.rect("activ", c["m"], nt - LATCH_W, c["q"], nt)
+    pen.rect("activ", c["m"], pb, c["supply2"], pb + LATCH_W)
+    pen.rect("activ", c["supply2"], pb, c["q"], pb + LATCH_OUT_P_W)
+    for name in ("m", "supply1", "s", "supply2", "q"):
+        pen.rect("activ", c[name] - 0.15, nt - 0.30, c[name] + 0.15, nt)
+        pen.box("cont", c[name], nt - 0.15, 0.16, 0.16)
+        height = max(0.30, LATCH_OUT_P_W) if name in ("supply2", "q") else 0.30
+        pen.rect("activ", c[name] - 0.15, pb, c[name] + 0.15, pb + height)
+        pen.box("cont", c[name], pb + 0.15, 0.16, 0.16)
+    p_top = pb + max(LATCH_W, LATCH_OUT_P_W)
+    pen.rect("psd", c["m"] - 0.33, pb - 0.30, c["q"] + 0.50, p_top + 0.30)
+
+    # shared gates, contacted in the gap
+    for name, level in (("d", y_a), ("gate_m", y_b), ("gate_q", y_a), ("gate_s", y_b)):
+        gate(pen, c[name], 0.13, nt - LATCH_W - 0.18, p_top + 0.18)
+        cont(pen, c[name], level, "v", poly=True)
+    pen.box("m1", c["d"], y_a, 0.29, 0.32)
+    terminals.append(("fb", c["d"], y_a))
+
+    # clock gates, each row's own, contacted outside the rows
+    y_p, y_n = pb + 0.75, 1.20
+    for name, p_net, n_net, step in LATCH_CLOCKS:
+        x = c[name]
+        gate(pen, x, 0.13, pb - 0.18, y_p)
+        cont(pen, x, y_p, None, poly=True)
+        pen.box("m1", x, y_p, 0.29, 0.32)
+        terminals.append((p_net, x, y_p))
+        gate(pen, x, 0.13, y_n, nt + 0.18)
+        pen.rect("poly", min(x, x + step) - 0.065, y_n - 0.065, max(x, x + step) + 0.065, y_n + 0.065)
+        cont(pen, x + step, y_n, None, poly=True)
+        pen.box("m1", x + step, y_n, 0.29, 0.32)
+        terminals.append((n_net, x + step, y_n))
+
+    # master, slave and output nodes: straps and jumpers
+    for name in ("m", "s", "q"):
+        pen.rect("m1", c[name] - 0.08, nt - 0.15 - 0.13, c[name] + 0.08, pb + 0.15 + 0.13)
+    pen.rect("m1", c["m"], y_b - 0.08, c["gate_m"] + 0.08, y_b + 0.08)
+    pen.rect("m1", c["s"], y_b - 0.08, c["gate_s"] + 0.08, y_b + 0.08)
+    pen.rect("m1", c["gate_q"] - 0.08, y_a - 0.08, c["q"], y_a + 0.08)
+    pen.rect("m1", c["q"] - 0.105, 2.855, c["q"] + 0.105, 3.145)
+    terminals.append(("match", c["q"], 3.0))
+
+    # supplies
+    for name in ("supply1", "supply2"):
+        pen.rect("m1", c[name] - 0.08, 0.0, c[name] + 0.08, nt - 0.15 + 0.13)
+        pen.rect("m1", c[name] - 0.08, pb + 0.02, c[name] + 0.08, rail_y)
+    pen.rect("activ", c["m"] - 0.15, rail_y - 0.15, c["q"] + 0.15, rail_y + 0.15)
+    x = c["m"]
+    while x <= c["q"]:
+        pen.box("cont", x, rail_y, 0.16, 0.16)
+        x += 0.68
+    pen.rect("nwell", c["m"] - 0.46, pb - 0.31, c["q"] + 0.46, rail_y + 0.40)
+    return terminals
+
+
 def columns(items, xs):
     """Net and x of every terminal of a strip that needs a track."""
     return [(item[1], x) for item, x in zip(items, xs) if item[0] in "cg" and item[1] not in ("vss",)
@@ -574,10 +640,14 @@ def sense_block(pen, x_right):
 
     # channel: each net spans its terminals, the core's included
     x_vdd = x_right + 0.45
-    core_x = x_right + 2.10
-    core = {name: (core_x + CORE[column], None) for name, column in
-            (("fb", "fb"), ("rst_l", "reset"), ("seb_l", "input"), ("vbias", "load"), ("vref", "vref_via"),
-             ("ml", "ml_via"))}
+    latch_x = x_right + 1.20
+    core_x = latch_x + LATCH_WIDTH + 0.75
+    outside = [(net, core_x + CORE[column]) for net, column in
+               (("fb", "fb"), ("rst_l", "reset"), ("seb_l", "input"), ("vbias", "load"), ("vref", "vref_via"),
+                ("ml", "ml_via"))]
+    outside += [("fb", latch_x + LATCH["d"]), ("match", latch_x + LATCH["q"])]
+    for name, p_net, n_net, step in LATCH_CLOCKS:
+        outside += [(p_net, latch_x + LATCH[name]), (n_net, latch_x + LATCH[name] + step)]
     spans = {}
     for items, xs in zip(p_list + n_list, p_xs + n_xs):
         for net, x in columns(items, xs):
@@ -585,7 +655,7 @@ def sense_block(pen, x_right):
                 x += 0.45
             x0, x1 = spans.get(net, (x, x))
             spans[net] = (min(x0, x), max(x1, x))
-    for net, (x, _) in core.items():
+    for net, x in outside:
         x0, x1 = spans.get(net, (x, x))
         spans[net] = (min(x0, x), max(x1, x))
     spans["vdd"] = (spans["vdd"][0], x_vdd)
@@ -636,10 +706,12 @@ def sense_block(pen, x_right):
         else:
             pen.rect("m1", x - 0.08, 0.0, x + 0.08, n_base - 0.02)
 
-    # sense core, its rail fed from the block's vddml rail
+    # sense core and output latch, their rail fed from the block's vddml rail
     found = sense_core(pen, core_x)
-    for net in core:
-        x, y = found[net]
+    wired = [(net, *found[net]) for net in ("fb", "rst_l", "seb_l", "vbias", "vref", "ml")]
+    wired += output_latch(pen, latch_x, found["rail_y"])
+    pen.rect("m1", x_vdd - 0.105, found["rail_y"] - 0.15, core_x, found["rail_y"] + 0.15)
+    for net, x, y in wired:
         if net == "ml":
             pen.rect("m1", x - 0.105, y - 0.08, x + 0.105, track_y[net] + 0.145)
             via(pen, 1, x, track_y[net])
@@ -688,7 +760,7 @@ def sense_block(pen, x_right):
 
 
 # row
-SENSE_RIGHT = -8.20
+SENSE_RIGHT = -13.15
 
 
 def tcam_row(library, cell):
@@ -719,6 +791,10 @@ def tcam_row(library, cell):
     pen.rect("activ", SENSE_RIGHT, -0.15, left, 0.15)
     pen.rect("psd", SENSE_RIGHT, -0.18, left, 0.18)
     pen.rect("m1", SENSE_RIGHT, -0.15, left, 0.15)
+    x = SENSE_RIGHT + 0.30
+    while x < left - 0.20:
+        pen.box("cont", x, 0.0, 0.16, 0.16)
+        x += 0.68
 
     # match line from the cells to the core's ML column
     ml_x = block["ml_x"]
