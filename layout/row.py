@@ -403,7 +403,7 @@ def sense_core(pen, cx):
         pen.box("cont", c["load_vdd"], y, 0.16, 0.16)
     p_top = pb + max(MLSA_LOAD_W, 0.30)
     pen.rect("psd", c["fb"] - 0.33, pb - 0.30, c["load_vdd"] + 0.33, p_top + 0.30)
-    rail_y = snap(p_top + 0.30 + 0.03 + 0.15 + 0.02)
+    rail_y = snap(pb + max(MLSA_LOAD_W, LATCH_OUT_P_W, 0.30) + 0.50)
 
     # gates
     y_a, y_b = CORE_Y_A, CORE_Y_B
@@ -497,7 +497,8 @@ def output_latch(pen, lx, rail_y):
     terminals.append(("fb", c["d"], y_a))
 
     # clock gates, each row's own, contacted outside the rows
-    y_p, y_n = pb + 0.75, 1.20
+    y_p = pb + max(0.30, LATCH_W, LATCH_OUT_P_W) + 0.45
+    y_n = nt - max(0.30, LATCH_W + 0.15) - 0.40
     for name, p_net, n_net, step in LATCH_CLOCKS:
         x = c[name]
         gate(pen, x, 0.13, pb - 0.18, y_p)
@@ -516,8 +517,8 @@ def output_latch(pen, lx, rail_y):
     pen.rect("m1", c["m"], y_b - 0.08, c["gate_m"] + 0.08, y_b + 0.08)
     pen.rect("m1", c["s"], y_b - 0.08, c["gate_s"] + 0.08, y_b + 0.08)
     pen.rect("m1", c["gate_q"] - 0.08, y_a - 0.08, c["q"], y_a + 0.08)
-    pen.rect("m1", c["q"] - 0.105, 2.855, c["q"] + 0.105, 3.145)
-    terminals.append(("match", c["q"], 3.0))
+    pen.rect("m1", c["q"] - 0.105, y_b - 0.145, c["q"] + 0.105, y_b + 0.145)
+    terminals.append(("match", c["q"], y_b))
 
     # supplies
     for name in ("supply1", "supply2"):
@@ -668,7 +669,9 @@ def sense_block(pen, x_right):
     p_width = max(item[2] for items in p_list for item in items if item[0] == "g")
     n_base = 0.50 + n_width + ROOM
     track_y = {net: n_base + 1.35 + TRACK_PITCH * slot for net, slot in slot_of.items()}
-    p_base = n_base + 1.35 + TRACK_PITCH * (slots - 1) + 1.20
+    # the block's NWell stays 0.62 um clear of the core's and the latch's
+    core_rail = CORE_P_BOTTOM + max(MLSA_LOAD_W, LATCH_OUT_P_W, 0.30) + 0.50
+    p_base = max(n_base + 1.35 + TRACK_PITCH * (slots - 1) + 1.20, core_rail + 1.40)
     vdd_y = snap(p_base + p_width + ROOM + 0.55)
 
     n_pen = pen.at(0.0, n_base, flip=True)
