@@ -4,9 +4,9 @@ PYTHON ?= python3
 CONFIG := signoff/violetmatchline.toml
 TYPICAL := build/typical
 
-.PHONY: all setup levels stimulus tables test signoff check typical crossings clean
+.PHONY: all setup levels stimulus layout picture tables test signoff check typical crossings clean
 
-all: levels stimulus
+all: levels stimulus layout
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -16,6 +16,13 @@ levels:
 
 stimulus:
 	$(PYTHON) scripts/gen_stimulus.py
+
+layout:
+	$(PYTHON) layout/row.py --out build/layout
+
+# needs the klayout Python module
+picture: layout
+	$(PYTHON) layout/plot.py --gds build/layout/tcam_row.gds --out doc/row_layout.png
 
 tables:
 	$(PYTHON) scripts/sweep_tables.py --out build/tables

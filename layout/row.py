@@ -1,0 +1,843 @@
+#!/usr/bin/env python3
+"""Critical row layout"""
+
+import argparse
+import pathlib
+
+import gdstk
+
+# MLSA and precharge device widths, um
+MLSA_INPUT_W = 0.90
+MLSA_LOAD_W = 1.50
+MLSA_LOAD_SWITCH_W = 0.15
+MLSA_RESET_W = 0.15
+MLSA_INV_P_W = 0.15
+MLSA_INV_N_W = 0.40
+MLSA_REGEN_W = 0.15
+MLSA_FB_SWITCH_W = 1.00
+MLSA_FB_SOURCE_W = 0.80
+MLSA_CLAMP_W = 0.50
+LATCH_W = 0.15
+LATCH_OUT_P_W = 0.30
+PRE_HOLD_W = 0.15
+PRE_SOURCE_W = 0.25
+PRE_SWITCH_W = 0.30
+
+BITS = 16
+CELL_PITCH = 3.40
+
+LAYER = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0),
+    "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "nwell": (31, 0),
+    "via3": (49, 0), "m4": (50, 0),
+}
+PIN = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2)}
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+class Pen:
+    """Draws rectangles into a cell through a shift and an optional mirror in y."""
+
+    def __init__(self, cell, dx=0.0, dy=0.0, flip=False):
+        self.cell, self.dx, self.dy, self.flip = cell, dx, dy, flip
+
+    def at(self, dx=0.0, dy=0.0, flip=False):
+        return Pen(self.cell, self.dx + dx, self.dy + (-dy if self.flip else dy), self.flip != flip)
+
+    def point(self, x, y):
+        return snap(self.dx + x), snap(self.dy + (-y if self.flip else y))
+
+    def rect(self, layer, x0, y0, x1, y1):
+        ax, ay = self.point(x0, y0)
+        bx, by = self.point(x1, y1)
+        layer, datatype = LAYER[layer]
+        self.cell.add(gdstk.rectangle((min(ax, bx), min(ay, by)), (max(ax, bx), max(ay, by)),
+                                      layer=layer, datatype=datatype))
+
+    def box(self, layer, x, y, width, height):
+        self.rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def label(self, metal, text, x, y, width=0.2, height=0.2):
+        self.box_pin(metal, x, y, width, height)
+        px, py = self.point(x, y)
+        layer, datatype = PIN[metal]
+        self.cell.add(gdstk.Label(text, (px, py), layer=layer, texttype=datatype))
+
+    def box_pin(self, metal, x, y, width, height):
+        ax, ay = self.point(x - width / 2, y - height / 2)
+        bx, by = self.point(x + width / 2, y + height / 2)
+        layer, datatype = PIN[metal]
+        self.cell.add(gdstk.rectangle((min(ax, bx), min(ay, by)), (max(ax, bx), max(ay, by)),
+                                      layer=layer, datatype=datatype))
+
+
+# contacts and vias
+# Every cut gets 0.05 um of metal on two opposite sides (the endcap rules) and the minimum on the others.
+
+def cont(pen, x, y, pad="v", poly=False):
+    pen.box("cont", x, y, 0.16, 0.16)
+    if pad == "v":
+        pen.box("m1", x, y, 0.16, 0.26)
+    elif pad == "h":
+        pen.box("m1", x, y, 0.26, 0.16)
+    if poly:
+        pen.box("poly", x, y, 0.30, 0.30)
+
+
+def via(pen, level, x, y, below=None, above=None):
+    """Via1, Via2 or Via3 at (x, y); below/above give each metal pad as (width, height) or None."""
+    cut = {1: "via1", 2: "via2", 3: "via3"}[level]
+    lower = {1: "m1", 2: "m2", 3: "m3"}[level]
+    upper = {1: "m2", 2: "m3", 3: "m4"}[level]
+    pen.box(cut, x, y, 0.19, 0.19)
+    if below:
+        pen.box(lower, x, y, *below)
+    if above:
+        pen.box(upper, x, y, *above)
+
+
+def poly_to_m2(pen, x, y, m2=(0.20, 0.29)):
+    """Poly contact with Via1 on top."""
+    pen.box("cont", x, y, 0.16, 0.16)
+    pen.box("poly", x, y, 0.30, 0.30)
+    pen.box("m1", x, y, 0.29, 0.32)
+    via(pen, 1, x, y, above=m2)
+
+
+def wire(pen, layer, x0, y0, x1, y1, width):
+    """Straight horizontal or vertical wire, centred on its end points."""
+    half = width / 2
+    if y0 == y1:
+        pen.rect(layer, min(x0, x1), y0 - half, max(x0, x1), y0 + half)
+    else:
+        pen.rect(layer, x0 - half, min(y0, y1), x0 + half, max(y0, y1))
+
+
+def strip(pen, items, bottom, align="bottom"):
+    """Activ of one diffusion strip and its S/D contacts.
+
+    items run left to right as ("c", x) for a contacted terminal and ("g", x, w) for a gate.
+    A gate narrower than a contact region gets a dog-bone, with the wide part 0.07 um from the
+    poly, which is the kit's own rule for small widths. Returns the y of the contact row.
+    """
+    region = max(0.30, max(item[2] for item in items if item[0] == "g"))
+
+    def span(width):
+        if align == "bottom":
+            return bottom, bottom + width
+        middle = bottom + region / 2
+        return middle - width / 2, middle + width / 2
+
+    for index, item in enumerate(items):
+        if item[0] != "g":
+            continue
+        left = items[index - 1][1] if index > 0 else item[1] - 0.25
+        right = items[index + 1][1] if index + 1 < len(items) else item[1] + 0.25
+        y0, y1 = span(item[2])
+        pen.rect("activ", left, y0, right, y1)
+    y0, y1 = span(region)
+    for item in items:
+        if item[0] == "c":
+            pen.rect("activ", item[1] - 0.15, y0, item[1] + 0.15, y1)
+            pen.box("cont", item[1], (y0 + y1) / 2, 0.16, 0.16)
+    return (y0 + y1) / 2
+
+
+def gate(pen, x, length, y0, y1):
+    pen.rect("poly", x - length / 2, y0, x + length / 2, y1)
+
+
+# ternary cell
+# Cell A is drawn in its own frame (vss rail at y = 0, vdd rail above); cell B is the same
+# drawing mirrored about the vdd rail and moved right by one track, so that its bitline
+# contacts get their own tracks.
+
+VDD_Y = 3.08
+VSS_TOP_Y = 2 * VDD_Y
+B_SHIFT = 0.42
+TRACKS = {"bla": -1.27, "blb": -0.85, "sl": -0.43, "slb": 0.83, "blab": 1.27, "blbb": 1.69}
+ML_X = 0.16
+ML_Y = -1.20
+ML_LINE_Y = -2.40
+CELL_BOTTOM = -2.60
+CELL_TOP = VSS_TOP_Y + 0.20
+WL_Y = 0.515
+Q_VIA_X = {"a": -0.14, "b": 0.46}
+COMPARE_GATE_Y = -0.50
+
+
+def six_t(pen, q_via_x):
+    """One 6T cell; returns nothing, q is brought to Metal2 at (q_via_x, 1.55)."""
+    n_bottom, p_bottom = 1.00, 2.40
+    xs = {"c0": -1.27, "g1": -0.985, "c1": -0.70, "g2": -0.35, "c2": 0.0, "g3": 0.35,
+          "c3": 0.70, "g4": 0.985, "c4": 1.27}
+
+    # pull-down and access strip
+    n_y = strip(pen, [("c", xs["c0"]), ("g", xs["g1"], 0.20), ("c", xs["c1"]), ("g", xs["g2"], 0.30),
+                      ("c", xs["c2"]), ("g", xs["g3"], 0.30), ("c", xs["c3"]), ("g", xs["g4"], 0.20),
+                      ("c", xs["c4"])], n_bottom)
+
+    # pull-up strip
+    p_y = strip(pen, [("c", xs["c1"]), ("g", xs["g2"], 0.15), ("c", xs["c2"]), ("g", xs["g3"], 0.15),
+                      ("c", xs["c3"])], p_bottom)
+    pen.rect("psd", -1.03, 2.10, 1.03, 2.88)
+
+    # gates
+    y_lo, y_hi = 1.55, 2.00
+    for name in ("g1", "g4"):
+        gate(pen, xs[name], 0.13, WL_Y, n_bottom + 0.20 + 0.18)
+    gate(pen, xs["g2"], 0.13, n_bottom - 0.18, y_hi)
+    gate(pen, xs["g2"], 0.20, y_hi, p_bottom + 0.15 + 0.18)
+    gate(pen, xs["g3"], 0.13, n_bottom - 0.18, y_lo)
+    gate(pen, xs["g3"], 0.20, y_lo, p_bottom + 0.15 + 0.18)
+    cont(pen, xs["g2"], y_hi, "v", poly=True)
+    cont(pen, xs["g3"], y_lo, "v", poly=True)
+
+    # wordline poly, continuous along the row
+    pen.rect("poly", -CELL_PITCH / 2, WL_Y - 0.08, CELL_PITCH / 2, WL_Y + 0.08)
+
+    # storage nodes: straps from the pull-down to the pull-up, jumpers to the opposite gate
+    for x in (xs["c1"], xs["c3"]):
+        pen.rect("m1", x - 0.08, n_y - 0.13, x + 0.08, p_y + 0.13)
+    pen.rect("m1", xs["c1"], y_lo - 0.08, xs["g3"] + 0.08, y_lo + 0.08)
+    pen.rect("m1", xs["g2"] - 0.08, y_hi - 0.08, xs["c3"], y_hi + 0.08)
+    via(pen, 1, q_via_x, y_lo, above=(0.20, 0.29))
+    pen.rect("m1", q_via_x - 0.145, y_lo - 0.105, xs["g3"] + 0.08, y_lo + 0.105)
+
+    # supplies
+    pen.rect("m1", -0.13, 0.0, 0.13, n_y + 0.08)
+    pen.rect("m1", -0.13, p_y - 0.08, 0.13, VDD_Y)
+
+    # bitlines up to their Metal3 tracks
+    for x in (xs["c0"], xs["c4"]):
+        pen.box("m1", x, n_y, 0.21, 0.45)
+        via(pen, 1, x, n_y, above=(0.20, 0.75))
+        via(pen, 2, x, n_y)
+
+    # wordline contact for a metal label
+    cont(pen, -1.60, WL_Y, None, poly=True)
+    pen.box("m1", -1.60, WL_Y, 0.30, 0.32)
+
+
+def rails(pen, x0, x1):
+    """vss rails with their substrate ties, vdd rail with its well tie, NWell."""
+    for y in (0.0, VSS_TOP_Y):
+        pen.rect("activ", x0, y - 0.15, x1, y + 0.15)
+        pen.rect("psd", x0, y - 0.18, x1, y + 0.18)
+        pen.rect("m1", x0, y - 0.15, x1, y + 0.15)
+    pen.rect("activ", x0, VDD_Y - 0.15, x1, VDD_Y + 0.15)
+    pen.rect("m1", x0, VDD_Y - 0.15, x1, VDD_Y + 0.15)
+    pen.rect("nwell", x0, 2.09, x1, VSS_TOP_Y - 2.09)
+
+
+def rail_end(pen, x, side):
+    """NWell and pSD past the end of the rails' ties."""
+    pen.rect("nwell", x, 2.09, x + side * 0.40, VSS_TOP_Y - 2.09)
+    for y in (0.0, VSS_TOP_Y):
+        pen.rect("psd", x, y - 0.18, x + side * 0.10, y + 0.18)
+
+
+def rail_ties(pen, xs):
+    for x in xs:
+        for y in (0.0, VDD_Y, VSS_TOP_Y):
+            pen.box("cont", x, y, 0.16, 0.16)
+
+
+def compare(pen):
+    """Both compare stacks in one strip with the ML drain shared in the middle."""
+    k0, csa, cda, k2, cdb, csb, k4 = -0.745, -0.455, -0.14, ML_X, 0.46, 0.775, 1.065
+    top = strip(pen, [("c", k0), ("g", csa, 0.22), ("g", cda, 0.22), ("c", k2), ("g", cdb, 0.22),
+                      ("g", csb, 0.22), ("c", k4)], ML_Y - 0.15, align="center")
+    w_top, w_bottom = ML_Y + 0.11, ML_Y - 0.11
+
+    # data gates up to the storage nodes, search gates down to the search lines
+    for x in (cda, cdb):
+        gate(pen, x, 0.13, w_bottom - 0.18, COMPARE_GATE_Y)
+        pen.box("cont", x, COMPARE_GATE_Y, 0.16, 0.16)
+        pen.box("poly", x, COMPARE_GATE_Y, 0.30, 0.30)
+        pen.box("m1", x, COMPARE_GATE_Y, 0.29, 0.32)
+        via(pen, 1, x, COMPARE_GATE_Y, above=(0.20, 0.29))
+    for x, track in ((csa, TRACKS["sl"]), (csb, TRACKS["slb"])):
+        gate(pen, x, 0.13, -1.85, w_top + 0.18)
+        pen.box("poly", track, -1.85, 0.30, 0.30)
+        pen.rect("poly", min(x, track) - 0.065, -1.85 - 0.065, max(x, track) + 0.065, -1.85 + 0.065)
+        pen.box("cont", track, -1.85, 0.16, 0.16)
+        pen.box("m1", track, -1.85, 0.30, 0.32)
+        via(pen, 1, track, -1.85)
+        pen.rect("m2", track - 0.10, -1.995, track + 0.10, -1.245)
+        via(pen, 2, track, -1.85)
+
+    # vss ends up to the rail
+    for x in (k0, k4):
+        pen.rect("m1", x - 0.13, top - 0.08, x + 0.13, 0.0)
+
+    # match line up to Metal4
+    # match line down to its Metal1 line under the cell
+    # The ML stays on Metal1 with no via stack, because a stack's landing pads sit beside the
+    # search-line tracks and coupled about 0.1 fF per cell to each of them.
+    pen.rect("m1", k2 - 0.08, ML_LINE_Y, k2 + 0.08, top + 0.13)
+
+
+def tcam_cell(library):
+    cell = library.new_cell("tcam_cell")
+    pen = Pen(cell)
+    half = CELL_PITCH / 2
+    rails(pen, -half, half)
+    rail_ties(pen, (-1.20, -0.40, 0.40, 1.20))
+    six_t(pen, Q_VIA_X["a"])
+    six_t(pen.at(B_SHIFT, VSS_TOP_Y, flip=True), Q_VIA_X["b"] - B_SHIFT)
+    compare(pen)
+
+    # storage nodes down to the data gates
+    wire(pen, "m2", Q_VIA_X["a"], 1.55, Q_VIA_X["a"], COMPARE_GATE_Y, 0.20)
+    wire(pen, "m2", Q_VIA_X["b"], VSS_TOP_Y - 1.55, Q_VIA_X["b"], COMPARE_GATE_Y, 0.20)
+
+    # column tracks and the match line
+    for x in TRACKS.values():
+        pen.rect("m3", x - 0.10, CELL_BOTTOM, x + 0.10, CELL_TOP)
+    pen.rect("m1", -half, ML_LINE_Y - 0.08, half, ML_LINE_Y + 0.08)
+    return cell
+
+
+def label_cell(cell):
+    pen = Pen(cell)
+    for name, x in TRACKS.items():
+        pen.label("m3", name, x, CELL_TOP - 0.3)
+    pen.label("m1", "ml", 0.9, ML_LINE_Y, height=0.16)
+    pen.label("m1", "vss", 0.8, 0.0)
+    pen.label("m1", "vss", 0.8, VSS_TOP_Y)
+    pen.label("m1", "vdd", 0.8, VDD_Y)
+    pen.label("m1", "wl", -1.60, WL_Y)
+    pen.label("m1", "wl", -1.60 + B_SHIFT, VSS_TOP_Y - WL_Y)
+
+
+# sense block: ml_latch, the MLSA's feedback source and clamp, and ml_precharge
+# PMOS strips sit in a row under the vddml rail and NMOS strips in a row over the vss rail,
+# with a channel of Metal3 tracks between them, packed left to right. PMOS terminals reach
+# their track on Metal2 and NMOS terminals on Metal4, so the two never cross. The sense
+# core (below) sits between this block and the cells.
+# Every strip is drawn from its bottom edge, so a wider device only moves the rails.
+
+ROOM = 0.50
+PORTS = ("se_l", "seb_l", "rst_l", "vbias", "vref", "match")
+GATE_TO_CONTACT = 0.45
+GATE_PITCH = 0.50
+STRIP_GAP = 0.60
+TRACK_PITCH = 0.42
+SUPPLY = ("vdd", "vss")
+
+
+def p_strips():
+    # feedback source, then the precharge source at the ML end
+    return [
+        [("c", "fd"), ("g", "fb", MLSA_FB_SOURCE_W, 0.13), ("j",), ("g", "seb_l", MLSA_FB_SWITCH_W, 0.13),
+         ("c", "vdd")],
+        [("c", "vdd"), ("g", "vbias", PRE_SOURCE_W, 0.25), ("j",), ("g", "seb_l", PRE_SWITCH_W, 0.13),
+         ("c", "ml")],
+    ]
+
+
+def n_strips():
+    return [
+        [("c", "fd"), ("g", "vdd", MLSA_CLAMP_W, 0.13), ("c", "ml"), ("g", "rst_l", PRE_HOLD_W, 0.13),
+         ("c", "vss")],
+    ]
+
+
+# sense core: the sense node and the feedback inverter on local Metal1
+# The NMOS row hangs from the vss rail and the PMOS row sits right over it, as in the 6T
+# cell, so the sense node is one strap and two jumpers. Columns run 0.45 um apart.
+CORE = {"fb": 0.0, "inv": 0.45, "supply": 0.90, "reset": 1.35, "sns": 1.80, "input": 2.25, "ml": 2.70,
+        "load": 2.75, "load_vdd": 3.20, "vref_via": 3.20, "ml_via": 3.80}
+CORE_N_TOP = 0.60 + max(MLSA_INPUT_W, MLSA_INV_N_W, MLSA_RESET_W) + ROOM - 0.10
+CORE_Y_A = CORE_N_TOP + 0.30
+CORE_Y_B = CORE_Y_A + 0.52
+CORE_P_BOTTOM = CORE_Y_B + 0.40
+
+
+def core_contacts(pen, x, top, height):
+    """Contact column of a top-aligned NMOS region; returns the contact y values."""
+    rows = max(1, int((height - 0.30) / 0.34 + 1e-6) + 1)
+    ys = [top - 0.15 - 0.34 * k for k in range(rows)]
+    for y in ys:
+        pen.box("cont", x, y, 0.16, 0.16)
+    return ys
+
+
+def sense_core(pen, cx):
+    """Draws the core with its feedback column at cx; returns each outside terminal's (x, y)."""
+    c = {name: cx + value for name, value in CORE.items()}
+    nt, pb = CORE_N_TOP, CORE_P_BOTTOM
+    w_inv, w_reset, w_input = MLSA_INV_N_W, MLSA_RESET_W, MLSA_INPUT_W
+
+    # NMOS row, top-aligned: inverter, sense reset, common-gate input
+    pen.rect("activ", c["fb"], nt - w_inv, c["supply"], nt)
+    pen.rect("activ", c["supply"], nt - w_reset, c["sns"], nt)
+    pen.rect("activ", c["sns"], nt - w_input, c["ml"], nt)
+    n_heights = {"fb": max(0.30, w_inv), "supply": max(0.30, w_inv, w_reset), "sns": max(0.30, w_input),
+                 "ml": max(0.30, w_input)}
+    n_ys = {}
+    for name, height in n_heights.items():
+        pen.rect("activ", c[name] - 0.15, nt - height, c[name] + 0.15, nt)
+        n_ys[name] = core_contacts(pen, c[name], nt, height)
+
+    # PMOS row, bottom-aligned: inverter, regenerative pull-up, load switch and load
+    w_p = MLSA_INV_P_W
+    pen.rect("activ", c["fb"], pb, c["supply"], pb + w_p)
+    pen.rect("activ", c["supply"], pb, c["sns"], pb + MLSA_REGEN_W)
+    pen.rect("activ", c["sns"], pb, c["load"], pb + MLSA_LOAD_SWITCH_W)
+    pen.rect("activ", c["load"] - 0.125 - 0.23, pb, c["load_vdd"], pb + MLSA_LOAD_W)
+    for name in ("fb", "supply", "sns"):
+        pen.rect("activ", c[name] - 0.15, pb, c[name] + 0.15, pb + 0.30)
+        pen.box("cont", c[name], pb + 0.15, 0.16, 0.16)
+    load_height = max(0.30, MLSA_LOAD_W)
+    pen.rect("activ", c["load_vdd"] - 0.15, pb, c["load_vdd"] + 0.15, pb + load_height)
+    rows = max(1, int((load_height - 0.30) / 0.34 + 1e-6) + 1)
+    load_ys = [pb + 0.15 + 0.34 * k for k in range(rows)]
+    for y in load_ys:
+        pen.box("cont", c["load_vdd"], y, 0.16, 0.16)
+    p_top = pb + max(MLSA_LOAD_W, 0.30)
+    pen.rect("psd", c["fb"] - 0.33, pb - 0.30, c["load_vdd"] + 0.33, p_top + 0.30)
+    rail_y = snap(pb + max(MLSA_LOAD_W, LATCH_OUT_P_W, 0.30) + 0.50)
+
+    # gates
+    y_a, y_b = CORE_Y_A, CORE_Y_B
+    gate(pen, c["inv"], 0.25, nt - w_inv - 0.18, y_a)
+    gate(pen, c["inv"], 0.30, y_a, pb + w_p + 0.18)
+    cont(pen, c["inv"], y_a, "v", poly=True)
+    gate(pen, c["reset"], 0.13, 0.95, nt + 0.18)
+    cont(pen, c["reset"], 0.95, None, poly=True)
+    pen.box("m1", c["reset"], 0.95, 0.29, 0.32)
+    gate(pen, c["reset"], 0.13, y_b, pb + MLSA_REGEN_W + 0.18)
+    cont(pen, c["reset"], y_b, "v", poly=True)
+    gate(pen, c["input"], 0.25, nt - w_input - 0.18, y_a)
+    cont(pen, c["input"], y_a, None, poly=True)
+    gate(pen, c["input"], 0.13, y_b, pb + MLSA_LOAD_SWITCH_W + 0.18)
+    cont(pen, c["input"], y_b, None, poly=True)
+    pen.box("m1", c["input"], y_b, 0.29, 0.32)
+    gate(pen, c["load"], 0.25, y_b, p_top + 0.18)
+    cont(pen, c["load"], y_b, None, poly=True)
+    pen.box("m1", c["load"], y_b, 0.29, 0.32)
+
+    # sense node and feedback: straps and jumpers
+    for name in ("fb", "sns"):
+        pen.rect("m1", c[name] - 0.08, min(n_ys[name]) - 0.13, c[name] + 0.08, pb + 0.15 + 0.13)
+    pen.rect("m1", c["inv"] - 0.08, y_a - 0.08, c["sns"], y_a + 0.08)
+    pen.rect("m1", c["fb"], y_b - 0.08, c["reset"] + 0.08, y_b + 0.08)
+
+    # supplies
+    pen.rect("m1", c["supply"] - 0.08, 0.0, c["supply"] + 0.08, max(n_ys["supply"]) + 0.13)
+    pen.rect("m1", c["supply"] - 0.08, pb + 0.02, c["supply"] + 0.08, rail_y)
+    pen.rect("m1", c["load_vdd"] - 0.08, pb + 0.02, c["load_vdd"] + 0.08, rail_y)
+    pen.rect("activ", c["fb"] - 0.15, rail_y - 0.15, c["load_vdd"] + 0.15, rail_y + 0.15)
+    pen.rect("m1", cx - 1.80, rail_y - 0.15, c["load_vdd"] + 0.15, rail_y + 0.15)
+    x = c["fb"]
+    while x <= c["load_vdd"]:
+        pen.box("cont", x, rail_y, 0.16, 0.16)
+        x += 0.68
+    pen.rect("nwell", c["fb"] - 0.46, pb - 0.31, c["load_vdd"] + 0.46, rail_y + 0.40)
+
+    # outside terminals: feedback, reset, load switch, load bias, reference, match line
+    pen.rect("m1", c["fb"] - 0.105, pb - 0.40, c["fb"] + 0.105, pb - 0.11)
+    via(pen, 1, c["fb"], pb - 0.255)
+    via(pen, 1, c["reset"], 0.95)
+    via(pen, 1, c["input"], y_b)
+    via(pen, 1, c["load"], y_b)
+    pen.rect("m1", c["input"] - 0.145, y_a - 0.16, c["vref_via"] + 0.105, y_a + 0.16)
+    via(pen, 1, c["vref_via"], y_a)
+    pen.rect("m1", c["ml"] - 0.13, min(n_ys["ml"]) - 0.13, c["ml"] + 0.13, max(n_ys["ml"]) + 0.08)
+    y_ml = min(n_ys["ml"])
+    pen.rect("m1", c["ml"] - 0.08, y_ml - 0.08, c["ml_via"] + 0.08, y_ml + 0.08)
+    return {"fb": (c["fb"], pb - 0.255), "rst_l": (c["reset"], 0.95), "seb_l": (c["input"], y_b),
+            "vbias": (c["load"], y_b), "vref": (c["vref_via"], y_a), "ml": (c["ml_via"], y_ml),
+            "rail_y": rail_y, "left": cx - 1.60}
+
+
+# output latch: clocked inverters on shared diffusion, NMOS under PMOS
+# Gates that both rows share (d, m, q, s) are single poly columns with their contact in the
+# gap. The clocks differ between the rows, so each row's clock gates are contacted on its
+# outer side, and the NMOS ones are stepped half a column aside to keep the vias apart.
+LATCH = {"m": 0.0, "clock1": 0.45, "d": 0.95, "supply1": 1.40, "gate_m": 1.85, "clock4": 2.35, "s": 2.80,
+         "clock5": 3.25, "gate_q": 3.75, "supply2": 4.20, "gate_s": 4.65, "q": 5.10}
+LATCH_WIDTH = 5.10
+LATCH_CLOCKS = (("clock1", "seb_l", "se_l", -0.45), ("clock4", "se_l", "seb_l", 0.45),
+                ("clock5", "seb_l", "se_l", 0.45))
+
+
+def output_latch(pen, lx, rail_y):
+    """Draws ml_latch with its m column at lx; returns its outside terminals as (net, x, y)."""
+    c = {name: lx + value for name, value in LATCH.items()}
+    nt, pb = CORE_N_TOP, CORE_P_BOTTOM
+    y_a, y_b = CORE_Y_A, CORE_Y_B
+    terminals = []
+
+    # diffusion: NMOS row top-aligned, PMOS row bottom-aligned, the output PMOS wider
+    pen.rect("activ", c["m"], nt - LATCH_W, c["q"], nt)
+    pen.rect("activ", c["m"], pb, c["supply2"], pb + LATCH_W)
+    pen.rect("activ", c["supply2"], pb, c["q"], pb + LATCH_OUT_P_W)
+    for name in ("m", "supply1", "s", "supply2", "q"):
+        pen.rect("activ", c[name] - 0.15, nt - 0.30, c[name] + 0.15, nt)
+        pen.box("cont", c[name], nt - 0.15, 0.16, 0.16)
+        height = max(0.30, LATCH_OUT_P_W) if name in ("supply2", "q") else 0.30
+        pen.rect("activ", c[name] - 0.15, pb, c[name] + 0.15, pb + height)
+        pen.box("cont", c[name], pb + 0.15, 0.16, 0.16)
+    p_top = pb + max(LATCH_W, LATCH_OUT_P_W)
+    pen.rect("psd", c["m"] - 0.33, pb - 0.30, c["q"] + 0.50, p_top + 0.30)
+
+    # shared gates, contacted in the gap
+    for name, level in (("d", y_a), ("gate_m", y_b), ("gate_q", y_a), ("gate_s", y_b)):
+        gate(pen, c[name], 0.13, nt - LATCH_W - 0.18, p_top + 0.18)
+        cont(pen, c[name], level, "v", poly=True)
+    pen.box("m1", c["d"], y_a, 0.29, 0.32)
+    terminals.append(("fb", c["d"], y_a))
+
+    # clock gates, each row's own, contacted outside the rows
+    y_p = pb + max(0.30, LATCH_W, LATCH_OUT_P_W) + 0.45
+    y_n = nt - max(0.30, LATCH_W + 0.15) - 0.40
+    for name, p_net, n_net, step in LATCH_CLOCKS:
+        x = c[name]
+        gate(pen, x, 0.13, pb - 0.18, y_p)
+        cont(pen, x, y_p, None, poly=True)
+        pen.box("m1", x, y_p, 0.29, 0.32)
+        terminals.append((p_net, x, y_p))
+        gate(pen, x, 0.13, y_n, nt + 0.18)
+        pen.rect("poly", min(x, x + step) - 0.065, y_n - 0.065, max(x, x + step) + 0.065, y_n + 0.065)
+        cont(pen, x + step, y_n, None, poly=True)
+        pen.box("m1", x + step, y_n, 0.29, 0.32)
+        terminals.append((n_net, x + step, y_n))
+
+    # master, slave and output nodes: straps and jumpers
+    for name in ("m", "s", "q"):
+        pen.rect("m1", c[name] - 0.08, nt - 0.15 - 0.13, c[name] + 0.08, pb + 0.15 + 0.13)
+    pen.rect("m1", c["m"], y_b - 0.08, c["gate_m"] + 0.08, y_b + 0.08)
+    pen.rect("m1", c["s"], y_b - 0.08, c["gate_s"] + 0.08, y_b + 0.08)
+    pen.rect("m1", c["gate_q"] - 0.08, y_a - 0.08, c["q"], y_a + 0.08)
+    pen.rect("m1", c["q"] - 0.105, y_b - 0.145, c["q"] + 0.105, y_b + 0.145)
+    terminals.append(("match", c["q"], y_b))
+
+    # supplies
+    for name in ("supply1", "supply2"):
+        pen.rect("m1", c[name] - 0.08, 0.0, c[name] + 0.08, nt - 0.15 + 0.13)
+        pen.rect("m1", c[name] - 0.08, pb + 0.02, c[name] + 0.08, rail_y)
+    pen.rect("activ", c["m"] - 0.15, rail_y - 0.15, c["q"] + 0.15, rail_y + 0.15)
+    x = c["m"]
+    while x <= c["q"]:
+        pen.box("cont", x, rail_y, 0.16, 0.16)
+        x += 0.68
+    pen.rect("nwell", c["m"] - 0.46, pb - 0.31, c["q"] + 0.46, rail_y + 0.40)
+    return terminals
+
+
+def columns(items, xs):
+    """Net and x of every terminal of a strip that needs a track."""
+    return [(item[1], x) for item, x in zip(items, xs) if item[0] in "cg" and item[1] not in ("vss",)
+            and not (item[0] == "c" and item[1] == "vdd")]
+
+
+def pack_tracks(spans, reserved):
+    """Left-edge packing of net spans into channel slots; reserved nets get a slot of their own
+    with an empty slot above it."""
+    slot_of, ends = {}, []
+    for net in reserved:
+        slot_of[net] = len(ends)
+        ends += [float("inf"), float("inf")]
+    for net in sorted((n for n in spans if n not in reserved), key=lambda n: spans[n][0]):
+        x0, x1 = spans[net]
+        for slot, end in enumerate(ends):
+            if end + 0.60 <= x0:
+                break
+        else:
+            slot = len(ends)
+            ends.append(None)
+        ends[slot] = x1
+        slot_of[net] = slot
+    return slot_of, len(ends)
+
+
+def place(strip_items, x):
+    """x of every item of a strip, and the x after it."""
+    xs = []
+    for index, item in enumerate(strip_items):
+        if index > 0:
+            previous = strip_items[index - 1]
+            if item[0] == "j" or previous[0] == "j":
+                x += GATE_PITCH / 2
+            else:
+                x += GATE_TO_CONTACT
+        xs.append(x)
+    return xs, x + STRIP_GAP
+
+
+def draw_mos_strip(pen, items, xs, gate_y):
+    """Activ, poly and contacts of one strip in a frame where the channel lies below y = 0.
+
+    Returns the terminals as (net, x, y, kind), kind "sd", "gate" or "supply".
+    """
+    terminals = []
+    for index, item in enumerate(items):
+        x = xs[index]
+        if item[0] == "g":
+            _, net, width, length = item
+            for side in (-1, 1):
+                neighbour = index + side
+                edge = xs[neighbour]
+                if items[neighbour][0] == "j":
+                    other = items[neighbour + side]
+                    if other[2] < width:
+                        edge = x + side * (length / 2 + 0.23)
+                    else:
+                        edge = xs[neighbour + side]
+                pen.rect("activ", min(x, edge), 0.0, max(x, edge), width)
+            stagger = index > 1 and items[index - 1][0] == "j"
+            y_contact = gate_y[1] if stagger else gate_y[0]
+            gate(pen, x, length, y_contact, width + 0.18)
+            cont(pen, x, y_contact, None, poly=True)
+            pen.box("m1", x, y_contact, 0.29, 0.32)
+            terminals.append((net, x, y_contact, "gate"))
+        elif item[0] == "c":
+            net = item[1]
+            adjacent = [items[i][2] for i in (index - 1, index + 1) if 0 <= i < len(items) and items[i][0] == "g"]
+            height = max(0.30, max(adjacent))
+            pen.rect("activ", x - 0.15, 0.0, x + 0.15, height)
+            rows = max(1, int((height - 0.30) / 0.34 + 1e-6) + 1)
+            ys = [0.15 + 0.34 * k for k in range(rows)]
+            for y in ys:
+                pen.box("cont", x, y, 0.16, 0.16)
+            pen.rect("m1", x - 0.08, ys[0] - 0.13, x + 0.08, ys[-1] + 0.13)
+            if net in SUPPLY:
+                terminals.append((net, x, None, "supply"))
+            else:
+                pen.rect("m1", x - 0.105, ys[0] - 0.145, x + 0.105, ys[0] + 0.305)
+                terminals.append((net, x, ys[0], "sd"))
+    return terminals
+
+
+def sense_block(pen, x_right):
+    """Draws the block and the sense core right of it; returns where the ports and the ML are."""
+    p_list, n_list = p_strips(), n_strips()
+
+    # columns: the load PMOS gate sits over the input NMOS gate
+    p_xs, x = [], 0.0
+    for items in p_list:
+        xs, x = place(items, x)
+        p_xs.append(xs)
+    n_xs, x = [], 0.0
+    for items in n_list:
+        xs, x = place(items, x)
+        n_xs.append(xs)
+    shift_n = p_xs[-1][-1] - n_xs[-1][-1]
+    n_xs = [[value + shift_n for value in xs] for xs in n_xs]
+    right = max(p_xs[-1][-1] + 0.45, n_xs[-1][-1]) + 0.15
+    left = min(p_xs[0][0], n_xs[0][0]) - 0.15
+    offset = x_right - right
+    p_xs = [[value + offset for value in xs] for xs in p_xs]
+    n_xs = [[value + offset for value in xs] for xs in n_xs]
+    left += offset
+
+    # channel: each net spans its terminals, the core's included
+    x_vdd = x_right + 0.45
+    latch_x = x_right + 1.20
+    core_x = latch_x + LATCH_WIDTH + 0.75
+    outside = [(net, core_x + CORE[column]) for net, column in
+               (("fb", "fb"), ("rst_l", "reset"), ("seb_l", "input"), ("vbias", "load"), ("vref", "vref_via"),
+                ("ml", "ml_via"))]
+    outside += [("fb", latch_x + LATCH["d"]), ("match", latch_x + LATCH["q"])]
+    for name, p_net, n_net, step in LATCH_CLOCKS:
+        outside += [(p_net, latch_x + LATCH[name]), (n_net, latch_x + LATCH[name] + step)]
+    spans = {}
+    for items, xs in zip(p_list + n_list, p_xs + n_xs):
+        for net, x in columns(items, xs):
+            if net == "ml" and items in p_list:
+                x += 0.45
+            x0, x1 = spans.get(net, (x, x))
+            spans[net] = (min(x0, x), max(x1, x))
+    for net, x in outside:
+        x0, x1 = spans.get(net, (x, x))
+        spans[net] = (min(x0, x), max(x1, x))
+    spans["vdd"] = (spans["vdd"][0], x_vdd)
+    for net, (x0, x1) in spans.items():
+        spans[net] = (x0 - 0.15, max(x1 + 0.15, x0 + 0.60))
+    slot_of, slots = pack_tracks(spans, ["ml"])
+
+    # rows
+    n_width = max(item[2] for items in n_list for item in items if item[0] == "g")
+    p_width = max(item[2] for items in p_list for item in items if item[0] == "g")
+    n_base = 0.50 + n_width + ROOM
+    track_y = {net: n_base + 1.35 + TRACK_PITCH * slot for net, slot in slot_of.items()}
+    # the block's NWell stays 0.62 um clear of the core's and the latch's
+    core_rail = CORE_P_BOTTOM + max(MLSA_LOAD_W, LATCH_OUT_P_W, 0.30) + 0.50
+    p_base = max(n_base + 1.35 + TRACK_PITCH * (slots - 1) + 1.20, core_rail + 1.40)
+    vdd_y = snap(p_base + p_width + ROOM + 0.55)
+
+    n_pen = pen.at(0.0, n_base, flip=True)
+    p_pen = pen.at(0.0, p_base)
+    terminals = []
+    for items, xs in zip(n_list, n_xs):
+        found = draw_mos_strip(n_pen, items, xs, (-0.30, -0.80))
+        terminals += [("n",) + t for t in found]
+    for items, xs in zip(p_list, p_xs):
+        found = draw_mos_strip(p_pen, items, xs, (-0.30, -0.80))
+        terminals += [("p",) + t for t in found]
+
+    # implants and wells
+    pen.rect("psd", left - 0.18, p_base - 0.30, x_right + 0.18, p_base + p_width + 0.30)
+    pen.rect("nwell", left - 0.40, p_base - 0.31, x_right + 0.40, vdd_y + 0.40)
+
+    # supply rails with their ties
+    pen.rect("activ", left - 0.10, vdd_y - 0.15, x_right + 0.10, vdd_y + 0.15)
+    pen.rect("m1", left - 0.80, vdd_y - 0.15, x_vdd + 0.145, vdd_y + 0.15)
+    pen.rect("activ", left - 0.10, -0.15, x_right, 0.15)
+    pen.rect("psd", left - 0.20, -0.18, x_right, 0.18)
+    pen.rect("m1", left - 0.80, -0.15, x_right, 0.15)
+    x = left + 0.10
+    while x < x_right - 0.10:
+        pen.box("cont", x, vdd_y, 0.16, 0.16)
+        pen.box("cont", x, 0.0, 0.16, 0.16)
+        x += 0.68
+
+    # supply terminals to the rails
+    for side, net, x, y, kind in terminals:
+        if kind != "supply":
+            continue
+        if side == "p":
+            pen.rect("m1", x - 0.08, p_base + 0.02, x + 0.08, vdd_y)
+        else:
+            pen.rect("m1", x - 0.08, 0.0, x + 0.08, n_base - 0.02)
+
+    # sense core and output latch, their rail fed from the block's vddml rail
+    found = sense_core(pen, core_x)
+    wired = [(net, *found[net]) for net in ("fb", "rst_l", "seb_l", "vbias", "vref", "ml")]
+    wired += output_latch(pen, latch_x, found["rail_y"])
+    pen.rect("m1", x_vdd - 0.105, found["rail_y"] - 0.15, core_x, found["rail_y"] + 0.15)
+    for net, x, y in wired:
+        if net == "ml":
+            pen.rect("m1", x - 0.105, y - 0.08, x + 0.105, track_y[net] + 0.145)
+            via(pen, 1, x, track_y[net])
+            pen.rect("m2", x - 0.10, track_y[net] - 0.605, x + 0.10, track_y[net] + 0.145)
+        else:
+            via(pen, 1, x, y)
+            low, high = min(y, track_y[net]) - 0.145, max(y, track_y[net]) + 0.145
+            wire(pen, "m2", x, low, x, max(high, low + 0.75), 0.20)
+        via(pen, 2, x, track_y[net])
+
+    # the clamp gate takes vddml through its own track, and the same stub feeds the core's rail
+    rail_y = found["rail_y"]
+    via(pen, 1, x_vdd, vdd_y, below=(0.21, 0.29), above=(0.20, 0.29))
+    wire(pen, "m2", x_vdd, min(rail_y, track_y["vdd"]) - 0.145, x_vdd, vdd_y + 0.145, 0.20)
+    via(pen, 2, x_vdd, track_y["vdd"])
+    via(pen, 1, x_vdd, rail_y)
+
+    # terminals to their tracks
+    for side, net, x, y, kind in terminals:
+        if kind == "supply":
+            continue
+        if side == "p":
+            y_abs = p_base + y
+            if net == "ml":
+                # Step the ML one column clear of the switch's own seb_l gate before it crosses
+                # the channel, which halves their coupling.
+                pen.rect("m1", x - 0.105, y_abs - 0.145, x + 0.555, y_abs + 0.145)
+                x += 0.45
+            via(pen, 1, x, y_abs)
+            # a stub to the nearest track gets the minimum Metal2 area
+            wire(pen, "m2", x, max(y_abs + 0.145, track_y[net] + 0.605), x, track_y[net] - 0.145, 0.20)
+            via(pen, 2, x, track_y[net])
+        else:
+            y_abs = n_base - y
+            via(pen, 1, x, y_abs)
+            via(pen, 2, x, y_abs)
+            via(pen, 3, x, y_abs)
+            pen.rect("m2", x - 0.10, y_abs - 0.605, x + 0.10, y_abs + 0.145)
+            pen.rect("m3", x - 0.10, y_abs - 0.605, x + 0.10, y_abs + 0.145)
+            wire(pen, "m4", x, y_abs - 0.145, x, track_y[net] + 0.145, 0.20)
+            via(pen, 3, x, track_y[net])
+    for net, (x0, x1) in spans.items():
+        pen.rect("m3", x0, track_y[net] - 0.10, x1, track_y[net] + 0.10)
+    return {"left": left - 0.80, "tracks": track_y, "spans": spans, "vdd_y": vdd_y, "ml_x": found["ml"][0],
+            "ml_y": found["ml"][1]}
+
+
+# row
+SENSE_RIGHT = -13.15
+
+
+def tcam_row(library, cell):
+    top = library.new_cell("tcam_row")
+    for bit in range(BITS):
+        top.add(gdstk.Reference(cell, (bit * CELL_PITCH, 0.0)))
+    pen = Pen(top)
+    left = -CELL_PITCH / 2
+    end = left + BITS * CELL_PITCH
+
+    # far end: rails and wordlines run on, then the two vss rails and the two wordlines are joined
+    x_wl, x_vss, x_stop = end + 0.50, end + 1.10, end + 1.40
+    rails(pen, end, x_stop)
+    rail_end(pen, x_stop, 1)
+    rail_end(pen, left, -1)
+    for y in (WL_Y, VSS_TOP_Y - WL_Y):
+        pen.rect("poly", end, y - 0.08, x_wl, y + 0.08)
+        poly_to_m2(pen, x_wl, y)
+    wire(pen, "m2", x_wl, WL_Y, x_wl, VSS_TOP_Y - WL_Y, 0.20)
+    for y in (0.0, VSS_TOP_Y):
+        via(pen, 1, x_vss, y, above=(0.20, 0.29))
+    wire(pen, "m2", x_vss, 0.0, x_vss, VSS_TOP_Y, 0.20)
+
+    # sense block at the bit-0 end, hung below its vss rail, which is in line with the cells' lower rail
+    # Hanging it below puts the ML track next to the cells' ML line.
+    block_pen = pen.at(0.0, 0.0, flip=True)
+    block = sense_block(block_pen, SENSE_RIGHT)
+    pen.rect("activ", SENSE_RIGHT, -0.15, left, 0.15)
+    pen.rect("psd", SENSE_RIGHT, -0.18, left, 0.18)
+    pen.rect("m1", SENSE_RIGHT, -0.15, left, 0.15)
+    x = SENSE_RIGHT + 0.30
+    while x < left - 0.20:
+        pen.box("cont", x, 0.0, 0.16, 0.16)
+        x += 0.68
+
+    # match line from the cells to the core's ML column
+    ml_x = block["ml_x"]
+    pen.rect("m1", ml_x - 0.08, ML_LINE_Y - 0.08, left, ML_LINE_Y + 0.08)
+
+    # port labels
+    for bit in range(BITS):
+        for name, x in TRACKS.items():
+            pen.label("m3", f"{name}{bit}", bit * CELL_PITCH + x, CELL_TOP - 0.30)
+    pen.label("m1", "ml", 0.9, ML_LINE_Y, height=0.16)
+    pen.label("m1", "vss", 0.8, 0.0)
+    pen.label("m1", "vddc", 0.8, VDD_Y)
+    pen.label("m2", "wl", x_wl, VDD_Y)
+    block_pen.label("m1", "vddml", block["left"] + 0.20, block["vdd_y"])
+    for name in PORTS:
+        block_pen.label("m3", name, block["spans"][name][0] + 0.20, block["tracks"][name])
+    return top
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/layout")
+    parser.add_argument("--cell-only", action="store_true", help="write tcam_cell alone, labelled")
+    args = parser.parse_args()
+    out = pathlib.Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = tcam_cell(library)
+    if args.cell_only:
+        label_cell(cell)
+        rail_end(Pen(cell), -CELL_PITCH / 2, -1)
+        rail_end(Pen(cell), CELL_PITCH / 2, 1)
+        library.write_gds(out / "tcam_cell.gds")
+        print(f"wrote {out / 'tcam_cell.gds'}")
+        return
+    tcam_row(library, cell)
+    library.write_gds(out / "tcam_row.gds")
+    print(f"wrote {out / 'tcam_row.gds'}")
+
+
+if __name__ == "__main__":
+    main()
