@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/violetmatchline.toml
+CONFIGS := $(CONFIG) signoff/row.toml
 TYPICAL := build/typical
 
 .PHONY: all setup levels stimulus layout picture tables test signoff check typical crossings clean
@@ -30,8 +31,9 @@ tables:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# run every configuration, and fail at the end if any failed
 signoff: all
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 

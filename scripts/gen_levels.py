@@ -156,11 +156,6 @@ def se_phases(lines, rows_present, phases=PHASES, row_load=None):
         lines.append(cap(phase, phase, ROWS * PHASE_WIRE + (ROWS - rows_present) * row_load[phase]))
 
 
-def idle_wordlines(lines, nets):
-    for net in nets:
-        lines.append(f"xwd{net} vss {net} vddc vss wl_driver")
-
-
 def bitlines_high(lines):
     # hold every bitline at the cell supply, as an idle bl_driver does
     for net in ("bla", "blab", "blb", "blbb"):
@@ -194,25 +189,25 @@ def tcam_slice():
     return "\n".join(lines)
 
 
-def slice_netlist(name, cell, rows, biased=True, written=False):
+def slice_netlist(name, cell, rows, biased=True, preset=False):
     """Full rows with search-line drivers and the absent rows lumped.
 
-    rows holds (suffix, ML supply, match output) for each row. A written slice has the write
-    drivers, so a bench stores its pattern through them; otherwise the bitlines idle high and a
-    bench sets the pattern with .ic lines.
+    rows holds (suffix, ML supply, match output) for each row. A preset slice takes its bitlines and
+    wordline driver inputs from the bench, which stores the pattern through the rows' own ports;
+    otherwise the bitlines idle high and a bench sets the pattern with .ic lines.
     """
     supplies = " ".join(supply for _, supply, _ in rows)
     matches = " ".join(match for _, _, match in rows)
     bias_supply = "vddb " if biased else ""
-    write_ports = f"{bus('da')} {bus('db')} " + " ".join(f"wlin{suffix}" for suffix, _, _ in rows) if written else ""
-    write_supply = "vddw " if written else ""
-    ports = (f"se {'we ' if written else ''}{supplies} {bias_supply}vddse vdds {write_supply}vddc vss "
-             f"{bus('kp')} {bus('kn')} {write_ports} {matches}")
+    preset_ports = ""
+    if preset:
+        bitlines = " ".join(bus(net) for net in ("bla", "blab", "blb", "blbb"))
+        preset_ports = f"{bitlines} " + " ".join(f"wlin{suffix}" for suffix, _, _ in rows)
+    ports = f"se {supplies} {bias_supply}vddse vdds vddc vss {bus('kp')} {bus('kn')} {preset_ports} {matches}"
     lines = [wrap(f".subckt {name} {ports}")]
-    if written:
-        write_drivers(lines, [suffix for suffix, _, _ in rows])
-    else:
-        idle_wordlines(lines, [f"wl{suffix}" for suffix, _, _ in rows])
+    for suffix, _, _ in rows:
+        wordline_input = f"wlin{suffix}" if preset else "vss"
+        lines.append(f"xwdwl{suffix} {wordline_input} wl{suffix} vddc vss wl_driver")
     if cell == "ref_row":
         se_phases(lines, len(rows), "se_l seb_l", REF_PHASE_LOAD)
     else:
@@ -222,7 +217,7 @@ def slice_netlist(name, cell, rows, biased=True, written=False):
         lines.append(cap("vbias", "vbias", (ROWS - len(rows)) * ROW_VBIAS_LOAD))
         lines.append(cap("vref", "vref", (ROWS - len(rows)) * ROW_VREF_LOAD))
     sl_drivers(lines)
-    if not written:
+    if not preset:
         bitlines_high(lines)
     for suffix, supply, match in rows:
         lines.append(row_instance(f"row{suffix}", cell, f"wl{suffix}", match, supply))
@@ -260,7 +255,7 @@ def row_bench():
 TWO_ROWS = [("m", "vddm", "matchm"), ("x", "vddx", "matchx")]
 
 # the row that the search and energy benches hold to the drawn layout
-SEARCH_ROW = "ml_row"
+SEARCH_ROW = "tcam_row"
 
 
 def main():
@@ -273,8 +268,7 @@ def main():
         "rows.sp": [ml_row(), ref_row(), load_row()],
         "tcam_row.sp": [tcam_row()],
         "tcam_slice.sp": [tcam_slice()],
-        "search_slice.sp": [slice_netlist("search_slice", SEARCH_ROW, TWO_ROWS)],
-        "energy_slice.sp": [slice_netlist("energy_slice", SEARCH_ROW, TWO_ROWS, written=True)],
+        "search_slice.sp": [slice_netlist("search_slice", SEARCH_ROW, TWO_ROWS, preset=True)],
         "pair_slice.sp": [slice_netlist("pair_slice", "ml_row", TWO_ROWS)],
         "ref_slice.sp": [slice_netlist("ref_slice", "ref_row", TWO_ROWS, biased=False)],
         "sense_slice.sp": [slice_netlist("sense_slice", "ml_row", [("", "vddml", "match")])],

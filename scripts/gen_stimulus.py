@@ -105,24 +105,33 @@ def write_waves(words, wordlines):
     return data + [enable] + lines
 
 
-def preset_write_waves(rows):
-    """The first row stored in the operating point, then the second written in one cycle."""
+def preset_waves(rows):
+    """Both rows stored in the operating point, then the second row's differing bits rewritten.
+
+    Both wordlines are high in the operating point with the first word on the bitlines. The first
+    wordline falls at once, the bitlines take the second word, the second wordline falls at the end of
+    the write, and every bitline then idles high.
+    """
     (first_line, first), (second_line, second) = rows
-    data = []
-    for bit in range(pattern.BITS):
-        for side, (now, later) in enumerate(zip(pattern.cell_state(pattern.bit_of(first, bit)),
-                                                pattern.cell_state(pattern.bit_of(second, bit)))):
-            wave = Wave(f"d{'ab'[side]}{bit}", now)
-            wave.set("0.5*twl_rise", later)
-            data.append(wave)
-    enable = Wave("we", 1)
-    enable.set("twrite", 0)
+    waves = []
+    for net, side in (("bla", 0), ("blab", 1), ("blb", 2), ("blbb", 3)):
+        for bit in range(pattern.BITS):
+            now, later = (bitline_levels(pattern.bit_of(word, bit))[side] for word in (first, second))
+            wave = Wave(f"{net}{bit}", now)
+            wave.set("twl_rise", later)
+            wave.set("twl_fall+2*tedge", 1)
+            waves.append(wave)
     held = Wave(f"wlin{first_line}", 1)
     held.set("tedge", 0)
-    pulsed = Wave(f"wlin{second_line}", 0)
-    pulsed.set("twl_rise", 1)
-    pulsed.set("twl_fall", 0)
-    return data + [enable, held, pulsed]
+    written = Wave(f"wlin{second_line}", 1)
+    written.set("twl_fall", 0)
+    return waves + [held, written]
+
+
+def bitline_levels(value):
+    """(BLA, BLAB, BLB, BLBB) that write one stored value."""
+    qa, qb = pattern.cell_state(value)
+    return qa, 1 - qa, qb, 1 - qb
 
 
 def macro():
@@ -144,17 +153,10 @@ def two_rows():
 
 
 def search():
-    # the strobe search adds the stored pattern itself, named as its netlist names the cells
-    keys = pattern.sense_keys()[:2]
-    return emit(key_waves(keys, "0") + [se_wave(len(keys), "0", strobe_cycle=1)], bias_nodeset())
-
-
-def energy():
-    # write the second row, then the opposite outcome and the measured search
+    # store both rows, then the opposite outcome and the measured search
     keys = pattern.sense_keys()[:2]
     start = f"{pattern.TWO_ROW_WRITES}*twrite"
-    waves = (preset_write_waves(pattern.TWO_ROWS) + key_waves(keys, start)
-             + [se_wave(len(keys), start, strobe_cycle=1)])
+    waves = preset_waves(pattern.TWO_ROWS) + key_waves(keys, start) + [se_wave(len(keys), start, strobe_cycle=1)]
     return emit(waves, bias_nodeset())
 
 
@@ -213,7 +215,7 @@ def main():
     args = parser.parse_args()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    for name, build in (("macro", macro), ("search", search), ("energy", energy), ("sense", sense), ("hold", hold),
+    for name, build in (("macro", macro), ("search", search), ("sense", sense), ("hold", hold),
                         ("ratio", ratio), ("latch_hold", latch_hold), ("row_search", row_search)):
         print(f"writing {out / name}.inc")
         (out / f"{name}.inc").write_text(build())

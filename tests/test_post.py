@@ -7,7 +7,7 @@ import pytest
 
 from violetmatchline import pattern, post, timing
 from violetmatchline.measure import MeasureError, expected_match_vector
-from violetmatchline.search_bench import Search, bisect, cell_separator
+from violetmatchline.search_bench import Search, bisect
 
 TIMING = timing.read_timing()
 TCLK = TIMING["tclk"]
@@ -509,13 +509,14 @@ def search_data(edge, match_cross, miss_cross):
         "v(matchm)": ramp(0.0, VDD, match_cross),
         "v(matchx)": ramp(0.0, VDD, FALL + 0.2 * NS) + ramp(VDD, 0.0, miss_cross)[1:],
     }
-    return sample(2 * TCLK, traces, step=10e-12)
+    return sample(WRITTEN + 2 * TCLK, shifted(traces), step=10e-12)
 
 
 def bare_search(vdd=VDD):
     search = object.__new__(Search)
     search.vdd = vdd
     search.timing = TIMING
+    search.written = WRITTEN
     return search
 
 
@@ -529,40 +530,17 @@ def test_search_delays(edge, match_cross, miss_cross):
 
 def test_search_delays_need_cycle_one_edge():
     data = search_data("rise", 5.9 * NS, 5.95 * NS)
-    data["v(xdut.sl15)"] = np.where(data["time"] < 2 * NS, data["v(xdut.sl15)"], VDD)
+    data["v(xdut.sl15)"] = np.where(data["time"] < WRITTEN + 2 * NS, data["v(xdut.sl15)"], VDD)
     with pytest.raises(MeasureError):
         bare_search().delays(data)
 
 
-# Cell node names
+# Stored pattern
 
-SLICE_OF = {"ml_row": "xrowm wlm se_l seb_l rst_l vbias vref matchm vddm vddc vss sl0 ml_row\n",
-            "tcam_row": "xrowm wlm se_l seb_l rst_l vbias vref rowm_ml matchm vddm vddc vss sl0 tcam_row\n"}
-SCHEMATIC_ROW = ".subckt tcam_row wl ml vss\nxc0 wl ml vddc vss tcam_cell\nxpre ml vss ml_precharge\n.ends tcam_row\n"
-EXTRACTED_ROW = ".subckt tcam_row wl ml vss\nXM1 xc0_qa xc0_qab vss vss sg13_lv_nmos w=0.3u l=0.13u\nC1 xc0_qa vss 0.1f\n.ends\n"
-
-
-@pytest.mark.parametrize("row, netlist, separator", [
-    ("ml_row", "", "."),
-    ("tcam_row", SCHEMATIC_ROW, "."),
-    ("tcam_row", EXTRACTED_ROW, "_"),
-])
-def test_cell_separator(row, netlist, separator):
-    assert cell_separator(SLICE_OF[row], netlist) == separator
-
-
-@pytest.mark.parametrize("netlist", ["", ".subckt tcam_row wl ml vss\nC1 ml vss 1f\n.ends\n"])
-def test_cell_separator_fails_on_unknown_row(netlist):
-    with pytest.raises(MeasureError):
-        cell_separator(SLICE_OF["tcam_row"], netlist)
-
-
-def test_storage_ic_names_follow_separator():
-    schematic = pattern.storage_ic("xdut.xrowm", pattern.ROW0)
-    extracted = pattern.storage_ic("xdut.xrowm", pattern.ROW0, "_")
-    assert "v(xdut.xrowm.xc0.qa)" in schematic[0]
-    assert "v(xdut.xrowm.xc0_qa)" in extracted[0]
-    assert len(schematic) == len(extracted) == pattern.BITS
+def test_storage_ic_covers_every_cell_node():
+    lines = pattern.storage_ic("xdut.xrowm", pattern.ROW0)
+    assert len(lines) == pattern.BITS
+    assert "v(xdut.xrowm.xc0.qa)=" in lines[0] and "v(xdut.xrowm.xc0.qbb)=" in lines[0]
 
 
 # Strobe bisection
@@ -816,8 +794,9 @@ def test_usage(capsys, argv):
 
 def strobe_outputs(match_end, miss_end):
     """Match outputs settled at the given levels by the sample time of the measured search."""
-    return sample(2 * TCLK, {"v(matchm)": level(0.0, [(TCLK + 2 * NS, match_end)]),
-                             "v(matchx)": level(VDD, [(TCLK + 2 * NS, miss_end)])}, step=10e-12)
+    return sample(WRITTEN + 2 * TCLK, shifted({"v(matchm)": level(0.0, [(TCLK + 2 * NS, match_end)]),
+                                               "v(matchx)": level(VDD, [(TCLK + 2 * NS, miss_end)])}),
+                  step=10e-12)
 
 
 @pytest.mark.parametrize("match_end, miss_end, right", [
@@ -841,8 +820,9 @@ def test_search_decide_counts_undecided_as_wrong(monkeypatch, capsys, match_end,
 def test_search_decide_needs_opposite_first_outcome(monkeypatch):
     search = bare_search()
     search.tried = {}
-    data = sample(2 * TCLK, {"v(matchm)": level(VDD, [(TCLK + 2 * NS, VDD)]),
-                             "v(matchx)": level(VDD, [(TCLK + 2 * NS, 0.0)])}, step=10e-12)
+    data = sample(WRITTEN + 2 * TCLK, shifted({"v(matchm)": level(VDD, [(TCLK + 2 * NS, VDD)]),
+                                               "v(matchx)": level(VDD, [(TCLK + 2 * NS, 0.0)])}),
+                  step=10e-12)
     monkeypatch.setattr(search, "simulate", lambda strobe: data)
     with pytest.raises(MeasureError, match="opposite outcome"):
         search.decide(1.5 * NS)

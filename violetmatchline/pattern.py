@@ -11,7 +11,7 @@ ROW1 = ("0" if ROW0[0] == "1" else "1") + ROW0[1:]
 COLUMN0 = "01X"
 
 # the matching and the one-bit-miss row of the two-row benches
-# The first is set in the operating point with its wordline high, the second is written in one cycle.
+# Both are stored in the operating point, and the second row's differing bits are rewritten in one cycle.
 TWO_ROWS = [("m", ROW0), ("x", ROW1)]
 TWO_ROW_WRITES = 1
 
@@ -66,18 +66,14 @@ def bit_of(word, bit):
     return word[BITS - 1 - bit]
 
 
-def storage_ic(instance, word, separator="."):
-    """.ic lines that store a word in a row's cells.
-
-    An extracted row is flat, so its cell nodes read xc0_qa where the schematic has xc0.qa; pass
-    separator="_" for it.
-    """
+def storage_ic(instance, word):
+    """.ic lines that store a word in a schematic row's cells."""
     lines = []
     for bit in range(BITS):
         qa, qb = cell_state(bit_of(word, bit))
-        cell = f"{instance}.xc{bit}{separator}"
-        lines.append(f".ic v({cell}qa)={{{qa}*vdd}} v({cell}qab)={{{1 - qa}*vdd}} "
-                     f"v({cell}qb)={{{qb}*vdd}} v({cell}qbb)={{{1 - qb}*vdd}}")
+        cell = f"{instance}.xc{bit}"
+        lines.append(f".ic v({cell}.qa)={{{qa}*vdd}} v({cell}.qab)={{{1 - qa}*vdd}} "
+                     f"v({cell}.qb)={{{qb}*vdd}} v({cell}.qbb)={{{1 - qb}*vdd}}")
     return lines
 
 

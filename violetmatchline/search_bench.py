@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -18,7 +17,7 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 STEP = 10e-12
 MAX_HALVINGS = 12
 SAVED = "v(xdut.sl15) v(se) v(matchm) v(matchx)"
-BUSES = ("kp", "kn")
+BUSES = ("kp", "kn", "bla", "blab", "blb", "blbb")
 SLICE = ROOT / "levels" / "search_slice.sp"
 
 
@@ -35,29 +34,9 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def subckt_block(text, name):
-    """Body of one .subckt in a netlist, or None."""
-    match = re.search(rf"^\.subckt\s+{name}\b(.*?)^\.ends", text, re.M | re.S | re.I)
-    return match.group(1) if match else None
-
-
-def cell_separator(slice_text, netlist_text):
-    """'.' where the slice's rows hold tcam_cell instances, '_' where the drawn row is extracted flat."""
-    if not re.search(r"\btcam_row\s*$", slice_text, re.M):
-        return "."
-    block = subckt_block(netlist_text, "tcam_row")
-    if block is None:
-        raise MeasureError("the netlist has no tcam_row")
-    if re.search(r"^x\S*\s.*\btcam_cell\s*$", block, re.M | re.I):
-        return "."
-    if re.search(r"\bxc0_qa\b", block, re.I):
-        return "_"
-    raise MeasureError("tcam_row names its cell nodes neither as a schematic nor as an extraction")
-
-
-def deck(strobe, timing_lines, output, ic_lines):
+def deck(strobe, timing_lines, output):
     includes = [environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
-                ROOT / "levels" / "rows.sp", ROOT / "levels" / "tcam_row.sp", SLICE,
+                ROOT / "levels" / "rows.sp", SLICE,
                 ROOT / "benches" / "stimulus" / "search.inc"]
     buses = " ".join(f"{name}{bit}" for name in BUSES for bit in range(pattern.BITS))
     supplies = ("vddm", "vddx", "vddb", "vddse", "vdds", "vddc")
@@ -67,11 +46,10 @@ def deck(strobe, timing_lines, output, ic_lines):
         + timing_lines
         + [f".param tstrobe={strobe:.6g}"]
         + [f"v{supply} {supply} 0 {{vdd}}" for supply in supplies]
-        + [f"xdut se {' '.join(supplies)} 0 {buses} matchm matchx search_slice",
-           "cnextm matchm 0 {cnext}", "cnextx matchx 0 {cnext}"]
-        + ic_lines
-        + [".option method=gear reltol=1e-4",
-           ".tran 50p {2*tclk}",
+        + [f"xdut se {' '.join(supplies)} 0 {buses} wlinm wlinx matchm matchx search_slice",
+           "cnextm matchm 0 {cnext}", "cnextx matchx 0 {cnext}",
+           ".option method=gear reltol=1e-4",
+           f".tran 50p {{{pattern.TWO_ROW_WRITES}*twrite+2*tclk}}",
            ".control", f"save {SAVED}", "run", "set wr_singlescale", "set wr_vecnames",
            f"wrdata {output} {SAVED}", ".endc", ".end"]) + "\n"
 
@@ -82,17 +60,14 @@ class Search:
         self.vdd = supply()
         self.timing = read_timing()
         self.timing_lines = [line for line in TIMING_FILE.read_text().splitlines() if line.startswith(".param")]
-        separator = cell_separator(SLICE.read_text(), Path(environment("SIGNOFF_NETLIST")).read_text())
-        self.ic_lines = []
-        for suffix, word in pattern.TWO_ROWS:
-            self.ic_lines += pattern.storage_ic(f"xdut.xrow{suffix}", word, separator)
+        self.written = pattern.TWO_ROW_WRITES * self.timing["twrite"]
         write_spiceinit(self.folder)
         self.tried = {}
 
     def simulate(self, strobe):
         """Run one search pair with the SE falling edge at strobe; return the waveforms."""
         name = f"strobe_{round(strobe * 1e12)}ps"
-        (self.folder / f"{name}.sp").write_text(deck(strobe, self.timing_lines, f"{name}.txt", self.ic_lines))
+        (self.folder / f"{name}.sp").write_text(deck(strobe, self.timing_lines, f"{name}.txt"))
         with open(self.folder / f"{name}.log", "w") as log:
             result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=log,
                                     stderr=subprocess.STDOUT, timeout=900)
@@ -103,7 +78,7 @@ class Search:
 
     def latched(self, data, node, sample=None):
         """The level latched by a search, the measured one by default, or None for an undecided output."""
-        sample = 2 * self.timing["tclk"] - 0.1e-9 if sample is None else sample
+        sample = self.written + 2 * self.timing["tclk"] - 0.1e-9 if sample is None else sample
         try:
             return measure.logic_level(data["time"], data[node], sample, self.vdd)
         except MeasureError:
@@ -113,7 +88,7 @@ class Search:
         data = self.simulate(strobe)
 
         # check that the unmeasured search left the opposite outcome in both latches
-        before = self.timing["tclk"] + self.timing["tse_rise"]
+        before = self.written + self.timing["tclk"] + self.timing["tse_rise"]
         if (self.latched(data, "v(matchm)", before), self.latched(data, "v(matchx)", before)) != (0, 1):
             raise MeasureError("the unmeasured first search did not latch its opposite outcome")
         outcomes = {"match": (self.latched(data, "v(matchm)"), 1), "miss": (self.latched(data, "v(matchx)"), 0)}
@@ -131,7 +106,7 @@ class Search:
         time = data["time"]
         sl = data["v(xdut.sl15)"]
         edge = "rise" if sl[-1] > half else "fall"
-        start = measure.crossing(time, sl, half, edge, after=tclk - 0.1e-9)
+        start = measure.crossing(time, sl, half, edge, after=self.written + tclk - 0.1e-9)
         match = measure.crossing(time, data["v(matchm)"], half, "rise", after=start) - start
         miss = measure.crossing(time, data["v(matchx)"], half, "fall", after=start) - start
         return {"match": match, "miss": miss}
