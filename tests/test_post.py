@@ -625,6 +625,7 @@ def test_latch_hold_known_values(run_dir, capsys):
     assert figures["miss_rise_mv"] == approx(20.0)
     assert figures["worst_droop_mv"] == approx(50.0)
     assert figures["hold_failures"] == 0
+    assert figures["wrong_at_hold"] == 0
 
 
 @pytest.mark.parametrize("droop, rise, failures", [(0.2, 0.0, 1), (0.0, 0.2, 1), (0.2, 0.3, 2), (0.1, 0.1, 0)])
@@ -657,6 +658,7 @@ def test_latch_hold_counts_wrong_latched_decision(run_dir, capsys):
     code, figures, err = run("latch_hold", capsys)
     assert code == 0, err
     assert figures["hold_failures"] == 1
+    assert figures["wrong_at_hold"] == 1
 
 
 def test_latch_hold_fails_on_short_hold(run_dir, capsys):

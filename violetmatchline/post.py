@@ -284,6 +284,14 @@ def latch_hold():
     inside = time >= start
     if inside.sum() < 10:
         raise MeasureError("hold window holds too few samples")
+    # a decision that was wrong before the hold counts too, and is printed on its own
+    wrong = 0
+    for node, expected in (("v(matchm)", 1), ("v(matchx)", 0)):
+        try:
+            wrong += decision(data, node, start, vdd) != expected
+        except MeasureError:
+            wrong += 1
+    report("wrong_at_hold", wrong)
     high = data["v(matchm)"][inside]
     low = data["v(matchx)"][inside]
     droop = vdd - high.min()
