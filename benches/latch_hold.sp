@@ -1,7 +1,7 @@
 violetmatchline match output held with SE low
 .include benches/timing.inc
 .include levels/rows.sp
-.include levels/search_slice.sp
+.include levels/pair_slice.sp
 .param thold=1u
 .include benches/stimulus/latch_hold.inc
 
@@ -14,7 +14,7 @@ vvdds vdds 0 {vdd}
 vvddc vddc 0 {vdd}
 
 xdut se vddm vddx vddb vddse vdds vddc 0 kp0 kp1 kp2 kp3 kp4 kp5 kp6 kp7 kp8 kp9 kp10 kp11 kp12 kp13 kp14 kp15
-+ kn0 kn1 kn2 kn3 kn4 kn5 kn6 kn7 kn8 kn9 kn10 kn11 kn12 kn13 kn14 kn15 matchm matchx search_slice
++ kn0 kn1 kn2 kn3 kn4 kn5 kn6 kn7 kn8 kn9 kn10 kn11 kn12 kn13 kn14 kn15 matchm matchx pair_slice
 cnextm matchm 0 {cnext}
 cnextx matchx 0 {cnext}
 
