@@ -18,10 +18,10 @@ cnext match 0 {cnext}
 .option method=gear reltol=1e-4
 .tran 20p {3*tclk}
 .control
-save v(se) v(match) v(vddml) v(xdut.xrow.ml0) v(xdut.xrow.ml15)
+save v(se) v(match) v(vddml) v(xdut.xrow.ml0) v(xdut.xrow.ml15) v(xdut.xrow.xsa.sns) v(xdut.xrow.xsa.fb) v(xdut.xbias.von) i(vvddml)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata sense.txt v(se) v(match) v(vddml) v(xdut.xrow.ml0) v(xdut.xrow.ml15)
+wrdata sense.txt v(se) v(match) v(vddml) v(xdut.xrow.ml0) v(xdut.xrow.ml15) v(xdut.xrow.xsa.sns) v(xdut.xrow.xsa.fb) v(xdut.xbias.von) i(vvddml)
 .endc
 .end

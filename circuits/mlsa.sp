@@ -5,7 +5,7 @@
 * The common-gate input passes the load current into the ML while the ML is below VON. Above VON it can't,
 * so the sense node rises. The onset is set by the replica in ml_bias, not by a raw threshold.
 xni sns vref ml vss sg13_lv_nmos w=0.90u l=0.25u       ; six replicas wide, W/L=3.6 keeps 6 uA in moderate inversion, sigma(VT) 8 mV
-xpl ld  vbias vdd vdd sg13_lv_pmos w=1.50u l=0.25u     ; six bias units, 6 uA, most of the ML charging current
+xpl ld  vbias vdd vdd sg13_lv_pmos w=3.00u l=0.50u     ; six bias units, 4.7 uA, most of the ML charging current
 xpls sns seb_l ld vdd sg13_lv_pmos w=0.15u l=0.13u     ; load switch, no current while SE is low
 xnrs sns rst_l vss vss sg13_lv_nmos w=0.15u l=0.13u    ; holds the sense node low while SE is low, released after the latch closes
 

@@ -18,7 +18,10 @@ from violetmatchline.measure import (
     leakage_current,
     logic_level,
     mean_current,
+    mean_value,
+    saturation_headroom,
     sense_margin,
+    settling_time,
     supply_energy,
     ternary_match,
     worst_delay,
@@ -387,3 +390,85 @@ def test_current_window_failures():
         mean_current(t, current, 90 * NS, 10 * NS)
     with pytest.raises(MeasureError):
         mean_current(t, current[:-1], 10 * NS, 90 * NS)
+
+
+# Bias
+
+def test_mean_value_of_a_step():
+    t = np.array([0.0, 1.0, 1.0 + 1e-6, 3.0]) * NS
+    v = np.array([0.2, 0.2, 0.8, 0.8])
+    assert mean_value(t, v, 0.0, 3 * NS) == approx(0.6, rel=1e-5)
+    assert mean_value(t, v, 2 * NS, 3 * NS) == approx(0.8)
+
+
+def test_saturation_headroom_takes_smallest_margin():
+    t = np.linspace(0.0, 4.0, 5) * NS
+    vds = np.array([0.40, 0.30, 0.20, 0.30, 0.40])
+    vdsat = np.full(5, 0.12)
+    assert saturation_headroom(t, vds, vdsat, 0.0, 4 * NS) == approx(0.08)
+    assert saturation_headroom(t, vds, vdsat, 3 * NS, 4 * NS) == approx(0.18)
+
+
+def test_saturation_headroom_of_pmos_uses_magnitudes():
+    t = np.linspace(0.0, 2.0, 3) * NS
+    vds = np.array([-0.50, -0.45, -0.50])
+    vdsat = np.array([-0.10, -0.15, -0.10])
+    assert saturation_headroom(t, vds, vdsat, 0.0, 2 * NS) == approx(0.30)
+
+
+def test_saturation_headroom_negative_in_triode():
+    t = np.linspace(0.0, 2.0, 3) * NS
+    assert saturation_headroom(t, [0.05, 0.05, 0.05], [0.1, 0.1, 0.1], 0.0, 2 * NS) == approx(-0.05)
+
+
+def test_saturation_headroom_failures():
+    t = np.linspace(0.0, 2.0, 3) * NS
+    with pytest.raises(MeasureError):
+        saturation_headroom(t, [0.2, 0.2], [0.1, 0.1, 0.1], 0.0, 2 * NS)
+    with pytest.raises(MeasureError):
+        saturation_headroom(t, [0.2, 0.2, 0.2], [0.1, 0.1, 0.1], 0.0, 3 * NS)
+    with pytest.raises(MeasureError):
+        saturation_headroom(t, [0.2, 0.2, 0.2], [0.1, 0.1, 0.1], 0.1 * NS, 0.2 * NS)
+
+
+def decay(amplitude, tau, stop=20 * NS, start=1 * NS):
+    """A kick of the given amplitude at start that decays with time constant tau."""
+    t = np.linspace(0.0, stop, 20001)
+    v = 0.5 + np.where(t >= start, amplitude * np.exp(-(t - start) / tau), 0.0)
+    return t, v
+
+
+@pytest.mark.parametrize("amplitude", [0.02, -0.02])
+def test_settling_time_of_exponential(amplitude):
+    t, v = decay(amplitude, 1 * NS)
+    # 20 mV decays into a 2 mV band after ln(10) time constants
+    assert settling_time(t, v, 0.5, 0.002, 1 * NS, 20 * NS) == approx(math.log(10) * NS, rel=1e-3)
+
+
+def test_settling_time_scales_with_tau_and_band():
+    t, v = decay(0.02, 2 * NS)
+    assert settling_time(t, v, 0.5, 0.002, 1 * NS, 20 * NS) == approx(2 * math.log(10) * NS, rel=1e-3)
+    assert settling_time(t, v, 0.5, 0.005, 1 * NS, 20 * NS) == approx(2 * math.log(4) * NS, rel=1e-3)
+
+
+def test_settling_time_zero_inside_band():
+    t, v = decay(0.001, 1 * NS)
+    assert settling_time(t, v, 0.5, 0.002, 1 * NS, 20 * NS) == 0.0
+
+
+def test_settling_time_takes_last_exit():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0]) * NS
+    v = np.array([0.0, 0.01, 0.0, 0.0, 0.01, 0.0, 0.0])
+    assert settling_time(t, v, 0.0, 0.005, 0.0, 6 * NS) == approx(4.5 * NS)
+
+
+def test_settling_time_failures():
+    t, v = decay(0.02, 10 * NS)
+    with pytest.raises(MeasureError, match="outside the band"):
+        settling_time(t, v, 0.5, 0.002, 1 * NS, 20 * NS)
+    with pytest.raises(MeasureError):
+        settling_time(t, v, 0.5, 0.0, 1 * NS, 20 * NS)
+    with pytest.raises(MeasureError):
+        settling_time(t, v, 0.5, 0.002, 1 * NS, 30 * NS)
+    with pytest.raises(MeasureError):
+        settling_time(t, v[:-1], 0.5, 0.002, 1 * NS, 20 * NS)

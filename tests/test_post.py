@@ -23,8 +23,8 @@ FEMTO = 1e15
 VDD = 1.2
 RAMP = 1e-15
 LATCH = FALL + 0.2 * NS
-BENCHES = ["macro", "energy", "ratio", "sense", "hold", "leakage"]
-TIMED = [bench for bench in BENCHES if bench != "leakage"]
+BENCHES = ["macro", "energy", "ratio", "sense", "hold", "leakage", "bias", "startup"]
+TIMED = ["macro", "energy", "ratio", "sense", "hold"]
 
 
 def approx(expected, rel=1e-3, absolute=0.0):
@@ -255,6 +255,8 @@ SLOPE = 0.25 / NS
 KNEE = TCLK + 1.1 * NS
 ONSET = 0.05 + SLOPE * (KNEE - TCLK - RISE)
 MISS_LEVEL = 0.12
+VON = 0.15
+CHARGE = 5 * UA
 
 
 def sense_traces(first, second, miss_level=MISS_LEVEL):
@@ -265,7 +267,14 @@ def sense_traces(first, second, miss_level=MISS_LEVEL):
           (strobe + 0.1 * NS, VDD), (strobe + 0.3 * NS, VDD), (strobe + 0.6 * NS, 0.05),
           (2 * TCLK + RISE, 0.05), (2 * TCLK + 1.0 * NS, miss_level - 0.03),
           (TCLK + strobe, miss_level), (TCLK + strobe + 0.1 * NS, 0.05)]
-    return {"v(match)": output(VDD, 0, first, second), "v(xdut.xrow.ml0)": ml}
+    fb = [(0.0, VDD), (KNEE + 0.1 * NS, VDD), (KNEE + 0.2 * NS, 0.0), (TCLK + FALL + 0.5 * NS, 0.0),
+          (TCLK + FALL + 0.6 * NS, VDD)]
+    sns = [(0.0, 0.0), (KNEE, 0.1), (KNEE + 0.3 * NS, VDD), (TCLK + FALL + 0.5 * NS, VDD),
+           (TCLK + FALL + 0.6 * NS, 0.0)]
+    supply_current = level(0.0, [(2 * TCLK + RISE, -CHARGE - 50 * UA), (2 * TCLK + RISE + 0.1 * NS, -CHARGE),
+                                 (2 * TCLK + FALL, -80 * UA), (2 * TCLK + FALL + 0.1 * NS, 0.0)])
+    return {"v(match)": output(VDD, 0, first, second), "v(xdut.xrow.ml0)": ml, "v(xdut.xrow.xsa.fb)": fb,
+            "v(xdut.xrow.xsa.sns)": sns, "v(xdut.xbias.von)": [(0.0, VON)], "i(vvddml)": supply_current}
 
 
 def test_sense_known_values(run_dir, capsys):
@@ -281,6 +290,31 @@ def test_sense_known_values(run_dir, capsys):
     assert figures["sense_margin_mv"] == approx(130.0, absolute=0.5)
     assert figures["time_to_onset_ns"] == approx(0.8, absolute=0.005)
     assert figures["timing_margin_ns"] == approx(0.6, absolute=0.005)
+
+    # the line reaches VON 0.4 ns after SE rises and the feedback node falls 0.55 ns later
+    assert figures["von_mv"] == approx(150.0)
+    assert figures["time_to_von_ns"] == approx(0.4)
+    assert figures["feedback_on_ns"] == approx(0.55)
+    assert figures["trip_mv"] == approx(650.0)
+    assert figures["charge_ua"] == approx(5.0)
+
+
+def test_sense_fails_when_feedback_never_falls(run_dir, capsys):
+    traces = sense_traces(1, 0)
+    traces["v(xdut.xrow.xsa.fb)"] = [(0.0, 0.0), (KNEE + 0.1 * NS, 0.0), (KNEE + 0.2 * NS, VDD)]
+    write_wrdata(run_dir / "sense.txt", 3 * TCLK, traces, step=20e-12)
+    code, _, err = run("sense", capsys)
+    assert code == 1
+    assert "fall crossing" in err
+
+
+def test_sense_fails_without_sense_node(run_dir, capsys):
+    traces = sense_traces(1, 0)
+    del traces["v(xdut.xrow.xsa.sns)"]
+    write_wrdata(run_dir / "sense.txt", 3 * TCLK, traces, step=20e-12)
+    code, _, err = run("sense", capsys)
+    assert code == 1
+    assert "sns" in err
 
 
 def test_sense_margin_keeps_sign(run_dir, capsys):
@@ -371,6 +405,165 @@ def test_leakage_takes_worst_state(run_dir, capsys, order):
     assert figures["cell_na"] == approx(1.1)
     for state, value in zip("01x", order):
         assert figures[f"cell_{state}_na"] == approx(value)
+
+
+# Bias
+
+BIAS_STOP = 2.5e-6
+BIAS_DEVICES = {"xpd": "pmos", "xpm": "pmos", "xnv": "nmos", "xnf": "nmos"}
+
+
+def bias_traces(unit=0.75 * UA, load=3.6 * UA, margins=None):
+    """Bias bench vectors that settle at 1 us, each loop device with the saturation margin given."""
+    margins = margins or {"xpd": 0.30, "xpm": 0.25, "xnv": 0.40, "xnf": 0.09}
+    traces = {
+        "v(vddb)": [(0.0, 0.0), (0.1e-6, VDD)],
+        "v(vbias)": [(0.0, VDD), (1e-6, 0.73)],
+        "v(vref)": [(0.0, 0.0), (1e-6, 0.56)],
+        "v(xbias.von)": [(0.0, 0.0), (1e-6, 0.14)],
+        "v(xbias.kickb)": [(0.0, 0.0), (0.1e-6, VDD), (0.2e-6, 0.0)],
+        "i(vmlp)": [(0.0, 0.0), (1e-6, 16 * unit)],
+        "i(vmls)": [(0.0, 0.0), (1.6e-6, 16 * load)],
+    }
+    for name, kind in BIAS_DEVICES.items():
+        sign = -1.0 if kind == "pmos" else 1.0
+        prefix = f"@n.xbias.{name}.nsg13_lv_{kind}"
+        traces[f"{prefix}[vds]"] = [(0.0, 0.0), (1e-6, sign * (0.1 + margins[name]))]
+        traces[f"{prefix}[vdss]"] = [(0.0, sign * 0.1)]
+    return traces
+
+
+def test_bias_known_values(run_dir, capsys):
+    write_wrdata(run_dir / "bias.txt", BIAS_STOP, bias_traces(), step=10e-9)
+    code, figures, err = run("bias", capsys)
+    assert code == 0, err
+    assert figures["unit_ua"] == approx(0.75)
+    assert figures["mlsa_load_ua"] == approx(3.6)
+    assert figures["charge_ua"] == approx(4.35)
+    assert figures["vbias_mv"] == approx(730.0)
+    assert figures["vref_mv"] == approx(560.0)
+    assert figures["von_mv"] == approx(140.0)
+    assert figures["headroom_xpm_mv"] == approx(250.0)
+    assert figures["headroom_mv"] == approx(90.0)
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations([0.30, 0.12, 0.45, 0.20])))
+def test_bias_takes_smallest_headroom(run_dir, capsys, order):
+    margins = dict(zip(BIAS_DEVICES, order))
+    write_wrdata(run_dir / "bias.txt", BIAS_STOP, bias_traces(margins=margins), step=10e-9)
+    code, figures, err = run("bias", capsys)
+    assert code == 0, err
+    assert figures["headroom_mv"] == approx(120.0)
+    for name, margin in margins.items():
+        assert figures[f"headroom_{name}_mv"] == approx(margin * 1e3)
+
+
+def test_bias_fails_when_the_loop_never_starts(run_dir, capsys):
+    write_wrdata(run_dir / "bias.txt", BIAS_STOP, bias_traces(unit=2 * NA), step=10e-9)
+    code, figures, err = run("bias", capsys)
+    assert code == 1
+    assert "not started" in err
+    assert "unit_ua" not in figures
+
+
+def test_bias_fails_without_device_vectors(run_dir, capsys):
+    traces = bias_traces()
+    del traces["@n.xbias.xnf.nsg13_lv_nmos[vdss]"]
+    write_wrdata(run_dir / "bias.txt", BIAS_STOP, traces, step=10e-9)
+    code, _, err = run("bias", capsys)
+    assert code == 1
+    assert "xnf" in err
+
+
+# Start-up
+
+KICK_RISE = post.KICK_TIME + RISE
+STARTUP_STOP = post.KICK_TIME + 2 * TCLK
+
+
+def startup_traces(units=(0.75 * UA, 0.75 * UA), kickb=(0.0, 0.0), vbias_tail=(1.5 * NS, 1.0 * NS),
+                   vref_tail=(2.5 * NS, 2.0 * NS), ml_peak=0.45):
+    """Two bias copies that start, then a kick at the SE rise that returns linearly over each tail."""
+    traces = {"v(se)": ramp(0.0, VDD, KICK_RISE)}
+    for index, tag in enumerate("sf"):
+        start = 1e-6 if tag == "s" else 10e-9
+        traces[f"i(vprobe{tag})"] = [(0.0, 0.0), (start, 0.5 * units[index]), (2 * start + 0.5e-6, units[index])]
+        traces[f"v(xbias{tag}.kickb)"] = [(0.0, 0.0), (start / 2, 0.6), (start, kickb[index])]
+        for node, base, kick, tail in (("vbias", 0.73, -0.010, vbias_tail[index]),
+                                       ("vref", 0.56, 0.020, vref_tail[index])):
+            traces[f"v({node}{tag})"] = [(0.0, base), (KICK_RISE, base), (KICK_RISE + 0.1 * NS, base + kick),
+                                         (KICK_RISE + 0.1 * NS + tail, base)]
+        for row in range(16):
+            traces[f"v(xrow{tag}{row}.ml)"] = [(0.0, 0.0), (KICK_RISE, 0.0), (KICK_RISE + 0.8 * NS, ml_peak),
+                                               (post.KICK_TIME + FALL + 0.3 * NS, 0.0)]
+    return traces
+
+
+def linear_settle(kick, band, tail):
+    return 0.1 * NS + tail * (1.0 - band / kick)
+
+
+def test_startup_known_values(run_dir, capsys):
+    write_wrdata(run_dir / "startup.txt", STARTUP_STOP, startup_traces(units=(0.70 * UA, 0.75 * UA)), step=5e-9)
+    code, figures, err = run("startup", capsys)
+    assert code == 0, err
+    assert figures["failed_ramps"] == 0
+    assert figures["unit_slow_ramp_ua"] == approx(0.70)
+    assert figures["unit_fast_ramp_ua"] == approx(0.75)
+    assert figures["vbias_kick_mv"] == approx(10.0)
+    assert figures["vref_kick_mv"] == approx(20.0)
+    # the current reaches 95% of its level 95% of the way up its last knot segment
+    assert figures["start_slow_ramp_ns"] == approx(1e3 + 0.9 * 1.5e3, rel=1e-3)
+    assert figures["start_fast_ramp_ns"] == approx(10 + 0.9 * 510, rel=1e-3)
+    assert figures["settle_ns"] == approx(linear_settle(0.020, 0.005, 2.5 * NS) * 1e9, rel=1e-3)
+
+
+@pytest.mark.parametrize("vbias_tail, vref_tail, expected", [
+    ((6.0 * NS, 1.0 * NS), (1.0 * NS, 1.0 * NS), linear_settle(0.010, 0.002, 6.0 * NS)),
+    ((1.0 * NS, 6.0 * NS), (1.0 * NS, 1.0 * NS), linear_settle(0.010, 0.002, 6.0 * NS)),
+    ((1.0 * NS, 1.0 * NS), (1.0 * NS, 5.0 * NS), linear_settle(0.020, 0.005, 5.0 * NS)),
+    ((1.0 * NS, 1.0 * NS), (5.0 * NS, 1.0 * NS), linear_settle(0.020, 0.005, 5.0 * NS)),
+])
+def test_startup_settle_takes_worst_node_and_copy(run_dir, capsys, vbias_tail, vref_tail, expected):
+    traces = startup_traces(vbias_tail=vbias_tail, vref_tail=vref_tail)
+    write_wrdata(run_dir / "startup.txt", STARTUP_STOP, traces, step=5e-9)
+    code, figures, err = run("startup", capsys)
+    assert code == 0, err
+    assert figures["settle_ns"] == approx(expected * 1e9, rel=1e-3)
+
+
+@pytest.mark.parametrize("units, kickb, failed", [
+    ((2 * NA, 0.75 * UA), (0.0, 0.0), 1),
+    ((0.75 * UA, 2 * NA), (0.0, 0.0), 1),
+    ((0.75 * UA, 0.75 * UA), (0.9, 0.0), 1),
+    ((2 * NA, 2 * NA), (0.0, 0.0), 2),
+])
+def test_startup_fails_on_a_failed_ramp(run_dir, capsys, units, kickb, failed):
+    write_wrdata(run_dir / "startup.txt", STARTUP_STOP, startup_traces(units=units, kickb=kickb), step=5e-9)
+    code, figures, err = run("startup", capsys)
+    assert code == 1
+    assert figures["failed_ramps"] == failed
+    assert "settle_ns" not in figures
+    assert "without current" in err
+
+
+def test_startup_leaves_settling_unmeasured_when_a_line_misses(run_dir, capsys):
+    write_wrdata(run_dir / "startup.txt", STARTUP_STOP, startup_traces(ml_peak=0.1), step=5e-9)
+    code = post.main(["startup"])
+    out, err = capsys.readouterr()
+    assert code == 0, err
+    assert "did not match" in out
+    assert "failed_ramps = 0" in out
+    assert "settle_ns" not in out
+    assert "kick_mv" not in out
+
+
+def test_startup_fails_when_never_settled(run_dir, capsys):
+    traces = startup_traces(vref_tail=(20 * NS, 1.0 * NS))
+    write_wrdata(run_dir / "startup.txt", STARTUP_STOP, traces, step=5e-9)
+    code, _, err = run("startup", capsys)
+    assert code == 1
+    assert "outside the band" in err
 
 
 # Macro

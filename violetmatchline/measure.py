@@ -285,3 +285,46 @@ def mean_current(t, current, t_start, t_stop):
 def leakage_current(t, current, t_start, t_stop):
     """Magnitude of the mean current over a window."""
     return abs(mean_current(t, current, t_start, t_stop))
+
+
+# Bias
+
+def mean_value(t, v, t_start, t_stop):
+    """Time-averaged value of any trace over a window."""
+    return mean_current(t, v, t_start, t_stop)
+
+
+def saturation_headroom(t, vds, vdsat, t_start, t_stop):
+    """Smallest |VDS| - |VDSAT| of one device over a window."""
+    t, vds, vdsat = _trace(t, vds, vdsat)
+    t_start, t_stop = _window(t, t_start, t_stop)
+    inside = (t >= t_start) & (t <= t_stop)
+    if inside.sum() < 2:
+        raise MeasureError("window holds fewer than two samples")
+    return float(np.min(np.abs(vds[inside]) - np.abs(vdsat[inside])))
+
+
+def settling_time(t, v, reference, band, t_start, t_stop):
+    """Time from t_start until v last re-enters reference +- band; 0 if it never leaves."""
+    t, v = _trace(t, v)
+    reference = _number(reference, "reference")
+    band = _number(band, "band")
+    if band <= 0.0:
+        raise MeasureError(f"band {band:g} is not positive")
+    t_start, t_stop = _window(t, t_start, t_stop)
+
+    # Resample the window on its own knots
+    inside = (t > t_start) & (t < t_stop)
+    times = np.concatenate(([t_start], t[inside], [t_stop]))
+    error = np.abs(np.interp(times, t, v) - reference)
+    if error[-1] > band:
+        raise MeasureError(f"still {error[-1]:.3g} from {reference:.4g} at {t_stop:g} s, outside the band of {band:g}")
+    outside = np.flatnonzero(error > band)
+    if outside.size == 0:
+        return 0.0
+
+    # Interpolate the last return into the band
+    last = outside[-1]
+    t0, t1 = times[last], times[last + 1]
+    e0, e1 = error[last], error[last + 1]
+    return float(t0 + (e0 - band) * (t1 - t0) / (e0 - e1) - t_start)

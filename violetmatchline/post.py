@@ -161,6 +161,9 @@ def ratio():
     report("energy_ratio", measure.energy_ratio(active, reference))
 
 
+SETTLE_AFTER_EDGE = 0.3e-9
+
+
 def sense():
     timing, vdd = read_timing(), supply()
     data = load("sense.txt")
@@ -175,6 +178,10 @@ def sense():
     miss_level = value_at(data["time"], ml, 2 * tclk + fall)
     report("miss_level_mv", miss_level * 1e3)
 
+    # a missing line draws its charging current for the whole window, away from the SE edges
+    window = (2 * tclk + rise + SETTLE_AFTER_EDGE, 2 * tclk + fall - SETTLE_AFTER_EDGE)
+    report("charge_ua", -measure.mean_current(data["time"], data["i(vvddml)"], *window) * 1e6)
+
     # a match that never fed back has no onset, so its margin is left unmeasured
     if not decisions[1]:
         print("the match never fed back before the strobe, so no onset or sense margin is given")
@@ -185,6 +192,16 @@ def sense():
     report("time_to_onset_ns", (onset_time - start) * 1e9)
     report("timing_margin_ns", (tclk + fall - onset_time) * 1e9)
     report("sense_margin_mv", measure.sense_margin(onset, miss_level) * 1e3)
+
+    # time the match to VON and the hand-over from VON to the feedback node's fall
+    von = value_at(data["time"], data["v(xdut.xbias.von)"], start)
+    reached = measure.crossing(data["time"], ml, von, "rise", after=start, before=tclk + fall)
+    feedback_on = measure.crossing(data["time"], data["v(xdut.xrow.xsa.fb)"], 0.5 * vdd, "fall",
+                                   after=start, before=tclk + fall)
+    report("von_mv", von * 1e3)
+    report("time_to_von_ns", (reached - start) * 1e9)
+    report("feedback_on_ns", (feedback_on - reached) * 1e9)
+    report("trip_mv", value_at(data["time"], data["v(xdut.xrow.xsa.sns)"], feedback_on) * 1e3)
 
 
 def hold():
@@ -216,7 +233,97 @@ def leakage():
     report("cell_na", max(readings.values()) * 1e9)
 
 
-BENCHES = {"macro": macro, "energy": energy, "ratio": ratio, "sense": sense, "hold": hold, "leakage": leakage}
+BIAS_ROWS = 16
+BIAS_DEVICES = (("xpd", "pmos"), ("xpm", "pmos"), ("xnv", "nmos"), ("xnf", "nmos"))
+BIAS_WINDOW = 0.3e-6
+STARTED_UA = 0.1
+
+
+def bias():
+    data = load("bias.txt")
+    time = data["time"]
+    stop = time[-1]
+    start = stop - BIAS_WINDOW
+
+    # read the unit current from the 16 held sources, and fail a loop that never started
+    unit = measure.mean_current(time, data["i(vmlp)"], start, stop) / BIAS_ROWS
+    if unit * 1e6 < STARTED_UA:
+        raise MeasureError(f"unit current {unit * 1e6:.3g} uA: the bias loop has not started")
+    load_share = measure.mean_current(time, data["i(vmls)"], start, stop) / BIAS_ROWS
+    report("unit_ua", unit * 1e6)
+    report("mlsa_load_ua", load_share * 1e6)
+    report("charge_ua", (unit + load_share) * 1e6)
+    report("vbias_mv", measure.mean_value(time, data["v(vbias)"], start, stop) * 1e3)
+    report("vref_mv", measure.mean_value(time, data["v(vref)"], start, stop) * 1e3)
+    report("von_mv", measure.mean_value(time, data["v(xbias.von)"], start, stop) * 1e3)
+
+    # take the saturation headroom of every loop device from the transient
+    headrooms = {}
+    for name, kind in BIAS_DEVICES:
+        prefix = f"@n.xbias.{name}.nsg13_lv_{kind}"
+        headrooms[name] = measure.saturation_headroom(time, data[f"{prefix}[vds]"], data[f"{prefix}[vdss]"],
+                                                      start, stop)
+        report(f"headroom_{name}_mv", headrooms[name] * 1e3)
+    report("headroom_mv", min(headrooms.values()) * 1e3)
+
+
+RAMPS = (("slow_ramp", "s", 1e-6), ("fast_ramp", "f", 10e-9))
+KICK_TIME = 3e-6
+STARTED_KICK_V = 0.1
+START_BAND = 0.05
+MATCHED_ML_V = 0.25
+SETTLE_BANDS = (("vbias", 2e-3), ("vref", 5e-3))
+
+
+def startup():
+    timing = read_timing()
+    data = load("startup.txt")
+    time = data["time"]
+    rise = KICK_TIME + timing["tse_rise"]
+    quiet = (rise - BIAS_WINDOW, rise - 1e-9)
+
+    # judge each ramp by the unit current it reached and by its start-up having let go
+    failed = 0
+    for name, tag, _ in RAMPS:
+        unit = measure.mean_current(time, data[f"i(vprobe{tag})"], *quiet)
+        kick = value_at(time, data[f"v(xbias{tag}.kickb)"], quiet[1])
+        if unit * 1e6 < STARTED_UA or kick > STARTED_KICK_V:
+            failed += 1
+            print(f"{name}: unit current {unit * 1e6:.3g} uA, kickb at {kick:.3g} V, so the bias did not start")
+            continue
+        report(f"unit_{name}_ua", unit * 1e6)
+        report(f"kickb_{name}_mv", kick * 1e3)
+        start = measure.settling_time(time, data[f"i(vprobe{tag})"], unit, START_BAND * unit, 0.0, quiet[1])
+        report(f"start_{name}_ns", start * 1e9)
+    report("failed_ramps", failed)
+    if failed:
+        raise MeasureError(f"{failed} of {len(RAMPS)} ramps left the bias without current")
+
+    # leave the settling unmeasured unless every line matched, so the kick was applied in full
+    window = (time >= rise) & (time <= KICK_TIME + timing["tse_fall"])
+    for _, tag, _ in RAMPS:
+        for row in range(BIAS_ROWS):
+            peak = data[f"v(xrow{tag}{row}.ml)"][window].max()
+            if peak < MATCHED_ML_V:
+                print(f"row {row} of bias copy {tag} reached only {peak:.3g} V, so it did not match "
+                      "and no settling time is given")
+                return
+
+    # settle VBIAS and VREF after the all-match search
+    settle = 0.0
+    for node, band in SETTLE_BANDS:
+        kick = 0.0
+        for _, tag, _ in RAMPS:
+            trace = data[f"v({node}{tag})"]
+            before = value_at(time, trace, rise)
+            after = time >= rise
+            kick = max(kick, np.abs(trace[after] - before).max())
+            settle = max(settle, measure.settling_time(time, trace, before, band, rise, time[-1]))
+        report(f"{node}_kick_mv", kick * 1e3)
+    report("settle_ns", settle * 1e9)
+
+
+BENCHES = {"macro": macro, "energy": energy, "ratio": ratio, "sense": sense, "hold": hold, "leakage": leakage, "bias": bias, "startup": startup}
 
 
 def main(argv=None):
