@@ -3,12 +3,12 @@
 
 * threshold-referenced loop
 * The unit current is VGS(xnv) / R1. Both rise at cold and fall when hot, so the current holds within
-* about 10% over the corners where a supply-referenced bias moved by 2.8 times.
+* 0.82 to 1.09 of typical over the corners where a supply-referenced bias moved by 2.8 times.
 xpd vbias vbias vdd vdd sg13_lv_pmos w=0.50u l=0.50u   ; unit diode, same device as every row mirror
 xpm gate vbias vdd vdd sg13_lv_pmos w=0.50u l=0.50u    ; copies the unit into the reference device
 xnv gate xr vss vss sg13_lv_nmos w=1.50u l=0.50u       ; VGS reference; L=0.5u tracks rhigh over the corners with little DIBL
 xnf vbias gate xr vss sg13_lv_nmos w=4.00u l=2.00u     ; long-channel follower, its low threshold leaves headroom at 1.08 V
-xr1 xr vss vss rhigh w=0.50u l=111u                    ; 360 kOhm, 0.75 uA unit at typical
+xr1 xr vss vss rhigh w=0.50u l=93u                     ; 300 kOhm, 0.93 uA unit at typical
 
 * start-up
 * kickb rides the supply up through xck and pulls VBIAS down, which lifts the reference drain. Once the
@@ -21,9 +21,9 @@ xns vbias kickb vss vss sg13_lv_nmos w=0.50u l=0.50u   ; pulls VBIAS down during
 * onset replica
 * VREF sits one gate-source drop above VON at the input device's current density. The MLSA input, with its
 * gate at VREF, then stops passing its load current when the ML reaches VON.
-xpr vref vbias vdd vdd sg13_lv_pmos w=0.50u l=0.50u    ; one unit
-xnr vref vref von vss sg13_lv_nmos w=0.15u l=0.25u     ; a sixth of the MLSA input device, at its current density
-xron von vss vss rppd w=0.50u l=365u                   ; 190 kOhm of rppd, which moves 9% over the corners where rhigh moves 45%
+xpr vref vbias vdd vdd sg13_lv_pmos w=1.00u l=0.50u ng=2 ; two units
+xnr vref vref von vss sg13_lv_nmos w=0.15u l=0.25u     ; one finger of the MLSA input, which carries six units on three
+xron von vss vss rppd w=0.50u l=128u                   ; 67 kOhm of rppd, which moves 9% over the corners where rhigh moves 45%
 
 * decoupling
 xcb vdd vbias cap_cmim w=26u l=26u                     ; 1 pF against the per-cycle kick of 32 source drains

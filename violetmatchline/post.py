@@ -162,6 +162,7 @@ def ratio():
 
 
 SETTLE_AFTER_EDGE = 0.3e-9
+RELEASED_V = 0.02
 
 
 def sense():
@@ -186,8 +187,11 @@ def sense():
     if not decisions[1]:
         print("the match never fed back before the strobe, so no onset or sense margin is given")
         return
+    # take the starting slope once the line has left ground, because the hold-low lets go a little after SE
     start = tclk + rise
-    onset_time, onset = measure.feedback_onset(data["time"], ml, start + 0.1e-9, tclk + fall, window=0.2e-9)
+    released = measure.crossing(data["time"], ml, value_at(data["time"], ml, start) + RELEASED_V, "rise",
+                                after=start, before=tclk + fall)
+    onset_time, onset = measure.feedback_onset(data["time"], ml, released, tclk + fall, window=0.2e-9)
     report("onset_mv", onset * 1e3)
     report("time_to_onset_ns", (onset_time - start) * 1e9)
     report("timing_margin_ns", (tclk + fall - onset_time) * 1e9)
