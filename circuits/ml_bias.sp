@@ -3,8 +3,8 @@
 
 * threshold-referenced loop
 * The unit current is VGS(xnv) / R1. Both rise at cold and fall when hot, so the current holds within
-* 0.82 to 1.09 of typical over the corners where a supply-referenced bias moved by 2.8 times.
-xpd vbias vbias vdd vdd sg13_lv_pmos w=0.50u l=0.50u   ; unit diode, same device as every row mirror
+* 0.83 to 1.09 of typical over the corners where a supply-referenced bias moved by 2.8 times.
+xpd vbias vbias vdd vdd sg13_lv_pmos w=0.50u l=0.50u   ; unit diode, the device of the row sources
 xpm gate vbias vdd vdd sg13_lv_pmos w=0.50u l=0.50u    ; copies the unit into the reference device
 xnv gate xr vss vss sg13_lv_nmos w=1.50u l=0.50u       ; VGS reference; L=0.5u tracks rhigh over the corners with little DIBL
 xnf vbias gate xr vss sg13_lv_nmos w=4.00u l=2.00u     ; long-channel follower, its low threshold leaves headroom at 1.08 V
