@@ -271,7 +271,7 @@ def bias():
     report("headroom_mv", min(headrooms.values()) * 1e3)
 
 
-RAMPS = (("slow_ramp", "s", 1e-6), ("fast_ramp", "f", 10e-9))
+RAMPS = (("slow_ramp", "s"), ("fast_ramp", "f"))
 KICK_TIME = 3e-6
 STARTED_KICK_V = 0.1
 START_BAND = 0.05
@@ -288,7 +288,7 @@ def startup():
 
     # judge each ramp by the unit current it reached and by its start-up having let go
     failed = 0
-    for name, tag, _ in RAMPS:
+    for name, tag in RAMPS:
         unit = measure.mean_current(time, data[f"i(vprobe{tag})"], *quiet)
         kick = value_at(time, data[f"v(xbias{tag}.kickb)"], quiet[1])
         if unit * 1e6 < STARTED_UA or kick > STARTED_KICK_V:
@@ -305,7 +305,7 @@ def startup():
 
     # leave the settling unmeasured unless every line matched, so the kick was applied in full
     window = (time >= rise) & (time <= KICK_TIME + timing["tse_fall"])
-    for _, tag, _ in RAMPS:
+    for _, tag in RAMPS:
         for row in range(BIAS_ROWS):
             peak = data[f"v(xrow{tag}{row}.ml)"][window].max()
             if peak < MATCHED_ML_V:
@@ -317,7 +317,7 @@ def startup():
     settle = 0.0
     for node, band in SETTLE_BANDS:
         kick = 0.0
-        for _, tag, _ in RAMPS:
+        for _, tag in RAMPS:
             trace = data[f"v({node}{tag})"]
             before = value_at(time, trace, rise)
             after = time >= rise
@@ -327,7 +327,8 @@ def startup():
     report("settle_ns", settle * 1e9)
 
 
-BENCHES = {"macro": macro, "energy": energy, "ratio": ratio, "sense": sense, "hold": hold, "leakage": leakage, "bias": bias, "startup": startup}
+BENCHES = {"macro": macro, "energy": energy, "ratio": ratio, "sense": sense, "hold": hold, "leakage": leakage,
+           "bias": bias, "startup": startup}
 
 
 def main(argv=None):
