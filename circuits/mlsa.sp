@@ -16,8 +16,8 @@ xnre rs seb_l vss vss sg13_lv_nmos w=0.15u l=0.13u
 * feedback
 xpi fb sns vdd vdd sg13_lv_pmos w=0.15u l=0.25u        ; weak pull-up lowers the trip point toward the NMOS threshold
 xni2 fb sns vss vss sg13_lv_nmos w=0.30u l=0.25u
-xpfs fs seb_l vdd vdd sg13_lv_pmos w=1.00u l=0.13u     ; ends the feedback at the strobe, before the hold-low pulls the ML
-xpf fd fb fs vdd sg13_lv_pmos w=0.80u l=0.13u          ; feedback source
+xpfs fs seb_l vdd vdd sg13_lv_pmos w=0.30u l=0.13u     ; ends the feedback at the strobe, small because seb_l is the costliest phase
+xpf fd fb fs vdd sg13_lv_pmos w=0.30u l=0.13u          ; feedback source, about 20 uA at slow by the kit's on-current figures
 xnfc fd vdd ml vss sg13_lv_nmos w=0.30u l=0.13u        ; clamp, stops a matched ML well under the rail
 
 * regeneration
