@@ -372,6 +372,22 @@ def test_sense_margin_keeps_sign(run_dir, capsys):
     assert figures["sense_margin_mv"] == approx(-50.0, absolute=0.5)
 
 
+def test_sense_leaves_margin_unmeasured_when_onset_is_past_strobe(run_dir, capsys):
+    # a straight ramp that latched right has no knee before the strobe
+    traces = sense_traces(1, 0)
+    strobe = TCLK + FALL
+    traces["v(xdut.xrow.ml0)"] = [(0.0, 0.05), (TCLK + RISE, 0.05), (strobe, 0.4), (strobe + 0.3 * NS, VDD),
+                                  (strobe + 0.6 * NS, 0.05), (2 * TCLK + RISE, 0.05),
+                                  (TCLK + strobe, MISS_LEVEL), (TCLK + strobe + 0.1 * NS, 0.05)]
+    write_wrdata(run_dir / "sense.txt", 3 * TCLK, traces, step=20e-12)
+    code, figures, err = run("sense", capsys)
+    assert code == 0, err
+    assert figures["false_decisions"] == 0
+    assert figures["miss_level_mv"] == approx(120.0)
+    assert "sense_margin_mv" not in figures
+    assert "onset_mv" not in figures
+
+
 @pytest.mark.parametrize("first, second, wrong", [(0, 0, 1), (1, 1, 1), (0, 1, 2)])
 def test_sense_counts_false_decisions(run_dir, capsys, first, second, wrong):
     write_wrdata(run_dir / "sense.txt", 3 * TCLK, sense_traces(first, second), step=20e-12)
@@ -954,6 +970,21 @@ def test_fails_on_solver_failure(run_dir, capsys, bench, failure):
 def test_recovered_operating_point_is_accepted(run_dir):
     (run_dir / "run.log").write_text("Warning: Dynamic gmin stepping failed\nInitial Transient Solution\n")
     post.check_log(run_dir / "run.log")
+
+
+def test_singular_matrix_resolved_by_stepping_is_accepted(run_dir):
+    (run_dir / "run.log").write_text("Warning: singular matrix:  check node xdut.xrow.ml8\n"
+                                     "Note: Starting dynamic gmin stepping\n"
+                                     "Note: Dynamic gmin stepping completed\nInitial Transient Solution\n")
+    post.check_log(run_dir / "run.log")
+
+
+@pytest.mark.parametrize("log", ["Warning: singular matrix:  check node x\n",
+                                 "Note: Dynamic gmin stepping completed\nWarning: singular matrix:  check node x\n"])
+def test_singular_matrix_left_unresolved_fails(run_dir, log):
+    (run_dir / "run.log").write_text(log)
+    with pytest.raises(MeasureError, match="singular matrix"):
+        post.check_log(run_dir / "run.log")
 
 
 @pytest.mark.parametrize("bench", TIMED)

@@ -10,6 +10,10 @@ class MeasureError(ValueError):
     """A measurement that cannot be made from the data given."""
 
 
+class NoOnsetError(MeasureError):
+    """A trace whose slope never doubles inside the window."""
+
+
 def _number(value, name):
     try:
         value = float(value)
@@ -259,7 +263,7 @@ def feedback_onset(t, v, t_start, t_stop, window=None):
     target = 2.0 * start_slope
     hits = np.flatnonzero((times >= t_start + window) & (slopes >= target))
     if hits.size == 0:
-        raise MeasureError(f"slope never reaches {target:g} V/s before {t_stop:g} s")
+        raise NoOnsetError(f"slope never reaches {target:g} V/s before {t_stop:g} s")
     index = hits[0]
     time = times[index]
     if index > 0 and times[index - 1] >= t_start + window:

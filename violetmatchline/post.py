@@ -28,7 +28,8 @@ def supply():
     return float(text)
 
 
-SOLVER_FAILURES = ("source stepping failed", "timestep too small", "singular matrix", "simulation aborted")
+SOLVER_FAILURES = ("source stepping failed", "timestep too small", "simulation aborted")
+RECOVERED = "stepping completed"
 
 
 def check_log(path):
@@ -40,6 +41,11 @@ def check_log(path):
     for failure in SOLVER_FAILURES:
         if failure in text:
             raise MeasureError(f"{path.name} reports '{failure}', so the run's initial state can't be trusted")
+
+    # a singular matrix counts only where no gmin or source stepping completed after it
+    singular = text.rfind("singular matrix")
+    if singular >= 0 and RECOVERED not in text[singular:]:
+        raise MeasureError(f"{path.name} reports 'singular matrix', so the run's initial state can't be trusted")
 
 
 def load(name):
@@ -218,7 +224,11 @@ def sense():
     start = tclk + rise
     released = measure.crossing(data["time"], ml, value_at(data["time"], ml, start) + RELEASED_V, "rise",
                                 after=start, before=tclk + fall)
-    onset_time, onset = measure.feedback_onset(data["time"], ml, released, tclk + fall, window=0.2e-9)
+    try:
+        onset_time, onset = measure.feedback_onset(data["time"], ml, released, tclk + fall, window=0.2e-9)
+    except measure.NoOnsetError as error:
+        print(f"the match latched but its onset lies past the strobe ({error}), so no sense margin is given")
+        return
     report("onset_mv", onset * 1e3)
     report("time_to_onset_ns", (onset_time - start) * 1e9)
     report("timing_margin_ns", (tclk + fall - onset_time) * 1e9)
