@@ -1,19 +1,67 @@
 Design notes
 ============
 
-These notes keep each design failure met while the first cut of the macro was built, with its
-cause and its fix. Figures come from the schematic with estimated wire loads, from the benches
-named beside them, run with ``signoff sim`` unless a note says otherwise.
+These notes keep each design failure met while the macro was built, with its cause and its fix,
+and the block tables that the budgets are checked against. Unless a note says otherwise, a figure
+comes from the schematic with estimated wire loads, from the bench named beside it, run with
+``signoff sim signoff/violetmatchline.toml BENCH --corner C``.
+
+Bias
+----
+
+``ml_bias`` is a threshold-referenced loop: the VGS of a 1.5/0.5 um NMOS across 300 kOhm of rhigh,
+sensed by a 4/2 um long-channel follower, with VBIAS on the loop's own 0.5/0.5 um PMOS diode. The
+onset replica carries two units over 67 kOhm of rppd. The table is from the ``bias`` bench, with the
+mirrors of 16 rows on VBIAS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Unit current (uA)
+     - Against typical
+     - Smallest headroom (mV)
+     - Load share of the charging current
+   * - typical
+     - 0.9228
+     - 1.000
+     - 317.7
+     - 0.860
+   * - slow
+     - 0.8143
+     - 0.882
+     - 65.4
+     - 0.859
+   * - fast
+     - 1.002
+     - 1.086
+     - 217.9
+     - 0.860
+   * - sf
+     - 0.9929
+     - 1.076
+     - 148.6
+     - 0.859
+   * - fs
+     - 0.7653
+     - 0.829
+     - 249.1
+     - 0.859
+
+The ``startup`` bench ramps the supplies from 0 V in 1 us and in 10 ns, each on its own copy of the
+bias, and then switches 16 matching rows on at once. No ramp failed to start at any corner or
+crossing. VBIAS and VREF settle within 2 mV and 5 mV in 1.74 ns to 1.99 ns after the SE rise, and
+the kick is 11 mV to 23 mV on VBIAS and 7.6 mV to 13 mV on VREF.
 
 MLSA at the five corners
 ------------------------
 
-The ``mlsa`` bench runs one full row with its bias and search-line drivers through a one-bit miss,
-a match and a far-end one-bit miss. The onset is the match-line voltage at which the match trace's
-slope first reaches twice its starting slope, the miss level is the one-bit-miss line at the
-strobe, and the time to onset runs from the SE rising edge. The table below is from
-``signoff sim signoff/violetmatchline.toml mlsa --corner C`` on the schematic, with the 1 pF bias
-capacitors.
+The ``mlsa`` bench runs one full row with its bias, SE driver and search-line drivers through a
+one-bit miss, a match and a far-end one-bit miss. The onset is the match-line voltage at which the
+match trace's slope first reaches twice its starting slope, the miss level is the one-bit-miss line
+at the strobe, the time to VON runs from the SE rising edge, and the feedback is on where the
+feedback node falls through mid-supply. The charging current is that of the missing line while SE
+is high. Runs ``final_mlsa_C`` on the sources of this revision.
 
 .. list-table::
    :header-rows: 1
@@ -22,46 +70,210 @@ capacitors.
      - Miss level (mV)
      - Onset (mV)
      - Onset less miss (mV)
-     - Time to onset (ns)
-     - Decisions
+     - Time to VON (ns)
+     - VON to feedback on (ns)
+     - Charging current (uA)
+     - Onset to strobe (ns)
    * - typical
-     - 42.1
-     - 230.3
-     - 188.3
-     - 1.19
-     - right
+     - 41.5
+     - 206.5
+     - 165.0
+     - 0.512
+     - 0.373
+     - 6.72
+     - 0.462
    * - slow
-     - 32.7
-     - none
-     - none
-     - none
-     - match lost, ML at 0.16 V at the strobe
+     - 48.6
+     - 198.3
+     - 149.7
+     - 0.666
+     - 0.421
+     - 7.53
+     - 0.219
    * - fast
-     - 69.1
-     - 265.8
-     - 196.7
-     - 0.78
-     - right
+     - 43.6
+     - 211.1
+     - 167.5
+     - 0.417
+     - 0.358
+     - 7.36
+     - 0.601
    * - sf
-     - 36.9
-     - none
-     - none
-     - none
-     - match lost, ML at 0.20 V at the strobe
+     - 55.6
+     - 216.9
+     - 161.4
+     - 0.550
+     - 0.353
+     - 7.94
+     - 0.424
    * - fs
-     - 50.4
-     - 180.7
-     - 130.3
-     - 1.08
-     - right
+     - 43.7
+     - 184.7
+     - 141.0
+     - 0.567
+     - 0.409
+     - 6.30
+     - 0.349
 
-Against the budgets of the plan, the onset clears the miss level by 0.13 V at fast and fs, though
-only just at fs. The miss level at fast is 69 mV, over its 60 mV budget, and the slow and sf
-corners have no onset inside the window, so the time-to-onset budget of 0.75 ns is missed there.
-Both stay open in ``signoff/pending`` under ``corners``.
+Against the sensing budget of the plan:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Budget
+     - Figure
+     - Status
+   * - Charging current at typical
+     - 4.5 uA to 7 uA
+     - 6.72 uA
+     - met
+   * - Share through the MLSA's load
+     - at least 6/7 (0.857)
+     - 0.859 to 0.860 (``bias`` bench)
+     - met
+   * - One-bit-miss level
+     - at most 60 mV
+     - 55.6 mV at sf
+     - met
+   * - Onset less miss level at fast and fs
+     - at least 0.13 V
+     - 0.168 V and 0.141 V
+     - met
+   * - Time to the onset at slow and sf
+     - at most 0.75 ns
+     - 0.666 ns and 0.550 ns (to VON)
+     - met
+   * - Onset to feedback on at slow and sf
+     - at most 0.2 ns
+     - 0.421 ns and 0.353 ns
+     - **unmet**
+   * - Unit current against typical
+     - at least 0.85 at slow and sf, at most 1.5 at fast and fs
+     - 0.882, 1.076, 1.086, 0.829
+     - met
+   * - Sense-node charge to the trip point at slow and sf
+     - at most I_load 0.2 ns (0.99 fC at slow)
+     - about 1.03 fC at slow and sf, an estimate from device-current probes, not a bench figure
+     - **unmet** at slow by about 4 %
+   * - Onset resistor spread
+     - within 15 %
+     - rppd, 0.91 to 1.09 by the kit's corner files
+     - met
+
+The hand-over is the limit. The feedback inverter's NMOS trips at 0.55 V to 0.7 V at slow, the
+sense node carries about 2.3 fF, and the input hands its load current over across about 100 mV of
+ML rise in moderate inversion. Four attempts at slow gave these VON-to-feedback times:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - VON to feedback on at slow
+   * - First-cut inverter with the new bias
+     - match lost
+   * - Three-stage skewed inverter
+     - 0.543 ns
+   * - Inverter loaded by a two-unit current source
+     - 0.450 ns
+   * - Weaker pull-up, wider NMOS
+     - 0.537 ns
+   * - Kept: 0.15/0.25 um pull-up, 0.30/0.25 um pull-down, regeneration from the feedback supply
+     - 0.444 ns (0.421 ns with the 0.3 um feedback switch)
+
+Energy at typical
+-----------------
+
+@ENERGY@
+
+Crossings
+---------
+
+``make crossings`` runs the shortest bench of each block once at the crossings of the ranges:
+ss at -40 C and 1.32 V, ff at 85 C and 1.08 V, ff at -40 C and 1.32 V, ss at 85 C and 1.08 V, and
+tt transistors with the resistors and capacitors at wcs and at bcs. It is not part of CI. The table
+is from that run on the sources of this revision (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Unit current (uA, against typical)
+     - Bias headroom (mV)
+     - Failed ramps, settling (ns)
+     - MLSA decisions wrong
+     - Onset less miss (mV)
+     - Onset to strobe (ns)
+     - Hold false matches
+     - Cell leakage (nA)
+   * - ss, -40 C, 1.32 V
+     - 0.846 (0.92)
+     - 305
+     - 0, 1.79
+     - 0
+     - 169
+     - 0.37
+     - 0
+     - 0.00472
+   * - ff, 85 C, 1.08 V
+     - 0.977 (1.06)
+     - 221
+     - 0, 1.82
+     - 0
+     - 154
+     - 0.54
+     - 0
+     - 2.55
+   * - ff, -40 C, 1.32 V
+     - 1.100 (1.19)
+     - 322
+     - 0, 1.71
+     - 0
+     - 174
+     - 0.63
+     - 0
+     - 0.0609
+   * - ss, 85 C, 1.08 V
+     - 0.834 (0.90)
+     - 158
+     - 0, 2.00
+     - 0
+     - 157
+     - 0.22
+     - 0
+     - 0.03
+   * - tt, 25 C, 1.2 V, passives wcs
+     - 0.717 (0.78)
+     - 317
+     - 0, 1.79
+     - 0
+     - 143
+     - 0.36
+     - 0
+     - 0.0354
+   * - tt, 25 C, 1.2 V, passives bcs
+     - 1.281 (1.39)
+     - 272
+     - 0, 1.84
+     - 0
+     - 184
+     - 0.58
+     - 0
+     - 0.0354
+
+Every block works at every crossing. One project row is missed: the unit current at typical
+transistors with the resistors at wcs is 0.7165 uA, 0.78 of typical, under the 0.85 that
+``bias_current_low`` holds at slow and sf. There rhigh reads high while the VGS of the reference
+device gets none of the rise that cold gives it at the slow corner, so the loop can't compensate.
+The MLSA still decides there with 143 mV of onset margin and 0.36 ns from the onset to the strobe,
+so the case is listed in ``signoff/pending`` rather than mended. Note that the fs corner sits at
+0.83 of typical too, outside that row's corners.
 
 Failures and fixes
 ------------------
+
+First cut
+~~~~~~~~~
 
 Raw threshold on the match line
    A sweep of the kit showed that a long-channel NMOS (W = 1 um, L = 0.5 um) at a gate of 0.2 V
@@ -157,17 +369,142 @@ Onset on a lost match
    and reported a negative sense margin. The sense post step now reports the onset and margin only
    for a match that latched, and leaves them unmeasured otherwise.
 
-Open: slow and sf corners
-   The bias sets its unit current as (VDD - VSG) / R, so at 1.08 V and -40 C the charging current
-   is about half of typical while VON falls with it. At slow and sf a match then reaches only
-   0.16 V and 0.20 V by the strobe in the ``mlsa`` bench and never feeds back. In the whole circuit
-   every match is lost at slow (63 wrong bits), and at sf the two full rows lose theirs (6 wrong
-   bits) while the load rows decide in time. ``function``, ``search_delay``, ``operating_delay``,
-   ``strobe_margin`` and ``mismatch_errors`` are open at those corners. The fix is a bias whose
-   charging current holds up at low supply and cold. It belongs to the work that closes the
-   corners.
+Corners, shared SE driver and drawn row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Open: thin energy-ratio margin
-   The ratio reads 0.6944 against the limit of 0.7 on the schematic at typical (``ratio`` bench in
-   the whole ``signoff run``). The extracted row will add wiring capacitance to both schemes, so
-   the margin must be rebuilt before that row is signed off.
+Supply-referenced bias current
+   The first cut set its unit current as (VDD - VSG) / R, so a missing line drew 4.0, 6.7 and
+   11.4 uA at slow, typical and fast, and every match was lost at slow. ``ml_bias`` is now a
+   threshold-referenced loop: the VGS of a 1.5/0.5 um NMOS across 300 kOhm of rhigh, sensed by a
+   4/2 um long-channel follower. Both VGS and rhigh rise at cold, and the unit current holds within
+   0.83 to 1.09 of typical over the corners (``bias`` bench). An L of 0.5 um tracks rhigh as well
+   as 0.13 um does, with less DIBL.
+
+Copying the reference current
+   A separate NMOS copy of the reference device, at another VDS, gave 0.55 of typical at slow
+   (L = 0.13 um) and 0.67 (L = 0.5 um), from weak-inversion DIBL and a 38 % error between 2 um and
+   4 um wide devices. VBIAS is now the loop's own PMOS diode, the same 0.5/0.5 um device as every
+   row source, and every copy uses equal widths or fingers.
+
+Start-up of the bias
+   A PMOS kick into the reference drain took 1 to 2 us, because VBIAS could only be pulled down
+   through the loop resistor. Pulling VBIAS to ground deadlocked at slow, and pulling VBIAS into
+   the resistor ended the kick too early. The kept circuit lets a node ride the supply up through a
+   55 fF MIM capacitor and pull VBIAS down through a 0.5/0.5 um NMOS until the reference drain
+   rises and grounds it, so it draws nothing once the loop runs and rearms while the supply is
+   still rising. In the ``startup`` bench at sf, with the row supplies up and VDDB at 0 V, source
+   stepping failed, so every supply now ramps from 0 V.
+
+Onset resistor
+   rhigh moves 1.45 and 0.65 times at slow and fast, which puts the time to the onset and the
+   onset margin out of budget whatever the current. The onset replica now sits on 67 kOhm of
+   rppd, which moves within about 10 %.
+
+Late release at the SE rise
+   rst_l falls three stages after SE rises (0.27 ns at typical, 0.42 ns at slow), and the hold-low
+   and the sense-node reset held every line until then. Both are now series stacks of an rst_l and
+   a seb_l device, so they start only after the latch has closed but let go as soon as seb_l falls.
+   This cut the slow time to VON from 0.98 ns to 0.72 ns (``mlsa`` bench).
+
+Sense-node reset against regeneration
+   At fast and sf the sense-node reset lost to the regenerative PMOS, so the next one-bit miss read
+   as a match (miss level 0.28 to 0.48 V in the ``mlsa`` bench). The regenerative PMOS now draws
+   from the switched feedback supply, which seb_l cuts at the strobe, so the reset always wins.
+
+Load share
+   With unit fingers the MLSA load carried 5.9 bias units because of its lower VDS, a share of
+   0.855 of the charging current. Fingers 4 % wider give 0.859, over six sevenths.
+
+Onset on a late release
+   While the hold-low let go late, the match trace's starting slope was near zero and the onset
+   read about 20 mV. The slope window of the onset measurement now starts once the line has risen
+   20 mV.
+
+Static output latch
+   The master of the first cut's latch was dynamic. The latch is now a clocked-inverter master and
+   slave with clocked keepers, 16 devices of which six are clocked, as before. The master keeper
+   and the slave input share one clock device per rail, which is safe because the keeper takes its
+   input from the inverted master, so neither rail ever has both data devices on. Three earlier
+   versions failed. Ratioed long keepers put about 5 fF of gate on the inverted master and cost
+   about 5 fJ of contention per flip. Sharing the clock devices of the master input and the slave
+   keeper shorted the master to the slave through the shared node when d and q were both high,
+   which corrupted the held state with SE low. A master keeper fed from the slave fought the
+   slave's new state at the falling edge, so the latch never changed state.
+
+SE phase order
+   The first sizing had seb_l three stages deep, so it rose after se_l had fallen, and in the
+   reference the precharge could flip the latch input while the master's PMOS clock was still on.
+   seb_l is now one stage from SE and se_l two, and rst_l is the AND of the second stage and a
+   four-inverter delay of it.
+
+Operating point without rshunt
+   With the static latch every bench finds its operating point at all five corners without
+   rshunt, but the whole circuit's transient at slow then ran for over 11 minutes where it took
+   62 s with it, for the first 12 ns. Shunting only the six internal nodes of ``tcam_cell`` gave
+   92 s, and shunting the storage nodes or the compare-stack nodes alone, or the drivers' inner
+   nodes, did not help, so those cell nodes, which carry no DC conductance at -40 C, cause it.
+   rshunt=1e12 stays.
+
+Phase load estimates
+   The first SE phase loads were estimates (0.8, 1.6 and 0.5 fF a row). The ``phase_load`` bench
+   measured 0.82, 2.77 and 0.65 fF, more than half of seb_l in the 1.0 um feedback switch, and the
+   driver sized against that load drew 219 fJ a cycle, 13.7 fJ a line. ``ml_energy`` rose to
+   2.065 fJ per bit and ``energy_ratio`` to 0.7565 (``energy`` and ``ratio`` benches, typical,
+   schematic). The feedback switch and source went to 0.3 um and the driver's output stages were
+   scaled to the lighter load (2.00 fF of seb_l a row).
+
+ML via stack beside the search lines
+   The first drawn cell took the ML up to Metal4 through a via stack whose Metal2 and Metal3 pads
+   sat 0.4 um from the search-line tracks, which coupled about 0.1 fF a cell to each search line
+   and put 0.69 fF a cell on the ML. The ML now runs on Metal1 under the cells, 0.545 fF a cell.
+
+ML kicked at the SE edge
+   In the first channel-routed sense block the ML dipped 31 mV when SE rose, through 0.71 fF to
+   seb_l and 0.53 fF to rst_l, and the match started about 0.5 ns late. The input and the clamp
+   now share one ML drain and the precharge switch's ML stub steps one column away from its own
+   gate. The dip fell to 11 mV.
+
+Sense node loaded by the channel
+   Routed through the channel, the sense node carried 8.8 fF of wiring and the feedback never
+   tripped, even at fast. The sense core was redrawn with the node on local Metal1 (0.92 fF). The
+   output latch was redrawn the same way, from 3.6 and 6.3 fF on its two nodes to 0.70 and
+   0.78 fF.
+
+Per-line SE buffer
+   Each MLSA buffered SE through four inverters of its own, about 7.5 fJ per line per search at
+   typical. ``se_driver`` now buffers SE once for the array on its own supply VDDSE, and its energy
+   is shared by the 16 lines. With only that change, a one-bit-miss line fell from 24.1 fJ to
+   15.4 fJ (``energy`` bench, typical, schematic).
+
+Creeping output at the earliest strobe
+   With the dynamic master, one bisecting strobe search at typical found its earliest correct
+   strobe 1.65 ns after the clock, where MATCH crept up over 2 ns and crossed mid-supply 2.87 ns
+   after the search-line edge, against 1.87 ns at the operating strobe. A decision barely formed at
+   the strobe was resolved by slow charge movement on the dynamic master, which has no
+   regeneration. A rerun whose strobes fell 10 ps apart from those gave 1.833 ns, so the figure
+   hung on where the grid met the edge. The static latch has a keeper loop in its master that
+   regenerates a small difference.
+
+Strobe search run time
+   Walking the strobe back in 50 ps and then 10 ps steps took 12 to 16 runs a corner (243 s at
+   fast). The search now halves the interval between SE rise plus 0.1 ns and the operating strobe
+   on a 10 ps grid, eight runs a corner. The floor itself is taken as wrong and never simulated.
+
+Pattern in the extracted row
+   The strobe search first stored its pattern with ``.ic`` lines on the cells' storage nodes, but
+   the extracted row keeps Magic's inner net names (``net_33_92_4_01``), so those nodes don't exist
+   there. Writing both rows through the real bitline drivers made each strobe run about 40 s
+   instead of 22 s, because the 32 drivers add about 320 transistors. The search and energy
+   benches now store both rows through the rows' own ports: both wordlines are high in the
+   operating point with the first word on bitlines driven from the bench through the source
+   resistance, the first wordline falls, the second row's differing bit is rewritten, and the
+   bitlines then idle high. The searches start one write cycle (2 ns) after time zero.
+
+Fixtures listed as cells of the drawn row
+   The first ``signoff/row.toml`` listed the bias and the SE, search-line, bitline and wordline
+   drivers as cells of its own. They have no layout, so every row of that configuration was judged
+   on the schematic although the row itself ran from its extraction. They are the testbench's
+   fixtures around the drawn row, so the deck includes their files and the configuration lists only
+   the drawn row and its leaves. The rows are then judged on the extraction.
+
+@OPEN@

@@ -40,17 +40,19 @@ stands in ``signoff/pending``.
      - MATCH changes only at the strobe, so a delay taken at the fixed strobe reads the strobe time
        at every corner and says nothing about the match line.
      - high
-     - The ``search`` bench moves the SE falling edge back from the operating strobe, 50 ps at a
-       time and then 10 ps, to the earliest strobe at which both decisions latch correctly, and
+     - The ``search`` bench bisects the SE falling edge on a 10 ps grid between the SE rise and the
+       operating strobe, to the earliest strobe at which both decisions latch correctly, and
        measures the delay there. It also prints the operating delay and the strobe margin.
-     - ``search_delay`` at every corner, the pytest cases of ``earliest_correct_strobe``,
-       ``crossing`` and ``worst_delay``. ``model_delay`` is *later*.
+     - ``search_delay`` at every corner on the extracted row, the pytest cases of ``bisect``,
+       ``earliest_correct_strobe``, ``crossing`` and ``worst_delay``. ``model_delay`` is *later*.
    * - 4
      - The drawn row was planned only in the models configuration, which runs no DRC, LVS or
        extraction, so the layout and its planted fault would never be checked.
      - high
-     - The drawn row gets its own analog configuration with the search delay on that block alone.
-     - *later*: the pending keys ``row_layout`` and ``row_config``.
+     - The drawn row gets its own analog configuration, ``signoff/row.toml``, with one search at
+       the operating strobe on that block alone.
+     - ``signoff run signoff/row.toml`` in CI (DRC, LVS, extraction and the ``row_search`` rows at
+       five corners) and the planted fault ``row_missing_contact``, caught by LVS.
    * - 5
      - A bias switched by SE had to slew VBIAS by about 0.6 V in every window, and all 16 lines
        matching at once kicked VBIAS by about 50 mV. A bias on VDDML was counted whole.
@@ -114,5 +116,90 @@ A second reading of the plan found one more case, listed below.
      - The ``search`` bench fails when either decision is wrong at the operating strobe. The
        project's own rows hold ``operating_delay_ns`` to 2.0 ns at every corner and
        ``strobe_margin_ns`` to at least 0.3 ns at slow.
-     - The rows ``operating_delay`` and ``strobe_margin`` of the models configuration. On the
-       extracted row they are *later*, with the drawn row.
+     - The rows ``operating_delay`` and ``strobe_margin`` of the models configuration, on the
+       extracted row.
+
+The first cut was then read as netlists and simulated at typical, slow and fast with its own MLSA
+block bench, and a second review read the revised plan against the first cut's netlists and the
+kit's model files. Findings 11 to 20 came from those two readings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The supply-referenced bias gave 4.0, 6.7 and 11.4 uA at slow, typical and fast, and the
+       sense node rose too slowly at the hand-over, so every match was lost at slow and sf.
+     - high
+     - A threshold-referenced bias (VGS across rhigh, long-channel follower) that holds the unit current within 0.83 to 1.09 of typical, a load share of 0.859 at the hand-over, regeneration from the switched feedback supply, and hold-low and sense-node resets that let go as soon as seb_l falls.
+     - The ``bias`` bench and the ``mlsa`` block table at all five corners (design notes), then
+       ``function``, ``search_delay``, ``operating_delay``, ``strobe_margin`` and
+       ``mismatch_errors`` at their corners.
+   * - 12
+     - A self-biased reference has a zero-current state, and nothing showed that it leaves it.
+     - high
+     - A start-up node in ``ml_bias`` rides the supply up through a 55 fF MIM capacitor and pulls VBIAS down until the reference drain rises and grounds it, so it draws nothing once the loop runs.
+     - The ``startup`` bench: supply ramps of 1 us and 10 ns at all five corners and the settling
+       after the all-match kick, as the project's own rows of the models configuration.
+   * - 13
+     - A missing line drew 24.1 fJ, 7.5 fJ of it in the MLSA's own SE buffer and latch clocks, and
+       a matching line drew 48.9 fJ, mostly crowbar after the strobe, so the ratio of 0.694 had
+       under 1 % of margin.
+     - medium
+     - One ``se_driver`` on VDDSE for the 16 lines, counted at its real load and shared by them,
+       the reference with its own, the feedback cut by seb_l at the strobe before the late phase
+       rst_l starts the hold-low, and fewer clocked devices per line.
+     - The per-phase energy breakdown at typical in the design notes, ``ml_energy`` and
+       ``energy_ratio``.
+   * - 14
+     - The output latch's master was dynamic, so every simulation needed rshunt=1e12 and MATCH was
+       not held with the clock stopped.
+     - medium
+     - A static master-slave latch with clocked keepers, six clocked devices as before. rshunt stays, because ``tcam_cell``'s internal nodes carry no DC conductance at -40 C and the whole circuit's slow transient then runs over ten times as long (design notes).
+     - The ``latch_hold`` bench (MATCH held 1 us with SE low at fast, a project row) and the
+       [spice] options of both configurations.
+   * - 15
+     - The strobe search took 12 to 16 runs a corner and the only fault reran the whole circuit,
+       so the extracted row, the model and the flow would not fit a 30-minute CI.
+     - low
+     - The strobe search bisects on a 10 ps grid (eight runs a corner), and the layout fault
+       targets LVS of the drawn row.
+     - The run-time table of the README, from the whole CI run, and the pytest cases of the
+       bisection.
+   * - 16
+     - With VON = I_unit R_on and seven units charging the line, the time to the onset is
+       C_ML R_on / 7 whatever the current, and rhigh moves 1.45 and 0.65 times at slow and fast.
+     - high
+     - The onset resistor is rppd, which moves within 10 % over the corners.
+     - The ``mlsa`` block table at five corners (time to onset, onset less miss level).
+   * - 17
+     - A constant-gm loop gives 0.26 to 0.72 of typical current at slow, and a minimum-length
+       threshold-referenced loop needs about 1.36 V at slow.
+     - high
+     - A threshold-referenced loop (VGS across rhigh) with a long-channel follower.
+     - The ``bias`` bench at all five corners and at the crossings, and the ``startup`` rows.
+   * - 18
+     - A one-state model with a fixed latch delay misses the extracted row by about 14 %.
+     - medium
+     - The model gets the sense node as a second state and a latch delay fitted against the
+       overdrive at the strobe.
+     - *later*: ``model_delay`` with the line model.
+   * - 19
+     - The energy budget did not add up: every line keeps about 7 fJ of latch clocks and phase
+       wires, so sharing the SE buffer alone left the ratio near 0.695.
+     - medium
+     - The shared driver is counted at its measured load, the feedback switch and source are 0.3 um so that seb_l carries 2.0 fF a row, and the driver's stages are scaled to that load. The charging current stays at 6.7 uA at typical, because the slow corner's margin needs it, and the ratio is still over 0.7 (``signoff/pending``).
+     - ``energy_ratio`` and ``ml_energy`` with the per-phase breakdown in the design notes.
+   * - 20
+     - With 6 of 7 uA in ml_precharge, only 1 uA was left to hand over at the MLSA's input, and
+       lifting the sense node took about 1.6 ns.
+     - medium
+     - The MLSA's load carries 0.859 of the charging current and ``ml_precharge`` the rest.
+     - The ``mlsa`` block table at five corners, with the charging current split and the
+       sense-node charge.
+

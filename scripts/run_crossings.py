@@ -26,10 +26,20 @@ def run(out, bench, crossing):
     folder = out / f"{bench}_{name}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, *extra, "--out", str(folder)]
     result = subprocess.run(command, capture_output=True, text=True)
-    lines = (result.stdout + result.stderr).splitlines()
+    output = result.stdout + result.stderr
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sim.log").write_text(output)
+    lines = output.splitlines()
+
+    # a run without figures failed; one whose figures miss a row is a result
     figures = next((line.split(":", 1)[1].strip() for line in lines if line.startswith(f"{bench} ")), "")
-    verdict = "ran" if result.returncode == 0 and figures else "failed"
     rows = [line for line in lines if line.startswith("row ")]
+    if not figures or "gave no value" in figures:
+        verdict = "failed"
+    elif any(" missed" in row for row in rows):
+        verdict = "row missed"
+    else:
+        verdict = "met"
     print(f"{bench} at {name}: {verdict}", flush=True)
     return bench, name, verdict, figures or (lines[-1] if lines else "no output"), rows
 
