@@ -7,6 +7,7 @@ import pytest
 
 from violetmatchline.measure import (
     MeasureError,
+    charged_capacitance,
     count_wrong_bits,
     crossing,
     delay,
@@ -387,3 +388,30 @@ def test_current_window_failures():
         mean_current(t, current, 90 * NS, 10 * NS)
     with pytest.raises(MeasureError):
         mean_current(t, current[:-1], 10 * NS, 90 * NS)
+
+
+# Capacitance
+
+def test_charged_capacitance_of_a_linear_ramp():
+    t = np.linspace(0.0, 10e-9, 1001)
+    v = np.clip((t - 1e-9) * 2e-6 / 20e-15, 0.0, None)
+    assert charged_capacitance(t, v, 2e-6, 0.05, 0.35) == pytest.approx(20e-15, rel=1e-6)
+
+
+def test_charged_capacitance_starts_after_the_time_given():
+    t = np.linspace(0.0, 10e-9, 1001)
+    v = np.where(t < 1e-9, 0.3, np.clip((t - 2e-9) * 1e-6 / 10e-15, 0.0, None))
+    assert charged_capacitance(t, v, 1e-6, 0.05, 0.35, after=1.5e-9) == pytest.approx(10e-15, rel=1e-6)
+
+
+@pytest.mark.parametrize("current, low, high", [(0.0, 0.05, 0.35), (-1e-6, 0.05, 0.35), (1e-6, 0.35, 0.05)])
+def test_charged_capacitance_rejects_bad_arguments(current, low, high):
+    t = np.linspace(0.0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        charged_capacitance(t, t * 1e9, current, low, high)
+
+
+def test_charged_capacitance_needs_both_crossings():
+    t = np.linspace(0.0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        charged_capacitance(t, t * 2e8, 1e-6, 0.05, 0.35)

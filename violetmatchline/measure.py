@@ -285,3 +285,16 @@ def mean_current(t, current, t_start, t_stop):
 def leakage_current(t, current, t_start, t_stop):
     """Magnitude of the mean current over a window."""
     return abs(mean_current(t, current, t_start, t_stop))
+
+
+# Capacitance
+
+def charged_capacitance(t, v, current, low, high, after=0.0):
+    """Capacitance that a constant current charges from low to high, from the two crossing times."""
+    current = _number(current, "current")
+    low, high = _number(low, "low"), _number(high, "high")
+    if current <= 0.0 or high <= low:
+        raise MeasureError("the current must be positive and high above low")
+    start = crossing(t, v, low, "rise", after=after)
+    stop = crossing(t, v, high, "rise", after=start)
+    return current * (stop - start) / (high - low)

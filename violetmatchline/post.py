@@ -1,6 +1,7 @@
 """Bench post steps."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -354,8 +355,38 @@ def row_search():
     report("operating_delay_ns", worst * 1e9)
 
 
+# The charging current of the row_cml deck, and the ML window over which it is timed
+CML_DECK = Path(__file__).resolve().parent.parent / "benches" / "row_cml.sp"
+CML_WINDOW = (0.05, 0.35)
+
+
+def deck_parameter(path, name):
+    """Value of one plain .param line of a deck, in SI units."""
+    pattern_text = re.compile(rf"^\.param\s+{name}\s*=\s*([0-9.eE+-]+)([a-zA-Z]?)", re.MULTILINE)
+    found = pattern_text.search(Path(path).read_text())
+    if not found:
+        raise MeasureError(f"{Path(path).name} sets no .param {name}")
+    scale = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    suffix = found.group(2).lower()
+    if suffix not in scale:
+        raise MeasureError(f"{Path(path).name} gives {name} an unknown suffix {suffix!r}")
+    return float(found.group(1)) * scale[suffix]
+
+
+def row_cml():
+    data = load("row_cml.txt")
+    current = deck_parameter(CML_DECK, "icharge")
+    start = deck_parameter(CML_DECK, "tcharge")
+    low, high = CML_WINDOW
+
+    # time each ML from low to high on the constant current
+    for name, node in (("drawn", "v(ml)"), ("schematic", "v(sml0)")):
+        capacitance = measure.charged_capacitance(data["time"], data[node], current, low, high, after=start)
+        report(f"cml_{name}_ff", capacitance * FEMTO)
+
+
 BENCHES = {"macro": macro, "energy": energy, "ratio": ratio, "sense": sense, "hold": hold, "leakage": leakage,
-           "phase_load": phase_load, "latch_hold": latch_hold, "row_search": row_search}
+           "phase_load": phase_load, "latch_hold": latch_hold, "row_search": row_search, "row_cml": row_cml}
 
 
 def main(argv=None):
