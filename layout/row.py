@@ -458,78 +458,112 @@ def sense_core(pen, cx):
             "rail_y": rail_y, "left": cx - 1.60}
 
 
-# output latch: clocked inverters on shared diffusion, NMOS under PMOS
-# Gates that both rows share (d, m, q, s) are single poly columns with their contact in the
-# gap. The clocks differ between the rows, so each row's clock gates are contacted on its
-# outer side, and the NMOS ones are stepped half a column aside to keep the vias apart.
-LATCH = {"m": 0.0, "clock1": 0.45, "d": 0.95, "supply1": 1.40, "gate_m": 1.85, "clock4": 2.35, "s": 2.80,
-         "clock5": 3.25, "gate_q": 3.75, "supply2": 4.20, "gate_s": 4.65, "q": 5.10}
-LATCH_WIDTH = 5.10
-LATCH_CLOCKS = (("clock1", "seb_l", "se_l", -0.45), ("clock4", "se_l", "seb_l", 0.45),
-                ("clock5", "seb_l", "se_l", 0.45))
+# output latch: clocked inverters on one shared strip, NMOS under PMOS
+# Gates that both rows share (d, m, mb, q, s) are single poly columns with their contact in the
+# gap, and m, q and s reach them through Metal1 jumpers there. mb crosses the m jumper, so it
+# takes a channel track. The clocks differ between the rows, so each row's clock gates are
+# contacted on its outer side, at two levels on the PMOS side. The slave input and the master
+# keeper share one clock device per row, which is drawn as a branch off their shared node.
+LATCH = {"mb": 0.0, "gate_m1": 0.45, "supply1": 0.90, "clock1": 1.35, "d": 1.85, "m": 2.30, "gate_mb": 2.75,
+         "shared": 3.20, "gate_m2": 3.65, "s": 4.10, "gate_q": 4.55, "clock2": 5.05, "supply2": 5.50,
+         "gate_s": 5.95, "q": 6.40}
+LATCH_WIDTH = 6.40
+BRANCH_GATE = 0.70
+BRANCH_SUPPLY = 1.00
+# outside terminals: net, column, and the row whose outer side holds the contact ("gap" for the gap)
+LATCH_TERMINALS = (("fb", "d", "gap"), ("mb", "mb", "gap"), ("mb", "gate_mb", "gap"), ("match", "q", "gap"),
+                   ("se_l", "clock1", "n"), ("se_l", "clock2", "n"), ("seb_l", "gate_m2", "n"),
+                   ("seb_l", "gate_m1", "p"), ("seb_l", "gate_q", "p"), ("se_l", "s", "p"))
 
 
 def output_latch(pen, lx, rail_y):
-    """Draws ml_latch with its m column at lx; returns its outside terminals as (net, x, y)."""
+    """Draws ml_latch with its mb column at lx; returns its outside terminals as (net, x, y)."""
     c = {name: lx + value for name, value in LATCH.items()}
     nt, pb = CORE_N_TOP, CORE_P_BOTTOM
     y_a, y_b = CORE_Y_A, CORE_Y_B
+    contacts = ("mb", "supply1", "m", "shared", "s", "supply2", "q")
     terminals = []
 
     # diffusion: NMOS row top-aligned, PMOS row bottom-aligned, the output PMOS wider
-    pen.rect("activ", c["m"], nt - LATCH_W, c["q"], nt)
-    pen.rect("activ", c["m"], pb, c["supply2"], pb + LATCH_W)
+    pen.rect("activ", c["mb"], nt - LATCH_W, c["q"], nt)
+    pen.rect("activ", c["mb"], pb, c["supply2"], pb + LATCH_W)
     pen.rect("activ", c["supply2"], pb, c["q"], pb + LATCH_OUT_P_W)
-    for name in ("m", "supply1", "s", "supply2", "q"):
+    for name in contacts:
         pen.rect("activ", c[name] - 0.15, nt - 0.30, c[name] + 0.15, nt)
         pen.box("cont", c[name], nt - 0.15, 0.16, 0.16)
         height = max(0.30, LATCH_OUT_P_W) if name in ("supply2", "q") else 0.30
         pen.rect("activ", c[name] - 0.15, pb, c[name] + 0.15, pb + height)
         pen.box("cont", c[name], pb + 0.15, 0.16, 0.16)
+    # the shared node's pads run outward, clear of the gap contacts, to reach the minimum area
+    pen.rect("m1", c["shared"] - 0.08, nt - 0.60, c["shared"] + 0.08, nt - 0.02)
+    pen.rect("m1", c["shared"] - 0.08, pb + 0.02, c["shared"] + 0.08, pb + 0.60)
     p_top = pb + max(LATCH_W, LATCH_OUT_P_W)
-    pen.rect("psd", c["m"] - 0.33, pb - 0.30, c["q"] + 0.50, p_top + 0.30)
 
     # shared gates, contacted in the gap
-    for name, level in (("d", y_a), ("gate_m", y_b), ("gate_q", y_a), ("gate_s", y_b)):
-        gate(pen, c[name], 0.13, nt - LATCH_W - 0.18, p_top + 0.18)
+    for name, level in (("gate_m1", y_b), ("d", y_a), ("gate_mb", y_a), ("gate_m2", y_b), ("gate_q", y_b),
+                        ("gate_s", y_a)):
+        top = pb + (LATCH_OUT_P_W if name == "gate_s" else LATCH_W) + 0.18
+        gate(pen, c[name], 0.13, nt - LATCH_W - 0.18, top)
         cont(pen, c[name], level, "v", poly=True)
-    pen.box("m1", c["d"], y_a, 0.29, 0.32)
-    terminals.append(("fb", c["d"], y_a))
+        pen.box("m1", c[name], level, 0.29, 0.32)
+    terminals += [("fb", c["d"], y_a), ("mb", c["gate_mb"], y_a)]
 
     # clock gates, each row's own, contacted outside the rows
-    y_p = pb + max(0.30, LATCH_W, LATCH_OUT_P_W) + 0.45
-    y_n = nt - max(0.30, LATCH_W + 0.15) - 0.40
-    for name, p_net, n_net, step in LATCH_CLOCKS:
-        x = c[name]
-        gate(pen, x, 0.13, pb - 0.18, y_p)
-        cont(pen, x, y_p, None, poly=True)
-        pen.box("m1", x, y_p, 0.29, 0.32)
-        terminals.append((p_net, x, y_p))
+    y_n = nt - 0.30 - 0.40
+    y_p, y_p2 = pb + 0.30 + 0.45, pb + 0.30 + 0.95
+    for name, p_to, p_level, n_net, p_net in (("clock1", "gate_m1", y_p, "se_l", "seb_l"),
+                                              ("clock2", "gate_q", y_p2, "se_l", "seb_l")):
+        x, x_p = c[name], c[p_to]
+        gate(pen, x, 0.13, pb - 0.18, p_level + 0.065)
+        pen.rect("poly", min(x, x_p) - 0.065, p_level - 0.065, max(x, x_p) + 0.065, p_level + 0.065)
+        cont(pen, x_p, p_level, None, poly=True)
+        pen.box("m1", x_p, p_level, 0.29, 0.32)
+        terminals.append((p_net, x_p, p_level))
         gate(pen, x, 0.13, y_n, nt + 0.18)
-        pen.rect("poly", min(x, x + step) - 0.065, y_n - 0.065, max(x, x + step) + 0.065, y_n + 0.065)
-        cont(pen, x + step, y_n, None, poly=True)
-        pen.box("m1", x + step, y_n, 0.29, 0.32)
-        terminals.append((n_net, x + step, y_n))
+        cont(pen, x, y_n, None, poly=True)
+        pen.box("m1", x, y_n, 0.29, 0.32)
+        terminals.append((n_net, x, y_n))
 
-    # master, slave and output nodes: straps and jumpers
-    for name in ("m", "s", "q"):
+    # shared clock devices, branched off the shared node toward each rail
+    x = c["shared"]
+    for sign, edge, contact_to, n_side in ((1, pb + 0.30, "s", False), (-1, nt - 0.30, "gate_m2", True)):
+        gate_y = edge + sign * (BRANCH_GATE - 0.30)
+        supply_y = edge + sign * (BRANCH_SUPPLY - 0.30)
+        pen.rect("activ", x - LATCH_W / 2, edge, x + LATCH_W / 2, supply_y)
+        pen.rect("activ", x - 0.15, supply_y - 0.15, x + 0.15, supply_y + 0.15)
+        pen.box("cont", x, supply_y, 0.16, 0.16)
+        x_contact = c[contact_to]
+        pen.rect("poly", x - 0.255, gate_y - 0.065, x_contact + 0.065, gate_y + 0.065)
+        cont(pen, x_contact, gate_y, None, poly=True)
+        pen.box("m1", x_contact, gate_y, 0.29, 0.32)
+        terminals.append(("seb_l" if n_side else "se_l", x_contact, gate_y))
+        if n_side:
+            pen.rect("m1", x - 0.08, 0.0, x + 0.08, supply_y + 0.13)
+        else:
+            pen.rect("m1", x - 0.08, supply_y - 0.13, x + 0.08, rail_y)
+    pen.rect("psd", c["mb"] - 0.33, pb - 0.30, c["q"] + 0.50, p_top + 0.30)
+    pen.rect("psd", x - 0.40, pb, x + 0.40, pb + BRANCH_SUPPLY + 0.40)
+
+    # master, inverted master, slave and output nodes: straps and jumpers
+    for name in ("mb", "m", "s", "q"):
         pen.rect("m1", c[name] - 0.08, nt - 0.15 - 0.13, c[name] + 0.08, pb + 0.15 + 0.13)
-    pen.rect("m1", c["m"], y_b - 0.08, c["gate_m"] + 0.08, y_b + 0.08)
-    pen.rect("m1", c["s"], y_b - 0.08, c["gate_s"] + 0.08, y_b + 0.08)
-    pen.rect("m1", c["gate_q"] - 0.08, y_a - 0.08, c["q"], y_a + 0.08)
-    pen.rect("m1", c["q"] - 0.105, y_b - 0.145, c["q"] + 0.105, y_b + 0.145)
-    terminals.append(("match", c["q"], y_b))
+    pen.rect("m1", c["gate_m1"], y_b - 0.08, c["gate_m2"], y_b + 0.08)
+    pen.rect("m1", c["s"], y_a - 0.08, c["gate_s"], y_a + 0.08)
+    pen.rect("m1", c["gate_q"], y_b - 0.08, c["q"], y_b + 0.08)
+    for name, level in (("mb", y_a), ("q", y_b)):
+        pen.rect("m1", c[name] - 0.105, level - 0.145, c[name] + 0.105, level + 0.145)
+    terminals += [("mb", c["mb"], y_a), ("match", c["q"], y_b)]
 
     # supplies
     for name in ("supply1", "supply2"):
         pen.rect("m1", c[name] - 0.08, 0.0, c[name] + 0.08, nt - 0.15 + 0.13)
         pen.rect("m1", c[name] - 0.08, pb + 0.02, c[name] + 0.08, rail_y)
-    pen.rect("activ", c["m"] - 0.15, rail_y - 0.15, c["q"] + 0.15, rail_y + 0.15)
-    x = c["m"]
+    pen.rect("activ", c["mb"] - 0.15, rail_y - 0.15, c["q"] + 0.15, rail_y + 0.15)
+    x = c["mb"]
     while x <= c["q"]:
         pen.box("cont", x, rail_y, 0.16, 0.16)
         x += 0.68
-    pen.rect("nwell", c["m"] - 0.46, pb - 0.31, c["q"] + 0.46, rail_y + 0.40)
+    pen.rect("nwell", c["mb"] - 0.46, pb - 0.31, c["q"] + 0.46, rail_y + 0.40)
     return terminals
 
 
@@ -646,9 +680,7 @@ def sense_block(pen, x_right):
     outside = [(net, core_x + CORE[column]) for net, column in
                (("fb", "fb"), ("rst_l", "reset"), ("seb_l", "input"), ("vbias", "load"), ("vref", "vref_via"),
                 ("ml", "ml_via"))]
-    outside += [("fb", latch_x + LATCH["d"]), ("match", latch_x + LATCH["q"])]
-    for name, p_net, n_net, step in LATCH_CLOCKS:
-        outside += [(p_net, latch_x + LATCH[name]), (n_net, latch_x + LATCH[name] + step)]
+    outside += [(net, latch_x + LATCH[column]) for net, column, _ in LATCH_TERMINALS]
     spans = {}
     for items, xs in zip(p_list + n_list, p_xs + n_xs):
         for net, x in columns(items, xs):
@@ -763,7 +795,7 @@ def sense_block(pen, x_right):
 
 
 # row
-SENSE_RIGHT = -13.15
+SENSE_RIGHT = -14.45
 
 
 def tcam_row(library, cell):
