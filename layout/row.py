@@ -651,8 +651,9 @@ def draw_mos_strip(pen, items, xs, gate_y):
     return terminals
 
 
-def sense_block(pen, x_right):
-    """Draws the block and the sense core right of it; returns where the ports and the ML are."""
+def sense_block(pen, x_left):
+    """Draws the output latch from x_left, the block right of it and the sense core right of that;
+    returns where the ports and the ML are."""
     p_list, n_list = p_strips(), n_strips()
 
     # columns: the load PMOS gate sits over the input NMOS gate
@@ -668,15 +669,16 @@ def sense_block(pen, x_right):
     n_xs = [[value + shift_n for value in xs] for xs in n_xs]
     right = max(p_xs[-1][-1] + 0.45, n_xs[-1][-1]) + 0.15
     left = min(p_xs[0][0], n_xs[0][0]) - 0.15
-    offset = x_right - right
+    latch_x = x_left
+    offset = latch_x + LATCH_WIDTH + 1.20 - left
     p_xs = [[value + offset for value in xs] for xs in p_xs]
     n_xs = [[value + offset for value in xs] for xs in n_xs]
     left += offset
+    x_right = right + offset
 
     # channel: each net spans its terminals, the core's included
     x_vdd = x_right + 0.45
-    latch_x = x_right + 1.20
-    core_x = latch_x + LATCH_WIDTH + 0.75
+    core_x = x_right + 1.20
     outside = [(net, core_x + CORE[column]) for net, column in
                (("fb", "fb"), ("rst_l", "reset"), ("seb_l", "input"), ("vbias", "load"), ("vref", "vref_via"),
                 ("ml", "ml_via"))]
@@ -720,15 +722,19 @@ def sense_block(pen, x_right):
     pen.rect("psd", left - 0.18, p_base - 0.30, x_right + 0.18, p_base + p_width + 0.30)
     pen.rect("nwell", left - 0.40, p_base - 0.31, x_right + 0.40, vdd_y + 0.40)
 
-    # supply rails with their ties
+    # supply rails with their ties, the vss rail under the latch and the core too
+    rail_left, rail_right = latch_x - 0.80, core_x + CORE["ml_via"] + 0.30
     pen.rect("activ", left - 0.10, vdd_y - 0.15, x_right + 0.10, vdd_y + 0.15)
     pen.rect("m1", left - 0.80, vdd_y - 0.15, x_vdd + 0.145, vdd_y + 0.15)
-    pen.rect("activ", left - 0.10, -0.15, x_right, 0.15)
-    pen.rect("psd", left - 0.20, -0.18, x_right, 0.18)
-    pen.rect("m1", left - 0.80, -0.15, x_right, 0.15)
+    pen.rect("activ", rail_left + 0.10, -0.15, rail_right, 0.15)
+    pen.rect("psd", rail_left, -0.18, rail_right, 0.18)
+    pen.rect("m1", rail_left, -0.15, rail_right, 0.15)
     x = left + 0.10
     while x < x_right - 0.10:
         pen.box("cont", x, vdd_y, 0.16, 0.16)
+        x += 0.68
+    x = rail_left + 0.30
+    while x < rail_right - 0.10:
         pen.box("cont", x, 0.0, 0.16, 0.16)
         x += 0.68
 
@@ -745,7 +751,7 @@ def sense_block(pen, x_right):
     found = sense_core(pen, core_x)
     wired = [(net, *found[net]) for net in ("fb", "rst_l", "seb_l", "vbias", "vref", "ml")]
     wired += output_latch(pen, latch_x, found["rail_y"])
-    pen.rect("m1", x_vdd - 0.105, found["rail_y"] - 0.15, core_x, found["rail_y"] + 0.15)
+    pen.rect("m1", latch_x - 0.15, found["rail_y"] - 0.15, core_x, found["rail_y"] + 0.15)
     for net, x, y in wired:
         if net == "ml":
             pen.rect("m1", x - 0.105, y - 0.08, x + 0.105, track_y[net] + 0.145)
@@ -790,12 +796,12 @@ def sense_block(pen, x_right):
             via(pen, 3, x, track_y[net])
     for net, (x0, x1) in spans.items():
         pen.rect("m3", x0, track_y[net] - 0.10, x1, track_y[net] + 0.10)
-    return {"left": left - 0.80, "tracks": track_y, "spans": spans, "vdd_y": vdd_y, "ml_x": found["ml"][0],
+    return {"left": left - 0.80, "right": rail_right, "tracks": track_y, "spans": spans, "vdd_y": vdd_y, "ml_x": found["ml"][0],
             "ml_y": found["ml"][1]}
 
 
 # row
-SENSE_RIGHT = -14.45
+SENSE_LEFT = -19.00
 
 
 def tcam_row(library, cell):
@@ -822,11 +828,13 @@ def tcam_row(library, cell):
     # sense block at the bit-0 end, hung below its vss rail, which is in line with the cells' lower rail
     # Hanging it below puts the ML track next to the cells' ML line.
     block_pen = pen.at(0.0, 0.0, flip=True)
-    block = sense_block(block_pen, SENSE_RIGHT)
-    pen.rect("activ", SENSE_RIGHT, -0.15, left, 0.15)
-    pen.rect("psd", SENSE_RIGHT, -0.18, left, 0.18)
-    pen.rect("m1", SENSE_RIGHT, -0.15, left, 0.15)
-    x = SENSE_RIGHT + 0.30
+    block = sense_block(block_pen, SENSE_LEFT)
+    if block["right"] > left:
+        raise SystemExit(f"the sense block ends at {block['right']:.2f} um, inside the cells")
+    pen.rect("activ", block["right"], -0.15, left, 0.15)
+    pen.rect("psd", block["right"], -0.18, left, 0.18)
+    pen.rect("m1", block["right"], -0.15, left, 0.15)
+    x = block["right"] + 0.30
     while x < left - 0.20:
         pen.box("cont", x, 0.0, 0.16, 0.16)
         x += 0.68
