@@ -785,6 +785,14 @@ def sense_block(pen, x_left):
             # a stub to the nearest track gets the minimum Metal2 area
             wire(pen, "m2", x, max(y_abs + 0.145, track_y[net] + 0.605), x, track_y[net] - 0.145, 0.20)
             via(pen, 2, x, track_y[net])
+        elif net in ("ml", "fd"):
+            # The ML and fd drains rise to the channel on Metal1, clear of the Metal4 stubs of the
+            # gates beside them.
+            y_abs = n_base - y
+            pen.rect("m1", x - 0.105, y_abs - 0.145, x + 0.105, track_y[net] + 0.145)
+            via(pen, 1, x, track_y[net])
+            pen.rect("m2", x - 0.10, track_y[net] - 0.605, x + 0.10, track_y[net] + 0.145)
+            via(pen, 2, x, track_y[net])
         else:
             y_abs = n_base - y
             via(pen, 1, x, y_abs)
