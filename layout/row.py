@@ -696,7 +696,7 @@ def sense_block(pen, x_left):
     spans["vdd"] = (spans["vdd"][0], x_vdd)
     for net, (x0, x1) in spans.items():
         spans[net] = (x0 - 0.15, max(x1 + 0.15, x0 + 0.60))
-    slot_of, slots = pack_tracks(spans, ["ml"])
+    slot_of, slots = pack_tracks(spans, ["ml", "fb"])
 
     # rows
     n_width = max(item[2] for items in n_list for item in items if item[0] == "g")
