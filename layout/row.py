@@ -573,14 +573,15 @@ def columns(items, xs):
             and not (item[0] == "c" and item[1] == "vdd")]
 
 
-def pack_tracks(spans, reserved):
-    """Left-edge packing of net spans into channel slots; reserved nets get a slot of their own
-    with an empty slot above it."""
+def pack_tracks(spans, first, last):
+    """Left-edge packing of net spans into channel slots. The nets in first take the lowest slots
+    and those in last the highest, each with an empty slot between it and the rest."""
     slot_of, ends = {}, []
-    for net in reserved:
+    for net in first:
         slot_of[net] = len(ends)
         ends += [float("inf"), float("inf")]
-    for net in sorted((n for n in spans if n not in reserved), key=lambda n: spans[n][0]):
+    alone = set(first) | set(last)
+    for net in sorted((n for n in spans if n not in alone), key=lambda n: spans[n][0]):
         x0, x1 = spans[net]
         for slot, end in enumerate(ends):
             if end + 0.60 <= x0:
@@ -590,6 +591,9 @@ def pack_tracks(spans, reserved):
             ends.append(None)
         ends[slot] = x1
         slot_of[net] = slot
+    for net in last:
+        slot_of[net] = len(ends) + 1
+        ends += [float("inf"), float("inf")]
     return slot_of, len(ends)
 
 
@@ -696,7 +700,7 @@ def sense_block(pen, x_left):
     spans["vdd"] = (spans["vdd"][0], x_vdd)
     for net, (x0, x1) in spans.items():
         spans[net] = (x0 - 0.15, max(x1 + 0.15, x0 + 0.60))
-    slot_of, slots = pack_tracks(spans, ["ml", "fb"])
+    slot_of, slots = pack_tracks(spans, ["ml"], ["fb"])
 
     # rows
     n_width = max(item[2] for items in n_list for item in items if item[0] == "g")
