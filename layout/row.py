@@ -6,22 +6,23 @@ import pathlib
 
 import gdstk
 
-# MLSA and precharge device widths, um
-MLSA_INPUT_W = 0.90
-MLSA_LOAD_W = 1.50
+# MLSA and precharge device widths, um (a finger's width for multi-finger devices)
+MLSA_INPUT_W = 0.15
+MLSA_LOAD_W = 0.52
+MLSA_LOAD_FINGERS = 6
 MLSA_LOAD_SWITCH_W = 0.15
 MLSA_RESET_W = 0.15
 MLSA_INV_P_W = 0.15
-MLSA_INV_N_W = 0.40
-MLSA_REGEN_W = 0.15
-MLSA_FB_SWITCH_W = 1.00
-MLSA_FB_SOURCE_W = 0.80
-MLSA_CLAMP_W = 0.50
+MLSA_INV_N_W = 0.30
+MLSA_REGEN_W = 0.30
+MLSA_FB_SWITCH_W = 0.30
+MLSA_FB_SOURCE_W = 0.30
+MLSA_CLAMP_W = 0.30
 LATCH_W = 0.15
 LATCH_OUT_P_W = 0.30
 PRE_HOLD_W = 0.15
-PRE_SOURCE_W = 0.25
-PRE_SWITCH_W = 0.30
+PRE_SOURCE_W = 0.50
+PRE_SWITCH_W = 0.15
 
 BITS = 16
 CELL_PITCH = 3.40
@@ -333,129 +334,133 @@ SUPPLY = ("vdd", "vss")
 
 
 def p_strips():
-    # feedback source, then the precharge source at the ML end
+    # feedback source, the MLSA's load fingers, then the precharge source at the ML end
+    load = [("c", "ld")]
+    for finger in range(MLSA_LOAD_FINGERS):
+        load += [("g", "vbias", MLSA_LOAD_W, 0.50), ("c", "vdd" if finger % 2 == 0 else "ld")]
     return [
-        [("c", "fd"), ("g", "fb", MLSA_FB_SOURCE_W, 0.13), ("j",), ("g", "seb_l", MLSA_FB_SWITCH_W, 0.13),
+        [("c", "fd"), ("g", "fb", MLSA_FB_SOURCE_W, 0.13), ("c", "fs"), ("g", "seb_l", MLSA_FB_SWITCH_W, 0.13),
          ("c", "vdd")],
-        [("c", "vdd"), ("g", "vbias", PRE_SOURCE_W, 0.25), ("j",), ("g", "seb_l", PRE_SWITCH_W, 0.13),
+        load,
+        [("c", "vdd"), ("g", "vbias", PRE_SOURCE_W, 0.50), ("j",), ("g", "seb_l", PRE_SWITCH_W, 0.13),
          ("c", "ml")],
     ]
 
 
 def n_strips():
     return [
-        [("c", "fd"), ("g", "vdd", MLSA_CLAMP_W, 0.13), ("c", "ml"), ("g", "rst_l", PRE_HOLD_W, 0.13),
-         ("c", "vss")],
+        [("c", "fd"), ("g", "vdd", MLSA_CLAMP_W, 0.13), ("c", "ml"), ("g", "rst_l", PRE_HOLD_W, 0.13), ("j",),
+         ("g", "seb_l", PRE_HOLD_W, 0.13), ("c", "vss")],
     ]
 
 
-# sense core: the sense node and the feedback inverter on local Metal1
-# The NMOS row hangs from the vss rail and the PMOS row sits right over it, as in the 6T
-# cell, so the sense node is one strap and two jumpers. Columns run 0.45 um apart.
-CORE = {"fb": 0.0, "inv": 0.45, "supply": 0.90, "reset": 1.35, "sns": 1.80, "input": 2.25, "ml": 2.70,
-        "load": 2.75, "load_vdd": 3.20, "vref_via": 3.20, "ml_via": 3.80}
-CORE_N_TOP = 0.60 + max(MLSA_INPUT_W, MLSA_INV_N_W, MLSA_RESET_W) + ROOM - 0.10
+# sense core: the sense node, the feedback inverter and the input fingers on local Metal1
+# The NMOS row hangs from the vss rail and the PMOS row sits over it, as in the 6T cell. The
+# sense node is one strap and one jumper, the inverter input on it. The input's ML contacts are
+# joined on the NMOS row's outer side, and its three gates by a bar in the gap.
+CORE = {"fb": 0.0, "inv": 0.45, "supply": 0.90, "reset_e": 1.35, "reset": 1.90, "sns": 2.35, "input1": 2.80,
+        "ml1": 3.25, "input2": 3.70, "sns2": 4.15, "input3": 4.60, "ml2": 5.05, "ml_via": 5.65,
+        "fs": 1.45, "regen": 1.90, "switch": 2.80, "ld": 3.25, "fs_via": 2.35}
+CORE_WIDTH = 5.65
+CORE_N_TOP = 1.90
 CORE_Y_A = CORE_N_TOP + 0.30
 CORE_Y_B = CORE_Y_A + 0.52
-CORE_P_BOTTOM = CORE_Y_B + 0.40
-
-
-def core_contacts(pen, x, top, height):
-    """Contact column of a top-aligned NMOS region; returns the contact y values."""
-    rows = max(1, int((height - 0.30) / 0.34 + 1e-6) + 1)
-    ys = [top - 0.15 - 0.34 * k for k in range(rows)]
-    for y in ys:
-        pen.box("cont", x, y, 0.16, 0.16)
-    return ys
+CORE_P_BOTTOM = CORE_Y_B + 0.60
+CORE_RAIL = 2.00
+ML_LINK_Y = 1.30
+# outside terminals: net and column
+CORE_TERMINALS = (("fb", "fb"), ("rst_l", "reset"), ("seb_l", "reset_e"), ("seb_l", "switch"), ("vref", "input3"),
+                  ("ml", "ml_via"), ("fs", "fs_via"), ("ld", "ld"))
 
 
 def sense_core(pen, cx):
-    """Draws the core with its feedback column at cx; returns each outside terminal's (x, y)."""
+    """Draws the core with its feedback column at cx; returns its outside terminals as (net, x, y) and
+    its rail's y."""
     c = {name: cx + value for name, value in CORE.items()}
     nt, pb = CORE_N_TOP, CORE_P_BOTTOM
-    w_inv, w_reset, w_input = MLSA_INV_N_W, MLSA_RESET_W, MLSA_INPUT_W
+    y_a, y_b = CORE_Y_A, CORE_Y_B
+    rail_y = snap(pb + CORE_RAIL)
+    terminals = []
 
-    # NMOS row, top-aligned: inverter, sense reset, common-gate input
-    pen.rect("activ", c["fb"], nt - w_inv, c["supply"], nt)
-    pen.rect("activ", c["supply"], nt - w_reset, c["sns"], nt)
-    pen.rect("activ", c["sns"], nt - w_input, c["ml"], nt)
-    n_heights = {"fb": max(0.30, w_inv), "supply": max(0.30, w_inv, w_reset), "sns": max(0.30, w_input),
-                 "ml": max(0.30, w_input)}
-    n_ys = {}
-    for name, height in n_heights.items():
-        pen.rect("activ", c[name] - 0.15, nt - height, c[name] + 0.15, nt)
-        n_ys[name] = core_contacts(pen, c[name], nt, height)
+    # NMOS row, top-aligned: inverter, sense reset stack, three input fingers
+    pen.rect("activ", c["fb"], nt - MLSA_INV_N_W, c["supply"], nt)
+    pen.rect("activ", c["supply"], nt - MLSA_RESET_W, c["sns"], nt)
+    pen.rect("activ", c["sns"], nt - MLSA_INPUT_W, c["ml2"], nt)
+    for name in ("fb", "supply", "sns", "ml1", "sns2", "ml2"):
+        pen.rect("activ", c[name] - 0.15, nt - 0.30, c[name] + 0.15, nt)
+        pen.box("cont", c[name], nt - 0.15, 0.16, 0.16)
+        pen.box("m1", c[name], nt - 0.15, 0.16, 0.26)
 
-    # PMOS row, bottom-aligned: inverter, regenerative pull-up, load switch and load
-    w_p = MLSA_INV_P_W
-    pen.rect("activ", c["fb"], pb, c["supply"], pb + w_p)
-    pen.rect("activ", c["supply"], pb, c["sns"], pb + MLSA_REGEN_W)
-    pen.rect("activ", c["sns"], pb, c["load"], pb + MLSA_LOAD_SWITCH_W)
-    pen.rect("activ", c["load"] - 0.125 - 0.23, pb, c["load_vdd"], pb + MLSA_LOAD_W)
-    for name in ("fb", "supply", "sns"):
+    # PMOS row, bottom-aligned: inverter, then the regenerative pull-up from fs and the load switch
+    pen.rect("activ", c["fb"], pb, c["supply"], pb + MLSA_INV_P_W)
+    pen.rect("activ", c["fs"], pb, c["sns"], pb + MLSA_REGEN_W)
+    pen.rect("activ", c["sns"], pb, c["ld"], pb + MLSA_LOAD_SWITCH_W)
+    for name in ("fb", "supply", "fs", "sns", "ld"):
         pen.rect("activ", c[name] - 0.15, pb, c[name] + 0.15, pb + 0.30)
         pen.box("cont", c[name], pb + 0.15, 0.16, 0.16)
-    load_height = max(0.30, MLSA_LOAD_W)
-    pen.rect("activ", c["load_vdd"] - 0.15, pb, c["load_vdd"] + 0.15, pb + load_height)
-    rows = max(1, int((load_height - 0.30) / 0.34 + 1e-6) + 1)
-    load_ys = [pb + 0.15 + 0.34 * k for k in range(rows)]
-    for y in load_ys:
-        pen.box("cont", c["load_vdd"], y, 0.16, 0.16)
-    p_top = pb + max(MLSA_LOAD_W, 0.30)
-    pen.rect("psd", c["fb"] - 0.33, pb - 0.30, c["load_vdd"] + 0.33, p_top + 0.30)
-    rail_y = snap(pb + max(MLSA_LOAD_W, LATCH_OUT_P_W, 0.30) + 0.50)
+        pen.box("m1", c[name], pb + 0.15, 0.16, 0.26)
+    pen.rect("psd", c["fb"] - 0.33, pb - 0.30, c["ld"] + 0.33, pb + 0.30 + 0.30)
+    pen.rect("nwell", c["fb"] - 0.46, pb - 0.31, c["ld"] + 0.46, rail_y + 0.40)
 
-    # gates
-    y_a, y_b = CORE_Y_A, CORE_Y_B
-    gate(pen, c["inv"], 0.25, nt - w_inv - 0.18, y_a)
-    gate(pen, c["inv"], 0.30, y_a, pb + w_p + 0.18)
+    # inverter gate, one column through both rows, contacted on the sense jumper
+    gate(pen, c["inv"], 0.25, nt - MLSA_INV_N_W - 0.18, pb + MLSA_INV_P_W + 0.18)
     cont(pen, c["inv"], y_a, "v", poly=True)
-    gate(pen, c["reset"], 0.13, 0.95, nt + 0.18)
-    cont(pen, c["reset"], 0.95, None, poly=True)
-    pen.box("m1", c["reset"], 0.95, 0.29, 0.32)
-    gate(pen, c["reset"], 0.13, y_b, pb + MLSA_REGEN_W + 0.18)
-    cont(pen, c["reset"], y_b, "v", poly=True)
-    gate(pen, c["input"], 0.25, nt - w_input - 0.18, y_a)
-    cont(pen, c["input"], y_a, None, poly=True)
-    gate(pen, c["input"], 0.13, y_b, pb + MLSA_LOAD_SWITCH_W + 0.18)
-    cont(pen, c["input"], y_b, None, poly=True)
-    pen.box("m1", c["input"], y_b, 0.29, 0.32)
-    gate(pen, c["load"], 0.25, y_b, p_top + 0.18)
-    cont(pen, c["load"], y_b, None, poly=True)
-    pen.box("m1", c["load"], y_b, 0.29, 0.32)
+
+    # sense reset stack, contacted on the NMOS row's outer side
+    for name, level in (("reset_e", 1.25), ("reset", 0.75)):
+        gate(pen, c[name], 0.13, level, nt + 0.18)
+        cont(pen, c[name], level, None, poly=True)
+        pen.box("m1", c[name], level, 0.29, 0.32)
+    terminals += [("seb_l", c["reset_e"], 1.25), ("rst_l", c["reset"], 0.75)]
+
+    # input fingers, their gates joined by a bar in the gap
+    for name in ("input1", "input2", "input3"):
+        gate(pen, c[name], 0.25, nt - MLSA_INPUT_W - 0.18, y_b)
+        cont(pen, c[name], y_b, None, poly=True)
+    pen.rect("m1", c["input1"] - 0.145, y_b - 0.16, c["input3"] + 0.145, y_b + 0.16)
+    terminals.append(("vref", c["input3"], y_b))
+
+    # regenerative pull-up gate on the feedback jumper, load switch gate on the PMOS row's outer side
+    gate(pen, c["regen"], 0.13, y_b, pb + MLSA_REGEN_W + 0.18)
+    cont(pen, c["regen"], y_b, "v", poly=True)
+    gate(pen, c["switch"], 0.13, pb - 0.18, pb + 0.75)
+    cont(pen, c["switch"], pb + 0.75, None, poly=True)
+    pen.box("m1", c["switch"], pb + 0.75, 0.29, 0.32)
+    terminals.append(("seb_l", c["switch"], pb + 0.75))
 
     # sense node and feedback: straps and jumpers
-    for name in ("fb", "sns"):
-        pen.rect("m1", c[name] - 0.08, min(n_ys[name]) - 0.13, c[name] + 0.08, pb + 0.15 + 0.13)
-    pen.rect("m1", c["inv"] - 0.08, y_a - 0.08, c["sns"], y_a + 0.08)
-    pen.rect("m1", c["fb"], y_b - 0.08, c["reset"] + 0.08, y_b + 0.08)
+    pen.rect("m1", c["fb"] - 0.08, nt - 0.28, c["fb"] + 0.08, pb + 0.28)
+    pen.rect("m1", c["sns"] - 0.08, nt - 0.28, c["sns"] + 0.08, pb + 0.28)
+    pen.rect("m1", c["sns2"] - 0.08, nt - 0.28, c["sns2"] + 0.08, y_a + 0.08)
+    pen.rect("m1", c["inv"], y_a - 0.08, c["sns2"] + 0.08, y_a + 0.08)
+    pen.rect("m1", c["fb"] - 0.08, y_b - 0.08, c["regen"], y_b + 0.08)
+    pen.rect("m1", c["fb"] - 0.105, y_b - 0.145, c["fb"] + 0.105, y_b + 0.145)
+    terminals.append(("fb", c["fb"], y_b))
+
+    # match line: the input's ML contacts joined on the outer side, then up at the via column
+    for name in ("ml1", "ml2"):
+        pen.rect("m1", c[name] - 0.08, ML_LINK_Y - 0.08, c[name] + 0.08, nt - 0.15)
+    pen.rect("m1", c["ml1"] - 0.08, ML_LINK_Y - 0.08, c["ml_via"] + 0.105, ML_LINK_Y + 0.08)
+    terminals.append(("ml", c["ml_via"], ML_LINK_Y))
+
+    # fs up over the PMOS row and across to its via column, the load switch's ld straight up
+    pen.rect("m1", c["fs"] - 0.08, pb + 0.15, c["fs"] + 0.08, pb + 1.25)
+    pen.rect("m1", c["fs"] - 0.08, pb + 1.17, c["fs_via"] + 0.105, pb + 1.33)
+    pen.rect("m1", c["fs_via"] - 0.105, pb + 1.105, c["fs_via"] + 0.105, pb + 1.395)
+    terminals.append(("fs", c["fs_via"], pb + 1.25))
+    pen.rect("m1", c["ld"] - 0.105, pb + 0.005, c["ld"] + 0.105, pb + 0.455)
+    terminals.append(("ld", c["ld"], pb + 0.15))
 
     # supplies
-    pen.rect("m1", c["supply"] - 0.08, 0.0, c["supply"] + 0.08, max(n_ys["supply"]) + 0.13)
-    pen.rect("m1", c["supply"] - 0.08, pb + 0.02, c["supply"] + 0.08, rail_y)
-    pen.rect("m1", c["load_vdd"] - 0.08, pb + 0.02, c["load_vdd"] + 0.08, rail_y)
-    pen.rect("activ", c["fb"] - 0.15, rail_y - 0.15, c["load_vdd"] + 0.15, rail_y + 0.15)
-    pen.rect("m1", cx - 1.80, rail_y - 0.15, c["load_vdd"] + 0.15, rail_y + 0.15)
+    pen.rect("m1", c["supply"] - 0.08, 0.0, c["supply"] + 0.08, nt - 0.15)
+    pen.rect("m1", c["supply"] - 0.08, pb + 0.15, c["supply"] + 0.08, rail_y)
+    pen.rect("activ", c["fb"] - 0.15, rail_y - 0.15, c["ld"] + 0.15, rail_y + 0.15)
+    pen.rect("m1", cx - 1.80, rail_y - 0.15, c["ld"] + 0.15, rail_y + 0.15)
     x = c["fb"]
-    while x <= c["load_vdd"]:
+    while x <= c["ld"]:
         pen.box("cont", x, rail_y, 0.16, 0.16)
         x += 0.68
-    pen.rect("nwell", c["fb"] - 0.46, pb - 0.31, c["load_vdd"] + 0.46, rail_y + 0.40)
-
-    # outside terminals: feedback, reset, load switch, load bias, reference, match line
-    pen.rect("m1", c["fb"] - 0.105, pb - 0.40, c["fb"] + 0.105, pb - 0.11)
-    via(pen, 1, c["fb"], pb - 0.255)
-    via(pen, 1, c["reset"], 0.95)
-    via(pen, 1, c["input"], y_b)
-    via(pen, 1, c["load"], y_b)
-    pen.rect("m1", c["input"] - 0.145, y_a - 0.16, c["vref_via"] + 0.105, y_a + 0.16)
-    via(pen, 1, c["vref_via"], y_a)
-    pen.rect("m1", c["ml"] - 0.13, min(n_ys["ml"]) - 0.13, c["ml"] + 0.13, max(n_ys["ml"]) + 0.08)
-    y_ml = min(n_ys["ml"])
-    pen.rect("m1", c["ml"] - 0.08, y_ml - 0.08, c["ml_via"] + 0.08, y_ml + 0.08)
-    return {"fb": (c["fb"], pb - 0.255), "rst_l": (c["reset"], 0.95), "seb_l": (c["input"], y_b),
-            "vbias": (c["load"], y_b), "vref": (c["vref_via"], y_a), "ml": (c["ml_via"], y_ml),
-            "rail_y": rail_y, "left": cx - 1.60}
+    return terminals, rail_y
 
 
 # output latch: clocked inverters on one shared strip, NMOS under PMOS
@@ -604,7 +609,10 @@ def place(strip_items, x):
         if index > 0:
             previous = strip_items[index - 1]
             if item[0] == "j" or previous[0] == "j":
-                x += GATE_PITCH / 2
+                # a wide gate's diffusion ends 0.23 um past its poly, and 0.07 um short of the next
+                middle = index if item[0] == "j" else index - 1
+                lengths = strip_items[middle - 1][3] + strip_items[middle + 1][3]
+                x += max(GATE_PITCH, snap(lengths / 2 + 0.30)) / 2
             else:
                 x += GATE_TO_CONTACT
         xs.append(x)
@@ -683,9 +691,7 @@ def sense_block(pen, x_left):
     # channel: each net spans its terminals, the core's included
     x_vdd = x_right + 0.45
     core_x = x_right + 1.20
-    outside = [(net, core_x + CORE[column]) for net, column in
-               (("fb", "fb"), ("rst_l", "reset"), ("seb_l", "input"), ("vbias", "load"), ("vref", "vref_via"),
-                ("ml", "ml_via"))]
+    outside = [(net, core_x + CORE[column]) for net, column in CORE_TERMINALS]
     outside += [(net, latch_x + LATCH[column]) for net, column, _ in LATCH_TERMINALS]
     spans = {}
     for items, xs in zip(p_list + n_list, p_xs + n_xs):
@@ -708,7 +714,7 @@ def sense_block(pen, x_left):
     n_base = 0.50 + n_width + ROOM
     track_y = {net: n_base + 1.35 + TRACK_PITCH * slot for net, slot in slot_of.items()}
     # the block's NWell stays 0.62 um clear of the core's and the latch's
-    core_rail = CORE_P_BOTTOM + max(MLSA_LOAD_W, LATCH_OUT_P_W, 0.30) + 0.50
+    core_rail = CORE_P_BOTTOM + CORE_RAIL
     p_base = max(n_base + 1.35 + TRACK_PITCH * (slots - 1) + 1.20, core_rail + 1.40)
     vdd_y = snap(p_base + p_width + ROOM + 0.55)
 
@@ -752,10 +758,9 @@ def sense_block(pen, x_left):
             pen.rect("m1", x - 0.08, 0.0, x + 0.08, n_base - 0.02)
 
     # sense core and output latch, their rail fed from the block's vddml rail
-    found = sense_core(pen, core_x)
-    wired = [(net, *found[net]) for net in ("fb", "rst_l", "seb_l", "vbias", "vref", "ml")]
-    wired += output_latch(pen, latch_x, found["rail_y"])
-    pen.rect("m1", latch_x - 0.15, found["rail_y"] - 0.15, core_x, found["rail_y"] + 0.15)
+    wired, rail_y = sense_core(pen, core_x)
+    wired += output_latch(pen, latch_x, rail_y)
+    pen.rect("m1", latch_x - 0.15, rail_y - 0.15, core_x, rail_y + 0.15)
     for net, x, y in wired:
         if net == "ml":
             pen.rect("m1", x - 0.105, y - 0.08, x + 0.105, track_y[net] + 0.145)
@@ -768,7 +773,6 @@ def sense_block(pen, x_left):
         via(pen, 2, x, track_y[net])
 
     # the clamp gate takes vddml through its own track, and the same stub feeds the core's rail
-    rail_y = found["rail_y"]
     via(pen, 1, x_vdd, vdd_y, below=(0.21, 0.29), above=(0.20, 0.29))
     wire(pen, "m2", x_vdd, min(rail_y, track_y["vdd"]) - 0.145, x_vdd, vdd_y + 0.145, 0.20)
     via(pen, 2, x_vdd, track_y["vdd"])
@@ -789,9 +793,9 @@ def sense_block(pen, x_left):
             # a stub to the nearest track gets the minimum Metal2 area
             wire(pen, "m2", x, max(y_abs + 0.145, track_y[net] + 0.605), x, track_y[net] - 0.145, 0.20)
             via(pen, 2, x, track_y[net])
-        elif net in ("ml", "fd"):
-            # The ML and fd drains rise to the channel on Metal1, clear of the Metal4 stubs of the
-            # gates beside them.
+        elif net == "ml":
+            # The ML drain rises to the channel on Metal1, clear of the Metal4 stubs of the gates
+            # beside it. Its Metal2 pad lines up with the precharge's vdd contact, which has no stub.
             y_abs = n_base - y
             pen.rect("m1", x - 0.105, y_abs - 0.145, x + 0.105, track_y[net] + 0.145)
             via(pen, 1, x, track_y[net])
@@ -808,12 +812,12 @@ def sense_block(pen, x_left):
             via(pen, 3, x, track_y[net])
     for net, (x0, x1) in spans.items():
         pen.rect("m3", x0, track_y[net] - 0.10, x1, track_y[net] + 0.10)
-    return {"left": left - 0.80, "right": rail_right, "tracks": track_y, "spans": spans, "vdd_y": vdd_y, "ml_x": found["ml"][0],
-            "ml_y": found["ml"][1]}
+    ml_x = core_x + CORE["ml_via"]
+    return {"left": left - 0.80, "right": rail_right, "tracks": track_y, "spans": spans, "vdd_y": vdd_y, "ml_x": ml_x,
+            "ml_y": ML_LINK_Y}
 
 
 # row
-SENSE_LEFT = -19.00
 
 
 def tcam_row(library, cell):
@@ -839,10 +843,10 @@ def tcam_row(library, cell):
 
     # sense block at the bit-0 end, hung below its vss rail, which is in line with the cells' lower rail
     # Hanging it below puts the ML track next to the cells' ML line.
+    # The block is drawn once on a scratch cell to find its width, so that it ends 0.25 um short of the cells.
     block_pen = pen.at(0.0, 0.0, flip=True)
-    block = sense_block(block_pen, SENSE_LEFT)
-    if block["right"] > left:
-        raise SystemExit(f"the sense block ends at {block['right']:.2f} um, inside the cells")
+    width = sense_block(Pen(gdstk.Cell("scratch")).at(0.0, 0.0, flip=True), 0.0)["right"]
+    block = sense_block(block_pen, snap(left - 0.25 - width))
     pen.rect("activ", block["right"], -0.15, left, 0.15)
     pen.rect("psd", block["right"], -0.18, left, 0.18)
     pen.rect("m1", block["right"], -0.15, left, 0.15)
