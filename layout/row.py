@@ -334,14 +334,14 @@ SUPPLY = ("vdd", "vss")
 
 
 def p_strips():
-    # feedback source, the MLSA's load fingers, then the precharge source at the ML end
+    # the MLSA's load fingers, the feedback source over the clamp, then the precharge source at the ML end
     load = [("c", "ld")]
     for finger in range(MLSA_LOAD_FINGERS):
         load += [("g", "vbias", MLSA_LOAD_W, 0.50), ("c", "vdd" if finger % 2 == 0 else "ld")]
     return [
+        load,
         [("c", "fd"), ("g", "fb", MLSA_FB_SOURCE_W, 0.13), ("c", "fs"), ("g", "seb_l", MLSA_FB_SWITCH_W, 0.13),
          ("c", "vdd")],
-        load,
         [("c", "vdd"), ("g", "vbias", PRE_SOURCE_W, 0.50), ("j",), ("g", "seb_l", PRE_SWITCH_W, 0.13),
          ("c", "ml")],
     ]
