@@ -291,6 +291,19 @@ def leakage_current(t, current, t_start, t_stop):
     return abs(mean_current(t, current, t_start, t_stop))
 
 
+# Capacitance
+
+def charged_capacitance(t, v, current, low, high, after=0.0):
+    """Capacitance that a constant current charges from low to high, from the two crossing times."""
+    current = _number(current, "current")
+    low, high = _number(low, "low"), _number(high, "high")
+    if current <= 0.0 or high <= low:
+        raise MeasureError("the current must be positive and high above low")
+    start = crossing(t, v, low, "rise", after=after)
+    stop = crossing(t, v, high, "rise", after=start)
+    return current * (stop - start) / (high - low)
+
+
 # Bias
 
 def mean_value(t, v, t_start, t_stop):
