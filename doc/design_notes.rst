@@ -184,7 +184,62 @@ ML rise in moderate inversion. Four attempts at slow gave these VON-to-feedback 
 Energy at typical
 -----------------
 
-@ENERGY@
+The ``energy`` bench splits each line's cycle at the SE edges and 0.3 ns after the strobe. It
+runs the extracted row, which loses its match at typical, so the breakdown below is from the same
+bench on the schematic row without wire estimates (``signoff sim ... energy --corner typical
+--schematic``, run ``final_energy_sch``). It gives 1.938 fJ per bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of the cycle
+     - Missing line (fJ)
+     - Matching line (fJ)
+   * - Before SE
+     - 0.00
+     - 0.00
+   * - SE high
+     - 13.74
+     - 20.91
+   * - Strobe, 0.3 ns from the SE fall
+     - 2.59
+     - 5.01
+   * - After the strobe
+     - 1.21
+     - 3.76
+   * - Whole cycle
+     - 17.54
+     - 29.68
+
+``se_driver`` draws 185.5 fJ a cycle, 11.6 fJ a line, and ``ml_bias`` 17.8 fJ, 1.1 fJ a line. The
+shared driver is then about 40 % of a line's energy. A missing line's charging current, about
+6.7 uA for the 1.4 ns that SE is high, accounts for about 11 fJ of its 13.7 fJ. The remaining
+2.7 fJ was not split further. In the ``ratio`` bench (run ``final_ratio``, schematic rows with
+wire estimates) the active rows give 1.944 fJ per bit and the reference 2.682 fJ per bit, a ratio
+of 0.725. The reference's missing line draws 36.07 fJ against C_ML VDD\ :sup:`2` = 28.8 fJ from its
+own restore charge (C_ML = 20 fF).
+
+The ratio was met at 0.6944 in the first cut, which had no shared driver. It was missed after
+three attempts, each at typical on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Ratio
+   * - Shared SE driver sized for about 90 ps edges against the measured phase load
+     - 0.7565
+   * - Feedback switch and source cut from 1.0 and 0.8 um to 0.3 um, which took 1 fF of gate off
+       seb_l in every row
+     - 0.7317
+   * - Driver stages scaled to the lighter load (a preview with 1.8 fF of seb_l a row)
+     - 0.7221
+   * - This revision, with the measured 2.0 fF a row
+     - 0.725
+
+Because both schemes carry the same driver cell and output latch, an overhead shared by the two
+pulls the ratio toward 1. The charging current is the remaining lever, and the slow corner's
+margin (below) leaves no room to lower it.
 
 Crossings
 ---------
@@ -507,4 +562,44 @@ Fixtures listed as cells of the drawn row
    fixtures around the drawn row, so the deck includes their files and the configuration lists only
    the drawn row and its leaves. The rows are then judged on the extraction.
 
-@OPEN@
+Drawn row: match-line capacitance
+   ``signoff sim signoff/row.toml row_cml --corner typical`` charges each idle line from ground
+   with 2 uA while every source, compare stack and the MLSA input is off and the clamp is on, and
+   prints C = I dt / dV between 0.05 V and 0.35 V. By this measure the drawn row carries 27.9 fF
+   against 23.5 fF for the schematic row with its wire estimates, and 25.1 fF and 23.3 fF without
+   the clamp's drain node. Each cell adds 0.55 fF of wiring, 0.35 fF of it to the substrate, most
+   of it the fringe of the 3.4 um Metal1 line. A Metal2 line over the shared drain and a Metal4
+   line on a via stack both extracted higher in the row, because of the column-line crossings and
+   the landing pads. Moving the ML devices next to the sense core and bringing their drains up on
+   Metal1 cut the sense end from 3.5 fF to 2.1 fF. The 25 fF of the budget is still missed.
+
+Drawn latch missing devices
+   The first re-fit found that the static latch had not been drawn, so LVS found the inverted
+   master and the master keeper missing. The latch is now one strip, with the clock device that
+   the slave input and the master keeper share branched off their node.
+
+Series gate pitch
+   A series pair with a 0.50 um source gate failed Act.c and Gat.f, and LVS saw the precharge
+   switch at W = 0.215 um. The pitch across a series node now follows the two gate lengths.
+
+Open: match lost on the extracted row
+   On the extracted row the match passes VON and then flattens near 190 mV at typical, with the
+   feedback still off at the strobe, so the match is lost at typical, slow, sf and fs and only fast
+   decides (``row_search``, 1.858 ns). The cause is the load's drain node. The load switch sits
+   between the load and the sense node, so the drain node follows the sense node up through the
+   saturated switch and its capacitance loads the hand-over. In the drawn row the load's six
+   fingers sit in a strip away from the sense core, and the node carries 10.4 fF of wiring, which
+   takes about 5 fC, about 1 ns of the 4.7 uA load current, for a 0.5 V rise. SE rising at
+   0.15 ns instead of 0.3 ns did not rescue typical. The fix is to place the load beside the
+   sense core, or to move the switch to the supply side of the load with a short drain. seb_l
+   also carries 12.9 fF of wiring a row in the drawn block, against the 2.75 fF a row that the
+   slices lump for the absent rows.
+
+Open: slow corner timing
+   On the schematic the MLSA decides at slow with 0.22 ns from the onset to the strobe, but the
+   strobe search gave a strobe margin of 0.19 ns against 0.3 ns, and one of 100 mismatch samples
+   at slow loses its match. The hand-over from VON to the feedback takes 0.42 ns at slow against
+   the 0.2 ns of the budget (table above).
+
+Open: bias at typical with wcs passives
+   See the crossings above. The unit current falls to 0.78 of typical there.

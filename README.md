@@ -14,54 +14,70 @@ edge of SE.
  wlin[15:0] -> wl_driver x16 -> WL -----------------------------+
                                                                 v
  ml_bias (VDDB) -> VBIAS, VREF -> 16 rows of [16 tcam_cell, ml_precharge, mlsa] -> match[15:0]
- SE ------------------------------------------------------------^
+ SE -> se_driver (VDDSE) -> se_l, seb_l, rst_l -----------------^
 ```
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, simulated in ngspice with the
-kit's sg13_lv models, in one whole `signoff run signoff/violetmatchline.toml` on the sources of
-this revision, which `make check` repeats. No layout has been drawn yet, so no figure is from an extracted netlist. A limit
-that is not met is marked **unmet** and stands in `signoff/pending` with its reason.
+The figures below come from ngspice with the kit's sg13_lv models. A figure marked *schematic*
+is from the block netlists with estimated wire loads, and one marked *extracted* is from the
+Magic extraction (capacitance only) of the drawn row. The schematic figures are from one whole `signoff run signoff/violetmatchline.toml` on the circuits of this revision, and the extracted ones from `signoff run signoff/row.toml` and the `search` and `energy` benches on the drawn row; `make check` repeats both runs. A limit that is not met is
+marked **unmet** and stands in `signoff/pending` with its reason.
 
-| Row | Limit | Corner | Figure | Status |
-|---|---|---|---|---|
-| Wrong bits of the whole circuit at typical alone (`function_typical`) | 0 | typical | 0 | met |
-| Wrong bits of the whole circuit (`function`) | 0 | all five | 0 at typical, fast and fs, 6 at sf, 63 at slow | **unmet** at slow and sf |
-| Search delay at the earliest correct strobe (`search_delay`) | 2.0 ns | all five | 1.737 ns typical, 1.151 ns fast, 1.557 ns fs, none at slow and sf | **unmet** at slow and sf |
-| Search delay, stretch | 1.2 ns | all five | 1.151 ns at fast only | stretch, unmet |
-| Search delay at the operating strobe (`operating_delay`, the project's own row) | 2.0 ns | all five | 1.77 ns typical, 1.75 ns fast, 1.80 ns fs, none at slow and sf | **unmet** at slow and sf |
-| Operating strobe less the earliest correct strobe (`strobe_margin`, the project's own row) | at least 0.3 ns | slow | none at slow (0.20 ns typical, 0.60 ns fast, 0.26 ns fs, printed only) | **unmet** |
-| Match-line energy per bit per search (`ml_energy`) | 2.0 fJ | typical | 1.635 fJ | met |
-| Match-line energy, stretch | 1.0 fJ | typical | 1.635 fJ | stretch, unmet |
-| Energy against the reference scheme (`energy_ratio`) | 0.7 | typical | 0.6944 | met, with a thin margin |
-| False decisions over 100 mismatch samples each (`mismatch_errors`) | 0 | slow, fast | 0 of 100 at fast, 98 of 100 at slow | **unmet** at slow |
-| Smallest sense margin over the samples (`sense_margin`, reported) | reported | slow, fast | 102.4 mV at fast, none at slow | stretch, unmeasured at slow |
-| One-bit miss held for ten sense phases (`feedback_stability`) | 0 | all five | 0 | met |
-| Idle cell leakage in its vss pin (`cell_leakage`) | 4 nA | fast | 2.884 nA | met |
-| Model delay against the extracted row (`model_delay`) | 10 % | typical | not built | **unmet** |
-| Priority encoder bench, reset test and flow (five rows) | 0 and 0 ns | typical | not built | **unmet** |
+| Row | Limit | Corner | Figure | Source | Status |
+|---|---|---|---|---|---|
+| Wrong bits of the whole circuit at typical alone (`function_typical`) | 0 | typical | 0 | schematic | met |
+| Wrong bits of the whole circuit (`function`) | 0 | all five | 0 at every corner | schematic | met |
+| Search delay at the earliest correct strobe (`search_delay`) | 2.0 ns | all five | 1.644 ns at fast; none at typical, slow, sf and fs, where the extracted row loses its match and the strobe search stops at its opening search | extracted | **unmet** |
+| Search delay at the operating strobe (`operating_delay`, the project's own row) | 2.0 ns | all five | 1.864 ns at fast; none at the other four corners | extracted | **unmet** |
+| Operating strobe less the earliest correct strobe (`strobe_margin`, the project's own row) | at least 0.3 ns | slow | none on the extracted row (0.19 ns at slow on the schematic row) | extracted | **unmet** |
+| Match-line energy per bit per search (`ml_energy`) | 2.0 fJ | typical | none on the extracted row (1.938 fJ on the schematic row without wire estimates) | extracted | **unmet** |
+| Energy against the reference scheme (`energy_ratio`) | 0.7 | typical | 0.725 | schematic | **unmet** |
+| False decisions over 100 mismatch samples each (`mismatch_errors`) | 0 | slow, fast | 1 of 100 at slow, 0 of 100 at fast | schematic | **unmet** at slow |
+| Smallest sense margin over the samples (`sense_margin`, reported) | reported | slow, fast | 86.1 mV at slow, 91.5 mV at fast | schematic | stretch, printed |
+| One-bit miss held for ten sense phases (`feedback_stability`) | 0 | all five | 0 | schematic | met |
+| Idle cell leakage in its vss pin (`cell_leakage`) | 4 nA | fast | 2.884 nA | schematic | met |
+| MATCH held 1 us with SE low (`latch_hold`, the project's own row) | 0 | fast | 0 failures, 5 uV of droop | schematic | met |
+| Bias unit current, low side (`bias_current_low`, own row) | at least 0.784 uA (0.85 of typical) | typical, slow, sf | 0.9228, 0.8143, 0.9929 uA | schematic | met |
+| Bias unit current, high side (`bias_current_high`, own row) | at most 1.384 uA (1.5 of typical) | typical, fast, fs | 0.9228, 1.002, 0.7653 uA | schematic | met |
+| Bias headroom (`bias_headroom`, own row) | at least 50 mV | all five | 65.4 mV at slow, 317.7 mV at typical | schematic | met |
+| Supply ramps that leave the bias without current (`startup`, own row) | 0 | all five | 0 of 2 at every corner | schematic | met |
+| Bias settling after the all-match kick (`bias_settling`, own row) | 4.0 ns | all five | 1.74 ns to 1.99 ns | schematic | met |
+| Wrong decisions of the drawn row alone (`row_wrong_decisions`, `signoff/row.toml`) | 0 | all five | 1 at typical, slow, sf and fs, 0 at fast | extracted | **unmet** |
+| Operating delay of the drawn row alone (`row_operating_delay`, `signoff/row.toml`) | 2.0 ns | all five | 1.858 ns at fast, none elsewhere | extracted | **unmet** |
+| Model delay against the extracted row (`model_delay`) | 10 % | typical | not built | | **unmet** |
+| Priority encoder bench, reset test and flow (five rows) | 0 and 0 ns | typical | not built | | **unmet** |
 
-The energy figure weights one match line (48.6 fJ per search) and fifteen one-bit-miss lines
-(24.1 fJ each) and adds a sixteenth of the bias supply (9.1 fJ per cycle). In the fully masked
-search of the whole circuit, where all 16 lines feed back at once, VBIAS moves by 8.1 mV and VREF
-by 21.1 mV at typical (`vbias_kick_mv`, `vref_kick_mv` of the `macro` bench).
+The stretch rows (1.0 fJ per bit, 1.2 ns) are printed by the run and gate nothing. The drawn row
+passes the kit's KLayout DRC with no error and matches its schematic in netgen LVS, and its
+planted layout fault is caught by LVS.
 
-The reference scheme of the ratio is a precharge-high match line with an inverter sense and the
-same output latch, on the same two rows and timing, with its customary search-line reset (both
-lines low while SE is low, the key applied at the SE rising edge). In the same run each of its
-missing lines draws 39.4 fJ per search, against C_ML VDD<sup>2</sup> = 31.1 fJ from its own
-restore charge (C_ML = 21.6 fF).
+On the schematic row the MLSA decides at all five corners, and the whole circuit writes and
+searches its pattern with no wrong bit at any corner. The extracted row loses its match at
+typical, slow, sf and fs. The drawn sense block carries far more wiring than the schematic
+estimates: 10.4 fF on the load's drain, 4.7 fF on the feedback node, 12.9 fF on seb_l, and 27.9 fF
+on the ML against the 25 fF of the budget. On the extracted ML the match passes VON and then
+flattens near 190 mV with the feedback still off at the strobe. The energy ratio sits over 0.7
+because the shared SE driver, counted at its measured load, adds overhead that both schemes share.
+The design notes hold the block tables behind these figures.
+
+In the fully masked search of the whole circuit, where all 16 lines feed back at once, VBIAS moves
+by 11 mV to 23 mV and VREF by 7.6 mV to 12 mV over the five corners (`vbias_kick_mv`,
+`vref_kick_mv` of the `macro` bench). The reference scheme of the ratio is a precharge-high match
+line with an inverter sense and the same output latch and SE driver, on the same two rows and
+timing, with its customary search-line reset (both lines low while SE is low, the key applied at
+the SE rising edge). In the same run each of its missing lines draws 36.07 fJ per search,
+against C_ML VDD<sup>2</sup> = 28.8 fJ from its own restore charge.
 
 ## Using it
 
-Two commands do all the set-up on a fresh machine of this project's kind (with ngspice, the
-`signoff` command and the IHP SG13G2 PDK under `$PDK_ROOT`):
+Two commands do all the set-up on a fresh machine of this project's kind (with ngspice, Magic,
+netgen, KLayout, the `signoff` command and the IHP SG13G2 PDK under `$PDK_ROOT`):
 
 | Command | What it does |
 |---|---|
-| `make typical` | installs the Python packages, writes the pattern with don't-care bits into the whole circuit at typical and searches it, then prints each match vector beside the expected one, the search delay and the energy per bit |
-| `make check` | installs the Python packages, runs the pytest suite, then `signoff run signoff/violetmatchline.toml`, whole |
+| `make typical` | installs the Python packages, draws the row, writes the pattern with don't-care bits into the whole circuit at typical and searches it, then prints each match vector beside the expected one, the search delay and the energy per bit |
+| `make check` | installs the Python packages, runs the pytest suite, then `signoff run` whole on `signoff/violetmatchline.toml` and on `signoff/row.toml` |
 
 `make typical` also prints every row that its three benches feed, as `signoff sim` judges them at
 typical. It shows the row `strobe_margin` there too, though that row holds at slow alone. A missed
@@ -69,13 +85,18 @@ row doesn't stop the job, because the verdict belongs to `make check`.
 
 `signoff` is a tool this project needs. It is installed on the machine, not in the repository.
 Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-every failing item is listed in `signoff/pending`, which `.ci/run` prints after the run.
+every failing item is listed in `signoff/pending`, which `.ci/run` prints after the run, together
+with the run's wall time and core-minutes.
 
-`make tables` sweeps the gm/ID, threshold, on-resistance, delay and drain-capacitance tables from
-the kit at the five corners into `build/tables` (about 1.5 minutes on 4 cores). The sizes in
-`circuits/` were chosen from these tables. `make levels` and `make stimulus` rewrite the generated
-row and slice netlists in `levels/` and the bench stimulus in `benches/stimulus/`, which are
-committed with their generators in `scripts/`.
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make layout` | draws the critical row with `layout/row.py` into `build/layout/tcam_row.gds` |
+| `make picture` | redraws `doc/row_layout.png` from that GDS (needs the klayout Python module) |
+| `make tables` | sweeps the gm/ID, threshold, on-resistance, delay and drain-capacitance tables from the kit at the five corners into `build/tables` (about 1.5 minutes on 4 cores); the sizes in `circuits/` were chosen from them |
+| `make levels`, `make stimulus` | rewrite the generated row and slice netlists in `levels/` and the bench stimulus in `benches/stimulus/`, which are committed with their generators in `scripts/` |
+| `make crossings` | runs the short benches at the crossings of the supply, temperature and passive ranges into `build/crossings/table.md`, outside CI |
 
 ## Blocks
 
@@ -85,81 +106,112 @@ committed with their generators in `scripts/`.
 | `sl_driver` | in out vdd vss | two inverter stages per search line |
 | `bl_driver` | d we bl blb vdd vss | drives a bitline pair while WE is high, holds both high otherwise |
 | `wl_driver` | in wl vdd vss | two inverter stages per row |
-| `ml_precharge` | ml se vbias vdd vss | holds the ML at ground while SE is low, 1 uA base current while SE is high |
-| `ml_bias` | vbias vref vdd vss | always-on 1 uA unit current, onset replica, 1 pF kit MIM capacitors on both outputs |
-| `mlsa` | ml se vref vbias match vdd vss | common-gate referenced input with a 6 uA load, feedback PMOS with a clamp, output latch |
-| `ref_sense` | ml se match vdd vss | PMOS precharge, keeper, inverter sense and the MLSA's latch, for the ratio only |
+| `se_driver` | se se_l seb_l rst_l vdd vss | once per array on VDDSE: seb_l one stage from SE, se_l two, and the late phase rst_l, which rises four stages after se_l falls and falls three stages after SE rises |
+| `ml_precharge` | ml seb_l rst_l vbias vdd vss | hold-low of rst_l and seb_l in series, so it pulls the ML only after the latch has closed and lets go as SE rises; one bias unit of base current switched by seb_l |
+| `ml_bias` | vbias vref vdd vss | always-on threshold-referenced loop (VGS across rhigh, long-channel follower) with its start-up, the onset replica over rppd, 1 pF kit MIM capacitors on both outputs |
+| `mlsa` | ml se_l seb_l rst_l vref vbias match vdd vss | common-gate referenced input with a six-unit load, feedback source switched off by seb_l at the strobe, clamp, regeneration, sense-node reset, output latch |
+| `ml_latch` | d se_l seb_l q vdd vss | static master-slave latch, q takes the complement of d at the falling edge of se_l |
+| `ref_sense` | ml se_l seb_l match vdd vss | PMOS precharge, keeper, inverter sense and `ml_latch`, for the energy ratio only |
+| `tcam_row` | wl se_l seb_l rst_l vbias vref ml match vddml vddc vss and the 96 column lines | the critical row as drawn: 16 `tcam_cell`, `ml_precharge` and `mlsa`, bit 0 at the sense end |
 
 The stored value is encoded as QA = 1, QB = 0 for 0, QA = 0, QB = 1 for 1, and QA = QB = 0 for a
 don't care. A masked key bit drives both search lines low. The supplies are separate nets: VDDML
-for `ml_precharge` and `mlsa`, VDDB for `ml_bias`, VDDS for the search-line drivers, VDDW for the
-write and wordline drivers and VDDC for the cells.
+for `ml_precharge` and `mlsa`, VDDB for `ml_bias`, VDDSE for `se_driver`, VDDS for the
+search-line drivers, VDDW for the write and wordline drivers and VDDC for the cells.
 
 A search is one 4.0 ns cycle. The key changes at the clock edge while every ML is held at ground,
 SE rises 0.3 ns later and falls at 1.7 ns, and the latch takes the decision at that falling edge.
-`benches/timing.inc` holds these times, and every bench reads it.
+The feedback source is cut by seb_l at the same edge, and the late phase rst_l then pulls the ML
+and the sense node low. `benches/timing.inc` holds these times, and every bench reads it.
+
+## Layout
+
+The critical row is drawn by `layout/row.py` with gdstk, under the kit's ordinary logic rules.
+Each ternary cell is 3.40 um wide and 8.96 um tall and tiles by translation. Storage cell B is
+cell A mirrored about the VDDC rail. The ML runs on Metal1 under the cells, the wordline on
+GatPoly along the row, and the six column lines of each cell (bla, blb, sl, slb, blab, blbb) on
+Metal3. The sense end at bit 0 holds the sense core (input, load, load switch, sense reset and
+feedback inverter, with the sense node on local Metal1), the output latch, and a small block with
+the feedback source, the clamp and `ml_precharge`. The MLSA's onset devices (the common-gate input
+and its load) sit side by side in one orientation. VDDC and VDDML have separate NWells. A few
+nets of the sense block are joined on channel tracks assigned by a short left-edge pass in the
+script, over hand-placed device strips.
+
+![the drawn row](doc/row_layout.png)
+
+| Drawn row | Figure | Source |
+|---|---|---|
+| Area (`tcam_row.area_um2`) | 1319.3 um<sup>2</sup> | `signoff run signoff/row.toml` |
+| Cell pitch and height | 3.40 um by 8.96 um | `layout/row.py` |
+| C_ML at typical, by a 2 uA charge from ground | 27.9 fF drawn, 23.5 fF on the schematic row with its wire estimates (budget 25 fF) | `row_cml` bench |
+| ML wiring | 11.25 fF in all, 0.55 fF a cell, against 0.25 fF a cell in the schematic estimate | the extraction of `signoff run signoff/row.toml` |
+| Other extracted wiring | seb_l 12.9 fF, load drain 10.4 fF, vbias 8.8 fF, feedback node 4.7 fF, rst_l 4.4 fF, se_l 3.1 fF, sense node 1.4 fF, wl 22.8 fF | the same extraction |
 
 ## Departures from the plan
 
 - `mlsa` has a `vbias` port. Its load current is a mirror of the bias unit current, the same one
   that the onset replica in `ml_bias` carries, so the onset tracks the corner only if both come
   from VBIAS.
-- The search, energy, ratio, sense and hold slices hold every bitline at VDDC through 10 ohm and
-  every wordline low through an idle `wl_driver`, because nothing is written in them. They set the
-  stored pattern with `.ic` lines. The macro bench has the real write drivers and writes the
-  pattern.
+- `ml_precharge` takes seb_l and rst_l rather than se_l and seb_l. Its hold-low is a series stack
+  of the two, so it starts only after the latch has closed and the feedback is cut, and lets go
+  as soon as SE rises, without waiting for the late phase.
+- The output latch is its own leaf, `ml_latch`, shared by `mlsa` and `ref_sense`, so the two
+  schemes carry the same output stage.
+- The ratio, sense, hold and latch-hold slices hold every bitline at VDDC through 10 ohm and every
+  wordline low through an idle `wl_driver`, because nothing is written in them, and set the stored
+  pattern with `.ic` lines. The search and energy benches, which run the extracted row, store
+  their two rows through the rows' own ports instead, because the extraction keeps Magic's inner
+  net names: both wordlines are high in the operating point with the first word on bitlines driven
+  from the bench through 500 ohm, then the second row's differing bit is rewritten, and the
+  searches start one write cycle (2 ns) later. The macro bench has the real write drivers and
+  writes the pattern.
 - In the whole circuit, rows 2 to 15 hold their column-0 cell and lump the other 15 cells of the ML
   and WL as estimated capacitance, with their own `ml_precharge` and `mlsa`. Their expected match
   bit follows from column 0 alone.
-- Most of the charging current, 6 of 7 uA at typical, flows from the MLSA's load through its input
-  device into the ML, and `ml_precharge` adds a base current of 1 uA. That current hand-over is what
-  makes the sense node rise at the onset. The plan had the whole 6 uA in `ml_precharge`.
+- Where a slice holds fewer than 16 rows, the absent rows' gate loads on the SE phases (from the
+  `phase_load` bench) and 0.75 fF of phase wire per row are lumped on the phase nets, so
+  `se_driver` always drives its full 16-row load.
 - Both bias outputs carry 1 pF, not 0.2 pF, because 0.2 pF let VREF move by 100 mV when all 16
   lines matched at once.
-- Every simulation runs with `rshunt=1e12`, 1 TOhm from every node to ground, because the dynamic
-  master node of each output latch otherwise stops the operating point at slow. The shunts draw
-  about 1 pA and end on ground, not on a cell's vss pin.
+- Every simulation runs with `rshunt=1e12`, 1 TOhm from every node to ground. The static latch
+  no longer needs it for the operating point, but the storage and compare-stack nodes of
+  `tcam_cell` carry no DC conductance at -40 C, and the whole circuit's transient at slow then
+  runs over ten times as long. The shunts draw about 1 pA and end on ground, not on a cell's vss
+  pin.
+- The drawn row's testbench in `signoff/row.toml` includes its bias and drivers as schematic
+  fixtures from the deck, and the configuration lists only the drawn row and its leaves, so its
+  rows are judged on the extraction.
 
 ## Benches
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| `macro` | whole circuit: writes 46 cells, then one unmeasured and five measured searches, one fully masked | `wrong_bits` |
-| `search` | two full rows with drivers and bias, the measured search's strobe moved back from 1.7 ns in 50 ps and then 10 ps steps | `delay_ns`, `operating_delay_ns`, `strobe_margin_ns` |
-| `energy` | the same two rows, one match and one one-bit miss at the operating timing | `fj_per_bit` |
-| `ratio` | the same rows beside two reference rows | `energy_ratio`, `reference_miss_line_fj`, `cml_vdd2_fj` |
-| `mlsa`, `mismatch` | one full row with its bias and drivers, match then far-end one-bit miss | `false_decisions`, `onset_mv`, `miss_level_mv`, `sense_margin_mv` |
+| `macro` | whole circuit: writes 46 cells, then one unmeasured and five measured searches, one fully masked | `wrong_bits`, `vbias_kick_mv`, `vref_kick_mv` |
+| `search` | two extracted rows with drivers, SE driver and bias; the measured search's strobe bisected on a 10 ps grid (eight runs a corner) | `delay_ns`, `operating_delay_ns`, `strobe_margin_ns` |
+| `energy` | the same two rows, one match and one one-bit miss at the operating timing | `fj_per_bit` and its parts per phase |
+| `ratio` | two schematic rows with wire loads beside two reference rows, each scheme with its own SE driver | `energy_ratio`, `reference_miss_line_fj`, `cml_vdd2_fj` |
+| `mlsa`, `mismatch` | one schematic row with its bias, SE driver and search-line drivers, match then far-end one-bit miss | `false_decisions`, `onset_mv`, `miss_level_mv`, `sense_margin_mv`, `time_to_von_ns`, `feedback_on_ns`, `charge_ua` |
 | `hold` | the same row, a one-bit miss held in evaluation for ten sense phases | `false_matches` |
+| `latch_hold` | two rows, a latched match and miss held 1 us with SE low at fast while the key changes | `hold_failures`, droop, phase edges |
+| `bias` | `ml_bias` with the mirrors of 16 rows | `unit_ua`, `headroom_mv`, VREF, VON |
+| `startup` | `ml_bias` from supply ramps of 1 us and 10 ns, then 16 matching rows switched on at once | `failed_ramps`, `settle_ns`, kicks |
 | `leakage` | one idle cell in each stored state with its drivers, current in its vss pin | `cell_na` |
+| `phase_load` | the SE phase load of one row (no row; it feeds the slice estimates) | `se_l_ff`, `seb_l_ff`, `rst_l_ff` |
+| `row_cml` (`signoff/row.toml`, no row) | the drawn and the schematic row, each charged from ground by 2 uA with its sources and compare stacks off | `cml_drawn_ff`, `cml_schematic_ff` |
+| `row_search` (`signoff/row.toml`) | the extracted row alone with its fixtures: a write, then a miss, a match and a miss at the operating strobe | `wrong_decisions`, `operating_delay_ns` |
 
 Every bench starts with one unmeasured search of the opposite outcome, because the latch has no
 reset. The inputs come from PWL sources with 60 ps edges through 500 ohm, and each MATCH output
 carries 2 fF for the next stage. The measurement code in `violetmatchline/` has pytest tests on
-synthetic waveforms with known answers in `tests/`. The planted fault
-`tests/faults/swapped_search_lines.patch` swaps the search lines of one compare stack, and
-`signoff run` checks that it fails `function_typical`.
+synthetic waveforms with known answers in `tests/`. Two faults are planted: the patch
+`tests/faults/swapped_search_lines.patch` swaps the search lines of one compare stack and must
+fail `function_typical`, and `tests/faults/row_missing_contact.patch` drops a contact in the
+layout script and must fail LVS of the drawn row.
 
-## Run times
-
-Wall time of each run in that whole `signoff run`, on 8 cores with eight ngspice runs at a
-time, each on one thread. The whole run took 817 s (13.6 minutes), of which 250 s were the rerun
-of the planted fault at typical.
-
-| Bench | typical | slow | fast | sf | fs |
-|---|---|---|---|---|---|
-| `macro` | 220 s | 190 s | 224 s | 212 s | 190 s |
-| `search` | 122 s | 14 s | 243 s | 11 s | 161 s |
-| `energy` | 13 s | | | | |
-| `ratio` | 42 s | | | | |
-| `hold` | 12 s | 11 s | 10 s | 10 s | 10 s |
-| `leakage` | | | 2 s | | |
-| `mismatch`, per sample | | 13 s | 15 s | | |
-
-The `search` bench at slow and sf stops after its first run, because that run already fails.
-The `mlsa` bench has no row, so `signoff run` leaves it out. Run it with
-`signoff sim signoff/violetmatchline.toml mlsa --corner C`.
+@RUNTIMES@
 
 ## Design records
 
-`doc/design_review.rst` holds the review of the plan with the test or run that covers each
-finding, and `doc/design_notes.rst` the design failures met so far with their causes and fixes.
+`doc/design_review.rst` holds the review of the plan and of the first cut with the test or run
+that covers each finding, and `doc/design_notes.rst` the block tables (bias, MLSA at five corners,
+energy per phase, crossings) and the design failures met so far with their causes and fixes.
