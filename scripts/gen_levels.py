@@ -236,10 +236,7 @@ def row_bench():
     lines.append(cap("vref", "vref", (ROWS - 1) * ROW_VREF_LOAD))
     se_phases(lines, 1)
     sl_drivers(lines)
-    for bit in range(BITS):
-        lines.append(f"xbda{bit} da{bit} we bla{bit} blab{bit} vddw vss bl_driver")
-        lines.append(f"xbdb{bit} db{bit} we blb{bit} blbb{bit} vddw vss bl_driver")
-    lines.append("xwd wlin wl vddw vss wl_driver")
+    write_drivers(lines, [""])
     lines.append(wrap(f"xrow wl {PHASES} vbias vref ml match vddml vddc vss {column_ports()} tcam_row"))
 
     # the drawn row carries its own share of the column wires
