@@ -565,9 +565,9 @@ Fixtures listed as cells of the drawn row
 Drawn row: match-line capacitance
    ``signoff sim signoff/row.toml row_cml --corner typical`` charges each idle line from ground
    with 2 uA while every source, compare stack and the MLSA input is off and the clamp is on, and
-   prints C = I dt / dV between 0.05 V and 0.35 V. By this measure the drawn row carries 27.9 fF
+   prints C = I dt / dV between 0.05 V and 0.35 V. By this measure the drawn row carried 27.9 fF
    against 23.5 fF for the schematic row with its wire estimates, and 25.1 fF and 23.3 fF without
-   the clamp's drain node. Each cell adds 0.55 fF of wiring, 0.35 fF of it to the substrate, most
+   the clamp's drain node, before the load moved into the sense core (27.8 fF after). Each cell adds 0.55 fF of wiring, 0.35 fF of it to the substrate, most
    of it the fringe of the 3.4 um Metal1 line. A Metal2 line over the shared drain and a Metal4
    line on a via stack both extracted higher in the row, because of the column-line crossings and
    the landing pads. Moving the ML devices next to the sense core and bringing their drains up on
@@ -582,18 +582,25 @@ Series gate pitch
    A series pair with a 0.50 um source gate failed Act.c and Gat.f, and LVS saw the precharge
    switch at W = 0.215 um. The pitch across a series node now follows the two gate lengths.
 
+Load strip away from the sense core
+   The load's six fingers first sat in a strip away from the sense core, which put 10.4 fF of
+   wiring on the node between the load and its switch and left the onset pair apart. They now
+   continue the core's PMOS row over the input's three fingers, and that node carries 1.2 fF.
+   The area fell from 1319.3 to 1236.4 um2. In a probe of the extracted row at typical that node
+   moves only from 0.75 V to 0.83 V while sensing, so it was not what lost the match.
+
 Open: match lost on the extracted row
-   On the extracted row the match passes VON and then flattens near 190 mV at typical, with the
-   feedback still off at the strobe, so the match is lost at typical, slow, sf and fs and only fast
-   decides (``row_search``, 1.858 ns). The cause is the load's drain node. The load switch sits
-   between the load and the sense node, so the drain node follows the sense node up through the
-   saturated switch and its capacitance loads the hand-over. In the drawn row the load's six
-   fingers sit in a strip away from the sense core, and the node carries 10.4 fF of wiring, which
-   takes about 5 fC, about 1 ns of the 4.7 uA load current, for a 0.5 V rise. SE rising at
-   0.15 ns instead of 0.3 ns did not rescue typical. The fix is to place the load beside the
-   sense core, or to move the switch to the supply side of the load with a short drain. seb_l
-   also carries 12.9 fF of wiring a row in the drawn block, against the 2.75 fF a row that the
-   slices lump for the absent rows.
+   On the extracted row the match is lost at typical, slow, sf and fs, and only fast decides
+   (``row_search``, 1.858 ns). At typical the ML creeps to about 0.2 V and the feedback node crosses
+   mid-supply at 7.68 ns, 55 ps before the strobe, so the latch reads a miss. Probe copies of the
+   extraction decide right at typical with half of the feedback node's 4.0 fF of wiring removed
+   (crossing at 7.60 ns) or with 6.3 fF of the ML's wiring to vss removed (7.52 ns). At slow even
+   all of the feedback wiring removed leaves the crossing at 7.77 ns, after the strobe. The
+   feedback node runs on a long Metal3 track from the latch input across the block to the core,
+   so the next step is to place the latch's input stage beside the core and to cut the ML wiring
+   (27.8 fF by ``row_cml``). SE rising at 0.15 ns instead of 0.3 ns did not rescue typical. seb_l
+   carries 10.8 fF of wiring in the drawn block, against the 2.75 fF a row that the slices lump
+   for the absent rows.
 
 Open: slow corner timing
    On the schematic the MLSA decides at slow with 0.22 ns from the onset to the strobe, but the

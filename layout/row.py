@@ -334,12 +334,8 @@ SUPPLY = ("vdd", "vss")
 
 
 def p_strips():
-    # the MLSA's load fingers, the feedback source over the clamp, then the precharge source at the ML end
-    load = [("c", "ld")]
-    for finger in range(MLSA_LOAD_FINGERS):
-        load += [("g", "vbias", MLSA_LOAD_W, 0.50), ("c", "vdd" if finger % 2 == 0 else "ld")]
+    # the feedback source over the clamp, then the precharge source at the ML end
     return [
-        load,
         [("c", "fd"), ("g", "fb", MLSA_FB_SOURCE_W, 0.13), ("c", "fs"), ("g", "seb_l", MLSA_FB_SWITCH_W, 0.13),
          ("c", "vdd")],
         [("c", "vdd"), ("g", "vbias", PRE_SOURCE_W, 0.50), ("j",), ("g", "seb_l", PRE_SWITCH_W, 0.13),
@@ -354,14 +350,18 @@ def n_strips():
     ]
 
 
-# sense core: the sense node, the feedback inverter and the input fingers on local Metal1
+# sense core: the sense node, the feedback inverter, the input fingers and the load on local Metal1
 # The NMOS row hangs from the vss rail and the PMOS row sits over it, as in the 6T cell. The
 # sense node is one strap and one jumper, the inverter input on it. The input's ML contacts are
-# joined on the NMOS row's outer side, and its three gates by a bar in the gap.
+# joined on the NMOS row's outer side, and its three gates by a bar in the gap. The load's
+# fingers run on from the load switch over the input, their ld contacts joined by a strap in
+# the gap and their gates by a poly bar on the PMOS row's outer side.
 CORE = {"fb": 0.0, "inv": 0.45, "supply": 0.90, "reset_e": 1.35, "reset": 1.90, "sns": 2.35, "input1": 2.80,
         "ml1": 3.25, "input2": 3.70, "sns2": 4.15, "input3": 4.60, "ml2": 5.05, "ml_via": 5.65,
-        "fs": 1.45, "regen": 1.90, "switch": 2.80, "ld": 3.25, "fs_via": 2.35}
-CORE_WIDTH = 5.65
+        "fs": 1.45, "regen": 1.90, "switch": 2.80, "ld": 3.25, "fs_via": 2.35,
+        "load_gate": 3.70}
+LOAD_PITCH = 0.90
+CORE_WIDTH = CORE["ld"] + MLSA_LOAD_FINGERS * LOAD_PITCH
 CORE_N_TOP = 1.90
 CORE_Y_A = CORE_N_TOP + 0.30
 CORE_Y_B = CORE_Y_A + 0.52
@@ -370,7 +370,7 @@ CORE_RAIL = 2.00
 ML_LINK_Y = 1.30
 # outside terminals: net and column
 CORE_TERMINALS = (("fb", "fb"), ("rst_l", "reset"), ("seb_l", "reset_e"), ("seb_l", "switch"), ("vref", "input3"),
-                  ("ml", "ml_via"), ("fs", "fs_via"), ("ld", "ld"))
+                  ("ml", "ml_via"), ("fs", "fs_via"), ("vbias", "load_gate"))
 
 
 def sense_core(pen, cx):
@@ -399,8 +399,9 @@ def sense_core(pen, cx):
         pen.rect("activ", c[name] - 0.15, pb, c[name] + 0.15, pb + 0.30)
         pen.box("cont", c[name], pb + 0.15, 0.16, 0.16)
         pen.box("m1", c[name], pb + 0.15, 0.16, 0.26)
-    pen.rect("psd", c["fb"] - 0.33, pb - 0.30, c["ld"] + 0.33, pb + 0.30 + 0.30)
-    pen.rect("nwell", c["fb"] - 0.46, pb - 0.31, c["ld"] + 0.46, rail_y + 0.40)
+    end = cx + CORE_WIDTH
+    pen.rect("psd", c["fb"] - 0.33, pb - 0.30, end + 0.33, pb + MLSA_LOAD_W + 0.30)
+    pen.rect("nwell", c["fb"] - 0.46, pb - 0.31, end + 0.46, rail_y + 0.40)
 
     # inverter gate, one column through both rows, contacted on the sense jumper
     gate(pen, c["inv"], 0.25, nt - MLSA_INV_N_W - 0.18, pb + MLSA_INV_P_W + 0.18)
@@ -448,16 +449,37 @@ def sense_core(pen, cx):
     pen.rect("m1", c["fs"] - 0.08, pb + 1.17, c["fs_via"] + 0.105, pb + 1.33)
     pen.rect("m1", c["fs_via"] - 0.105, pb + 1.105, c["fs_via"] + 0.105, pb + 1.395)
     terminals.append(("fs", c["fs_via"], pb + 1.25))
-    pen.rect("m1", c["ld"] - 0.105, pb + 0.005, c["ld"] + 0.105, pb + 0.455)
-    terminals.append(("ld", c["ld"], pb + 0.15))
+
+    # load fingers: ld and vdd contacts in turn, mid-finger
+    strap_y = pb - 0.14
+    load_y = pb + MLSA_LOAD_W / 2
+    bar_y = pb + MLSA_LOAD_W + 0.33
+    pen.rect("activ", c["ld"] - 0.15, pb, end + 0.15, pb + MLSA_LOAD_W)
+    for finger in range(MLSA_LOAD_FINGERS):
+        gate(pen, c["ld"] + (finger + 0.5) * LOAD_PITCH, 0.50, pb - 0.18, bar_y)
+    pen.rect("poly", c["ld"] + 0.20, bar_y - 0.15, end - 0.20, bar_y + 0.15)
+    for finger in range(1, MLSA_LOAD_FINGERS + 1):
+        x = c["ld"] + finger * LOAD_PITCH
+        pen.box("cont", x, load_y, 0.16, 0.16)
+        if finger % 2 == 1:
+            pen.rect("m1", x - 0.08, load_y - 0.13, x + 0.08, rail_y)
+        else:
+            pen.rect("m1", x - 0.08, strap_y - 0.08, x + 0.08, load_y + 0.13)
+    pen.rect("m1", c["ld"] - 0.08, strap_y - 0.08, end + 0.08, strap_y + 0.08)
+    pen.rect("m1", c["ld"] - 0.08, strap_y - 0.08, c["ld"] + 0.08, pb + 0.15)
+
+    # load gates' contact over the first finger, next to the switch's
+    cont(pen, c["load_gate"], bar_y, None, poly=True)
+    pen.box("m1", c["load_gate"], bar_y, 0.29, 0.32)
+    terminals.append(("vbias", c["load_gate"], bar_y))
 
     # supplies
     pen.rect("m1", c["supply"] - 0.08, 0.0, c["supply"] + 0.08, nt - 0.15)
     pen.rect("m1", c["supply"] - 0.08, pb + 0.15, c["supply"] + 0.08, rail_y)
-    pen.rect("activ", c["fb"] - 0.15, rail_y - 0.15, c["ld"] + 0.15, rail_y + 0.15)
-    pen.rect("m1", cx - 1.80, rail_y - 0.15, c["ld"] + 0.15, rail_y + 0.15)
+    pen.rect("activ", c["fb"] - 0.15, rail_y - 0.15, end + 0.15, rail_y + 0.15)
+    pen.rect("m1", cx - 1.80, rail_y - 0.15, end + 0.15, rail_y + 0.15)
     x = c["fb"]
-    while x <= c["ld"]:
+    while x <= end:
         pen.box("cont", x, rail_y, 0.16, 0.16)
         x += 0.68
     return terminals, rail_y
@@ -668,7 +690,7 @@ def sense_block(pen, x_left):
     returns where the ports and the ML are."""
     p_list, n_list = p_strips(), n_strips()
 
-    # columns: the load PMOS gate sits over the input NMOS gate
+    # columns, the two rows ending together at the precharge's ML end
     p_xs, x = [], 0.0
     for items in p_list:
         xs, x = place(items, x)
@@ -733,7 +755,7 @@ def sense_block(pen, x_left):
     pen.rect("nwell", left - 0.40, p_base - 0.31, x_right + 0.40, vdd_y + 0.40)
 
     # supply rails with their ties, the vss rail under the latch and the core too
-    rail_left, rail_right = latch_x - 0.80, core_x + CORE["ml_via"] + 0.30
+    rail_left, rail_right = latch_x - 0.80, core_x + max(CORE["ml_via"], CORE_WIDTH) + 0.30
     pen.rect("activ", left - 0.10, vdd_y - 0.15, x_right + 0.10, vdd_y + 0.15)
     pen.rect("m1", left - 0.80, vdd_y - 0.15, x_vdd + 0.145, vdd_y + 0.15)
     pen.rect("activ", rail_left + 0.10, -0.15, rail_right, 0.15)

@@ -54,10 +54,10 @@ planted layout fault is caught by LVS.
 
 On the schematic row the MLSA decides at all five corners, and the whole circuit writes and
 searches its pattern with no wrong bit at any corner. The extracted row loses its match at
-typical, slow, sf and fs. The drawn sense block carries far more wiring than the schematic
-estimates: 10.4 fF on the load's drain, 4.7 fF on the feedback node, 12.9 fF on seb_l, and 27.9 fF
-on the ML against the 25 fF of the budget. On the extracted ML the match passes VON and then
-flattens near 190 mV with the feedback still off at the strobe. The energy ratio sits over 0.7
+typical, slow, sf and fs. The drawn sense block carries more wiring than the schematic estimates:
+4.1 fF on the feedback node, on a long track from the latch input to the core, and 27.8 fF on the
+ML against the 25 fF of the budget. At typical the feedback node then crosses mid-supply only
+55 ps before the strobe, and the latch reads a miss. The energy ratio sits over 0.7
 because the shared SE driver, counted at its measured load, adds overhead that both schemes share.
 The design notes hold the block tables behind these figures.
 
@@ -132,8 +132,8 @@ cell A mirrored about the VDDC rail. The ML runs on Metal1 under the cells, the 
 GatPoly along the row, and the six column lines of each cell (bla, blb, sl, slb, blab, blbb) on
 Metal3. The sense end at bit 0 holds the sense core (input, load, load switch, sense reset and
 feedback inverter, with the sense node on local Metal1), the output latch, and a small block with
-the feedback source, the clamp and `ml_precharge`. The MLSA's onset devices (the common-gate input
-and its load) sit side by side in one orientation. VDDC and VDDML have separate NWells. A few
+the feedback source, the clamp and `ml_precharge`. The MLSA's onset devices sit side by side in
+one orientation: the load's six fingers continue the core's PMOS row over the input's three. VDDC and VDDML have separate NWells. A few
 nets of the sense block are joined on channel tracks assigned by a short left-edge pass in the
 script, over hand-placed device strips.
 
@@ -141,11 +141,11 @@ script, over hand-placed device strips.
 
 | Drawn row | Figure | Source |
 |---|---|---|
-| Area (`tcam_row.area_um2`) | 1319.3 um<sup>2</sup> | `signoff run signoff/row.toml` |
+| Area (`tcam_row.area_um2`) | 1236.4 um<sup>2</sup> | `signoff run signoff/row.toml` |
 | Cell pitch and height | 3.40 um by 8.96 um | `layout/row.py` |
-| C_ML at typical, by a 2 uA charge from ground | 27.9 fF drawn, 23.5 fF on the schematic row with its wire estimates (budget 25 fF) | `row_cml` bench |
-| ML wiring | 11.25 fF in all, 0.55 fF a cell, against 0.25 fF a cell in the schematic estimate | the extraction of `signoff run signoff/row.toml` |
-| Other extracted wiring | seb_l 12.9 fF, load drain 10.4 fF, vbias 8.8 fF, feedback node 4.7 fF, rst_l 4.4 fF, se_l 3.1 fF, sense node 1.4 fF, wl 22.8 fF | the same extraction |
+| C_ML at typical, by a 2 uA charge from ground | 27.8 fF drawn, 23.5 fF on the schematic row with its wire estimates (budget 25 fF) | `row_cml` bench |
+| ML wiring | 11.7 fF in all, 0.55 fF a cell, against 0.25 fF a cell in the schematic estimate | the extraction of `signoff run signoff/row.toml` |
+| Other extracted wiring | seb_l 10.8 fF, vbias 4.5 fF, feedback node 4.1 fF, sense node 1.4 fF, load drain 1.2 fF, wl 22.8 fF | the same extraction |
 
 ## Departures from the plan
 
@@ -208,7 +208,29 @@ synthetic waveforms with known answers in `tests/`. Two faults are planted: the 
 fail `function_typical`, and `tests/faults/row_missing_contact.patch` drops a contact in the
 layout script and must fail LVS of the drawn row.
 
-@RUNTIMES@
+## Run times
+
+Wall time of each run in the whole CI run of this revision (`.ci/run` on a clean clone, 8 cores,
+one thread per ngspice run). @CITIME@
+
+| Bench | typical | slow | fast | sf | fs |
+|---|---|---|---|---|---|
+| `macro` | 326 s | 306 s | 324 s | 315 s | 280 s |
+| `search` | 31 s | 29 s | 229 s | 30 s | 28 s |
+| `energy` | 27 s | | | | |
+| `ratio` | 61 s | | | | |
+| `hold` | 16 s | 15 s | 17 s | 16 s | 15 s |
+| `latch_hold` | | | 59 s | | |
+| `leakage` | | | 2 s | | |
+| `bias` | 51 s | 49 s | 47 s | 49 s | 48 s |
+| `startup` | 192 s | 195 s | 172 s | 185 s | 180 s |
+| `mismatch`, median per sample | | 23 s | 20 s | | |
+| `row_search` (`signoff/row.toml`) | 45 s | 42 s | 47 s | 43 s | 41 s |
+
+The `search` bench stops after its opening search at typical, slow, sf and fs, where the extracted
+row loses its match, and bisects eight strobes at fast. The planted fault `swapped_search_lines`
+reruns the `macro` bench at typical (315 s), and the drawn row's DRC, LVS and extraction take
+about 20 s. The 200 mismatch samples are over half of the CPU time.
 
 ## Design records
 
