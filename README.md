@@ -21,17 +21,17 @@ edge of SE.
 
 The figures below come from ngspice with the kit's sg13_lv models. A figure marked *schematic*
 is from the block netlists with estimated wire loads, and one marked *extracted* is from the
-Magic extraction (capacitance only) of the drawn row. The schematic figures are from one whole `signoff run signoff/violetmatchline.toml` on the circuits of this revision, and the extracted ones from `signoff run signoff/row.toml` and the `search` and `energy` benches on the drawn row; `make check` repeats both runs. A limit that is not met is
+Magic extraction (capacitance only) of the drawn row. Unless a row says otherwise, the figures are from the whole CI run of this revision (`.ci/run`, which runs `signoff run` on `signoff/violetmatchline.toml` and on `signoff/row.toml`); `make check` repeats both runs. A limit that is not met is
 marked **unmet** and stands in `signoff/pending` with its reason.
 
 | Row | Limit | Corner | Figure | Source | Status |
 |---|---|---|---|---|---|
 | Wrong bits of the whole circuit at typical alone (`function_typical`) | 0 | typical | 0 | schematic | met |
 | Wrong bits of the whole circuit (`function`) | 0 | all five | 0 at every corner | schematic | met |
-| Search delay at the earliest correct strobe (`search_delay`) | 2.0 ns | all five | 1.644 ns at fast; none at typical, slow, sf and fs, where the extracted row loses its match and the strobe search stops at its opening search | extracted | **unmet** |
+| Search delay at the earliest correct strobe (`search_delay`) | 2.0 ns | all five | 1.654 ns at fast; none at typical, slow, sf and fs, where the extracted row loses its match and the strobe search stops at its opening search | extracted | **unmet** |
 | Search delay at the operating strobe (`operating_delay`, the project's own row) | 2.0 ns | all five | 1.864 ns at fast; none at the other four corners | extracted | **unmet** |
-| Operating strobe less the earliest correct strobe (`strobe_margin`, the project's own row) | at least 0.3 ns | slow | none on the extracted row (0.19 ns at slow on the schematic row) | extracted | **unmet** |
-| Match-line energy per bit per search (`ml_energy`) | 2.0 fJ | typical | none on the extracted row (1.938 fJ on the schematic row without wire estimates) | extracted | **unmet** |
+| Operating strobe less the earliest correct strobe (`strobe_margin`, the project's own row) | at least 0.3 ns | slow | none on the extracted row (0.19 ns on the schematic row in a run before the feedback switch was cut to 0.3 um) | extracted | **unmet** |
+| Match-line energy per bit per search (`ml_energy`) | 2.0 fJ | typical | none on the extracted row (1.938 fJ from `signoff sim ... energy --corner typical --schematic`, the schematic row without wire estimates) | extracted | **unmet** |
 | Energy against the reference scheme (`energy_ratio`) | 0.7 | typical | 0.725 | schematic | **unmet** |
 | False decisions over 100 mismatch samples each (`mismatch_errors`) | 0 | slow, fast | 1 of 100 at slow, 0 of 100 at fast | schematic | **unmet** at slow |
 | Smallest sense margin over the samples (`sense_margin`, reported) | reported | slow, fast | 86.1 mV at slow, 91.5 mV at fast | schematic | stretch, printed |
@@ -211,25 +211,25 @@ layout script and must fail LVS of the drawn row.
 ## Run times
 
 Wall time of each run in the whole CI run of this revision (`.ci/run` on a clean clone, 8 cores,
-one thread per ngspice run). @CITIME@
+one thread per ngspice run). It took 22.3 minutes wall and 128.0 core-minutes (7,615 s user and 64 s system CPU time of every process the run waited for), a little over the 120 core-minutes that a 2-core CI machine allows within its 120 minutes, and ended with both configurations `SIGNOFF OPEN`.
 
 | Bench | typical | slow | fast | sf | fs |
 |---|---|---|---|---|---|
-| `macro` | 326 s | 306 s | 324 s | 315 s | 280 s |
-| `search` | 31 s | 29 s | 229 s | 30 s | 28 s |
-| `energy` | 27 s | | | | |
-| `ratio` | 61 s | | | | |
-| `hold` | 16 s | 15 s | 17 s | 16 s | 15 s |
-| `latch_hold` | | | 59 s | | |
-| `leakage` | | | 2 s | | |
-| `bias` | 51 s | 49 s | 47 s | 49 s | 48 s |
-| `startup` | 192 s | 195 s | 172 s | 185 s | 180 s |
-| `mismatch`, median per sample | | 23 s | 20 s | | |
-| `row_search` (`signoff/row.toml`) | 45 s | 42 s | 47 s | 43 s | 41 s |
+| `macro` | 318 s | 306 s | 312 s | 298 s | 285 s |
+| `search` | 29 s | 29 s | 242 s | 30 s | 28 s |
+| `energy` | 29 s |  |  |  |  |
+| `ratio` | 63 s |  |  |  |  |
+| `hold` | 15 s | 14 s | 15 s | 15 s | 16 s |
+| `latch_hold` |  |  | 56 s |  |  |
+| `leakage` |  |  | 2 s |  |  |
+| `bias` | 49 s | 50 s | 48 s | 48 s | 47 s |
+| `startup` | 174 s | 186 s | 158 s | 174 s | 170 s |
+| `mismatch`, median per sample |  | 20 s | 20 s |  |  |
+| `row_search` (`signoff/row.toml`) | 43 s | 37 s | 39 s | 41 s | 37 s |
 
 The `search` bench stops after its opening search at typical, slow, sf and fs, where the extracted
 row loses its match, and bisects eight strobes at fast. The planted fault `swapped_search_lines`
-reruns the `macro` bench at typical (315 s), and the drawn row's DRC, LVS and extraction take
+reruns the `macro` bench at typical (290 s), and the drawn row's DRC, LVS and extraction take
 about 20 s. The 200 mismatch samples are over half of the CPU time.
 
 ## Design records
