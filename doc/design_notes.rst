@@ -562,6 +562,12 @@ Fixtures listed as cells of the drawn row
    fixtures around the drawn row, so the deck includes their files and the configuration lists only
    the drawn row and its leaves. The rows are then judged on the extraction.
 
+CI timing line
+   The first whole CI run of these sources passed every check and then exited with 2, because the
+   line of ``.ci/run`` that prints the wall time and core-minutes handed awk a variable named
+   ``system``, which is one of awk's own functions. The variable is now named ``kernel``, and the
+   next whole run exited with 0.
+
 Drawn row: match-line capacitance
    ``signoff sim signoff/row.toml row_cml --corner typical`` charges each idle line from ground
    with 2 uA while every source, compare stack and the MLSA input is off and the clamp is on, and
