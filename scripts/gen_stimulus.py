@@ -194,18 +194,8 @@ def ratio():
 
 def row_search():
     """One write of the stored row through its drivers, then the searches of the one-row benches."""
-    data = [Wave(f"d{side}{bit}", 0) for bit in range(pattern.BITS) for side in "ab"]
-    for bit in range(pattern.BITS):
-        qa, qb = pattern.cell_state(pattern.bit_of(pattern.ROW0, bit))
-        data[2 * bit].set("0", qa)
-        data[2 * bit + 1].set("0", qb)
-    enable = Wave("we", 1)
-    enable.set("twrite", 0)
-    line = Wave("wlin", 0)
-    line.set("twl_rise", 1)
-    line.set("twl_fall", 0)
     keys = pattern.sense_keys()
-    waves = data + [enable, line] + key_waves(keys, "twrite") + [se_wave(len(keys), "twrite")]
+    waves = write_waves([pattern.ROW0], [""]) + key_waves(keys, "twrite") + [se_wave(len(keys), "twrite")]
     return emit(waves, bias_nodeset())
 
 

@@ -9,7 +9,7 @@ import numpy as np
 
 from . import measure, pattern
 from .measure import MeasureError
-from .timing import read_timing
+from .timing import TimingError, number, read_timing
 from .waveform import read_wrdata, value_at
 
 FEMTO = 1e15
@@ -495,11 +495,10 @@ def deck_parameter(path, name):
     found = pattern_text.search(Path(path).read_text())
     if not found:
         raise MeasureError(f"{Path(path).name} sets no .param {name}")
-    scale = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    suffix = found.group(2).lower()
-    if suffix not in scale:
-        raise MeasureError(f"{Path(path).name} gives {name} an unknown suffix {suffix!r}")
-    return float(found.group(1)) * scale[suffix]
+    try:
+        return number(found.group(1), found.group(2))
+    except TimingError as error:
+        raise MeasureError(f"{Path(path).name} gives {name} an {error}") from None
 
 
 def row_cml():
