@@ -1,6 +1,8 @@
 * violetmatchline bench timing
 .param tclk=4n
-.param tse_rise=0.3n
+* SE rises once the search lines have settled: at slow they pass 90% 0.26 ns after the clock and
+* seb_l, one stage after SE, falls 0.29 ns after it and releases the ML (row_search, extracted row).
+.param tse_rise=0.15n
 .param tse_fall=1.7n
 .param tedge=60p
 .param twrite=2n

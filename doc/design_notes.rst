@@ -184,10 +184,14 @@ ML rise in moderate inversion. Four attempts at slow gave these VON-to-feedback 
 Energy at typical
 -----------------
 
-The ``energy`` bench splits each line's cycle at the SE edges and 0.3 ns after the strobe. It
-runs the extracted row, which loses its match at typical, so the breakdown below is from the same
-bench on the schematic row without wire estimates (``signoff sim ... energy --corner typical
---schematic``, run ``final_energy_sch``). It gives 1.938 fJ per bit.
+The ``energy`` bench splits each line's cycle at the SE edges and 0.3 ns after the strobe. The
+breakdown below is from the same bench on the schematic row without wire estimates, in the
+revision before the compact sense block and the earlier SE edge, when the extracted row still lost
+its match at typical (``signoff sim ... energy --corner typical --schematic``, run
+``final_energy_sch``). It gives 1.938 fJ per bit. On the extracted row of this revision the bench
+gives 2.6 fJ per bit: a missing line draws 25.81 fJ (22.3 fJ while SE is high), a matching line
+42.3 fJ, se_driver 14.09 fJ and the bias 1.12 fJ per line (``signoff sim signoff/violetmatchline.toml
+energy --corner typical``).
 
 .. list-table::
    :header-rows: 1
@@ -595,24 +599,87 @@ Load strip away from the sense core
    The area fell from 1319.3 to 1236.4 um2. In a probe of the extracted row at typical that node
    moves only from 0.75 V to 0.83 V while sensing, so it was not what lost the match.
 
-Open: match lost on the extracted row
-   On the extracted row the match is lost at typical, slow, sf and fs, and only fast decides
-   (``row_search``, 1.858 ns). At typical the ML creeps to about 0.2 V and the feedback node crosses
-   mid-supply at 7.68 ns, 55 ps before the strobe, so the latch reads a miss. Probe copies of the
-   extraction decide right at typical with half of the feedback node's 4.0 fF of wiring removed
-   (crossing at 7.60 ns) or with 6.3 fF of the ML's wiring to vss removed (7.52 ns). At slow even
-   all of the feedback wiring removed leaves the crossing at 7.77 ns, after the strobe. The
-   feedback node runs on a long Metal3 track from the latch input across the block to the core,
-   so the next step is to place the latch's input stage beside the core and to cut the ML wiring
-   (27.8 fF by ``row_cml``). SE rising at 0.15 ns instead of 0.3 ns did not rescue typical. seb_l
-   carries 10.8 fF of wiring in the drawn block, against the 2.75 fF a row that the slices lump
-   for the absent rows.
+Feedback node on a channel track
+   The first drawn sense block put the feedback source, the clamp and the precharge devices in
+   strips of their own beside the output latch, and joined them to the core by a channel of
+   Metal3 tracks. The feedback node ran on a track from the latch input across the block to the
+   core and carried 4.05 fF of wiring, the feedback drain 2.21 fF and seb_l 10.8 fF, and the
+   extracted row lost its match at typical, slow, sf and fs: at typical the feedback node crossed
+   mid-supply 55 ps before the strobe. Probe copies of that extraction decided at typical with half
+   the feedback wiring removed, or with 6.3 fF of the ML's wiring to vss removed. The block is now
+   drawn on the core's own two rows, left to right the latch, a precharge cluster (feedback source
+   and switch, clamp, precharge source and switch, hold-low) and the core, with the feedback drain
+   one strap through the gap and the feedback node on one Metal4 line from the latch input over
+   the cluster to the core. The feedback node fell to 2.75 fF of wiring and the feedback drain to
+   0.36 fF, the ML to 25.5 fF (``row_cml``, typical, against 27.8 fF), and the area from 1236.4
+   to 949.7 um2. The extracted row then decides at typical, fast and sf (``signoff run
+   signoff/row.toml``) but still loses its match at slow and fs.
+
+SE rising earlier
+   At slow the search lines pass 90 % of their swing 0.26 ns after the clock (``row_search``,
+   extracted row). SE now rises at 0.15 ns instead of 0.3 ns, and seb_l, one stage after SE,
+   crosses mid-supply 0.29 ns after the clock, so the ML is released after the search lines
+   settle, and the sense window grows by 0.15 ns. On the schematic the MLSA's margin from the onset to the
+   strobe at slow grew from 0.219 ns to 0.368 ns (``mlsa`` bench). It did not rescue the extracted
+   row at slow, where the feedback node still crosses mid-supply 11 ps before the strobe, and it
+   costs energy: a missing line draws its charging current for 0.15 ns longer, and the ratio moved
+   from 0.725 to 0.752 (``ratio`` bench, typical, schematic). It closed the mismatch row: over 100
+   samples each at slow and fast no decision is false, where one slow sample lost its match before,
+   and the smallest sense margin is 87.16 mV at slow and 95.38 mV at fast (``signoff sim
+   signoff/violetmatchline.toml mismatch -j 8``).
+
+Latch input buffer (dropped)
+   A skewed pair of inverters between the feedback node and the latch input (0.6/0.15 um, then
+   0.15/0.45 um) was drawn between the latch and the cluster. It took the latch's line off the
+   feedback node but added about 1 fF of its own gate there, and the node kept 2.39 fF of wiring
+   because the buffer's input still sat across the cluster from the core. The row still lost its
+   match at slow and fs, so the buffer was dropped.
+
+Wider MLSA input (dropped)
+   The hand-over from the onset to the feedback looked limited by C_ML over the input's gm, so the
+   input was widened four times (1.8/0.25 um on six fingers, with the replica scaled to the same
+   current density). On the schematic at slow the time to VON rose from 0.666 to 0.763 ns and the
+   time from VON to the feedback from 0.421 to 0.503 ns (``mlsa`` bench), because the wider input
+   adds its source to the ML and its drain to the sense node. It was dropped.
+
+Latch master link on a channel track
+   In the compact block the latch's inverted master node mb reached its own keeper gate through a
+   channel track over the latch and carried 1.96 fF of wiring, and at slow the master node had
+   only reached 0.67 V when seb_l closed the master input, so the keeper pulled it back and the
+   latch read a miss even in probe copies where the feedback node crossed mid-supply 0.14 ns before
+   the strobe. The latch is now drawn mirrored, its input and master link facing the cluster, and
+   mb runs from its gate on a short Metal4 line to the mb strap. mb fell to 1.37 fF of wiring and
+   seb_l to 7.36 fF, and the feedback node stayed at 2.70 fF. The row still loses its match at
+   slow and fs.
+
+Open: match lost on the extracted row at slow and fs
+   At slow the feedback node falls from about 7.45 ns to 7.85 ns and crosses mid-supply at
+   7.75 ns, about when SE's falling edge crosses it, and the latch's master node does not rise
+   before seb_l closes it (a copy of the ``row_search`` run at slow with the internal nodes saved).
+   Probe copies of the extraction before and after the latch was mirrored: sizing the feedback
+   inverter's NMOS from 0.3/0.25 um to 0.45/0.25 or 0.6/0.25 um moved the crossing by about 10 ps
+   and longer channels made it later; a weaker or longer pull-up made it later, because its gate
+   loads the sense node; widening the latch's master input to 0.3 um (before) or 0.6 um (after) did
+   not save the match; halving the sense node's 1.4 fF of wiring moved the crossing to 7.62 ns, and
+   40 % less on it with the master nodes halved gave 7.64 ns, and neither decided at slow. At fs, 30 % less wiring on the sense node decides. The sense node's
+   wiring (0.31 fF of it to the VREF bar and 0.31 fF to the feedback node) and a two-finger input
+   with one sense contact are the next steps; the hand-over from VON to the feedback is 0.42 ns at
+   slow on the schematic, against the 0.2 ns of the budget.
+
+Match-line energy on the extracted row
+   The ``energy`` bench on the extracted row at typical gives 2.6 fJ per bit against 2.0: a
+   missing line draws 25.81 fJ (17.54 fJ on the schematic row without wire estimates, before SE
+   moved), a matching line 42.3 fJ, se_driver 14.09 fJ and the bias 1.12 fJ per line. The drawn
+   row's seb_l carried 9.47 fF of wiring before the latch was mirrored (7.36 fF after), 1.75 fF of it
+   to the feedback supply node fs, 1.61 fF to vbias and 1.57 fF to se_l, against 2.75 fF a row
+   lumped in the slices. The split of the
+   missing line's extra 9 fJ between the nodes was not measured.
 
 Open: slow corner timing
-   On the schematic the MLSA decides at slow with 0.22 ns from the onset to the strobe, but the
-   strobe search gave a strobe margin of 0.19 ns against 0.3 ns, and one of 100 mismatch samples
-   at slow loses its match. The hand-over from VON to the feedback takes 0.42 ns at slow against
-   the 0.2 ns of the budget (table above).
+   On the schematic the MLSA decides at slow with 0.368 ns from the onset to the strobe since SE
+   rises at 0.15 ns, and the mismatch samples at slow make no false decision. The hand-over from VON
+   to the feedback still takes 0.42 ns at slow against the 0.2 ns of the budget (table above), and
+   on the extracted row the slow corner is lost (see above).
 
 Open: bias at typical with wcs passives
    See the crossings above. The unit current falls to 0.78 of typical there.

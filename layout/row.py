@@ -42,16 +42,18 @@ def snap(value):
 
 
 class Pen:
-    """Draws rectangles into a cell through a shift and an optional mirror in y."""
+    """Draws rectangles into a cell through a shift, an optional mirror in y (flip) and an optional
+    mirror in x."""
 
-    def __init__(self, cell, dx=0.0, dy=0.0, flip=False):
-        self.cell, self.dx, self.dy, self.flip = cell, dx, dy, flip
+    def __init__(self, cell, dx=0.0, dy=0.0, flip=False, mirror=False):
+        self.cell, self.dx, self.dy, self.flip, self.mirror = cell, dx, dy, flip, mirror
 
-    def at(self, dx=0.0, dy=0.0, flip=False):
-        return Pen(self.cell, self.dx + dx, self.dy + (-dy if self.flip else dy), self.flip != flip)
+    def at(self, dx=0.0, dy=0.0, flip=False, mirror=False):
+        return Pen(self.cell, self.dx + (-dx if self.mirror else dx), self.dy + (-dy if self.flip else dy),
+                   self.flip != flip, self.mirror != mirror)
 
     def point(self, x, y):
-        return snap(self.dx + x), snap(self.dy + (-y if self.flip else y))
+        return snap(self.dx + (-x if self.mirror else x)), snap(self.dy + (-y if self.flip else y))
 
     def rect(self, layer, x0, y0, x1, y1):
         ax, ay = self.point(x0, y0)
@@ -317,37 +319,37 @@ def label_cell(cell):
     pen.label("m1", "wl", -1.60 + B_SHIFT, VSS_TOP_Y - WL_Y)
 
 
-# sense block: ml_latch, the MLSA's feedback source and clamp, and ml_precharge
-# PMOS strips sit in a row under the vddml rail and NMOS strips in a row over the vss rail,
-# with a channel of Metal3 tracks between them, packed left to right. PMOS terminals reach
-# their track on Metal2 and NMOS terminals on Metal4, so the two never cross. The sense
-# core (below) sits between this block and the cells.
-# Every strip is drawn from its bottom edge, so a wider device only moves the rails.
+# sense block: ml_latch, the precharge cluster and the sense core, left to right on shared rows
+# The three parts share the core's rows: NMOS hanging from the vss rail, PMOS under the vddml rail,
+# local Metal1 in the gap between them. Only the phases, the ML, fs and the latch's own links run
+# on a channel of Metal3 tracks over the rows, reached on Metal2 stubs. The feedback node runs on
+# one short Metal4 line at the gap from the latch input over the cluster to the core, because on a
+# channel track across the block it carried 4.0 fF of wiring and the extracted row lost its match.
 
-ROOM = 0.50
 PORTS = ("se_l", "seb_l", "rst_l", "vbias", "vref", "match")
 GATE_TO_CONTACT = 0.45
 GATE_PITCH = 0.50
 STRIP_GAP = 0.60
 TRACK_PITCH = 0.42
+TRACK_BASE = 2.65
 SUPPLY = ("vdd", "vss")
+PART_GAP = 1.20
+FB_Y = 2.20
 
 
-def p_strips():
-    # the feedback source over the clamp, then the precharge source at the ML end
-    return [
-        [("c", "fd"), ("g", "fb", MLSA_FB_SOURCE_W, 0.13), ("c", "fs"), ("g", "seb_l", MLSA_FB_SWITCH_W, 0.13),
-         ("c", "vdd")],
-        [("c", "vdd"), ("g", "vbias", PRE_SOURCE_W, 0.50), ("j",), ("g", "seb_l", PRE_SWITCH_W, 0.13),
-         ("c", "ml")],
-    ]
+# precharge cluster: the feedback source and its switch, the clamp, and ml_precharge
+# The feedback drain fd is the left column of both rows, one strap through the gap. The PMOS row
+# carries the feedback source and switch sharing fs, then the precharge source and switch; the NMOS
+# row the clamp, which shares its ML contact with the hold-low stack.
+def cluster_p():
+    return [("c", "fd"), ("g", "fb", MLSA_FB_SOURCE_W, 0.13), ("c", "fs"), ("g", "seb_l", MLSA_FB_SWITCH_W, 0.13),
+            ("c", "vdd"), ("g", "vbias", PRE_SOURCE_W, 0.50), ("j",), ("g", "seb_l", PRE_SWITCH_W, 0.13),
+            ("c", "ml")]
 
 
-def n_strips():
-    return [
-        [("c", "fd"), ("g", "vdd", MLSA_CLAMP_W, 0.13), ("c", "ml"), ("g", "rst_l", PRE_HOLD_W, 0.13), ("j",),
-         ("g", "seb_l", PRE_HOLD_W, 0.13), ("c", "vss")],
-    ]
+def cluster_n():
+    return [("c", "fd"), ("g", "vdd", MLSA_CLAMP_W, 0.13), ("c", "ml"), ("g", "rst_l", PRE_HOLD_W, 0.13), ("j",),
+            ("g", "seb_l", PRE_HOLD_W, 0.13), ("c", "vss")]
 
 
 # sense core: the sense node, the feedback inverter, the input fingers and the load on local Metal1
@@ -368,9 +370,6 @@ CORE_Y_B = CORE_Y_A + 0.52
 CORE_P_BOTTOM = CORE_Y_B + 0.60
 CORE_RAIL = 2.00
 ML_LINK_Y = 1.30
-# outside terminals: net and column
-CORE_TERMINALS = (("fb", "fb"), ("rst_l", "reset"), ("seb_l", "reset_e"), ("seb_l", "switch"), ("vref", "input3"),
-                  ("ml", "ml_via"), ("fs", "fs_via"), ("vbias", "load_gate"))
 
 
 def sense_core(pen, cx):
@@ -497,10 +496,6 @@ LATCH = {"mb": 0.0, "gate_m1": 0.45, "supply1": 0.90, "clock1": 1.35, "d": 1.85,
 LATCH_WIDTH = 6.40
 BRANCH_GATE = 0.70
 BRANCH_SUPPLY = 1.00
-# outside terminals: net, column, and the row whose outer side holds the contact ("gap" for the gap)
-LATCH_TERMINALS = (("fb", "d", "gap"), ("mb", "mb", "gap"), ("mb", "gate_mb", "gap"), ("match", "q", "gap"),
-                   ("se_l", "clock1", "n"), ("se_l", "clock2", "n"), ("seb_l", "gate_m2", "n"),
-                   ("seb_l", "gate_m1", "p"), ("seb_l", "gate_q", "p"), ("se_l", "s", "p"))
 
 
 def output_latch(pen, lx, rail_y):
@@ -594,12 +589,6 @@ def output_latch(pen, lx, rail_y):
     return terminals
 
 
-def columns(items, xs):
-    """Net and x of every terminal of a strip that needs a track."""
-    return [(item[1], x) for item, x in zip(items, xs) if item[0] in "cg" and item[1] not in ("vss",)
-            and not (item[0] == "c" and item[1] == "vdd")]
-
-
 def pack_tracks(spans, first, last):
     """Left-edge packing of net spans into channel slots. The nets in first take the lowest slots
     and those in last the highest, each with an empty slot between it and the rest."""
@@ -641,10 +630,12 @@ def place(strip_items, x):
     return xs, x + STRIP_GAP
 
 
-def draw_mos_strip(pen, items, xs, gate_y):
+def draw_mos_strip(pen, items, xs, gate_y, contact_y=None):
     """Activ, poly and contacts of one strip in a frame where the channel lies below y = 0.
 
-    Returns the terminals as (net, x, y, kind), kind "sd", "gate" or "supply".
+    Gate contacts sit at gate_y (under the channel), or at contact_y[index] where given, which may
+    lie past the channel's far side. Returns the terminals as (net, x, y, kind), kind "sd", "gate"
+    or "supply".
     """
     terminals = []
     for index, item in enumerate(items):
@@ -663,7 +654,11 @@ def draw_mos_strip(pen, items, xs, gate_y):
                 pen.rect("activ", min(x, edge), 0.0, max(x, edge), width)
             stagger = index > 1 and items[index - 1][0] == "j"
             y_contact = gate_y[1] if stagger else gate_y[0]
-            gate(pen, x, length, y_contact, width + 0.18)
+            y_contact = (contact_y or {}).get(index, y_contact)
+            if y_contact > width:
+                gate(pen, x, length, -0.18, y_contact)
+            else:
+                gate(pen, x, length, y_contact, width + 0.18)
             cont(pen, x, y_contact, None, poly=True)
             pen.box("m1", x, y_contact, 0.29, 0.32)
             terminals.append((net, x, y_contact, "gate"))
@@ -685,106 +680,105 @@ def draw_mos_strip(pen, items, xs, gate_y):
     return terminals
 
 
-def sense_block(pen, x_left):
-    """Draws the output latch from x_left, the block right of it and the sense core right of that;
-    returns where the ports and the ML are."""
-    p_list, n_list = p_strips(), n_strips()
+def sense_cluster(pen, x0, rail_y):
+    """Draws the precharge cluster with its fd column at x0; returns its outside terminals as
+    (net, x, y), the xpf gate's contact, and its right edge."""
+    nt, pb = CORE_N_TOP, CORE_P_BOTTOM
+    p_items, n_items = cluster_p(), cluster_n()
+    p_xs, _ = place(p_items, x0)
+    n_xs, _ = place(n_items, x0)
+    # The feedback switch's gate shares its column with the hold-low's rst_l gate, so it is
+    # contacted on the PMOS row's outer side; the clamp's gate takes vddml on the NMOS row's outer side.
+    p_found = draw_mos_strip(pen.at(0.0, pb), p_items, p_xs, (-0.30, -0.80), {3: MLSA_FB_SWITCH_W + 0.45})
+    n_found = draw_mos_strip(pen.at(0.0, nt, flip=True), n_items, n_xs, (-0.30, -0.30), {1: MLSA_CLAMP_W + 0.45})
+    p_term = [(net, x, pb + y if y is not None else None, kind) for net, x, y, kind in p_found]
+    n_term = [(net, x, nt - y if y is not None else None, kind) for net, x, y, kind in n_found]
+    right = max(p_xs[-1], n_xs[-1]) + 0.15
+    p_top = pb + max(item[2] for item in p_items if item[0] == "g")
 
-    # columns, the two rows ending together at the precharge's ML end
-    p_xs, x = [], 0.0
-    for items in p_list:
-        xs, x = place(items, x)
-        p_xs.append(xs)
-    n_xs, x = [], 0.0
-    for items in n_list:
-        xs, x = place(items, x)
-        n_xs.append(xs)
-    shift_n = p_xs[-1][-1] - n_xs[-1][-1]
-    n_xs = [[value + shift_n for value in xs] for xs in n_xs]
-    right = max(p_xs[-1][-1] + 0.45, n_xs[-1][-1]) + 0.15
-    left = min(p_xs[0][0], n_xs[0][0]) - 0.15
-    latch_x = x_left
-    offset = latch_x + LATCH_WIDTH + 1.20 - left
-    p_xs = [[value + offset for value in xs] for xs in p_xs]
-    n_xs = [[value + offset for value in xs] for xs in n_xs]
-    left += offset
-    x_right = right + offset
+    # implant and well over the PMOS row
+    pen.rect("psd", x0 - 0.33, pb - 0.30, right + 0.18, p_top + 0.30)
 
-    # channel: each net spans its terminals, the core's included
-    x_vdd = x_right + 0.45
-    core_x = x_right + 1.20
-    outside = [(net, core_x + CORE[column]) for net, column in CORE_TERMINALS]
-    outside += [(net, latch_x + LATCH[column]) for net, column, _ in LATCH_TERMINALS]
-    spans = {}
-    for items, xs in zip(p_list + n_list, p_xs + n_xs):
-        for net, x in columns(items, xs):
-            if net == "ml" and items in p_list:
-                x += 0.45
-            x0, x1 = spans.get(net, (x, x))
-            spans[net] = (min(x0, x), max(x1, x))
-    for net, x in outside:
-        x0, x1 = spans.get(net, (x, x))
-        spans[net] = (min(x0, x), max(x1, x))
-    spans["vdd"] = (spans["vdd"][0], x_vdd)
-    for net, (x0, x1) in spans.items():
-        spans[net] = (x0 - 0.15, max(x1 + 0.15, x0 + 0.60))
-    slot_of, slots = pack_tracks(spans, ["ml"], ["fb"])
-
-    # rows
-    n_width = max(item[2] for items in n_list for item in items if item[0] == "g")
-    p_width = max(item[2] for items in p_list for item in items if item[0] == "g")
-    n_base = 0.50 + n_width + ROOM
-    track_y = {net: n_base + 1.35 + TRACK_PITCH * slot for net, slot in slot_of.items()}
-    # the block's NWell stays 0.62 um clear of the core's and the latch's
-    core_rail = CORE_P_BOTTOM + CORE_RAIL
-    p_base = max(n_base + 1.35 + TRACK_PITCH * (slots - 1) + 1.20, core_rail + 1.40)
-    vdd_y = snap(p_base + p_width + ROOM + 0.55)
-
-    n_pen = pen.at(0.0, n_base, flip=True)
-    p_pen = pen.at(0.0, p_base)
-    terminals = []
-    for items, xs in zip(n_list, n_xs):
-        found = draw_mos_strip(n_pen, items, xs, (-0.30, -0.80))
-        terminals += [("n",) + t for t in found]
-    for items, xs in zip(p_list, p_xs):
-        found = draw_mos_strip(p_pen, items, xs, (-0.30, -0.80))
-        terminals += [("p",) + t for t in found]
-
-    # implants and wells
-    pen.rect("psd", left - 0.18, p_base - 0.30, x_right + 0.18, p_base + p_width + 0.30)
-    pen.rect("nwell", left - 0.40, p_base - 0.31, x_right + 0.40, vdd_y + 0.40)
-
-    # supply rails with their ties, the vss rail under the latch and the core too
-    rail_left, rail_right = latch_x - 0.80, core_x + max(CORE["ml_via"], CORE_WIDTH) + 0.30
-    pen.rect("activ", left - 0.10, vdd_y - 0.15, x_right + 0.10, vdd_y + 0.15)
-    pen.rect("m1", left - 0.80, vdd_y - 0.15, x_vdd + 0.145, vdd_y + 0.15)
-    pen.rect("activ", rail_left + 0.10, -0.15, rail_right, 0.15)
-    pen.rect("psd", rail_left, -0.18, rail_right, 0.18)
-    pen.rect("m1", rail_left, -0.15, rail_right, 0.15)
-    x = left + 0.10
-    while x < x_right - 0.10:
-        pen.box("cont", x, vdd_y, 0.16, 0.16)
-        x += 0.68
-    x = rail_left + 0.30
-    while x < rail_right - 0.10:
-        pen.box("cont", x, 0.0, 0.16, 0.16)
-        x += 0.68
-
-    # supply terminals to the rails
-    for side, net, x, y, kind in terminals:
+    # supplies to the rails
+    for net, x, y, kind in p_term + n_term:
         if kind != "supply":
             continue
-        if side == "p":
-            pen.rect("m1", x - 0.08, p_base + 0.02, x + 0.08, vdd_y)
+        if net == "vdd":
+            pen.rect("m1", x - 0.08, pb + 0.02, x + 0.08, rail_y)
         else:
-            pen.rect("m1", x - 0.08, 0.0, x + 0.08, n_base - 0.02)
+            pen.rect("m1", x - 0.08, 0.0, x + 0.08, nt - 0.02)
 
-    # sense core and output latch, their rail fed from the block's vddml rail
-    wired, rail_y = sense_core(pen, core_x)
-    wired += output_latch(pen, latch_x, rail_y)
-    pen.rect("m1", latch_x - 0.15, rail_y - 0.15, core_x, rail_y + 0.15)
+    # fd: one strap through the gap
+    pen.rect("m1", x0 - 0.08, nt - 0.28, x0 + 0.08, pb + 0.28)
+
+    # the hold-low's seb_l gate joins the precharge switch's gate in the gap
+    n_seb = [(x, y) for net, x, y, kind in n_term if net == "seb_l"][0]
+    p_switch = [(x, y) for net, x, y, kind in p_term if net == "seb_l" and y < pb][0]
+    pen.rect("m1", n_seb[0] - 0.08, n_seb[1] - 0.08, p_switch[0] + 0.08, n_seb[1] + 0.08)
+    pen.rect("m1", p_switch[0] - 0.145, n_seb[1] - 0.08, p_switch[0] + 0.145, p_switch[1])
+
+    # the clamp's gate to the vddml rail on Metal2, left of the cluster
+    clamp = [(x, y) for net, x, y, kind in n_term if net == "vdd" and kind == "gate"][0]
+    x_tie = x0 - PART_GAP / 2
+    via(pen, 1, clamp[0], clamp[1], above=(0.20, 0.29))
+    wire(pen, "m2", x_tie, clamp[1], clamp[0], clamp[1], 0.20)
+    wire(pen, "m2", x_tie, clamp[1] - 0.10, x_tie, rail_y + 0.145, 0.20)
+    via(pen, 1, x_tie, rail_y, above=(0.20, 0.29))
+
+    # rail ties
+    pen.rect("activ", x0 - 0.15, rail_y - 0.15, right, rail_y + 0.15)
+    x = x0
+    while x <= right - 0.15:
+        pen.box("cont", x, rail_y, 0.16, 0.16)
+        x += 0.68
+
+    outside = [(net, x, y) for net, x, y, kind in p_term + n_term
+               if kind != "supply" and net not in ("fd", "fb", "vdd") and (x, y) != n_seb]
+    xpf_gate = [(x, y) for net, x, y, kind in p_term if net == "fb"][0]
+    return outside, xpf_gate, right
+
+
+def fb_stack(pen, x, y, to_m1=True):
+    """Via1 to Via3 at (x, y). The Metal2 and Metal3 pads reach down, away from the ML track, to
+    their minimum area."""
+    if to_m1:
+        via(pen, 1, x, y, below=(0.29, 0.21))
+        pen.rect("m2", x - 0.145, y - 0.40, x + 0.145, y + 0.105)
+    via(pen, 2, x, y)
+    pen.rect("m3", x - 0.145, y - 0.40, x + 0.145, y + 0.105)
+    via(pen, 3, x, y)
+
+
+def sense_block(pen, x_left):
+    """Draws the output latch from x_left, the precharge cluster right of it and the sense core right
+    of that; returns where the ports and the ML are."""
+    latch_x = x_left
+    cluster_x = latch_x + LATCH_WIDTH + PART_GAP
+    rail_y = snap(CORE_P_BOTTOM + CORE_RAIL)
+    wired, xpf_gate, cluster_right = sense_cluster(pen, cluster_x, rail_y)
+    core_x = snap(cluster_right + 0.15 + PART_GAP)
+    core_wired, core_rail = sense_core(pen, core_x)
+    # the latch is drawn mirrored, so that its input and its master link face the cluster
+    latch_right = latch_x + LATCH_WIDTH
+    latch_wired = [(net, latch_right - x, y) for net, x, y in output_latch(pen.at(latch_right, mirror=True), 0.0,
+                                                                           core_rail)]
+    wired += [t for t in core_wired + latch_wired if t[0] not in ("fb", "mb")]
+
+    # channel: each net spans its terminals
+    spans = {}
+    for net, x, _ in wired:
+        x0, x1 = spans.get(net, (x, x))
+        spans[net] = (min(x0, x), max(x1, x))
+    for net, (x0, x1) in spans.items():
+        spans[net] = (x0 - 0.15, max(x1 + 0.15, x0 + 0.60))
+    # rst_l takes a low track, under the feedback switch's gate contact on the PMOS row's outer side
+    slot_of, slots = pack_tracks(spans, ["ml", "rst_l"], [])
+    track_y = {net: TRACK_BASE + TRACK_PITCH * slot for net, slot in slot_of.items()}
+
+    # terminals to their tracks
     for net, x, y in wired:
-        if net == "ml":
+        if net == "ml" and y < TRACK_BASE - 1.0:
+            # the core's ML link rises on Metal1 beside the input
             pen.rect("m1", x - 0.105, y - 0.08, x + 0.105, track_y[net] + 0.145)
             via(pen, 1, x, track_y[net])
             pen.rect("m2", x - 0.10, track_y[net] - 0.605, x + 0.10, track_y[net] + 0.145)
@@ -793,49 +787,43 @@ def sense_block(pen, x_left):
             low, high = min(y, track_y[net]) - 0.145, max(y, track_y[net]) + 0.145
             wire(pen, "m2", x, low, x, max(high, low + 0.75), 0.20)
         via(pen, 2, x, track_y[net])
-
-    # the clamp gate takes vddml through its own track, and the same stub feeds the core's rail
-    via(pen, 1, x_vdd, vdd_y, below=(0.21, 0.29), above=(0.20, 0.29))
-    wire(pen, "m2", x_vdd, min(rail_y, track_y["vdd"]) - 0.145, x_vdd, vdd_y + 0.145, 0.20)
-    via(pen, 2, x_vdd, track_y["vdd"])
-    via(pen, 1, x_vdd, rail_y)
-
-    # terminals to their tracks
-    for side, net, x, y, kind in terminals:
-        if kind == "supply":
-            continue
-        if side == "p":
-            y_abs = p_base + y
-            if net == "ml":
-                # Step the ML one column clear of the switch's own seb_l gate before it crosses
-                # the channel, which halves their coupling.
-                pen.rect("m1", x - 0.105, y_abs - 0.145, x + 0.555, y_abs + 0.145)
-                x += 0.45
-            via(pen, 1, x, y_abs)
-            # a stub to the nearest track gets the minimum Metal2 area
-            wire(pen, "m2", x, max(y_abs + 0.145, track_y[net] + 0.605), x, track_y[net] - 0.145, 0.20)
-            via(pen, 2, x, track_y[net])
-        elif net == "ml":
-            # The ML drain rises to the channel on Metal1, clear of the Metal4 stubs of the gates
-            # beside it. Its Metal2 pad lines up with the precharge's vdd contact, which has no stub.
-            y_abs = n_base - y
-            pen.rect("m1", x - 0.105, y_abs - 0.145, x + 0.105, track_y[net] + 0.145)
-            via(pen, 1, x, track_y[net])
-            pen.rect("m2", x - 0.10, track_y[net] - 0.605, x + 0.10, track_y[net] + 0.145)
-            via(pen, 2, x, track_y[net])
-        else:
-            y_abs = n_base - y
-            via(pen, 1, x, y_abs)
-            via(pen, 2, x, y_abs)
-            via(pen, 3, x, y_abs)
-            pen.rect("m2", x - 0.10, y_abs - 0.605, x + 0.10, y_abs + 0.145)
-            pen.rect("m3", x - 0.10, y_abs - 0.605, x + 0.10, y_abs + 0.145)
-            wire(pen, "m4", x, y_abs - 0.145, x, track_y[net] + 0.145, 0.20)
-            via(pen, 3, x, track_y[net])
     for net, (x0, x1) in spans.items():
         pen.rect("m3", x0, track_y[net] - 0.10, x1, track_y[net] + 0.10)
+
+    # the latch's master link: from its inverted-master gate up to Metal4 and across to the mb strap
+    x_g, x_mb, y_mb = latch_right - LATCH["gate_mb"], latch_right - LATCH["mb"], 3.10
+    fb_stack(pen, x_g, CORE_Y_A)
+    via(pen, 1, x_mb, y_mb, below=(0.21, 0.29))
+    pen.rect("m2", x_mb - 0.145, y_mb - 0.10, x_mb + 0.145, y_mb + 0.405)
+    via(pen, 2, x_mb, y_mb)
+    pen.rect("m3", x_mb - 0.145, y_mb - 0.10, x_mb + 0.145, y_mb + 0.405)
+    via(pen, 3, x_mb, y_mb)
+    pen.rect("m4", x_g - 0.10, CORE_Y_A - 0.145, x_g + 0.10, y_mb + 0.10)
+    pen.rect("m4", x_g - 0.10, y_mb - 0.10, x_mb + 0.145, y_mb + 0.10)
+
+    # feedback node: latch input, feedback source gate and core on one Metal4 line
+    x_d = latch_right - LATCH["d"]
+    fb_stack(pen, x_d, FB_Y)
+    fb_stack(pen, core_x + CORE["fb"], FB_Y)
+    via(pen, 1, xpf_gate[0], xpf_gate[1])
+    wire(pen, "m2", xpf_gate[0], FB_Y - 0.15, xpf_gate[0], xpf_gate[1] + 0.145, 0.20)
+    fb_stack(pen, xpf_gate[0], FB_Y, to_m1=False)
+    pen.rect("m4", x_d - 0.145, FB_Y - 0.10, core_x + CORE["fb"] + 0.145, FB_Y + 0.10)
+
+    # rails: vss with its ties under all three parts, vddml joining theirs; one NWell over the PMOS rows
+    rail_left, rail_right = latch_x - 0.80, core_x + max(CORE["ml_via"], CORE_WIDTH) + 0.30
+    pen.rect("activ", rail_left + 0.10, -0.15, rail_right, 0.15)
+    pen.rect("psd", rail_left, -0.18, rail_right, 0.18)
+    pen.rect("m1", rail_left, -0.15, rail_right, 0.15)
+    x = rail_left + 0.30
+    while x < rail_right - 0.10:
+        pen.box("cont", x, 0.0, 0.16, 0.16)
+        x += 0.68
+    pen.rect("m1", rail_left, rail_y - 0.15, core_x, rail_y + 0.15)
+    pen.rect("nwell", latch_x - 0.46, CORE_P_BOTTOM - 0.31, core_x, rail_y + 0.40)
+
     ml_x = core_x + CORE["ml_via"]
-    return {"left": left - 0.80, "right": rail_right, "tracks": track_y, "spans": spans, "vdd_y": vdd_y, "ml_x": ml_x,
+    return {"left": rail_left, "right": rail_right, "tracks": track_y, "spans": spans, "vdd_y": rail_y, "ml_x": ml_x,
             "ml_y": ML_LINK_Y}
 
 

@@ -162,11 +162,13 @@ def test_energy_breakdown_known_values(run_dir, capsys):
     code, figures, err = run("energy", capsys)
     assert code == 0, err
 
-    # the 2 ns pulse covers SE high, the 0.3 ns strobe window and 0.3 ns after it
+    # the 2 ns pulse covers SE high, the 0.3 ns strobe window and what is left of it after that
+    after = RISE + 2 * NS - FALL - 0.3 * NS
+    assert after > 0
     assert figures["match_before_fj"] == approx(0.0, absolute=1e-3)
     assert figures["match_sense_fj"] == approx(VDD * 40 * UA * (FALL - RISE) * FEMTO)
     assert figures["match_strobe_fj"] == approx(VDD * 40 * UA * 0.3 * NS * FEMTO)
-    assert figures["match_after_fj"] == approx(VDD * 40 * UA * 0.3 * NS * FEMTO)
+    assert figures["match_after_fj"] == approx(VDD * 40 * UA * after * FEMTO)
     assert figures["miss_sense_fj"] == approx(VDD * 10 * UA * (FALL - RISE) * FEMTO)
     assert figures["se_driver_per_line_fj"] == approx(VDD * 1.0 * UA * TCLK / 16 * FEMTO)
     assert figures["bias_per_line_fj"] == approx(VDD * 2.5 * UA * TCLK / 16 * FEMTO)
@@ -176,7 +178,7 @@ def test_energy_breakdown_known_values(run_dir, capsys):
 
 
 @pytest.mark.parametrize("offset, window", [(-0.2 * NS, "sense"), (0.1 * NS, "strobe"), (0.5 * NS, "after"),
-                                            (-1.5 * NS, "before")])
+                                            (RISE / 2 - 0.05 * NS - FALL, "before")])
 def test_energy_breakdown_places_a_pulse(run_dir, capsys, offset, window):
     # a 0.1 ns pulse of 50 uA at a known place around the cycle-1 strobe
     start = TCLK + FALL + offset
@@ -262,8 +264,10 @@ def test_ratio_known_values(run_dir, capsys):
     reference_match = VDD * 12 * UA * 2 * NS * FEMTO
     reference_miss = VDD * (3 * UA * (FALL - RISE) + 40 * UA * RESTORE) * FEMTO
     reference = per_bit(reference_match, reference_miss, 2.4)
-    assert reference_miss == approx(31.44)
-    assert reference == approx(1.9640625)
+    # by hand for the committed sense window of 1.55 ns
+    assert FALL - RISE == approx(1.55 * NS)
+    assert reference_miss == approx(31.98)
+    assert reference == approx(1.995703125)
     assert figures["active_fj_per_bit"] == approx(active)
     assert figures["reference_miss_line_fj"] == approx(reference_miss)
     assert figures["reference_fj_per_bit"] == approx(reference)
@@ -299,7 +303,7 @@ def test_ratio_fails_on_small_swing(run_dir, capsys):
 # Sense
 
 SLOPE = 0.25 / NS
-KNEE = TCLK + 1.1 * NS
+KNEE = TCLK + RISE + 0.8 * NS
 ONSET = 0.05 + SLOPE * (KNEE - TCLK - RISE)
 MISS_LEVEL = 0.12
 VON = 0.15
@@ -336,7 +340,7 @@ def test_sense_known_values(run_dir, capsys):
     assert figures["miss_level_mv"] == approx(120.0)
     assert figures["sense_margin_mv"] == approx(130.0, absolute=0.5)
     assert figures["time_to_onset_ns"] == approx(0.8, absolute=0.005)
-    assert figures["timing_margin_ns"] == approx(0.6, absolute=0.005)
+    assert figures["timing_margin_ns"] == approx((FALL - RISE) / NS - 0.8, absolute=0.005)
 
     # the line reaches VON 0.4 ns after SE rises and the feedback node falls 0.55 ns later
     assert figures["von_mv"] == approx(150.0)

@@ -36,7 +36,7 @@ def good_lines(**changes):
 def test_reads_committed_file():
     timing = read_timing()
     assert timing["tclk"] == approx(4e-9)
-    assert timing["tse_rise"] == approx(0.3e-9)
+    assert timing["tse_rise"] == approx(0.15e-9)
     assert timing["tse_fall"] == approx(1.7e-9)
     assert timing["tedge"] == approx(60e-12)
     assert timing["twrite"] == approx(2e-9)

@@ -28,13 +28,13 @@ marked **unmet** and stands in `signoff/pending` with its reason.
 |---|---|---|---|---|---|
 | Wrong bits of the whole circuit at typical alone (`function_typical`) | 0 | typical | 0 | schematic | met |
 | Wrong bits of the whole circuit (`function`) | 0 | all five | 0 at every corner | schematic | met |
-| Search delay at the earliest correct strobe (`search_delay`) | 2.0 ns | all five | 1.654 ns at fast; none at typical, slow, sf and fs, where the extracted row loses its match and the strobe search stops at its opening search | extracted | **unmet** |
-| Search delay at the operating strobe (`operating_delay`, the project's own row) | 2.0 ns | all five | 1.864 ns at fast; none at the other four corners | extracted | **unmet** |
-| Operating strobe less the earliest correct strobe (`strobe_margin`, the project's own row) | at least 0.3 ns | slow | none on the extracted row (0.19 ns on the schematic row in a run before the feedback switch was cut to 0.3 um) | extracted | **unmet** |
-| Match-line energy per bit per search (`ml_energy`) | 2.0 fJ | typical | none on the extracted row (1.938 fJ from `signoff sim ... energy --corner typical --schematic`, the schematic row without wire estimates) | extracted | **unmet** |
-| Energy against the reference scheme (`energy_ratio`) | 0.7 | typical | 0.725 | schematic | **unmet** |
-| False decisions over 100 mismatch samples each (`mismatch_errors`) | 0 | slow, fast | 1 of 100 at slow, 0 of 100 at fast | schematic | **unmet** at slow |
-| Smallest sense margin over the samples (`sense_margin`, reported) | reported | slow, fast | 86.1 mV at slow, 91.5 mV at fast | schematic | stretch, printed |
+| Search delay at the earliest correct strobe (`search_delay`) | 2.0 ns | all five | 1.734 ns at typical, 1.453 ns at fast, 1.85 ns at sf; none at slow and fs, where the extracted row loses its match and the strobe search stops at its opening search | extracted | **unmet** |
+| Search delay at the operating strobe (`operating_delay`, the project's own row) | 2.0 ns | all five | 1.934, 1.863 and 1.986 ns at typical, fast and sf; none at slow and fs | extracted | **unmet** |
+| Operating strobe less the earliest correct strobe (`strobe_margin`, the project's own row) | at least 0.3 ns | slow | none on the extracted row, which loses its match at slow (0.2 ns at typical, 0.17 ns at sf) | extracted | **unmet** |
+| Match-line energy per bit per search (`ml_energy`) | 2.0 fJ | typical | 2.6 fJ | extracted | **unmet** |
+| Energy against the reference scheme (`energy_ratio`) | 0.7 | typical | 0.752 | schematic | **unmet** |
+| False decisions over 100 mismatch samples each (`mismatch_errors`) | 0 | slow, fast | 0 of 100 at slow, 0 of 100 at fast | schematic | met |
+| Smallest sense margin over the samples (`sense_margin`, reported) | reported | slow, fast | 87.16 mV at slow, 95.38 mV at fast | schematic | stretch, printed |
 | One-bit miss held for ten sense phases (`feedback_stability`) | 0 | all five | 0 | schematic | met |
 | Idle cell leakage in its vss pin (`cell_leakage`) | 4 nA | fast | 2.884 nA | schematic | met |
 | MATCH held 1 us with SE low (`latch_hold`, the project's own row) | 0 | fast | 0 failures, 5 uV of droop | schematic | met |
@@ -43,8 +43,8 @@ marked **unmet** and stands in `signoff/pending` with its reason.
 | Bias headroom (`bias_headroom`, own row) | at least 50 mV | all five | 65.4 mV at slow, 317.7 mV at typical | schematic | met |
 | Supply ramps that leave the bias without current (`startup`, own row) | 0 | all five | 0 of 2 at every corner | schematic | met |
 | Bias settling after the all-match kick (`bias_settling`, own row) | 4.0 ns | all five | 1.74 ns to 1.99 ns | schematic | met |
-| Wrong decisions of the drawn row alone (`row_wrong_decisions`, `signoff/row.toml`) | 0 | all five | 1 at typical, slow, sf and fs, 0 at fast | extracted | **unmet** |
-| Operating delay of the drawn row alone (`row_operating_delay`, `signoff/row.toml`) | 2.0 ns | all five | 1.858 ns at fast, none elsewhere | extracted | **unmet** |
+| Wrong decisions of the drawn row alone (`row_wrong_decisions`, `signoff/row.toml`) | 0 | all five | 1 at slow and fs, 0 at typical, fast and sf | extracted | **unmet** |
+| Operating delay of the drawn row alone (`row_operating_delay`, `signoff/row.toml`) | 2.0 ns | all five | 1.924, 1.857 and 1.97 ns at typical, fast and sf; none at slow and fs | extracted | **unmet** |
 | Model delay against the extracted row (`model_delay`) | 10 % | typical | not built | | **unmet** |
 | Priority encoder bench, reset test and flow (five rows) | 0 and 0 ns | typical | not built | | **unmet** |
 
@@ -53,13 +53,14 @@ passes the kit's KLayout DRC with no error and matches its schematic in netgen L
 planted layout fault is caught by LVS.
 
 On the schematic row the MLSA decides at all five corners, and the whole circuit writes and
-searches its pattern with no wrong bit at any corner. The extracted row loses its match at
-typical, slow, sf and fs. The drawn sense block carries more wiring than the schematic estimates:
-4.1 fF on the feedback node, on a long track from the latch input to the core, and 27.8 fF on the
-ML against the 25 fF of the budget. At typical the feedback node then crosses mid-supply only
-55 ps before the strobe, and the latch reads a miss. The energy ratio sits over 0.7
-because the shared SE driver, counted at its measured load, adds overhead that both schemes share.
-The design notes hold the block tables behind these figures.
+searches its pattern with no wrong bit at any corner. The extracted row decides at typical, fast
+and sf and loses its match at slow and fs. There the feedback node, which carries 2.70 fF of
+wiring, crosses mid-supply only at the strobe, because the sense node rises slowly through the
+hand-over, and the latch's master node has not risen when seb_l closes it. The ML carries
+25.51 fF against the 25 fF of the budget. On the extracted row a missing line draws 25.81 fJ
+against 17.54 fJ on the schematic row, and the energy per bit is 2.6 fJ. The energy ratio sits over 0.7 because the
+shared SE driver, counted at its measured load, adds overhead that both schemes share, and SE now
+rises 0.15 ns earlier. The design notes hold the block tables behind these figures.
 
 In the fully masked search of the whole circuit, where all 16 lines feed back at once, VBIAS moves
 by 11 mV to 23 mV and VREF by 7.6 mV to 12 mV over the five corners (`vbias_kick_mv`,
@@ -120,7 +121,8 @@ for `ml_precharge` and `mlsa`, VDDB for `ml_bias`, VDDSE for `se_driver`, VDDS f
 search-line drivers, VDDW for the write and wordline drivers and VDDC for the cells.
 
 A search is one 4.0 ns cycle. The key changes at the clock edge while every ML is held at ground,
-SE rises 0.3 ns later and falls at 1.7 ns, and the latch takes the decision at that falling edge.
+SE rises 0.15 ns later, once the search lines have settled, and falls at 1.7 ns, and the latch
+takes the decision at that falling edge.
 The feedback source is cut by seb_l at the same edge, and the late phase rst_l then pulls the ML
 and the sense node low. `benches/timing.inc` holds these times, and every bench reads it.
 
@@ -130,22 +132,28 @@ The critical row is drawn by `layout/row.py` with gdstk, under the kit's ordinar
 Each ternary cell is 3.40 um wide and 8.96 um tall and tiles by translation. Storage cell B is
 cell A mirrored about the VDDC rail. The ML runs on Metal1 under the cells, the wordline on
 GatPoly along the row, and the six column lines of each cell (bla, blb, sl, slb, blab, blbb) on
-Metal3. The sense end at bit 0 holds the sense core (input, load, load switch, sense reset and
-feedback inverter, with the sense node on local Metal1), the output latch, and a small block with
-the feedback source, the clamp and `ml_precharge`. The MLSA's onset devices sit side by side in
-one orientation: the load's six fingers continue the core's PMOS row over the input's three. VDDC and VDDML have separate NWells. A few
-nets of the sense block are joined on channel tracks assigned by a short left-edge pass in the
-script, over hand-placed device strips.
+Metal3. The sense end at bit 0 is drawn on two rows of its own, NMOS hanging from the vss rail
+and PMOS under the VDDML rail, with local Metal1 in the gap between them. Left to right it holds
+the output latch (drawn mirrored, its input and master link facing the cluster), a precharge
+cluster (feedback source and switch, clamp, and `ml_precharge`,
+with the feedback drain one strap through the gap), and the sense core (input, load, load switch,
+sense reset and feedback inverter, with the sense node on local Metal1). The feedback node runs on
+one Metal4 line from the latch input over the cluster to the core, and the latch's inverted
+master node on a short Metal4 line to its keeper. The MLSA's onset devices sit
+side by side in one orientation: the load's six fingers continue the core's PMOS row over the
+input's three. VDDC and VDDML have separate NWells. The phases, the ML, the feedback supply and the
+latch's own links run on channel tracks of Metal3 over the rows, assigned by a short left-edge
+pass in the script and reached on Metal2 stubs.
 
 ![the drawn row](doc/row_layout.png)
 
 | Drawn row | Figure | Source |
 |---|---|---|
-| Area (`tcam_row.area_um2`) | 1236.4 um<sup>2</sup> | `signoff run signoff/row.toml` |
+| Area (`tcam_row.area_um2`) | 949.7 um<sup>2</sup> | `signoff run signoff/row.toml` |
 | Cell pitch and height | 3.40 um by 8.96 um | `layout/row.py` |
-| C_ML at typical, by a 2 uA charge from ground | 27.8 fF drawn, 23.5 fF on the schematic row with its wire estimates (budget 25 fF) | `row_cml` bench |
-| ML wiring | 11.7 fF in all, 0.55 fF a cell, against 0.25 fF a cell in the schematic estimate | the extraction of `signoff run signoff/row.toml` |
-| Other extracted wiring | seb_l 10.8 fF, vbias 4.5 fF, feedback node 4.1 fF, sense node 1.4 fF, load drain 1.2 fF, wl 22.8 fF | the same extraction |
+| C_ML at typical, by a 2 uA charge from ground | 25.51 fF drawn, 23.5 fF on the schematic row with its wire estimates (budget 25 fF) | `row_cml` bench |
+| ML wiring | 11.2 fF in all, about 0.55 fF a cell, against 0.25 fF a cell in the schematic estimate | the extraction of `signoff run signoff/row.toml` |
+| Other extracted wiring | seb_l 7.36 fF, feedback supply 3.52 fF, feedback node 2.70 fF, latch master nodes 1.33 and 1.37 fF, sense node 1.4 fF, feedback drain 0.36 fF | the same extraction |
 
 ## Departures from the plan
 
@@ -178,6 +186,10 @@ script, over hand-placed device strips.
   `tcam_cell` carry no DC conductance at -40 C, and the whole circuit's transient at slow then
   runs over ten times as long. The shunts draw about 1 pA and end on ground, not on a cell's vss
   pin.
+- SE rises 0.15 ns after the clock, not 0.3 ns. At slow the search lines pass 90 % of their swing
+  0.26 ns after the clock and seb_l releases the ML at 0.29 ns, so no missing line is caught, and
+  the sense window grows by 0.15 ns. A missing line draws its charging current that much longer,
+  which moved the energy ratio from 0.725 to 0.752.
 - The drawn row's testbench in `signoff/row.toml` includes its bias and drivers as schematic
   fixtures from the deck, and the configuration lists only the drawn row and its leaves, so its
   rows are judged on the extraction.
