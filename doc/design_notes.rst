@@ -189,8 +189,8 @@ breakdown below is from the same bench on the schematic row without wire estimat
 revision before the compact sense block and the earlier SE edge, when the extracted row still lost
 its match at typical (``signoff sim ... energy --corner typical --schematic``, run
 ``final_energy_sch``). It gives 1.938 fJ per bit. On the extracted row of this revision the bench
-gives 2.6 fJ per bit: a missing line draws 25.81 fJ (22.3 fJ while SE is high), a matching line
-42.3 fJ, se_driver 14.09 fJ and the bias 1.12 fJ per line (``signoff sim signoff/violetmatchline.toml
+gives 2.619 fJ per bit: a missing line draws 25.66 fJ (22.26 fJ while SE is high), a matching line
+42.34 fJ, se_driver 14.09 fJ and the bias 1.12 fJ per line (``signoff sim signoff/violetmatchline.toml
 energy --corner typical``).
 
 .. list-table::
@@ -652,7 +652,18 @@ Latch master link on a channel track
    seb_l to 7.36 fF, and the feedback node stayed at 2.70 fF. The row still loses its match at
    slow and fs.
 
-Open: match lost on the extracted row at slow and fs
+Sense node beside the VREF bar
+   The bar that joins the input's three gates ran in the gap beside the sense jumper and coupled
+   0.31 fF to the sense node, and the feedback jumper ran beside it too. The bar now sits on the
+   NMOS row's outer side under the ML link, and the feedback jumper next to the PMOS row. The sense
+   node fell from 1.40 to 1.16 fF of wiring and the feedback node to 2.63 fF, while the ML rose by
+   0.11 fF, 0.29 fF of it now to VREF. The extracted row then decides at fs as well, with an
+   operating delay of 2.003 ns there against 2.0 ns (2.013 ns in the ``search`` bench, whose
+   slice carries two drawn rows): after the strobe se_l falls over about
+   0.15 ns at fs and the slave node rises through two series PMOS devices. It still loses its
+   match at slow (``signoff run signoff/row.toml``).
+
+Open: match lost on the extracted row at slow
    At slow the feedback node falls from about 7.45 ns to 7.85 ns and crosses mid-supply at
    7.75 ns, about when SE's falling edge crosses it, and the latch's master node does not rise
    before seb_l closes it (a copy of the ``row_search`` run at slow with the internal nodes saved).
@@ -661,19 +672,25 @@ Open: match lost on the extracted row at slow and fs
    and longer channels made it later; a weaker or longer pull-up made it later, because its gate
    loads the sense node; widening the latch's master input to 0.3 um (before) or 0.6 um (after) did
    not save the match; halving the sense node's 1.4 fF of wiring moved the crossing to 7.62 ns, and
-   40 % less on it with the master nodes halved gave 7.64 ns, and neither decided at slow. At fs, 30 % less wiring on the sense node decides. The sense node's
-   wiring (0.31 fF of it to the VREF bar and 0.31 fF to the feedback node) and a two-finger input
-   with one sense contact are the next steps; the hand-over from VON to the feedback is 0.42 ns at
-   slow on the schematic, against the 0.2 ns of the budget.
+   40 % less on it with the master nodes halved gave 7.64 ns, and neither decided at slow. With the
+   VREF bar moved (above) the sense node carries 1.16 fF and slow is still lost. The hand-over from
+   VON to the feedback, 0.42 ns at slow on the schematic against the 0.2 ns of the budget, is what
+   the slow corner lacks; the next steps are a sense node with one input contact (two fingers, or
+   one) and the latch's slave path.
 
 Match-line energy on the extracted row
-   The ``energy`` bench on the extracted row at typical gives 2.6 fJ per bit against 2.0: a
-   missing line draws 25.81 fJ (17.54 fJ on the schematic row without wire estimates, before SE
-   moved), a matching line 42.3 fJ, se_driver 14.09 fJ and the bias 1.12 fJ per line. The drawn
+   The ``energy`` bench on the extracted row at typical gives 2.619 fJ per bit against 2.0: a
+   missing line draws 25.66 fJ (17.54 fJ on the schematic row without wire estimates, before SE
+   moved), a matching line 42.34 fJ, se_driver 14.09 fJ and the bias 1.12 fJ per line. The drawn
    row's seb_l carried 9.47 fF of wiring before the latch was mirrored (7.36 fF after), 1.75 fF of it
    to the feedback supply node fs, 1.61 fF to vbias and 1.57 fF to se_l, against 2.75 fF a row
-   lumped in the slices. The split of the
-   missing line's extra 9 fJ between the nodes was not measured.
+   lumped in the slices. The split of the missing line's extra energy between the nodes was not
+   measured; in this bench the missing line's latch flips from its opening match, so the latch's
+   node wiring (1.33, 1.37, 0.99 and 1.09 fF on its four nodes) is charged in the measured cycle.
+   The figure moved with the layout steps above: 2.723 fJ with the compact block, 2.6 fJ with the
+   mirrored latch and 2.619 fJ with the VREF bar moved, all at typical on the extracted row. The
+   same bench on the schematic row without wire estimates gives 2.009 fJ at the 0.15 ns SE edge
+   (``signoff sim ... energy --corner typical --schematic``).
 
 Open: slow corner timing
    On the schematic the MLSA decides at slow with 0.368 ns from the onset to the strobe since SE

@@ -370,6 +370,9 @@ CORE_Y_B = CORE_Y_A + 0.52
 CORE_P_BOTTOM = CORE_Y_B + 0.60
 CORE_RAIL = 2.00
 ML_LINK_Y = 1.30
+# The input's gate bar sits on the NMOS row's outer side, under the ML link, so that the gap holds the
+# sense jumper alone; across the gap from it the bar coupled 0.31 fF to the sense node.
+VREF_Y = 0.60
 
 
 def sense_core(pen, cx):
@@ -413,16 +416,18 @@ def sense_core(pen, cx):
         pen.box("m1", c[name], level, 0.29, 0.32)
     terminals += [("seb_l", c["reset_e"], 1.25), ("rst_l", c["reset"], 0.75)]
 
-    # input fingers, their gates joined by a bar in the gap
+    # input fingers, their gates joined by a bar on the NMOS row's outer side
     for name in ("input1", "input2", "input3"):
-        gate(pen, c[name], 0.25, nt - MLSA_INPUT_W - 0.18, y_b)
-        cont(pen, c[name], y_b, None, poly=True)
-    pen.rect("m1", c["input1"] - 0.145, y_b - 0.16, c["input3"] + 0.145, y_b + 0.16)
-    terminals.append(("vref", c["input3"], y_b))
+        gate(pen, c[name], 0.25, VREF_Y, nt + 0.18)
+        cont(pen, c[name], VREF_Y, None, poly=True)
+    pen.rect("m1", c["input1"] - 0.145, VREF_Y - 0.13, c["input3"] + 0.145, VREF_Y + 0.13)
+    terminals.append(("vref", c["input3"], VREF_Y))
 
-    # regenerative pull-up gate on the feedback jumper, load switch gate on the PMOS row's outer side
-    gate(pen, c["regen"], 0.13, y_b, pb + MLSA_REGEN_W + 0.18)
-    cont(pen, c["regen"], y_b, "v", poly=True)
+    # regenerative pull-up gate on the feedback jumper, which runs next to the PMOS row, away from the
+    # sense jumper; load switch gate on the PMOS row's outer side
+    fb_y = pb - 0.30
+    gate(pen, c["regen"], 0.13, fb_y, pb + MLSA_REGEN_W + 0.18)
+    cont(pen, c["regen"], fb_y, "v", poly=True)
     gate(pen, c["switch"], 0.13, pb - 0.18, pb + 0.75)
     cont(pen, c["switch"], pb + 0.75, None, poly=True)
     pen.box("m1", c["switch"], pb + 0.75, 0.29, 0.32)
@@ -433,9 +438,7 @@ def sense_core(pen, cx):
     pen.rect("m1", c["sns"] - 0.08, nt - 0.28, c["sns"] + 0.08, pb + 0.28)
     pen.rect("m1", c["sns2"] - 0.08, nt - 0.28, c["sns2"] + 0.08, y_a + 0.08)
     pen.rect("m1", c["inv"], y_a - 0.08, c["sns2"] + 0.08, y_a + 0.08)
-    pen.rect("m1", c["fb"] - 0.08, y_b - 0.08, c["regen"], y_b + 0.08)
-    pen.rect("m1", c["fb"] - 0.105, y_b - 0.145, c["fb"] + 0.105, y_b + 0.145)
-    terminals.append(("fb", c["fb"], y_b))
+    pen.rect("m1", c["fb"] - 0.08, fb_y - 0.08, c["regen"], fb_y + 0.08)
 
     # match line: the input's ML contacts joined on the outer side, then up at the via column
     for name in ("ml1", "ml2"):

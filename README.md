@@ -28,10 +28,10 @@ marked **unmet** and stands in `signoff/pending` with its reason.
 |---|---|---|---|---|---|
 | Wrong bits of the whole circuit at typical alone (`function_typical`) | 0 | typical | 0 | schematic | met |
 | Wrong bits of the whole circuit (`function`) | 0 | all five | 0 at every corner | schematic | met |
-| Search delay at the earliest correct strobe (`search_delay`) | 2.0 ns | all five | 1.734 ns at typical, 1.453 ns at fast, 1.85 ns at sf; none at slow and fs, where the extracted row loses its match and the strobe search stops at its opening search | extracted | **unmet** |
-| Search delay at the operating strobe (`operating_delay`, the project's own row) | 2.0 ns | all five | 1.934, 1.863 and 1.986 ns at typical, fast and sf; none at slow and fs | extracted | **unmet** |
-| Operating strobe less the earliest correct strobe (`strobe_margin`, the project's own row) | at least 0.3 ns | slow | none on the extracted row, which loses its match at slow (0.2 ns at typical, 0.17 ns at sf) | extracted | **unmet** |
-| Match-line energy per bit per search (`ml_energy`) | 2.0 fJ | typical | 2.6 fJ | extracted | **unmet** |
+| Search delay at the earliest correct strobe (`search_delay`) | 2.0 ns | all five | 1.704 ns at typical, 1.433 ns at fast, 1.786 ns at sf, 1.993 ns at fs; none at slow, where the extracted row loses its match and the strobe search stops at its opening search | extracted | **unmet** |
+| Search delay at the operating strobe (`operating_delay`, the project's own row) | 2.0 ns | all five | 1.934, 1.863, 1.986 and 2.013 ns at typical, fast, sf and fs; none at slow | extracted | **unmet** |
+| Operating strobe less the earliest correct strobe (`strobe_margin`, the project's own row) | at least 0.3 ns | slow | none on the extracted row, which loses its match at slow (0.23 ns at typical, 0.2 ns at sf, 0.02 ns at fs) | extracted | **unmet** |
+| Match-line energy per bit per search (`ml_energy`) | 2.0 fJ | typical | 2.619 fJ | extracted | **unmet** |
 | Energy against the reference scheme (`energy_ratio`) | 0.7 | typical | 0.752 | schematic | **unmet** |
 | False decisions over 100 mismatch samples each (`mismatch_errors`) | 0 | slow, fast | 0 of 100 at slow, 0 of 100 at fast | schematic | met |
 | Smallest sense margin over the samples (`sense_margin`, reported) | reported | slow, fast | 87.16 mV at slow, 95.38 mV at fast | schematic | stretch, printed |
@@ -43,8 +43,8 @@ marked **unmet** and stands in `signoff/pending` with its reason.
 | Bias headroom (`bias_headroom`, own row) | at least 50 mV | all five | 65.4 mV at slow, 317.7 mV at typical | schematic | met |
 | Supply ramps that leave the bias without current (`startup`, own row) | 0 | all five | 0 of 2 at every corner | schematic | met |
 | Bias settling after the all-match kick (`bias_settling`, own row) | 4.0 ns | all five | 1.74 ns to 1.99 ns | schematic | met |
-| Wrong decisions of the drawn row alone (`row_wrong_decisions`, `signoff/row.toml`) | 0 | all five | 1 at slow and fs, 0 at typical, fast and sf | extracted | **unmet** |
-| Operating delay of the drawn row alone (`row_operating_delay`, `signoff/row.toml`) | 2.0 ns | all five | 1.924, 1.857 and 1.97 ns at typical, fast and sf; none at slow and fs | extracted | **unmet** |
+| Wrong decisions of the drawn row alone (`row_wrong_decisions`, `signoff/row.toml`) | 0 | all five | 1 at slow, 0 at typical, fast, sf and fs | extracted | **unmet** |
+| Operating delay of the drawn row alone (`row_operating_delay`, `signoff/row.toml`) | 2.0 ns | all five | 1.924, 1.857, 1.97 and 2.003 ns at typical, fast, sf and fs; none at slow | extracted | **unmet** |
 | Model delay against the extracted row (`model_delay`) | 10 % | typical | not built | | **unmet** |
 | Priority encoder bench, reset test and flow (five rows) | 0 and 0 ns | typical | not built | | **unmet** |
 
@@ -53,14 +53,15 @@ passes the kit's KLayout DRC with no error and matches its schematic in netgen L
 planted layout fault is caught by LVS.
 
 On the schematic row the MLSA decides at all five corners, and the whole circuit writes and
-searches its pattern with no wrong bit at any corner. The extracted row decides at typical, fast
-and sf and loses its match at slow and fs. There the feedback node, which carries 2.70 fF of
+searches its pattern with no wrong bit at any corner. The extracted row decides at typical, fast,
+sf and fs and loses its match at slow. There the feedback node, which carries 2.63 fF of
 wiring, crosses mid-supply only at the strobe, because the sense node rises slowly through the
-hand-over, and the latch's master node has not risen when seb_l closes it. The ML carries
-25.51 fF against the 25 fF of the budget. On the extracted row a missing line draws 25.81 fJ
-against 17.54 fJ on the schematic row, and the energy per bit is 2.6 fJ. The energy ratio sits over 0.7 because the
-shared SE driver, counted at its measured load, adds overhead that both schemes share, and SE now
-rises 0.15 ns earlier. The design notes hold the block tables behind these figures.
+hand-over, and the latch's master node has not risen when seb_l closes it. At fs the operating
+delay is 2.013 ns, 13 ps over the limit, in the latch's slave path. The ML carries 25.62 fF
+against the 25 fF of the budget. On the extracted row a missing line draws 25.66 fJ against
+17.54 fJ on the schematic row, and the energy per bit is 2.619 fJ. The energy ratio sits over 0.7
+because the shared SE driver, counted at its measured load, adds overhead that both schemes share,
+and SE now rises 0.15 ns earlier. The design notes hold the block tables behind these figures.
 
 In the fully masked search of the whole circuit, where all 16 lines feed back at once, VBIAS moves
 by 11 mV to 23 mV and VREF by 7.6 mV to 12 mV over the five corners (`vbias_kick_mv`,
@@ -141,7 +142,8 @@ sense reset and feedback inverter, with the sense node on local Metal1). The fee
 one Metal4 line from the latch input over the cluster to the core, and the latch's inverted
 master node on a short Metal4 line to its keeper. The MLSA's onset devices sit
 side by side in one orientation: the load's six fingers continue the core's PMOS row over the
-input's three. VDDC and VDDML have separate NWells. The phases, the ML, the feedback supply and the
+input's three, whose gates are joined by a bar on the NMOS row's outer side, away from the sense
+node. VDDC and VDDML have separate NWells. The phases, the ML, the feedback supply and the
 latch's own links run on channel tracks of Metal3 over the rows, assigned by a short left-edge
 pass in the script and reached on Metal2 stubs.
 
@@ -151,9 +153,9 @@ pass in the script and reached on Metal2 stubs.
 |---|---|---|
 | Area (`tcam_row.area_um2`) | 949.7 um<sup>2</sup> | `signoff run signoff/row.toml` |
 | Cell pitch and height | 3.40 um by 8.96 um | `layout/row.py` |
-| C_ML at typical, by a 2 uA charge from ground | 25.51 fF drawn, 23.5 fF on the schematic row with its wire estimates (budget 25 fF) | `row_cml` bench |
-| ML wiring | 11.2 fF in all, about 0.55 fF a cell, against 0.25 fF a cell in the schematic estimate | the extraction of `signoff run signoff/row.toml` |
-| Other extracted wiring | seb_l 7.36 fF, feedback supply 3.52 fF, feedback node 2.70 fF, latch master nodes 1.33 and 1.37 fF, sense node 1.4 fF, feedback drain 0.36 fF | the same extraction |
+| C_ML at typical, by a 2 uA charge from ground | 25.62 fF drawn, 23.5 fF on the schematic row with its wire estimates (budget 25 fF) | `row_cml` bench |
+| ML wiring | 11.3 fF in all, about 0.55 fF a cell, against 0.25 fF a cell in the schematic estimate | the extraction of `signoff run signoff/row.toml` |
+| Other extracted wiring | seb_l 7.35 fF, feedback supply 3.54 fF, feedback node 2.63 fF, latch master nodes 1.33 and 1.37 fF, sense node 1.16 fF, feedback drain 0.36 fF | the same extraction |
 
 ## Departures from the plan
 
