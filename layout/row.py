@@ -699,7 +699,7 @@ def sense_cluster(pen, x0, rail_y):
     right = max(p_xs[-1], n_xs[-1]) + 0.15
     p_top = pb + max(item[2] for item in p_items if item[0] == "g")
 
-    # implant and well over the PMOS row
+    # implant over the PMOS row; the NWell is the sense block's
     pen.rect("psd", x0 - 0.33, pb - 0.30, right + 0.18, p_top + 0.30)
 
     # supplies to the rails
@@ -741,7 +741,7 @@ def sense_cluster(pen, x0, rail_y):
     return outside, xpf_gate, right
 
 
-def fb_stack(pen, x, y, to_m1=True):
+def stack_to_m4(pen, x, y, to_m1=True):
     """Via1 to Via3 at (x, y). The Metal2 and Metal3 pads reach down, away from the ML track, to
     their minimum area."""
     if to_m1:
@@ -775,7 +775,7 @@ def sense_block(pen, x_left):
     for net, (x0, x1) in spans.items():
         spans[net] = (x0 - 0.15, max(x1 + 0.15, x0 + 0.60))
     # rst_l takes a low track, under the feedback switch's gate contact on the PMOS row's outer side
-    slot_of, slots = pack_tracks(spans, ["ml", "rst_l"], [])
+    slot_of, _ = pack_tracks(spans, ["ml", "rst_l"], [])
     track_y = {net: TRACK_BASE + TRACK_PITCH * slot for net, slot in slot_of.items()}
 
     # terminals to their tracks
@@ -795,7 +795,7 @@ def sense_block(pen, x_left):
 
     # the latch's master link: from its inverted-master gate up to Metal4 and across to the mb strap
     x_g, x_mb, y_mb = latch_right - LATCH["gate_mb"], latch_right - LATCH["mb"], 3.10
-    fb_stack(pen, x_g, CORE_Y_A)
+    stack_to_m4(pen, x_g, CORE_Y_A)
     via(pen, 1, x_mb, y_mb, below=(0.21, 0.29))
     pen.rect("m2", x_mb - 0.145, y_mb - 0.10, x_mb + 0.145, y_mb + 0.405)
     via(pen, 2, x_mb, y_mb)
@@ -806,11 +806,11 @@ def sense_block(pen, x_left):
 
     # feedback node: latch input, feedback source gate and core on one Metal4 line
     x_d = latch_right - LATCH["d"]
-    fb_stack(pen, x_d, FB_Y)
-    fb_stack(pen, core_x + CORE["fb"], FB_Y)
+    stack_to_m4(pen, x_d, FB_Y)
+    stack_to_m4(pen, core_x + CORE["fb"], FB_Y)
     via(pen, 1, xpf_gate[0], xpf_gate[1])
     wire(pen, "m2", xpf_gate[0], FB_Y - 0.15, xpf_gate[0], xpf_gate[1] + 0.145, 0.20)
-    fb_stack(pen, xpf_gate[0], FB_Y, to_m1=False)
+    stack_to_m4(pen, xpf_gate[0], FB_Y, to_m1=False)
     pen.rect("m4", x_d - 0.145, FB_Y - 0.10, core_x + CORE["fb"] + 0.145, FB_Y + 0.10)
 
     # rails: vss with its ties under all three parts, vddml joining theirs; one NWell over the PMOS rows
