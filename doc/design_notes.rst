@@ -61,7 +61,8 @@ one-bit miss, a match and a far-end one-bit miss. The onset is the match-line vo
 match trace's slope first reaches twice its starting slope, the miss level is the one-bit-miss line
 at the strobe, the time to VON runs from the SE rising edge, and the feedback is on where the
 feedback node falls through mid-supply. The charging current is that of the missing line while SE
-is high. Runs ``final_mlsa_C`` on the sources of this revision.
+is high. Runs ``s2_mlsa_C`` (``signoff sim signoff/violetmatchline.toml mlsa --corner C``) on the
+sources of this revision, with SE rising at 0.15 ns.
 
 .. list-table::
    :header-rows: 1
@@ -76,44 +77,44 @@ is high. Runs ``final_mlsa_C`` on the sources of this revision.
      - Onset to strobe (ns)
    * - typical
      - 41.5
-     - 206.5
-     - 165.0
-     - 0.512
-     - 0.373
-     - 6.72
-     - 0.462
+     - 203.6
+     - 162.1
+     - 0.519
+     - 0.374
+     - 6.71
+     - 0.609
    * - slow
-     - 48.6
-     - 198.3
-     - 149.7
-     - 0.666
+     - 48.7
+     - 193.3
+     - 144.6
+     - 0.678
      - 0.421
-     - 7.53
-     - 0.219
+     - 7.26
+     - 0.368
    * - fast
      - 43.6
-     - 211.1
-     - 167.5
-     - 0.417
-     - 0.358
-     - 7.36
-     - 0.601
+     - 207.3
+     - 163.7
+     - 0.422
+     - 0.359
+     - 7.35
+     - 0.750
    * - sf
      - 55.6
-     - 216.9
-     - 161.4
-     - 0.550
+     - 210.3
+     - 154.7
+     - 0.557
      - 0.353
-     - 7.94
-     - 0.424
+     - 7.81
+     - 0.576
    * - fs
      - 43.7
-     - 184.7
-     - 141.0
-     - 0.567
+     - 186.8
+     - 143.1
+     - 0.577
      - 0.409
-     - 6.30
-     - 0.349
+     - 6.18
+     - 0.485
 
 Against the sensing budget of the plan:
 
@@ -126,7 +127,7 @@ Against the sensing budget of the plan:
      - Status
    * - Charging current at typical
      - 4.5 uA to 7 uA
-     - 6.72 uA
+     - 6.71 uA
      - met
    * - Share through the MLSA's load
      - at least 6/7 (0.857)
@@ -138,11 +139,11 @@ Against the sensing budget of the plan:
      - met
    * - Onset less miss level at fast and fs
      - at least 0.13 V
-     - 0.168 V and 0.141 V
+     - 0.164 V and 0.143 V
      - met
    * - Time to the onset at slow and sf
      - at most 0.75 ns
-     - 0.666 ns and 0.550 ns (to VON)
+     - 0.678 ns and 0.557 ns (to VON)
      - met
    * - Onset to feedback on at slow and sf
      - at most 0.2 ns
@@ -154,7 +155,8 @@ Against the sensing budget of the plan:
      - met
    * - Sense-node charge to the trip point at slow and sf
      - at most I_load 0.2 ns (0.99 fC at slow)
-     - about 1.03 fC at slow and sf, an estimate from device-current probes, not a bench figure
+     - about 1.03 fC at slow and sf, an estimate from device-current probes in the revision before
+       SE moved, not a bench figure
      - **unmet** at slow by about 4 %
    * - Onset resistor spread
      - within 15 %
@@ -268,55 +270,55 @@ is from that run on the sources of this revision (schematic).
    * - ss, -40 C, 1.32 V
      - 0.846 (0.92)
      - 305
-     - 0, 1.79
+     - 0, 1.94
      - 0
-     - 169
-     - 0.37
+     - 165
+     - 0.52
      - 0
      - 0.00472
    * - ff, 85 C, 1.08 V
      - 0.977 (1.06)
      - 221
-     - 0, 1.82
+     - 0, 1.97
      - 0
-     - 154
-     - 0.54
+     - 150
+     - 0.69
      - 0
      - 2.55
    * - ff, -40 C, 1.32 V
      - 1.100 (1.19)
      - 322
-     - 0, 1.71
+     - 0, 1.86
      - 0
-     - 174
-     - 0.63
+     - 170
+     - 0.78
      - 0
      - 0.0609
    * - ss, 85 C, 1.08 V
      - 0.834 (0.90)
      - 158
-     - 0, 2.00
+     - 0, 2.15
      - 0
-     - 157
-     - 0.22
+     - 151
+     - 0.37
      - 0
      - 0.03
    * - tt, 25 C, 1.2 V, passives wcs
      - 0.717 (0.78)
      - 317
-     - 0, 1.79
+     - 0, 1.94
      - 0
-     - 143
-     - 0.36
+     - 150
+     - 0.49
      - 0
      - 0.0354
    * - tt, 25 C, 1.2 V, passives bcs
      - 1.281 (1.39)
      - 272
-     - 0, 1.84
+     - 0, 1.99
      - 0
      - 184
-     - 0.58
+     - 0.73
      - 0
      - 0.0354
 
@@ -324,7 +326,7 @@ Every block works at every crossing. One project row is missed: the unit current
 transistors with the resistors at wcs is 0.7165 uA, 0.78 of typical, under the 0.85 that
 ``bias_current_low`` holds at slow and sf. There rhigh reads high while the VGS of the reference
 device gets none of the rise that cold gives it at the slow corner, so the loop can't compensate.
-The MLSA still decides there with 143 mV of onset margin and 0.36 ns from the onset to the strobe,
+The MLSA still decides there with 150 mV of onset margin and 0.49 ns from the onset to the strobe,
 so the case is listed in ``signoff/pending`` rather than mended. Note that the fs corner sits at
 0.83 of typical too, outside that row's corners.
 

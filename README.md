@@ -42,7 +42,7 @@ marked **unmet** and stands in `signoff/pending` with its reason.
 | Bias unit current, high side (`bias_current_high`, own row) | at most 1.384 uA (1.5 of typical) | typical, fast, fs | 0.9228, 1.002, 0.7653 uA | schematic | met |
 | Bias headroom (`bias_headroom`, own row) | at least 50 mV | all five | 65.4 mV at slow, 317.7 mV at typical | schematic | met |
 | Supply ramps that leave the bias without current (`startup`, own row) | 0 | all five | 0 of 2 at every corner | schematic | met |
-| Bias settling after the all-match kick (`bias_settling`, own row) | 4.0 ns | all five | 1.74 ns to 1.99 ns | schematic | met |
+| Bias settling after the all-match kick (`bias_settling`, own row) | 4.0 ns | all five | 1.89 ns to 2.15 ns | schematic | met |
 | Wrong decisions of the drawn row alone (`row_wrong_decisions`, `signoff/row.toml`) | 0 | all five | 1 at slow, 0 at typical, fast, sf and fs | extracted | **unmet** |
 | Operating delay of the drawn row alone (`row_operating_delay`, `signoff/row.toml`) | 2.0 ns | all five | 1.924, 1.857, 1.97 and 2.003 ns at typical, fast, sf and fs; none at slow | extracted | **unmet** |
 | Model delay against the extracted row (`model_delay`) | 10 % | typical | not built | | **unmet** |
@@ -64,7 +64,7 @@ because the shared SE driver, counted at its measured load, adds overhead that b
 and SE now rises 0.15 ns earlier. The design notes hold the block tables behind these figures.
 
 In the fully masked search of the whole circuit, where all 16 lines feed back at once, VBIAS moves
-by 11 mV to 23 mV and VREF by 7.6 mV to 12 mV over the five corners (`vbias_kick_mv`,
+by 11 mV to 23 mV and VREF by 7.7 mV to 12.6 mV over the five corners (`vbias_kick_mv`,
 `vref_kick_mv` of the `macro` bench). The reference scheme of the ratio is a precharge-high match
 line with an inverter sense and the same output latch and SE driver, on the same two rows and
 timing, with its customary search-line reset (both lines low while SE is low, the key applied at
@@ -224,27 +224,31 @@ layout script and must fail LVS of the drawn row.
 
 ## Run times
 
-Wall time of each run in the whole CI run of this revision (`.ci/run` on a clean clone, 8 cores,
-one thread per ngspice run). It took 22.3 minutes wall and 128.0 core-minutes (7,615 s user and 64 s system CPU time of every process the run waited for), a little over the 120 core-minutes that a 2-core CI machine allows within its 120 minutes, and ended with both configurations `SIGNOFF OPEN`.
+Wall time of each run in the whole CI run of this revision (`.ci/run` on a clean clone with an
+empty HOME, 8 cores, one thread per ngspice run), taken from the run folders. It took 18.6 minutes
+wall and 108.0 core-minutes (6,424 s user and 54 s system CPU time of every process the run waited
+for), within the 120 core-minutes that a 2-core CI machine allows within its 120 minutes, and ended
+with both configurations `SIGNOFF OPEN`.
 
 | Bench | typical | slow | fast | sf | fs |
 |---|---|---|---|---|---|
-| `macro` | 318 s | 306 s | 312 s | 298 s | 285 s |
-| `search` | 29 s | 29 s | 242 s | 30 s | 28 s |
-| `energy` | 29 s |  |  |  |  |
-| `ratio` | 63 s |  |  |  |  |
-| `hold` | 15 s | 14 s | 15 s | 15 s | 16 s |
-| `latch_hold` |  |  | 56 s |  |  |
+| `macro` | 218 s | 211 s | 218 s | 213 s | 194 s |
+| `search` | 158 s | 19 s | 162 s | 172 s | 159 s |
+| `energy` | 18 s |  |  |  |  |
+| `ratio` | 40 s |  |  |  |  |
+| `hold` | 10 s | 11 s | 12 s | 16 s | 9 s |
+| `latch_hold` |  |  | 44 s |  |  |
 | `leakage` |  |  | 2 s |  |  |
-| `bias` | 49 s | 50 s | 48 s | 48 s | 47 s |
-| `startup` | 174 s | 186 s | 158 s | 174 s | 170 s |
-| `mismatch`, median per sample |  | 20 s | 20 s |  |  |
-| `row_search` (`signoff/row.toml`) | 43 s | 37 s | 39 s | 41 s | 37 s |
+| `bias` | 32 s | 34 s | 41 s | 44 s | 42 s |
+| `startup` | 142 s | 146 s | 143 s | 149 s | 148 s |
+| `mismatch`, median per sample |  | 15 s | 17 s |  |  |
+| `row_search` (`signoff/row.toml`) | 40 s | 28 s | 38 s | 30 s | 31 s |
 
-The `search` bench stops after its opening search at typical, slow, sf and fs, where the extracted
-row loses its match, and bisects eight strobes at fast. The planted fault `swapped_search_lines`
-reruns the `macro` bench at typical (290 s), and the drawn row's DRC, LVS and extraction take
-about 20 s. The 200 mismatch samples are over half of the CPU time.
+The `search` bench stops after its opening search at slow, where the extracted row loses its
+match, and bisects eight strobes at the other four corners. The planted fault
+`swapped_search_lines` reruns the `macro` bench at typical (232 s for the fault check), and the
+drawn row's DRC, LVS and extraction take about 16 s. The 200 mismatch samples are about half of
+the CPU time.
 
 ## Design records
 
