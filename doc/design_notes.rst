@@ -579,11 +579,12 @@ Drawn row: match-line capacitance
    with 2 uA while every source, compare stack and the MLSA input is off and the clamp is on, and
    prints C = I dt / dV between 0.05 V and 0.35 V. By this measure the drawn row carried 27.9 fF
    against 23.5 fF for the schematic row with its wire estimates, and 25.1 fF and 23.3 fF without
-   the clamp's drain node, before the load moved into the sense core (27.8 fF after). Each cell adds 0.55 fF of wiring, 0.35 fF of it to the substrate, most
-   of it the fringe of the 3.4 um Metal1 line. A Metal2 line over the shared drain and a Metal4
-   line on a via stack both extracted higher in the row, because of the column-line crossings and
-   the landing pads. Moving the ML devices next to the sense core and bringing their drains up on
-   Metal1 cut the sense end from 3.5 fF to 2.1 fF. The 25 fF of the budget is still missed.
+   the clamp's drain node, before the load moved into the sense core (27.8 fF after, and 25.62 fF
+   with the compact sense block of this revision). Each cell adds 0.55 fF of wiring, 0.35 fF of it
+   to the substrate, most of it the fringe of the 3.4 um Metal1 line. A Metal2 line over the
+   shared drain and a Metal4 line on a via stack both extracted higher in the row, because of the
+   column-line crossings and the landing pads. Moving the ML devices next to the sense core and
+   bringing their drains up on Metal1 cut the sense end from 3.5 fF to 2.1 fF. The 25 fF of the budget is still missed.
 
 Drawn latch missing devices
    The first re-fit found that the static latch had not been drawn, so LVS found the inverted
@@ -621,14 +622,14 @@ SE rising earlier
    At slow the search lines pass 90 % of their swing 0.26 ns after the clock (``row_search``,
    extracted row). SE now rises at 0.15 ns instead of 0.3 ns, and seb_l, one stage after SE,
    crosses mid-supply 0.29 ns after the clock, so the ML is released after the search lines
-   settle, and the sense window grows by 0.15 ns. On the schematic the MLSA's margin from the onset to the
-   strobe at slow grew from 0.219 ns to 0.368 ns (``mlsa`` bench). It did not rescue the extracted
-   row at slow, where the feedback node still crosses mid-supply 11 ps before the strobe, and it
-   costs energy: a missing line draws its charging current for 0.15 ns longer, and the ratio moved
-   from 0.725 to 0.752 (``ratio`` bench, typical, schematic). It closed the mismatch row: over 100
-   samples each at slow and fast no decision is false, where one slow sample lost its match before,
-   and the smallest sense margin is 87.16 mV at slow and 95.38 mV at fast (``signoff sim
-   signoff/violetmatchline.toml mismatch -j 8``).
+   settle, and the sense window grows by 0.15 ns. On the schematic the MLSA's margin from the onset
+   to the strobe at slow grew from 0.219 ns to 0.368 ns (``mlsa`` bench). It did not rescue the
+   extracted row at slow, where the feedback node still crosses mid-supply 11 ps before the strobe,
+   and it costs energy: a missing line draws its charging current for 0.15 ns longer, and the
+   ratio moved from 0.725 to 0.752 (``ratio`` bench, typical, schematic). It closed the mismatch
+   row: over 100 samples each at slow and fast no decision is false, where one slow sample lost its
+   match before, and the smallest sense margin is 87.16 mV at slow and 95.38 mV at fast
+   (``signoff sim signoff/violetmatchline.toml mismatch -j 8``, and the whole CI run).
 
 Latch input buffer (dropped)
    A skewed pair of inverters between the feedback node and the latch input (0.6/0.15 um, then
@@ -648,7 +649,7 @@ Latch master link on a channel track
    In the compact block the latch's inverted master node mb reached its own keeper gate through a
    channel track over the latch and carried 1.96 fF of wiring, and at slow the master node had
    only reached 0.67 V when seb_l closed the master input, so the keeper pulled it back and the
-   latch read a miss even in probe copies where the feedback node crossed mid-supply 0.14 ns before
+   latch read a miss even in probe copies where the feedback node crossed mid-supply 0.13 ns before
    the strobe. The latch is now drawn mirrored, its input and master link facing the cluster, and
    mb runs from its gate on a short Metal4 line to the mb strap. mb fell to 1.37 fF of wiring and
    seb_l to 7.36 fF, and the feedback node stayed at 2.70 fF. The row still loses its match at
@@ -661,8 +662,8 @@ Sense node beside the VREF bar
    node fell from 1.40 to 1.16 fF of wiring and the feedback node to 2.63 fF, while the ML rose by
    0.11 fF, 0.29 fF of it now to VREF. The extracted row then decides at fs as well, with an
    operating delay of 2.003 ns there against 2.0 ns (2.013 ns in the ``search`` bench, whose
-   slice carries two drawn rows): after the strobe se_l falls over about
-   0.15 ns at fs and the slave node rises through two series PMOS devices. It still loses its
+   slice carries two drawn rows): after the strobe se_l falls over about 0.15 ns at fs and the
+   slave node rises through two series PMOS devices. It still loses its
    match at slow (``signoff run signoff/row.toml``).
 
 Open: match lost on the extracted row at slow
