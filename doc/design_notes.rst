@@ -584,7 +584,8 @@ Drawn row: match-line capacitance
    to the substrate, most of it the fringe of the 3.4 um Metal1 line. A Metal2 line over the
    shared drain and a Metal4 line on a via stack both extracted higher in the row, because of the
    column-line crossings and the landing pads. Moving the ML devices next to the sense core and
-   bringing their drains up on Metal1 cut the sense end from 3.5 fF to 2.1 fF. The 25 fF of the budget is still missed.
+   bringing their drains up on Metal1 cut the sense end from 3.5 fF to 2.1 fF. The 25 fF of the
+   budget is still missed.
 
 Drawn latch missing devices
    The first re-fit found that the static latch had not been drawn, so LVS found the inverted
