@@ -380,7 +380,7 @@ def sense_core(pen, cx):
     its rail's y."""
     c = {name: cx + value for name, value in CORE.items()}
     nt, pb = CORE_N_TOP, CORE_P_BOTTOM
-    y_a, y_b = CORE_Y_A, CORE_Y_B
+    y_a = CORE_Y_A
     rail_y = snap(pb + CORE_RAIL)
     terminals = []
 
@@ -592,15 +592,14 @@ def output_latch(pen, lx, rail_y):
     return terminals
 
 
-def pack_tracks(spans, first, last):
-    """Left-edge packing of net spans into channel slots. The nets in first take the lowest slots
-    and those in last the highest, each with an empty slot between it and the rest."""
+def pack_tracks(spans, first):
+    """Left-edge packing of net spans into channel slots. The nets in first take the lowest slots,
+    each with an empty slot between it and the rest."""
     slot_of, ends = {}, []
     for net in first:
         slot_of[net] = len(ends)
         ends += [float("inf"), float("inf")]
-    alone = set(first) | set(last)
-    for net in sorted((n for n in spans if n not in alone), key=lambda n: spans[n][0]):
+    for net in sorted((n for n in spans if n not in first), key=lambda n: spans[n][0]):
         x0, x1 = spans[net]
         for slot, end in enumerate(ends):
             if end + 0.60 <= x0:
@@ -610,10 +609,7 @@ def pack_tracks(spans, first, last):
             ends.append(None)
         ends[slot] = x1
         slot_of[net] = slot
-    for net in last:
-        slot_of[net] = len(ends) + 1
-        ends += [float("inf"), float("inf")]
-    return slot_of, len(ends)
+    return slot_of
 
 
 def place(strip_items, x):
@@ -775,7 +771,7 @@ def sense_block(pen, x_left):
     for net, (x0, x1) in spans.items():
         spans[net] = (x0 - 0.15, max(x1 + 0.15, x0 + 0.60))
     # rst_l takes a low track, under the feedback switch's gate contact on the PMOS row's outer side
-    slot_of, _ = pack_tracks(spans, ["ml", "rst_l"], [])
+    slot_of = pack_tracks(spans, ["ml", "rst_l"])
     track_y = {net: TRACK_BASE + TRACK_PITCH * slot for net, slot in slot_of.items()}
 
     # terminals to their tracks
@@ -826,8 +822,7 @@ def sense_block(pen, x_left):
     pen.rect("nwell", latch_x - 0.46, CORE_P_BOTTOM - 0.31, core_x, rail_y + 0.40)
 
     ml_x = core_x + CORE["ml_via"]
-    return {"left": rail_left, "right": rail_right, "tracks": track_y, "spans": spans, "vdd_y": rail_y, "ml_x": ml_x,
-            "ml_y": ML_LINK_Y}
+    return {"left": rail_left, "right": rail_right, "tracks": track_y, "spans": spans, "vdd_y": rail_y, "ml_x": ml_x}
 
 
 # row

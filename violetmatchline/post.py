@@ -472,12 +472,12 @@ def startup():
 
     # settle VBIAS and VREF after the all-match search
     settle = 0.0
+    after = time >= rise
     for node, band in SETTLE_BANDS:
         kick = 0.0
         for _, tag in RAMPS:
             trace = data[f"v({node}{tag})"]
             before = value_at(time, trace, rise)
-            after = time >= rise
             kick = max(kick, np.abs(trace[after] - before).max())
             settle = max(settle, measure.settling_time(time, trace, before, band, rise, time[-1]))
         report(f"{node}_kick_mv", kick * 1e3)
