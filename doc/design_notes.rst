@@ -619,6 +619,16 @@ Feedback node on a channel track
    to 949.7 um2. The extracted row then decides at typical, fast and sf (``signoff run
    signoff/row.toml``) but still loses its match at slow and fs.
 
+DRC of the compact block
+   The first compact block failed DRC in four places: the Metal2 and Metal3 landing pads of the
+   feedback node's via stacks were under the 0.144 um2 minimum area, the Metal2 pad at the feedback
+   source's gate sat 0.205 um from the ML stub beside it, the jumper from the hold-low's seb_l gate
+   left a 0.08 um notch under the precharge switch's gate pad, and the Metal4 line of the latch's
+   master link ended flush with its via. The pads now reach down, away from the ML track, to their
+   minimum area, the stub at the feedback gate carries no pad of its own, the jumper is as wide as
+   the pad it meets, and the Metal4 line runs 0.05 um past its via. A Metal1 pad at the latch-buffer
+   input was too small for the same reason while the buffer was drawn.
+
 SE rising earlier
    At slow the search lines pass 90 % of their swing 0.26 ns after the clock (``row_search``,
    extracted row). SE now rises at 0.15 ns instead of 0.3 ns, and seb_l, one stage after SE,
