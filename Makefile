@@ -5,7 +5,7 @@ CONFIG := signoff/violetmatchline.toml
 CONFIGS := $(CONFIG) signoff/row.toml
 TYPICAL := build/typical
 
-.PHONY: all setup levels stimulus layout picture tables test signoff check typical crossings clean
+.PHONY: all setup levels stimulus layout picture tables test signoff check typical crossings encoder clean
 
 all: levels stimulus layout
 
@@ -46,6 +46,11 @@ typical: setup all
 # shortest bench of each block at the crossings of the ranges, outside CI
 crossings: setup all
 	$(PYTHON) scripts/run_crossings.py --out build/crossings
+
+# priority encoder bench and flow, outside signoff
+encoder:
+	$(PYTHON) scripts/encoder_bench.py
+	$(PYTHON) scripts/encoder_flow.py
 
 clean:
 	rm -rf build
