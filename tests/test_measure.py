@@ -20,6 +20,7 @@ from violetmatchline.measure import (
     logic_level,
     mean_current,
     mean_value,
+    priority_address,
     saturation_headroom,
     sense_margin,
     settling_time,
@@ -298,6 +299,34 @@ def test_count_wrong_bits():
         count_wrong_bits([1, 0, 2], [1, 0, 1])
     with pytest.raises(MeasureError):
         count_wrong_bits([], [])
+
+
+def one_hot(*rows, width=16):
+    return [int(row in rows) for row in range(width)]
+
+
+def test_priority_address_known_answer():
+    assert priority_address(one_hot(5)) == (5, 1)
+    assert priority_address(one_hot(15)) == (15, 1)
+    assert priority_address([1] * 16) == (0, 1)
+
+
+def test_priority_address_lowest_index_wins():
+    # the same two rows with the vector reversed, so the other one is lower
+    assert priority_address(one_hot(2, 9)) == (2, 1)
+    assert priority_address(one_hot(2, 9)[::-1]) == (6, 1)
+    assert priority_address(one_hot(0, 15)) == (0, 1)
+    assert priority_address(one_hot(14, 15)) == (14, 1)
+
+
+def test_priority_address_without_match():
+    assert priority_address([0] * 16) == (0, 0)
+
+
+@pytest.mark.parametrize("vector", [[], "0100", [0, 2, 1], [0, None], [0.5, 1], ["1", 0], None, 7])
+def test_priority_address_refuses_garbled_vector(vector):
+    with pytest.raises(MeasureError):
+        priority_address(vector)
 
 
 # Feedback onset

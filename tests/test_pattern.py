@@ -5,7 +5,7 @@ import itertools
 import pytest
 
 from violetmatchline import pattern
-from violetmatchline.measure import expected_match_vector, ternary_match
+from violetmatchline.measure import expected_match_vector, priority_address, ternary_match
 
 # bit 0 of load rows 2 to 15, stored value row % 3 from "01X"
 LOAD_BIT0 = "X01X01X01X01X0"
@@ -123,6 +123,12 @@ def test_macro_key_outcomes():
     for key, vector in zip(keys, expected):
         assert expected_match_vector(words, key) == vector, key
     assert pattern.expected_vectors(words, keys) == expected
+
+
+def test_macro_key_addresses():
+    vectors = pattern.expected_vectors(pattern.row_words(), pattern.macro_keys())
+    addresses = [priority_address(vector) for vector in vectors]
+    assert addresses == [(1, 1), (0, 1), (2, 1), (0, 1), (0, 1), (0, 1)]
 
 
 def test_measured_macro_searches_differ_from_neighbours():

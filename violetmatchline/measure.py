@@ -235,6 +235,25 @@ def count_wrong_bits(expected, observed):
     return sum(int(e != o) for e, o in zip(expected, observed))
 
 
+def priority_address(vector):
+    """Address and valid flag that the priority encoder gives a match vector; the lowest index wins."""
+    if isinstance(vector, str):
+        raise MeasureError(f"match vector {vector!r} is a string, not a list of bits")
+    try:
+        vector = list(vector)
+    except TypeError:
+        raise MeasureError(f"match vector {vector!r} is not a sequence") from None
+    if not vector:
+        raise MeasureError("no match bits given")
+    for bit in vector:
+        if isinstance(bit, str) or bit not in (0, 1):
+            raise MeasureError(f"match bit {bit!r} is not 0 or 1")
+    for index, bit in enumerate(vector):
+        if bit:
+            return index, 1
+    return 0, 0
+
+
 # Sense amplifier
 
 def feedback_onset(t, v, t_start, t_stop, window=None):
