@@ -5,9 +5,9 @@ CONFIG := signoff/violetmatchline.toml
 CONFIGS := $(CONFIG) signoff/row.toml
 TYPICAL := build/typical
 
-.PHONY: all setup levels stimulus layout picture tables test signoff check typical crossings clean
+.PHONY: all setup levels stimulus layout rtl picture tables test signoff check typical crossings clean
 
-all: levels stimulus layout
+all: levels stimulus layout rtl
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -20,6 +20,13 @@ stimulus:
 
 layout:
 	$(PYTHON) layout/row.py --out build/layout
+
+# the encoder image that the macro bench loads through d_cosim
+rtl: build/rtl/prio_encoder.vvp
+
+build/rtl/prio_encoder.vvp: rtl/prio_encoder.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
 
 # needs the klayout Python module
 picture: layout

@@ -10,3 +10,7 @@
 .param twl_fall=1.6n
 .param rsource=500
 .param cnext=2f
+* The encoder's search input is held this long past the clock edge that registers it.
+.param tsearch_hold=0.3n
+* The macro run ends this long after the idle cycle's clock edge, so that capture can be read.
+.param ttail=0.4n

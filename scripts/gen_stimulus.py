@@ -134,10 +134,33 @@ def bitline_levels(value):
     return qa, 1 - qa, qb, 1 - qb
 
 
+def encoder_waves(searches):
+    """Clock, reset and search flag of the priority encoder, for the writes, the searches and one idle cycle."""
+    # clock each write, then each search and the idle cycle
+    clock = Wave("clk", 0)
+    for row in range(1, pattern.ROWS):
+        clock.set(f"{row}*twrite", 1)
+        clock.set(f"{row}*twrite+twrite/2", 0)
+    for cycle in range(searches + 2):
+        clock.set(search_time(WRITE_END, cycle), 1)
+        if cycle <= searches:
+            clock.set(search_time(WRITE_END, cycle, "tclk/2"), 0)
+
+    # release reset before the first clock edge
+    reset = Wave("rst_n", 0)
+    reset.set("twrite/2", 1)
+
+    # The flag rises only after the edge that ends the last write, so that edge still registers a write.
+    flag = Wave("search", 0)
+    flag.set(search_time(WRITE_END, 0, "tsearch_hold"), 1)
+    flag.set(search_time(WRITE_END, searches, "tsearch_hold"), 0)
+    return [clock, reset, flag]
+
+
 def macro():
     keys = pattern.macro_keys()
     waves = (write_waves(pattern.row_words(), range(pattern.ROWS)) + key_waves(keys, WRITE_END)
-             + [se_wave(len(keys), WRITE_END)])
+             + [se_wave(len(keys), WRITE_END)] + encoder_waves(len(keys)))
     return emit(waves, bias_nodeset())
 
 
