@@ -44,11 +44,11 @@ signoff: all
 
 check: test signoff
 
-# write and search the pattern at typical, then print the vectors, delay and energy
+# write and search the pattern at typical, then print the vectors, encoder outputs, delay and energy
 # A missed row doesn't stop this job, because the verdict belongs to make check.
 typical: setup all
 	-signoff sim $(CONFIG) macro search energy --corner typical --out $(TYPICAL)
-	@grep '^search' $(TYPICAL)/spec/macro/typical/post.log
+	@grep -E '^(search|encoder)' $(TYPICAL)/spec/macro/typical/post.log
 
 # shortest bench of each block at the crossings of the ranges, outside CI
 crossings: setup all

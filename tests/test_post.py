@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from violetmatchline import pattern, post, timing
-from violetmatchline.measure import MeasureError, expected_match_vector
+from violetmatchline.measure import MeasureError, expected_match_vector, priority_address
 from violetmatchline.search_bench import Search, bisect
 
 TIMING = timing.read_timing()
@@ -639,8 +639,33 @@ VBIAS_KICK = 0.004
 VREF_KICK = 0.009
 
 
-def macro_traces(wrong_cells=(), wrong_matches=()):
-    """Written cells and match outputs as the ternary truth has them, with the flips given."""
+MACRO_STOP = WRITE_END + 7 * TCLK + TIMING["ttail"]
+ENCODER_DELAY = 0.1 * NS
+
+
+def encoder_traces(vectors, wrong_addresses=(), wrong_valids=()):
+    """Encoder outputs registered at each clock edge from the last write's to the idle cycle's.
+
+    wrong_addresses holds (capture, bit) and wrong_valids the captures to flip, where capture 0 is the
+    last write's, capture k + 1 that of search k, and the last the idle cycle's.
+    """
+    results = [(0, 0)] + [priority_address(vector) for vector in vectors] + [(0, 0)]
+    changes = {f"v(addr{bit})": [] for bit in range(4)} | {"v(valid)": []}
+    for capture, (address, valid) in enumerate(results):
+        edge = WRITE_END + capture * TCLK + ENCODER_DELAY
+        for bit in range(4):
+            value = (address >> bit) & 1
+            if (capture, bit) in wrong_addresses:
+                value = 1 - value
+            changes[f"v(addr{bit})"].append((edge, value * VDD))
+        if capture in wrong_valids:
+            valid = 1 - valid
+        changes["v(valid)"].append((edge, valid * VDD))
+    return {name: level(0.0, knots) for name, knots in changes.items()}
+
+
+def macro_traces(wrong_cells=(), wrong_matches=(), wrong_addresses=(), wrong_valids=()):
+    """Written cells, match outputs and encoder outputs as the ternary truth has them, with the flips given."""
     words = pattern.row_words()
     traces = {}
     for row, word in enumerate(words):
@@ -668,15 +693,17 @@ def macro_traces(wrong_cells=(), wrong_matches=()):
     traces["v(xdut.vbias)"] = level(0.7, [(masked + RISE + 0.5 * NS, 0.7 - VBIAS_KICK), (masked + TCLK, 0.7)])
     traces["v(xdut.vref)"] = level(0.65, [(masked - 2 * NS, 0.65 + 0.02), (masked, 0.65),
                                           (masked + RISE + 0.5 * NS, 0.65 + VREF_KICK)])
-    return traces
+    return traces | encoder_traces(vectors, wrong_addresses, wrong_valids)
 
 
 def test_macro_all_right(run_dir, capsys):
-    write_wrdata(run_dir / "macro.txt", WRITE_END + 6 * TCLK, macro_traces(), step=0.5 * NS)
+    write_wrdata(run_dir / "macro.txt", MACRO_STOP, macro_traces(), step=0.5 * NS)
     code, figures, err = run("macro", capsys)
     assert code == 0, err
     assert figures["wrong_cells"] == 0
     assert figures["wrong_match_bits"] == 0
+    assert figures["wrong_addr_bits"] == 0
+    assert figures["wrong_valid_bits"] == 0
     assert figures["wrong_bits"] == 0
     assert figures["vbias_kick_mv"] == approx(VBIAS_KICK * 1e3, rel=1e-3)
     assert figures["vref_kick_mv"] == approx(VREF_KICK * 1e3, rel=1e-3)
@@ -684,7 +711,7 @@ def test_macro_all_right(run_dir, capsys):
 
 def test_macro_counts_flipped_cell_and_match_bit(run_dir, capsys):
     traces = macro_traces(wrong_cells={(1, 6, "qb")}, wrong_matches={(3, 4)})
-    write_wrdata(run_dir / "macro.txt", WRITE_END + 6 * TCLK, traces, step=0.5 * NS)
+    write_wrdata(run_dir / "macro.txt", MACRO_STOP, traces, step=0.5 * NS)
     code, figures, err = run("macro", capsys)
     assert code == 0, err
     assert figures["wrong_cells"] == 1
@@ -694,7 +721,7 @@ def test_macro_counts_flipped_cell_and_match_bit(run_dir, capsys):
 
 def test_macro_counts_cell_once(run_dir, capsys):
     traces = macro_traces(wrong_cells={(0, 9, "qa"), (0, 9, "qb"), (15, 0, "qa")})
-    write_wrdata(run_dir / "macro.txt", WRITE_END + 6 * TCLK, traces, step=0.5 * NS)
+    write_wrdata(run_dir / "macro.txt", MACRO_STOP, traces, step=0.5 * NS)
     code, figures, err = run("macro", capsys)
     assert code == 0, err
     assert figures["wrong_cells"] == 2
@@ -703,11 +730,87 @@ def test_macro_counts_cell_once(run_dir, capsys):
 
 def test_macro_counts_last_search(run_dir, capsys):
     traces = macro_traces(wrong_matches={(5, 0), (5, 15), (1, 1)})
-    write_wrdata(run_dir / "macro.txt", WRITE_END + 6 * TCLK, traces, step=0.5 * NS)
+    write_wrdata(run_dir / "macro.txt", MACRO_STOP, traces, step=0.5 * NS)
     code, figures, err = run("macro", capsys)
     assert code == 0, err
     assert figures["wrong_match_bits"] == 3
     assert figures["wrong_bits"] == 3
+
+
+def test_macro_prints_every_encoder_capture(run_dir, capsys):
+    write_wrdata(run_dir / "macro.txt", MACRO_STOP, macro_traces(), step=0.5 * NS)
+    code = post.main(["macro"])
+    out, err = capsys.readouterr()
+    assert code == 0, err
+    lines = [line for line in out.splitlines() if line.startswith("encoder ")]
+    assert len(lines) == len(pattern.macro_keys()) + 2
+    assert lines[0] == "encoder after the last write: expected addr 0 valid 0, observed addr 0 valid 0"
+    assert lines[3] == "encoder after search 2: expected addr 2 valid 1, observed addr 2 valid 1"
+    assert lines[-1] == "encoder after the idle cycle: expected addr 0 valid 0, observed addr 0 valid 0"
+
+
+def test_macro_counts_encoder_bits(run_dir, capsys):
+    # search 2's address reads 3 for 2, and valid stays high through the idle cycle
+    traces = macro_traces(wrong_addresses={(3, 0)}, wrong_valids={7})
+    write_wrdata(run_dir / "macro.txt", MACRO_STOP, traces, step=0.5 * NS)
+    code, figures, err = run("macro", capsys)
+    assert code == 0, err
+    assert figures["wrong_match_bits"] == 0
+    assert figures["wrong_addr_bits"] == 1
+    assert figures["wrong_valid_bits"] == 1
+    assert figures["wrong_bits"] == 2
+
+
+def test_macro_counts_valid_after_last_write_and_address_bits(run_dir, capsys):
+    traces = macro_traces(wrong_matches={(2, 1)}, wrong_addresses={(0, 3), (6, 2), (6, 3)}, wrong_valids={0})
+    write_wrdata(run_dir / "macro.txt", MACRO_STOP, traces, step=0.5 * NS)
+    code, figures, err = run("macro", capsys)
+    assert code == 0, err
+    assert figures["wrong_match_bits"] == 1
+    assert figures["wrong_addr_bits"] == 3
+    assert figures["wrong_valid_bits"] == 1
+    assert figures["wrong_bits"] == 5
+
+
+@pytest.mark.parametrize("node", ["v(addr0)", "v(addr3)", "v(valid)"])
+def test_macro_fails_without_encoder_output(run_dir, capsys, node):
+    traces = macro_traces()
+    del traces[node]
+    write_wrdata(run_dir / "macro.txt", MACRO_STOP, traces, step=0.5 * NS)
+    code, _, err = run("macro", capsys)
+    assert code == 1
+    assert node in err
+
+
+def test_macro_fails_on_undecided_encoder_output(run_dir, capsys):
+    # an undefined encoder output reaches the node as half the supply
+    traces = macro_traces()
+    traces["v(addr1)"] = level(0.0, [(WRITE_END + 3 * TCLK + ENCODER_DELAY, 0.5 * VDD)])
+    write_wrdata(run_dir / "macro.txt", MACRO_STOP, traces, step=0.5 * NS)
+    code, _, err = run("macro", capsys)
+    assert code == 1
+    assert "undecided" in err
+
+
+def test_macro_fails_on_unparsed_encoder_value(run_dir, capsys):
+    write_wrdata(run_dir / "macro.txt", MACRO_STOP, macro_traces(), step=0.5 * NS)
+    path = run_dir / "macro.txt"
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    row = lines[40].split()
+    row[header.index("v(valid)")] = "1.2V"
+    lines[40] = " ".join(row)
+    path.write_text("\n".join(lines) + "\n")
+    code, _, err = run("macro", capsys)
+    assert code == 1
+    assert "not a number" in err
+
+
+def test_macro_fails_when_the_run_ends_before_the_idle_capture(run_dir, capsys):
+    write_wrdata(run_dir / "macro.txt", WRITE_END + 7 * TCLK, macro_traces(), step=0.5 * NS)
+    code, _, err = run("macro", capsys)
+    assert code == 1
+    assert "outside the data" in err
 
 
 # Search delays

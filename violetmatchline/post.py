@@ -76,9 +76,41 @@ def check_decisions(data, checks, vdd):
             raise MeasureError(f"{node} reads {got} at {time * 1e9:.2f} ns, expected {expected}")
 
 
+ADDRESS_BITS = 4
+ENCODER_NODES = [f"v(addr{bit})" for bit in range(ADDRESS_BITS)] + ["v(valid)"]
+
+
+def encoder_output(data, time, vdd):
+    """Address and valid flag on the encoder's bridged outputs at one time."""
+    bits = [decision(data, node, time, vdd) for node in ENCODER_NODES]
+    return sum(bit << index for index, bit in enumerate(bits[:ADDRESS_BITS])), bits[ADDRESS_BITS]
+
+
+def encoder_captures(timing, keys, words):
+    """(name, read time, expected address and valid) of each encoder capture of the macro run.
+
+    The edge that ends the last write, the edge after each search and the edge after the idle cycle each
+    register one result. Each is read 0.1 ns before the next edge, and the idle cycle's before the run ends.
+    """
+    if "ttail" not in timing:
+        raise MeasureError("the bench timing lacks ttail, the end of the macro run after its last edge")
+    write_end = pattern.ROWS * timing["twrite"]
+    tclk = timing["tclk"]
+    captures = [("after the last write", write_end + tclk - 0.1e-9, (0, 0))]
+    for cycle, key in enumerate(keys):
+        expected = measure.priority_address(measure.expected_match_vector(words, key))
+        captures.append((f"after search {cycle}", write_end + (cycle + 2) * tclk - 0.1e-9, expected))
+    idle_edge = write_end + (len(keys) + 1) * tclk
+    captures.append(("after the idle cycle", idle_edge + timing["ttail"] - 0.1e-9, (0, 0)))
+    return captures
+
+
 def macro():
     timing, vdd = read_timing(), supply()
     data = load("macro.txt")
+    missing = [node for node in ENCODER_NODES if node not in data]
+    if missing:
+        raise MeasureError(f"macro.txt lacks the encoder outputs {', '.join(missing)}")
     words = pattern.row_words()
     keys = pattern.macro_keys()
     write_end = pattern.ROWS * timing["twrite"]
@@ -116,9 +148,20 @@ def macro():
         before = value_at(time, data[node], masked + timing["tse_rise"])
         report(name, np.abs(data[node][window] - before).max() * 1e3)
 
+    # compare every encoder capture with the first match of the ternary truth
+    wrong_address = wrong_valid = 0
+    for name, sample, (address, valid) in encoder_captures(timing, keys, words):
+        observed_address, observed_valid = encoder_output(data, sample, vdd)
+        wrong_address += bin(address ^ observed_address).count("1")
+        wrong_valid += int(valid != observed_valid)
+        print(f"encoder {name}: expected addr {address} valid {valid}, "
+              f"observed addr {observed_address} valid {observed_valid}")
+
     report("wrong_cells", wrong_cells)
     report("wrong_match_bits", wrong_match)
-    report("wrong_bits", wrong_cells + wrong_match)
+    report("wrong_addr_bits", wrong_address)
+    report("wrong_valid_bits", wrong_valid)
+    report("wrong_bits", wrong_cells + wrong_match + wrong_address + wrong_valid)
 
 
 # The strobe window runs from the SE falling edge past the late reset phase and the latch's settling.
