@@ -5,9 +5,9 @@ CONFIG := signoff/violetmatchline.toml
 CONFIGS := $(CONFIG) signoff/row.toml
 TYPICAL := build/typical
 
-.PHONY: all setup levels stimulus layout picture tables test signoff check typical crossings encoder clean
+.PHONY: all setup levels stimulus layout rtl picture tables test signoff check typical crossings encoder clean
 
-all: levels stimulus layout
+all: levels stimulus layout rtl
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -20,6 +20,13 @@ stimulus:
 
 layout:
 	$(PYTHON) layout/row.py --out build/layout
+
+# the encoder image that the macro bench loads through d_cosim
+rtl: build/rtl/prio_encoder.vvp
+
+build/rtl/prio_encoder.vvp: rtl/prio_encoder.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
 
 # needs the klayout Python module
 picture: layout
@@ -37,11 +44,11 @@ signoff: all
 
 check: test signoff
 
-# write and search the pattern at typical, then print the vectors, delay and energy
+# write and search the pattern at typical, then print the vectors, encoder outputs, delay and energy
 # A missed row doesn't stop this job, because the verdict belongs to make check.
 typical: setup all
 	-signoff sim $(CONFIG) macro search energy --corner typical --out $(TYPICAL)
-	@grep '^search' $(TYPICAL)/spec/macro/typical/post.log
+	@grep -E '^(search|encoder)' $(TYPICAL)/spec/macro/typical/post.log
 
 # shortest bench of each block at the crossings of the ranges, outside CI
 crossings: setup all
