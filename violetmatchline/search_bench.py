@@ -133,8 +133,8 @@ def bisect(decide, floor, operating, step=STEP, limit=MAX_HALVINGS):
     raise MeasureError(f"the strobe search did not close within {limit} halvings")
 
 
-def main():
-    search = Search()
+def strobe_search(search):
+    """Bisect the strobe of the rows in search; return the earliest strobe and both delays."""
     operating = search.timing["tse_fall"]
     data, right = search.decide(operating)
     if not right:
@@ -157,10 +157,16 @@ def main():
     name, delay = measure.worst_delay(search.delays(kept[earliest]))
     _, operating_delay = measure.worst_delay(operating_delays)
     print(f"earliest correct strobe {earliest * 1e9:.3f} ns after the clock, worse edge {name}")
+    return earliest, delay, operating_delay
+
+
+def main():
+    search = Search()
+    earliest, delay, operating_delay = strobe_search(search)
     report("earliest_strobe_ns", earliest * 1e9)
     report("delay_ns", delay * 1e9)
     report("operating_delay_ns", operating_delay * 1e9)
-    report("strobe_margin_ns", (operating - earliest) * 1e9)
+    report("strobe_margin_ns", (search.timing["tse_fall"] - earliest) * 1e9)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,464 @@
+"""Line model against the extracted row."""
+
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import line_model, pattern
+from .line_model import Line, ModelError, Timing
+from .measure import MeasureError, crossing, feedback_onset
+from .post import check_log, report, supply
+from .search_bench import ROOT, Search, environment, strobe_search, write_spiceinit
+from .timing import TIMING_FILE, read_timing
+from .waveform import WaveformError, read_wrdata
+
+ML_STEP = 0.02
+STEP = 0.02
+RAMP = 1e-9
+ML_TOP = 0.9
+SPAN = (0.1, 0.9)
+
+# The replays are placed on estimates of the SE driver's delays, and their leads are taken again from
+# the edges that each replay run measures.
+ESTIMATED_RELEASE = 0.1e-9
+ESTIMATED_CLOSE = 0.18e-9
+LEADS = tuple(lead * 1e-9 for lead in (0.0, 0.08, 0.12, 0.15, 0.18, 0.21, 0.25, 0.32, 0.45))
+PARAMETERS = "line_model.json"
+REPLAY_RESOLUTION = 20e-3
+
+
+def header_lines(timing=True):
+    lines = [f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
+    if timing:
+        lines.append(f".include {TIMING_FILE}")
+    return lines
+
+
+def bias_lines(supply_net="vddb"):
+    return [f"v{supply_net} {supply_net} 0 {{vdd}}",
+            f"xbias vbias vref {supply_net} 0 ml_bias",
+            ".nodeset v(vbias)={vdd-0.55} v(vref)=0.65 v(xbias.von)=0.15"]
+
+
+def follow(name, node, reference):
+    """Drive node at the voltage of reference; the current read in v<name> is what the node sinks."""
+    return [f"e{name} {name}_drive 0 {reference} 0 1", f"v{name} {name}_drive {node} 0"]
+
+
+def cell_storage(cell, vdd, value="0"):
+    qa, qb = pattern.cell_state(value)
+    return [f"vqa{cell} {cell}.qa 0 {qa * vdd}", f"vqab{cell} {cell}.qab 0 {(1 - qa) * vdd}",
+            f"vqb{cell} {cell}.qb 0 {qb * vdd}", f"vqbb{cell} {cell}.qbb 0 {(1 - qb) * vdd}"]
+
+
+def currents_decks(vdd):
+    """Three DC decks, each with only the copies that its sweep reads, to keep the sweeps short."""
+    common = header_lines(timing=False) + bias_lines() + [
+        "vsel se_l 0 {vdd}", "vsebl seb_l 0 0", "vrstl rst_l 0 0", "vhigh high 0 {vdd}"]
+    full = f"0 {vdd:.4g}"
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    input_deck = ["violetmatchline model input, load, source and cells"] + common + [
+        "* MLSA with its feedback held off",
+        "vvsa vsa 0 {vdd}",
+        "xsa ml se_l seb_l rst_l vref vbias match vsa 0 mlsa",
+        "vml ml 0 0", "vsns xsa.sns 0 0", "vfba xsa.fb 0 {vdd}",
+
+        "* base current source",
+        "vvpre vpre 0 {vdd}",
+        "xpre mls seb_l rst_l vbias vpre 0 ml_precharge",
+        *follow("mls", "mls", "ml"),
+
+        "* one missing and one matching cell, storing 0",
+        "xcx 0 high high high high high 0 mlx high 0 tcam_cell",
+        *follow("mlx", "mlx", "ml"), *cell_storage("xcx", vdd),
+        "xcm 0 high high high high 0 high mlm high 0 tcam_cell",
+        *follow("mlm", "mlm", "ml"), *cell_storage("xcm", vdd),
+
+        "* latch threshold: the master's transfer, and its keeper inverter with the loop open",
+        "xla ml high 0 qa high 0 ml_latch",
+        "xlb dlb high 0 qb high 0 ml_latch", "vdlb dlb 0 0",
+        *follow("mkeep", "xlb.m", "ml"),
+        *control, f"dc vml {full} {ML_STEP} vsns {full} {STEP}",
+        "wrdata input.txt v(xsa.sns) i(vml) i(vsns) i(vmls) i(vmlx) i(vmlm) v(xla.m) v(xlb.mb) v(vbias) v(vref) "
+        "v(xbias.von)", ".endc", ".end"]
+    feedback_deck = ["violetmatchline model feedback source"] + common + [
+        "* MLSA with no drop across its input",
+        "vvsf vsf 0 {vdd}",
+        "xsf ml se_l seb_l rst_l vref vbias matchf vsf 0 mlsa",
+        "vml ml 0 0", *follow("snsf", "xsf.sns", "ml"), "vfbf xsf.fb 0 {vdd}",
+        *control, f"dc vml {full} {ML_STEP} vfbf {full} {STEP}", "wrdata feedback.txt v(xsf.fb) i(vml)",
+        ".endc", ".end"]
+    inverter_deck = ["violetmatchline model regeneration and inverter"] + common + [
+        "* MLSA with the ML held at the onset",
+        "vvsr vsr 0 {vdd}",
+        "xsr mlr se_l seb_l rst_l vref vbias matchr vsr 0 mlsa",
+        *follow("mlr", "mlr", "xbias.von"), "vsnsr xsr.sns 0 0", "vfbr xsr.fb 0 {vdd}",
+
+        "* inverter pull-up alone, with the load and feedback switched off",
+        "vvsp vsp 0 {vdd}",
+        "xsp mlp 0 high 0 vref vbias matchp vsp 0 mlsa", "vmlp mlp 0 0",
+        *follow("snsp", "xsp.sns", "xsr.sns"), *follow("fbp", "xsp.fb", "xsr.fb"),
+        *control, f"dc vsnsr {full} {STEP} vfbr {full} {STEP}",
+        "wrdata inverter.txt v(xsr.fb) i(vsnsr) i(vfbr) i(vvsp)", ".endc", ".end"]
+    return {name: "\n".join(deck) + "\n" for name, deck in
+            (("input", input_deck), ("feedback", feedback_deck), ("inverter", inverter_deck))}
+
+
+def row_instance(name, ports):
+    """A tcam_row instance; ports maps port names to nets and every other port idles."""
+    idle = {"wl": "0", "se_l": "0", "seb_l": "high", "rst_l": "0", "vbias": "high", "vref": "0",
+            "ml": f"{name}_ml", "match": f"{name}_match", "vddml": "high", "vddc": "high", "vss": "0"}
+    idle.update(ports)
+    nets = [idle[port] for port in ("wl", "se_l", "seb_l", "rst_l", "vbias", "vref", "ml", "match", "vddml",
+                                    "vddc", "vss")]
+    for bus, level in (("sl", "0"), ("slb", "0"), ("bla", "high"), ("blab", "high"), ("blb", "high"),
+                       ("blbb", "high")):
+        nets += [idle.get(f"{bus}{bit}", level) for bit in range(pattern.BITS)]
+    return f"x{name} " + " ".join(nets) + " tcam_row"
+
+
+def storage_ics(instance, word):
+    """.ic lines for a word stored in a drawn row, whose storage nets keep the schematic's names."""
+    lines = []
+    for bit in range(pattern.BITS):
+        qa, qb = pattern.cell_state(pattern.bit_of(word, bit))
+        cell = f"{instance}.xc{bit}_"
+        lines.append(f".ic v({cell}qa)={{{qa}*vdd}} v({cell}qab)={{{1 - qa}*vdd}} "
+                     f"v({cell}qb)={{{qb}*vdd}} v({cell}qbb)={{{1 - qb}*vdd}}")
+    return lines
+
+
+def triangle(top, start=0.2e-9):
+    return f"pwl(0 0 {start:.4g} 0 {start + RAMP:.4g} {top:.4g} {start + 2 * RAMP:.4g} 0)"
+
+
+def capacitance_deck(vdd):
+    lines = ["violetmatchline model node capacitance of the drawn row"] + header_lines(timing=False) + [
+        "vhigh high 0 {vdd}", "vmid mid 0 {vdd/2}",
+        *bias_lines(),
+
+        "* ML with its sources, stacks and MLSA input off",
+        row_instance("rc", {}),
+        f"vmlc rc_ml 0 {triangle(ML_TOP)}",
+
+        "* sense node with the phases idle and the ML held at the onset",
+        row_instance("rs", {"vref": "vref", "vbias": "vbias"}),
+        *follow("mls", "rs_ml", "xbias.von"),
+        f"vsns xrs.xsa_sns 0 {triangle(vdd)}",
+
+        "* feedback node with the phases idle and the sense node at mid-supply",
+        row_instance("rf", {"vref": "vref", "vbias": "vbias"}),
+        "vsnsf xrf.xsa_sns mid 0",
+        f"vfb xrf.xsa_fb 0 {triangle(vdd)}",
+    ]
+    for row in ("xrc", "xrs", "xrf"):
+        lines += storage_ics(row, pattern.ROW0)
+    saved = "v(rc_ml) i(vmlc) v(xrs.xsa_sns) i(vsns) v(xrf.xsa_fb) i(vfb)"
+    lines += [f".tran 10p {0.2e-9 + 2 * RAMP + 0.1e-9:.4g}", ".control", f"save {saved}", "run",
+              "set wr_singlescale", "set wr_vecnames", f"wrdata capacitance.txt {saved}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def replay(trace, start, shift, before, vdd):
+    """PWL points of a model trace of the feedback node replayed from start, moved later by shift.
+
+    Only points 20 mV apart are kept, because every PWL corner is a breakpoint that the simulator
+    steps onto.
+    """
+    points = [(0.0, before), (start - 0.1e-9, before), (start - 0.1e-9 + 60e-12, vdd)]
+    kept = trace.latch_input[0]
+    for time, level in zip(trace.time, trace.latch_input):
+        if abs(level - kept) >= REPLAY_RESOLUTION:
+            points.append((start + shift + time, level))
+            kept = level
+    points.append((start + shift + trace.time[-1], trace.latch_input[-1]))
+    return " ".join(f"{time:.6g} {level:.4g}" for time, level in points)
+
+
+def latch_deck(name, replays, vdd, timing):
+    """The search slice with both drawn rows' feedback nodes replaying model traces.
+
+    replays holds (trace, shift, level before) for the matching row and the missing row. The slice and
+    its timing are the search bench's, so the phases and the search line see the same load.
+    """
+    start = timing["tclk"] + timing["tse_rise"] + ESTIMATED_RELEASE
+    buses = " ".join(f"{bus}{bit}" for bus in ("kp", "kn") for bit in range(pattern.BITS))
+    bitlines = " ".join(f"{bus}{bit}" for bus in ("bla", "blab", "blb", "blbb") for bit in range(pattern.BITS))
+    bitlines = " ".join("high" for _ in bitlines.split())
+    keys = " ".join("0" if net != "kp15" else "kp15" for net in buses.split())
+    lines = [f"violetmatchline model latch replay {name}"] + header_lines() + [
+        f".include {ROOT / 'levels' / 'rows.sp'}", f".include {ROOT / 'levels' / 'search_slice.sp'}",
+        "vhigh high 0 {vdd}",
+        *[f"v{net} {net} 0 {{vdd}}" for net in ("vddm", "vddx", "vddb", "vddse", "vdds", "vddc")],
+        ".nodeset v(xdut.vbias)={vdd-0.55} v(xdut.vref)=0.65 v(xdut.xbias.von)=0.15",
+
+        "* SE from the bench timing, two searches, and one search-line edge",
+        "vse se_src 0 pwl(0 0 {tse_rise} 0 {tse_rise+tedge} {vdd} {tse_fall} {vdd} {tse_fall+tedge} 0"
+        " {tclk+tse_rise} 0 {tclk+tse_rise+tedge} {vdd} {tclk+tse_fall} {vdd} {tclk+tse_fall+tedge} 0)",
+        "rse se_src se {rsource}",
+        "vkp kp_src 0 pwl(0 0 {tclk} 0 {tclk+tedge} {vdd})", "rkp kp_src kp15 {rsource}",
+        f"xdut se vddm vddx vddb vddse vdds vddc 0 {keys} {bitlines} 0 0 matchm matchx search_slice",
+        "cnextm matchm 0 {cnext}", "cnextx matchx 0 {cnext}",
+    ]
+    for row, (trace, shift, before) in zip(("m", "x"), replays):
+        lines.append(f"vfb{row} xdut.xrow{row}.xsa_fb 0 pwl({replay(trace, start, shift, before, vdd)})")
+    saved = "v(se) v(xdut.se_l) v(xdut.seb_l) v(xdut.sl15) v(matchm) v(matchx)"
+    lines += [".tran 50p {2*tclk}", ".control", f"save {saved}", "run", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {name}.txt {saved}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, timeout=900)
+    if result.returncode:
+        raise MeasureError(f"ngspice failed on {name}.sp, see {name}.log")
+    check_log(folder / f"{name}.log")
+
+
+def read_table(path, columns):
+    """Columns of a wrdata file whose scale is not monotonic, as a DC sweep of two sources writes it."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no table {path}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    header = [name.lower() for name in lines[0]]
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise MeasureError(f"{path.name} lacks {', '.join(missing)}")
+    try:
+        data = np.array([[float(token) for token in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path.name}: unparsed value: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path.name} holds a short or non-finite row")
+    return {name: data[:, header.index(name)] for name in columns}
+
+
+def threshold_of(ml, master, keeper):
+    """Latch input level at which the master's output meets the keeper inverter's own trip point."""
+    above = keeper - ml
+    trip = np.nonzero((above[:-1] > 0) & (above[1:] <= 0))[0]
+    if trip.size != 1:
+        raise MeasureError("the keeper inverter's transfer does not cross its input exactly once")
+    index = trip[0]
+    fraction = (keeper[index] - ml[index]) / ((keeper[index] - ml[index]) - (keeper[index + 1] - ml[index + 1]))
+    keeper_trip = ml[index] + fraction * (ml[index + 1] - ml[index])
+    if np.any(np.diff(master) > 1e-6):
+        raise MeasureError("the latch master's transfer is not falling")
+    return float(np.interp(keeper_trip, master[::-1], ml[::-1]))
+
+
+def ramp_capacitance(time, voltage, current, axis, start, top):
+    """C(V) from a triangle of voltage: the DC part of the current cancels between its two sides."""
+    rate = top / RAMP
+    rising = (time > start + 0.02 * RAMP) & (time < start + 0.98 * RAMP)
+    falling = (time > start + 1.02 * RAMP) & (time < start + 1.98 * RAMP)
+    if rising.sum() < 10 or falling.sum() < 10:
+        raise MeasureError("the capacitance ramp holds too few points")
+    up = np.interp(axis, voltage[rising], -current[rising])
+    order = np.argsort(voltage[falling])
+    down = np.interp(axis, voltage[falling][order], -current[falling][order])
+    return (up - down) / (2 * rate)
+
+
+def square(values, rows, columns, name):
+    """Reshape a DC sweep with its inner source on columns into [rows, columns]."""
+    if values.size != rows.size * columns.size:
+        raise MeasureError(f"the {name} sweep holds {values.size} points, expected {rows.size * columns.size}")
+    return values.reshape(rows.size, columns.size)
+
+
+def check_axis(name, values, axis):
+    if not np.allclose(values, axis, atol=1e-6):
+        raise MeasureError(f"the {name} axis of a DC sweep is not the expected grid")
+
+
+def measure_line(folder, vdd):
+    """Currents and node capacitances of one line."""
+    print("model: block currents", flush=True)
+    for name, text in currents_decks(vdd).items():
+        simulate(folder, name, text)
+    ml = np.round(np.arange(0, vdd + ML_STEP / 2, ML_STEP), 6)
+    node = np.round(np.arange(0, vdd + STEP / 2, STEP), 6)
+
+    # input, load, source and cells against the ML and the sense node
+    table = read_table(folder / "input.txt", ["v-sweep", "v(xsa.sns)", "i(vml)", "i(vsns)", "i(vmls)", "i(vmlx)",
+                                               "i(vmlm)", "v(xla.m)", "v(xlb.mb)", "v(vbias)", "v(vref)",
+                                               "v(xbias.von)"])
+    check_axis("ML", square(table["v-sweep"], node, ml, "input")[0], ml)
+    check_axis("sense", square(table["v(xsa.sns)"], node, ml, "input")[:, 0], node)
+    von = float(table["v(xbias.von)"][0])
+    if von < 0.05 or table["v(vbias)"][0] > vdd - 0.2:
+        raise MeasureError("the bias holds no current in the DC sweep")
+    first = slice(0, ml.size)
+    input_current = square(table["i(vml)"], node, ml, "input")
+    load = square(table["i(vsns)"], node, ml, "input") + input_current
+    threshold = threshold_of(ml, table["v(xla.m)"][first], table["v(xlb.mb)"][first])
+
+    # feedback source against the ML and the feedback node
+    feedback = read_table(folder / "feedback.txt", ["v-sweep", "v(xsf.fb)", "i(vml)"])
+    check_axis("feedback", square(feedback["v(xsf.fb)"], node, ml, "feedback")[:, 0], node)
+
+    # regeneration, inverter and its pull-up against the sense and feedback nodes
+    inverter = read_table(folder / "inverter.txt", ["v-sweep", "v(xsr.fb)", "i(vsnsr)", "i(vfbr)", "i(vvsp)"])
+    check_axis("inverter", square(inverter["v-sweep"], node, node, "inverter")[0], node)
+    into_sense = square(inverter["i(vsnsr)"], node, node, "inverter").T
+    regen = into_sense - into_sense[:, -1:]
+
+    # node capacitances of the drawn row
+    print("model: node capacitance of the drawn row", flush=True)
+    simulate(folder, "capacitance", capacitance_deck(vdd))
+    data = read_wrdata(folder / "capacitance.txt")
+    c_ml = ramp_capacitance(data["time"], data["v(rc_ml)"], data["i(vmlc)"], np.minimum(ml, 0.97 * ML_TOP),
+                            0.2e-9, ML_TOP)
+
+    # The inverter's gates switch at different levels on the two sides of a ramp, so the sense and
+    # feedback nodes take their mean over the swing, charge over swing.
+    span = np.linspace(SPAN[0] * vdd, SPAN[1] * vdd, 81)
+    c_sense = ramp_capacitance(data["time"], data["v(xrs.xsa_sns)"], data["i(vsns)"], span, 0.2e-9, vdd).mean()
+    c_feedback = ramp_capacitance(data["time"], data["v(xrf.xsa_fb)"], data["i(vfb)"], span, 0.2e-9, vdd).mean()
+
+    line = Line(vdd=vdd, ml=ml, sense=node, feedback_node=node, source=-table["i(vmls)"][first],
+                stack=table["i(vmlx)"][first], leak=table["i(vmlm)"][first], input=input_current, load=load,
+                feedback=square(feedback["i(vml)"], node, ml, "feedback"), regen=regen,
+                inverter=square(inverter["i(vfbr)"], node, node, "inverter").T,
+                pullup=-square(inverter["i(vvsp)"], node, node, "inverter").T,
+                c_ml=c_ml, c_sense=float(c_sense), c_feedback=float(c_feedback), bits=pattern.BITS)
+    return line, {"von": von, "vref": float(table["v(vref)"][0]), "dc_threshold": threshold}
+
+
+def measure_latch(folder, line, extra, timing):
+    """Setup, threshold and delay of the drawn latch, its input replaying the model's feedback node."""
+    vdd = line.vdd
+    window = timing["tse_fall"] - timing["tse_rise"] + 0.6e-9
+    match, miss = line.evaluate(0, window), line.evaluate(1, window)
+    falling = np.nonzero(match.latch_input < extra["dc_threshold"])[0]
+    if falling.size == 0:
+        raise MeasureError("the model's matching line never pulls its feedback node under the latch threshold")
+    crossing_time = float(match.time[falling[0]])
+
+    # place the replays so that the latch closes from just at that crossing to well after it
+    start = timing["tclk"] + timing["tse_rise"] + ESTIMATED_RELEASE
+    close = timing["tclk"] + timing["tse_fall"] + ESTIMATED_CLOSE - start
+    shifts = [close - crossing_time - lead for lead in LEADS]
+    if min(shifts) < 0:
+        raise MeasureError("the model's feedback node falls too late for its replays")
+
+    # two rows a run: matching replays in pairs, the last run's second row replaying the missing line
+    runs = []
+    for first in range(0, len(shifts), 2):
+        pair = shifts[first:first + 2]
+        second = (match, pair[1], vdd) if len(pair) == 2 else (miss, 0.0, 0.0)
+        runs.append(((match, pair[0], vdd), second))
+    if len(shifts) % 2 == 0:
+        raise MeasureError("the replays leave no row for the missing line")
+
+    tclk, half = timing["tclk"], vdd / 2
+    strobe = tclk + timing["tse_fall"]
+    right, delays, edges, fall_delay = [], [], None, None
+    for index, replays in enumerate(runs):
+        name = f"latch{index}"
+        print(f"model: latch replay {index + 1} of {len(runs)}", flush=True)
+        simulate(folder, name, latch_deck(name, replays, vdd, timing))
+        data = read_wrdata(folder / f"{name}.txt")
+        time = data["time"]
+        se_fall = crossing(time, data["v(se)"], half, "fall", after=tclk + timing["tse_rise"])
+        closing = crossing(time, data["v(xdut.se_l)"], half, "fall", after=tclk + timing["tse_rise"])
+        edges = Timing(sl=crossing(time, data["v(xdut.sl15)"], half, "rise", after=tclk) - tclk,
+                       release=crossing(time, data["v(xdut.seb_l)"], half, "fall", after=tclk) - tclk,
+                       close=closing - strobe, se=se_fall - strobe)
+        for node, (trace, _, _) in zip(("v(matchm)", "v(matchx)"), replays):
+            output = data[node]
+            if trace is miss:
+                if output[-1] > 0.1 * vdd:
+                    raise MeasureError("the latch replaying the missing line did not read a miss")
+                fall_delay = crossing(time, output, half, "fall", after=se_fall - 0.2e-9) - se_fall
+                continue
+            decided = bool(output[-1] > 0.9 * vdd)
+            right.append(decided)
+            delays.append(crossing(time, output, half, "rise", after=se_fall - 0.2e-9) - se_fall if decided else None)
+
+    # The master follows the input through a clocked inverter, so the latch decides on its input one
+    # setup time before se_l falls, and resolves the overdrive left there.
+    leads = [lead + edges.close - ESTIMATED_CLOSE for lead in LEADS]
+    for lead, decided in zip(leads, right):
+        print(f"model: feedback node under the latch threshold {lead * 1e9:.3f} ns before the strobe, "
+              f"{'match' if decided else 'no match'}", flush=True)
+    setup = line_model.effective_threshold(leads, right, "high")
+    overdrives = [extra["dc_threshold"] - float(np.interp(crossing_time + lead - setup, match.time, match.latch_input))
+                  for lead, decided in zip(leads, right) if decided]
+    rise = line_model.fit_latch(overdrives, [delay for delay in delays if delay is not None],
+                                extra["dc_threshold"], setup=setup)
+    miss_level = float(np.interp(strobe + edges.close - start - setup, miss.time, miss.latch_input))
+    fall = line_model.fit_latch([miss_level - extra["dc_threshold"]], [fall_delay], extra["dc_threshold"],
+                                setup=setup)
+    extra.update({"latch_leads": leads, "latch_right": right, "latch_delays": delays})
+    return edges, rise, fall
+
+
+def save_parameters(path, line, edges, rise, fall, extra):
+    """Keep the parameters beside the run, for the long records that run outside CI."""
+    arrays = {name: getattr(line, name).tolist() for name in
+              ("ml", "sense", "feedback_node", "source", "stack", "leak", "input", "load", "feedback", "regen",
+               "inverter", "pullup", "c_ml")}
+    record = {"vdd": line.vdd, "bits": line.bits, "c_sense": line.c_sense, "c_feedback": line.c_feedback,
+              "tables": arrays, "timing": vars(edges), "rise": vars(rise), "fall": vars(fall), "extra": extra}
+    Path(path).write_text(json.dumps(record))
+
+
+def main():
+    folder = Path(environment("SIGNOFF_DIR"))
+    vdd = supply()
+    timing = read_timing()
+    write_spiceinit(folder)
+    line, extra = measure_line(folder, vdd)
+    edges, rise, fall = measure_latch(folder, line, extra, timing)
+    save_parameters(folder / PARAMETERS, line, edges, rise, fall, extra)
+
+    # the model's strobe search
+    print("model: strobe search", flush=True)
+    search = line_model.Search(line=line, timing=edges, rise=rise, fall=fall, tse_rise=timing["tse_rise"],
+                               tse_fall=timing["tse_fall"])
+    earliest = search.earliest()
+    name, model_delay = max(search.delays(earliest).items(), key=lambda item: item[1])
+    _, model_operating = max(search.delays(timing["tse_fall"]).items(), key=lambda item: item[1])
+    print(f"model: earliest correct strobe {earliest * 1e9:.3f} ns, worse edge {name}", flush=True)
+
+    # onset and energy against mismatching bits
+    onset_time, onset = feedback_onset(search.match.time, search.match.ml, 0.0,
+                                       timing["tse_fall"] - edges.release,
+                                       window=0.2e-9)
+    energies = [line_model.line_energy(line, edges, timing["tse_fall"], k) for k in range(line.bits + 1)]
+    report("model_delay_ns", model_delay * 1e9)
+    report("model_operating_delay_ns", model_operating * 1e9)
+    report("model_earliest_strobe_ns", earliest * 1e9)
+    report("charge_ua", line.charging_current(extra["von"]) * 1e6)
+    report("onset_mv", onset * 1e3)
+    report("time_to_onset_ns", (onset_time + edges.release - timing["tse_rise"]) * 1e9)
+    report("c_ml_ff", float(np.interp(extra["von"], line.ml, line.c_ml)) * 1e15)
+    report("c_sense_ff", line.c_sense * 1e15)
+    report("c_feedback_ff", line.c_feedback * 1e15)
+    report("latch_setup_ns", rise.setup * 1e9)
+    for k, energy in enumerate(energies):
+        report(f"line_energy_k{k}_fj", energy * 1e15)
+
+    # the extracted row's strobe search
+    print("model: strobe search of the extracted row", flush=True)
+    row_earliest, row_delay, _ = strobe_search(Search())
+    report("row_delay_ns", row_delay * 1e9)
+    report("row_earliest_strobe_ns", row_earliest * 1e9)
+    report("delay_error_pct", 100 * abs(model_delay - row_delay) / row_delay)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, ModelError, WaveformError, ValueError, subprocess.TimeoutExpired) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
