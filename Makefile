@@ -5,7 +5,7 @@ CONFIG := signoff/violetmatchline.toml
 CONFIGS := $(CONFIG) signoff/row.toml
 TYPICAL := build/typical
 
-.PHONY: all setup levels stimulus layout rtl picture tables test signoff check typical crossings encoder clean
+.PHONY: all setup levels stimulus layout rtl picture tables test signoff check typical crossings encoder model-records clean
 
 all: levels stimulus layout rtl
 
@@ -53,6 +53,15 @@ typical: setup all
 # shortest bench of each block at the crossings of the ranges, outside CI
 crossings: setup all
 	$(PYTHON) scripts/run_crossings.py --out build/crossings
+
+# random 16-entry searches on the line model at typical, outside CI
+# The model bench leaves its parameters in its run folder, and the records read them there.
+MODEL := build/model
+model-records: setup all
+	-signoff sim $(CONFIG) model --corner typical --out $(MODEL)
+	$(PYTHON) -m violetmatchline.records --parameters $(MODEL)/spec/model/typical/line_model.json \
+		--searches 1000 --seed 1 > $(MODEL)/records.md
+	cat $(MODEL)/records.md
 
 # priority encoder bench and flow, outside signoff
 encoder:

@@ -5,7 +5,7 @@ import json
 import numpy as np
 import pytest
 
-from violetmatchline import line_model, model_bench
+from violetmatchline import line_model, model_bench, records
 from violetmatchline.line_model import Line, ModelError
 from violetmatchline.measure import MeasureError
 
@@ -198,3 +198,33 @@ def test_replay_keeps_time_in_order():
     assert np.all(np.diff(times) > 0)
     assert levels[0] == 0.0 and levels[-1] == 0.0
     assert len(times) < 100
+
+
+# random-pattern records
+
+def test_mismatching_bits_skip_masked_and_stored_x():
+    assert records.mismatches("10X1", "1101") == 1
+    assert records.mismatches("1111", "0000") == 4
+    assert records.mismatches("XXXX", "0101") == 0
+    assert records.mismatches("0101", "XXXX") == 0
+
+
+class TruthModel:
+    """Decides every line right, with 10 fJ a match and 1 fJ per mismatching bit."""
+
+    def line_at(self, count):
+        return count == 0, (10e-15 if count == 0 else count * 1e-15)
+
+
+def test_records_are_repeatable_and_count_wrong_lines(capsys):
+    assert records.run(TruthModel(), 20, seed=3) == 0
+    first = capsys.readouterr().out
+    records.run(TruthModel(), 20, seed=3)
+    assert capsys.readouterr().out == first
+    assert "wrong_lines = 0" in first
+
+    class Inverted(TruthModel):
+        def line_at(self, count):
+            return count != 0, 1e-15
+
+    assert records.run(Inverted(), 5, seed=3) == 5 * 16
