@@ -5,7 +5,7 @@ CONFIG := signoff/violetmatchline.toml
 CONFIGS := $(CONFIG) signoff/row.toml
 TYPICAL := build/typical
 
-.PHONY: all setup levels stimulus layout rtl picture tables test signoff check typical crossings encoder model-records clean
+.PHONY: all setup levels stimulus layout rtl picture tables test signoff check typical crossings encoder model-records plots clean
 
 all: levels stimulus layout rtl
 
@@ -62,6 +62,10 @@ model-records: setup all
 	$(PYTHON) -m violetmatchline.records --parameters $(MODEL)/spec/model/typical/line_model.json \
 		--searches 1000 --seed 1 > $(MODEL)/records.md
 	cat $(MODEL)/records.md
+
+# the datasheet's plots, from the run folders of a whole signoff run
+plots:
+	$(PYTHON) scripts/datasheet_plots.py --run build/signoff/violetmatchline --out doc
 
 # priority encoder bench and flow, outside signoff
 encoder:

@@ -714,3 +714,64 @@ Open: slow corner timing
 
 Open: bias at typical with wcs passives
    See the crossings above. The unit current falls to 0.78 of typical there.
+
+Line model and encoder
+~~~~~~~~~~~~~~~~~~~~~~
+
+The figures here are from ``signoff sim signoff/violetmatchline.toml model --corner typical`` on
+the drawn row's extraction, and from a copy of the ``search`` run at typical with the inner nodes of
+both rows saved.
+
+Feedback switched by the inverter's static transfer
+   The first line model had two states, the ML and the sense node, and switched the feedback and the
+   latch input through the inverter's DC transfer of the sense node. It put the earliest correct
+   strobe at 0.99 ns against the extracted row's 1.47 ns. The ML and the sense node of the model
+   stayed within about 10 mV of the extracted row up to 1.1 ns after the clock, but on the row the
+   feedback node fell from 1.17 V at 1.1 ns to 0.04 V at 1.5 ns, where the model's fell in 50 ps:
+   the inverter's 0.3/0.25 um NMOS, barely on at the trip point, pulls 3.8 fF. The feedback node is
+   now a third state, C_f dVf/dt = I_inv(Vs, Vf), with the inverter's current from a DC sweep of
+   the MLSA and C_f from a voltage ramp on the drawn row's node.
+
+Latch input held at a level
+   With its input held at fixed levels about the threshold, the latch decided at every level under
+   it within 0.18 to 0.24 ns, which says nothing about how long the input must have been there. On
+   the extracted row the master node rose only after the feedback node had crossed (0.08 V at
+   1.40 ns, 0.58 V at 1.50 ns, 1.0 V at 1.60 ns), because the clocked inverter drives it. The
+   model bench now replays the model's own feedback node into the drawn latch, so that the node
+   crosses the threshold at several leads before the strobe. At typical the latch decides right
+   from a lead of 0.25 ns and wrong at 0.21 ns, and the model takes the midpoint, 0.23 ns, as the
+   latch's setup time, with the clock-to-output time fitted against the overdrive left on the input
+   one setup time before se_l falls. The model then gives 1.685 ns against the row's 1.704 ns.
+
+Replays on a fully drawn array
+   The first replays put eleven drawn rows on one SE driver. Their seb_l wiring (7.35 fF a row
+   against the 0.75 fF of the slice's estimate) delayed se_l to 0.26 ns after the strobe, against
+   0.18 ns in the search slice, the missing line's clock-to-output time was 0.448 ns against
+   0.342 ns, and the run took 9 minutes. The replays now run in the search bench's own slice, two
+   drawn rows a run. Note that a fully drawn array would load the SE driver that much more than
+   the slice's estimate does.
+
+Replay breakpoints
+   Every corner of a PWL source is a breakpoint that ngspice steps onto. With the replayed node
+   kept every 2 mV, a replay run took 45 s, and 23 s with 20 mV, for the same setup time and model
+   delay.
+
+Energy against mismatching bits
+   The model's line energy from the release to the strobe is 19.24 fJ for a matching line and
+   12.71 fJ for every count of mismatching bits from 1 to 16, because a second stack only takes
+   current that the first already held to ground. Over 1000 random 16-entry searches
+   (``make model-records``, seed 1, a quarter of the stored bits don't care, a sixteenth of the key
+   bits masked, half of the keys taken from a stored word) no line and no address was decided
+   wrongly, 476 lines matched, and the energy was 0.806 fJ per bit per search (0.794 to
+   0.845 fJ). These figures count only the source, load, feedback and inverter currents in the
+   sense window. The ``energy`` bench's 2.619 fJ per bit also counts the latch clocks, the phase
+   wiring, the SE driver and the bias over the whole cycle.
+
+Encoder floorplan
+   The stock power grid's TopMetal straps need about 54 um of core in each direction, and a 45 um
+   core stopped the flow with PDN-0185. The core is 60.0 um by 56.7 um for 68 cells.
+
+Trip tolerance with the encoder in the macro
+   Once an XSPICE device is in a circuit, ngspice lowers trtol to 1 for the whole of it. The
+   ``macro`` run at typical took 459 s instead of 278 s with the same figures (kicks 16.87 and
+   9.931 mV against 16.89 and 9.93 mV), so the deck sets ``xtrtol=7``.

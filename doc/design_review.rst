@@ -44,7 +44,8 @@ stands in ``signoff/pending``.
        operating strobe, to the earliest strobe at which both decisions latch correctly, and
        measures the delay there. It also prints the operating delay and the strobe margin.
      - ``search_delay`` at every corner on the extracted row, the pytest cases of ``bisect``,
-       ``earliest_correct_strobe``, ``crossing`` and ``worst_delay``. ``model_delay`` is *later*.
+       ``earliest_correct_strobe``, ``crossing`` and ``worst_delay``, and ``model_delay``, which finds
+       the model's earliest strobe the same way.
    * - 4
      - The drawn row was planned only in the models configuration, which runs no DRC, LVS or
        extraction, so the layout and its planted fault would never be checked.
@@ -79,7 +80,11 @@ stands in ``signoff/pending``.
      - The encoder gets a search input registered beside the match vector, and valid stays low
        after a cycle without a search. Every bench starts with one unmeasured search of the
        opposite outcome.
-     - The opposite-outcome first search is in every bench now. The encoder rows are *later*.
+     - The opposite-outcome first search is in every bench. ``encoder_reset`` holds the match
+       vector unknown until the first search and fails on any unknown or wrong output after reset,
+       ``encoder_bench`` runs searches and idle cycles in sequence, and the ``macro`` bench runs the
+       encoder in Icarus on the MLSA outputs and checks that valid is low after the writes and
+       after an idle cycle, counting wrong address and valid bits in ``function``.
    * - 8
      - The sense margin was planned as the difference of the two match-line voltages at the strobe,
        which is near VDD in every correct sample and says nothing about a near miss.
@@ -187,8 +192,12 @@ kit's model files. Findings 11 to 20 came from those two readings.
      - A one-state model with a fixed latch delay misses the extracted row by about 14 %.
      - medium
      - The model gets the sense node as a second state and a latch delay fitted against the
-       overdrive at the strobe.
-     - *later*: ``model_delay`` with the line model.
+       overdrive at the strobe. The extracted row showed that the feedback node needs a state of its
+       own too (0.2 ns from the inverter's trip to mid-supply), and that the latch decides on its
+       input one setup time before se_l falls, so both are in the model (design notes).
+     - ``model_delay`` at typical on the extracted row (1.1 %), and the pytest cases of the model
+       (a constant current into a capacitor, a stack that exactly balances the source, the latch
+       fit, the strobe search).
    * - 19
      - The energy budget did not add up: every line keeps about 7 fJ of latch clocks and phase
        wires, so sharing the SE buffer alone left the ratio near 0.695.

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 STEP = 1e-12
+ENERGY_STEP = 4e-12
 GRID = 10e-12
 
 
@@ -292,11 +293,11 @@ class Search:
         return bisect_strobe(self.right, self.tse_rise + 0.1e-9, self.tse_fall)
 
 
-def line_energy(line, timing, tse_fall, mismatches, fixed=0.0):
-    """Energy that one line draws from VDDML in a search with a given count of mismatching bits."""
+def line_energy(line, timing, tse_fall, mismatches):
+    """Energy drawn from VDDML between the release and the strobe by a line with mismatching bits."""
     stop = tse_fall + timing.close - timing.release
-    trace = line.evaluate(mismatches, stop + STEP)
-    return line.vdd * trace.charge(stop) + fixed
+    trace = line.evaluate(mismatches, stop + ENERGY_STEP, step=ENERGY_STEP)
+    return line.vdd * trace.charge(stop)
 
 
 def load(path):

@@ -25,7 +25,7 @@ SPAN = (0.1, 0.9)
 # the edges that each replay run measures.
 ESTIMATED_RELEASE = 0.1e-9
 ESTIMATED_CLOSE = 0.18e-9
-LEADS = tuple(lead * 1e-9 for lead in (0.0, 0.08, 0.12, 0.15, 0.18, 0.21, 0.25, 0.32, 0.45))
+LEADS = tuple(lead * 1e-9 for lead in (0.0, 0.12, 0.17, 0.21, 0.25, 0.32, 0.45))
 PARAMETERS = "line_model.json"
 REPLAY_RESOLUTION = 20e-3
 

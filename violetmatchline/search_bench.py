@@ -16,7 +16,9 @@ ROOT = Path(__file__).resolve().parent.parent
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 STEP = 10e-12
 MAX_HALVINGS = 12
-SAVED = "v(xdut.sl15) v(se) v(matchm) v(matchx)"
+# The inner nodes of both rows are kept for the datasheet's timing diagram.
+SAVED = ("v(xdut.sl15) v(se) v(matchm) v(matchx) v(xdut.se_l) v(xdut.seb_l) v(xdut.rowm_ml) v(xdut.rowx_ml) "
+         "v(xdut.xrowm.xsa_sns) v(xdut.xrowx.xsa_sns) v(xdut.xrowm.xsa_fb) v(xdut.xrowx.xsa_fb)")
 BUSES = ("kp", "kn", "bla", "blab", "blb", "blbb")
 SLICE = ROOT / "levels" / "search_slice.sp"
 

@@ -1,0 +1,436 @@
+violetmatchline datasheet
+=========================
+
+violetmatchline is a ternary content-addressable memory (TCAM) search macro for the packet
+classifier of a router line card, in IHP SG13G2 with ``sg13_lv`` devices at 1.2 V. It holds 16
+entries of 16 ternary bits, compares a 16-bit search key with every entry in one 4.0 ns cycle
+(250 Msearch/s), and returns the 16-bit match vector and, through a registered priority encoder,
+the address of the lowest matching entry with a valid flag.
+
+Each entry has a NOR-type match line (ML) that idles at ground. While the sense enable SE is high a
+small current charges every ML, and any cared bit that differs from the key holds its line near
+ground through a compare stack. The active-feedback match-line sense amplifier (MLSA) of each line
+adds charging current once its line passes a referenced onset voltage, so a matching line crosses
+quickly while a missing line only draws the small current. The decision is latched at the falling
+edge of SE and held statically until the next strobe.
+
+Every figure in this datasheet is untrimmed. Each names its source: *model* (the Python line model),
+*schematic* (block netlists with estimated wire loads) or *extracted* (the Magic extraction of the
+drawn row, capacitance only), and the run that made it.
+
+Block diagram
+-------------
+
+::
+
+   kp[15:0], kn[15:0] -> sl_driver x32 -> SL, SLB -------------------------------+
+   da[15:0], db[15:0], we -> bl_driver x32 -> BLA/BLAB, BLB/BLBB ---------------+
+   wlin[15:0] -> wl_driver x16 -> WL --------------------------------------------+
+                                                                                 v
+   ml_bias (VDDB) -> VBIAS, VREF -> 16 rows of [16 tcam_cell, ml_precharge, mlsa] -> match[15:0]
+   se -> se_driver (VDDSE) -> se_l, seb_l, rst_l --------------^                        |
+   clk, rst_n, search ---------------------------------------------> prio_encoder <-----+
+                                                                       -> addr[3:0], valid
+
+.. list-table:: Blocks
+   :header-rows: 1
+
+   * - Block
+     - Function
+   * - ``tcam_cell``
+     - two 6T storage cells (A and B) and two compare stacks to the ML
+   * - ``sl_driver``, ``bl_driver``, ``wl_driver``
+     - search-line, bitline write and wordline drivers, inverter stages
+   * - ``ml_precharge``
+     - holds the ML at ground while SE is low, and one unit of base current while SE is high
+   * - ``ml_bias``
+     - one threshold-referenced current reference for the array, always on, with its start-up
+       circuit, VBIAS for the row sources and VREF for the MLSA onset, each on a 1 pF MIM capacitor
+   * - ``se_driver``
+     - one per array: buffers SE into the local phases se_l and seb_l of all 16 rows, and the late
+       phase rst_l that ends the feedback after the latch has closed
+   * - ``mlsa``
+     - referenced common-gate input, six-unit load, feedback source with clamp, feedback inverter,
+       regeneration and the static output latch ``ml_latch``
+   * - ``prio_encoder``
+     - 16-to-4 priority encoder in SystemVerilog, lowest index wins, registered outputs
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``kp[15:0]``, ``kn[15:0]``
+     - input
+     - search key: ``kp`` high searches for 1, ``kn`` high searches for 0, both low masks the bit
+   * - ``da[15:0]``, ``db[15:0]``
+     - input
+     - write data for storage cells A and B of each column (stored value below)
+   * - ``we``
+     - input
+     - write enable; the bitline pairs idle high while it is low
+   * - ``wlin[15:0]``
+     - input
+     - row select for a write, one row at a time
+   * - ``se``
+     - input
+     - sense enable; its falling edge is the strobe
+   * - ``match[15:0]``
+     - output
+     - match vector, one bit per entry, held statically between strobes
+   * - ``clk``, ``rst_n``
+     - input
+     - encoder clock, asynchronous active-low encoder reset
+   * - ``search``
+     - input
+     - high during a search cycle, registered beside the match vector
+   * - ``addr[3:0]``, ``valid``
+     - output
+     - lowest matching entry and its flag, registered on ``clk``; ``addr`` is 0 while ``valid`` is low
+   * - ``VDDML``, ``VDDB``, ``VDDSE``, ``VDDS``, ``VDDW``, ``VDDC``, ``VSS``
+     - supply
+     - MLSA and precharge, bias, SE driver, search-line drivers, write and wordline drivers, cells,
+       ground; all at the same voltage, kept apart so that each can be measured
+
+.. list-table:: Stored value
+   :header-rows: 1
+
+   * - Stored
+     - QA (written by ``da``)
+     - QB (written by ``db``)
+   * - 0
+     - 1
+     - 0
+   * - 1
+     - 0
+     - 1
+   * - X (don't care)
+     - 0
+     - 0
+
+The state QA = QB = 1 never matches and must not be written.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - typical
+     - tt
+     - 1.2 V
+     - 25 C
+     - typical
+   * - slow
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - fast
+     - ff
+     - 1.32 V
+     - 85 C
+     - bcs
+   * - sf
+     - sf
+     - 1.08 V
+     - -40 C
+     - typical
+   * - fs
+     - fs
+     - 1.08 V
+     - 85 C
+     - typical
+
+The supplies run from 1.08 V to 1.32 V and the temperature from -40 C to 85 C. There is no trim.
+
+Search timing
+-------------
+
+A search is one clock cycle. You change the key at the rising clock edge while every ML is held at
+ground, raise SE once the search lines have settled, and drop SE at the strobe. MATCH changes only
+after the strobe: a miss after a match gives a falling edge, and MATCH stays valid while the clock
+is stopped. The encoder registers the match vector and the ``search`` flag at the next rising edge.
+The latch has no reset, so the first search after power-up gives no defined vector, and ``valid``
+stays low after any cycle without a search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time after the clock edge
+     - Event
+   * - 0
+     - key changes (60 ps edges through 500 ohm in the benches), MLs held at ground
+   * - 0.15 ns
+     - SE rises, the MLs are released and charged
+   * - 1.7 ns
+     - SE falls (strobe), the latch takes the decision, the MLs return to ground
+   * - 4.0 ns
+     - next search, the encoder registers the vector
+
+The timing diagram below is the ``search`` bench at typical on the extracted row, at the operating
+strobe (whole CI run of this revision). The matching line's sense node passes the inverter's trip
+point about 1.2 ns after the clock edge, its feedback node falls, and the extra current lifts its
+ML; the missing line stays at about 41 mV.
+
+.. image:: timing.png
+
+Write cycles are 2 ns long: drive ``da``, ``db`` with ``we`` high and raise one ``wlin`` while SE is
+low.
+
+Results
+-------
+
+The specification's limits, each figure's source and the run that made it. *CI* is the whole CI
+run of this revision (``.ci/run``, which runs ``signoff run`` on ``signoff/violetmatchline.toml``
+and ``signoff/row.toml``). A missed limit is marked **unmet**.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typical
+     - slow
+     - fast
+     - sf
+     - fs
+     - Source, run
+   * - Wrong bits of the whole circuit, encoder included
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic, CI
+   * - Search delay at the earliest correct strobe
+     - 2.0 ns
+     - 1.704 ns
+     - match lost, **unmet**
+     - 1.433 ns
+     - 1.786 ns
+     - 1.993 ns
+     - extracted, CI
+   * - Search delay at the operating strobe
+     - 2.0 ns
+     - 1.934 ns
+     - match lost, **unmet**
+     - 1.863 ns
+     - 1.986 ns
+     - 2.013 ns, **unmet**
+     - extracted, CI
+   * - Operating strobe less the earliest correct strobe
+     - 0.3 ns at slow
+     - 0.23 ns
+     - none, **unmet**
+     - 0.43 ns
+     - 0.20 ns
+     - 0.02 ns
+     - extracted, CI
+   * - Match-line energy per bit per search
+     - 2.0 fJ
+     - 2.619 fJ, **unmet**
+     -
+     -
+     -
+     -
+     - extracted, CI
+   * - Energy against a precharge-high reference
+     - 0.7
+     - 0.752, **unmet**
+     -
+     -
+     -
+     -
+     - schematic, CI
+   * - False decisions over 100 mismatch samples
+     - 0
+     -
+     - 0
+     - 0
+     -
+     -
+     - schematic, CI
+   * - Smallest sense margin over the samples
+     - reported
+     -
+     - 87.16 mV
+     - 95.38 mV
+     -
+     -
+     - schematic, CI
+   * - Idle cell leakage
+     - 4 nA
+     -
+     -
+     - 2.884 nA
+     -
+     -
+     - schematic, CI
+   * - Model search delay against the extracted row
+     - 10 %
+     - 1.685 ns against 1.704 ns, 1.1 %
+     -
+     -
+     -
+     -
+     - model and extracted, CI
+
+The extracted row loses its match at slow. There the matching line's feedback node crosses
+mid-supply only at the strobe, because the sense node rises slowly through the hand-over from the
+onset to the feedback (0.42 ns on the schematic against a budget of 0.2 ns), so the latch's master
+node has not risen when seb_l closes it. On the schematic row every corner decides. At fs the
+operating delay is 13 ps over the limit, in the latch's slave path. The design notes hold the
+attempts made on each unmet figure.
+
+.. image:: delay.png
+
+Energy
+------
+
+A missing line draws its charging current for the whole sense window, and a matching line draws the
+feedback current as well. The energy per line is therefore almost independent of the number of
+mismatching bits: a second stack only takes current that the first already held to ground. The plot
+is the line model at typical (``model`` bench, CI run), counting the source, load, feedback and
+inverter currents from VDDML between the release of the line and the strobe. It leaves out the
+latch clocks, the SE driver and the bias, which the ``energy`` bench includes.
+
+.. image:: energy.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Energy at typical
+     - Figure
+     - Source, run
+   * - Missing line, whole cycle, latch and phase wiring included
+     - 25.66 fJ
+     - extracted, ``energy`` bench, CI
+   * - Matching line, whole cycle
+     - 42.34 fJ
+     - extracted, ``energy`` bench, CI
+   * - SE driver per line, bias per line
+     - 14.09 fJ, 1.12 fJ
+     - schematic driver on the extracted rows, ``energy`` bench, CI
+   * - One line with k mismatching bits, release to strobe
+     - 19.26 fJ at k = 0, 12.72 fJ at k = 1 to 16
+     - model, CI
+   * - 1000 random 16-entry searches with a quarter of the stored bits don't care
+     - 0.806 fJ per bit per search (release to strobe), no wrong line
+     - model, ``make model-records`` with seed 1
+
+Mismatch
+--------
+
+One ML with its MLSA, drivers, SE driver and bias was simulated with 100 fixed-seed mismatch
+samples at slow and at fast. The sense margin of a sample is its feedback onset (the ML voltage at
+which the matching line's slope first reaches twice its starting slope) less its one-bit-miss level
+at the strobe. No sample decided wrongly. The thermal noise of this clocked circuit was not
+simulated: ngspice has no periodic noise analysis and its devices are silent in transient. As a
+hand estimate only, kT/C is 0.4 mV rms on a 25 fF ML and 1.1 mV rms on the 3.5 fF sense node,
+against the smallest margin of 87 mV.
+
+.. image:: margin.png
+
+Layout and area
+---------------
+
+The critical row (16 cells, ``ml_precharge`` and ``mlsa``) is drawn with ``layout/row.py`` under the
+kit's ordinary logic rules, passes the kit's KLayout DRC with no error, matches its schematic in
+netgen LVS and is extracted with Magic.
+
+.. image:: row_layout.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area
+     - Basis
+   * - Drawn row
+     - 949.7 um\ :sup:`2` (78.6 um by 12.1 um, the sense end on two device rows beside the cells)
+     - ``tcam_row.area_um2`` from ``signoff run signoff/row.toml``
+   * - Priority encoder
+     - 825.6 um\ :sup:`2` of cells, on a 60.0 um by 56.7 um core in a 95.5 um by 95.8 um die
+     - ``encoder_flow`` bench, the kit's stock OpenROAD flow on ``sg13g2_stdcell``
+   * - Whole macro, estimate
+     - about 0.022 mm\ :sup:`2`
+     - 16 drawn rows at their bounding box (15,195 um\ :sup:`2`), the encoder's core
+       (3,402 um\ :sup:`2`), and about 3,800 um\ :sup:`2` for the 541 transistors of the drivers,
+       the SE driver and the bias at twice the drawn row's 3.2 um\ :sup:`2` per transistor (their
+       devices are wider) with the two bias resistors at three times their body area. The bias's
+       two 1 pF MIM capacitors sit between Metal5 and TopMetal1 over the array and add no area.
+       Nothing of the macro beyond the row and the encoder has been drawn.
+
+Priority encoder
+----------------
+
+``prio_encoder`` registers the lowest matching index and ``valid`` on the rising edge of ``clk``.
+``valid`` is ``search`` and at least one match at that edge, so a write or idle cycle, after which
+the MLSA latches still hold the last decisions, leaves it low. ``rst_n`` clears both outputs at
+once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+     - Source
+   * - Testbench failures against the reference model
+     - 0
+     - 0 of 661 checks
+     - Icarus, ``encoder`` bench
+   * - Unknown or wrong outputs after reset
+     - 0
+     - 0 of 56 checks
+     - Icarus, ``encoder`` bench
+   * - Setup slack, worst of slow and fast, 5 % derate
+     - at least 0
+     - 0.680 ns (slow), 1.351 ns (fast)
+     - routed layout, ``encoder_flow`` bench
+   * - Hold slack, worst of slow and fast, 5 % derate
+     - at least 0
+     - 0.081 ns (slow), 0.062 ns (fast)
+     - routed layout, ``encoder_flow`` bench
+   * - Detailed-route and antenna violations
+     - 0
+     - 0
+     - routed layout, ``encoder_flow`` bench
+
+The timing assumes a 4.0 ns clock, the match vector valid 2.0 ns after the edge and 10 fF on each
+output. In the whole-circuit run the encoder runs in Icarus through ngspice's ``d_cosim`` on the
+MLSA outputs, and its address and valid bits count in the wrong bits above.
+
+Changes from the published active-feedback MLSA
+-----------------------------------------------
+
+The active-feedback MLSA comes from *Low-Power High-Performance Ternary Content Addressable Memory
+Circuits* (N. Mohan, PhD thesis, University of Waterloo, 2006, abstract), where it was built and
+measured in an older bulk process with 50 % to 56 % less match-line sensing energy. Three things
+changed on the way to SG13G2:
+
+* The body-bias variant, which strengthens the feedback, is dropped, because it needs isolated
+  wells and a bias generator, and adds area and ML capacitance.
+* The headroom is smaller. At slow, 1.08 V and -40 C, a raw ``sg13_lv`` threshold is about 0.6 V
+  against 0.35 V at fast, while the base current lifts a matching line by only about 0.25 V in the
+  sense window, so a minimum-length gate on the ML can't switch the feedback at every corner.
+* The onset is therefore referenced. VREF comes from a replica in ``ml_bias`` one gate-source drop
+  above VON at the input device's current density, and the common-gate input hands its load current
+  to the ML until the line reaches VON, whatever the corner. The bias holds its unit current within
+  0.83 to 1.09 of typical over the corners, and VON over rppd moves with the resistor, not the
+  threshold.
+
+The measured saving of the thesis is not reproduced here: against a precharge-high line with an
+inverter sense, on the same array and timing, this macro saves 25 % (energy ratio 0.752, schematic,
+CI run), because the shared SE driver and the per-line latch clocks are common to both schemes.

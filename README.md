@@ -6,7 +6,8 @@ NOR-type match line that idles at ground and is charged by a small current while
 SE is high. Its active-feedback match-line sense amplifier (MLSA) adds charging current once the
 line passes a referenced onset voltage, so a matching line crosses quickly while a missing line
 only draws the small current. The 16 MLSA outputs form the match vector, latched at the falling
-edge of SE.
+edge of SE, and a registered priority encoder gives the address of the lowest matching entry
+with a valid flag. The datasheet, `doc/datasheet.rst`, describes the macro as you use it.
 
 ```
  kp/kn[15:0] -> sl_driver x32 -> SL, SLB -----------------------+
@@ -14,7 +15,8 @@ edge of SE.
  wlin[15:0] -> wl_driver x16 -> WL -----------------------------+
                                                                 v
  ml_bias (VDDB) -> VBIAS, VREF -> 16 rows of [16 tcam_cell, ml_precharge, mlsa] -> match[15:0]
- SE -> se_driver (VDDSE) -> se_l, seb_l, rst_l -----------------^
+ SE -> se_driver (VDDSE) -> se_l, seb_l, rst_l -----------------^                 |
+ clk, rst_n, search ---------------------------------------> prio_encoder <-----+ -> addr[3:0], valid
 ```
 
 ## Results
@@ -26,8 +28,8 @@ marked **unmet** and stands in `signoff/pending` with its reason.
 
 | Row | Limit | Corner | Figure | Source | Status |
 |---|---|---|---|---|---|
-| Wrong bits of the whole circuit at typical alone (`function_typical`) | 0 | typical | 0 | schematic | met |
-| Wrong bits of the whole circuit (`function`) | 0 | all five | 0 at every corner | schematic | met |
+| Wrong bits of the whole circuit at typical alone, encoder address and valid bits included (`function_typical`) | 0 | typical | 0 | schematic, encoder in Icarus | met |
+| Wrong bits of the whole circuit, encoder included (`function`) | 0 | all five | 0 at every corner | schematic, encoder in Icarus | met |
 | Search delay at the earliest correct strobe (`search_delay`) | 2.0 ns | all five | 1.704 ns at typical, 1.433 ns at fast, 1.786 ns at sf, 1.993 ns at fs; none at slow, where the extracted row loses its match and the strobe search stops at its opening search | extracted | **unmet** |
 | Search delay at the operating strobe (`operating_delay`, the project's own row) | 2.0 ns | all five | 1.934, 1.863, 1.986 and 2.013 ns at typical, fast, sf and fs; none at slow | extracted | **unmet** |
 | Operating strobe less the earliest correct strobe (`strobe_margin`, the project's own row) | at least 0.3 ns | slow | none on the extracted row, which loses its match at slow (0.23 ns at typical, 0.2 ns at sf, 0.02 ns at fs) | extracted | **unmet** |
@@ -45,8 +47,12 @@ marked **unmet** and stands in `signoff/pending` with its reason.
 | Bias settling after the all-match kick (`bias_settling`, own row) | 4.0 ns | all five | 1.89 ns to 2.15 ns | schematic | met |
 | Wrong decisions of the drawn row alone (`row_wrong_decisions`, `signoff/row.toml`) | 0 | all five | 1 at slow, 0 at typical, fast, sf and fs | extracted | **unmet** |
 | Operating delay of the drawn row alone (`row_operating_delay`, `signoff/row.toml`) | 2.0 ns | all five | 1.924, 1.857, 1.97 and 2.003 ns at typical, fast, sf and fs; none at slow | extracted | **unmet** |
-| Model delay against the extracted row (`model_delay`) | 10 % | typical | not built | | **unmet** |
-| Priority encoder bench, reset test and flow (five rows) | 0 and 0 ns | typical | not built | | **unmet** |
+| Model search delay against the extracted row's (`model_delay`) | 10 % | typical | 1.1 % (1.685 ns against 1.704 ns) | model, extracted | met |
+| Encoder testbench failures (`encoder_bench`) | 0 | typical | 0 of 661 checks | Icarus | met |
+| Unknown or wrong encoder outputs after reset (`encoder_reset`) | 0 | typical | 0 of 56 checks | Icarus | met |
+| Encoder setup slack, worst of slow and fast, 5 % derate (`encoder_setup_slack`) | at least 0 | typical | 0.680 ns (slow) | routed layout | met |
+| Encoder hold slack, worst of slow and fast, 5 % derate (`encoder_hold_slack`) | at least 0 | typical | 0.062 ns (fast) | routed layout | met |
+| Encoder detailed-route and antenna violations (`encoder_routing`) | 0 | typical | 0 | routed layout | met |
 
 The stretch rows (1.0 fJ per bit, 1.2 ns) are printed by the run and gate nothing. The drawn row
 passes the kit's KLayout DRC with no error and matches its schematic in netgen LVS, and its
@@ -99,6 +105,9 @@ Other targets:
 | `make tables` | sweeps the gm/ID, threshold, on-resistance, delay and drain-capacitance tables from the kit at the five corners into `build/tables` (about 1.5 minutes on 4 cores); the sizes in `circuits/` were chosen from them |
 | `make levels`, `make stimulus` | rewrite the generated row and slice netlists in `levels/` and the bench stimulus in `benches/stimulus/`, which are committed with their generators in `scripts/` |
 | `make crossings` | runs the short benches at the crossings of the supply, temperature and passive ranges into `build/crossings/table.md`, outside CI |
+| `make model-records` | runs the `model` bench at typical into `build/model`, then 1000 random 16-entry searches on the line model with seed 1 into `build/model/records.md`, outside CI |
+| `make encoder` | runs the encoder's Icarus testbench and reset test, then the stock OpenROAD flow into `build/flow` |
+| `make plots` | redraws the datasheet's plots in `doc/` from the run folders of a whole `signoff run` in `build/signoff/violetmatchline` |
 
 ## Blocks
 
@@ -115,6 +124,7 @@ Other targets:
 | `ml_latch` | d se_l seb_l q vdd vss | static master-slave latch, q takes the complement of d at the falling edge of se_l |
 | `ref_sense` | ml se_l seb_l match vdd vss | PMOS precharge, keeper, inverter sense and `ml_latch`, for the energy ratio only |
 | `tcam_row` | wl se_l seb_l rst_l vbias vref ml match vddml vddc vss and the 96 column lines | the critical row as drawn: 16 `tcam_cell`, `ml_precharge` and `mlsa`, bit 0 at the sense end |
+| `prio_encoder` (`rtl/prio_encoder.sv`) | clk rst_n search match[15:0] addr[3:0] valid | lowest index wins, outputs registered on clk with an asynchronous active-low reset, the search flag registered beside the match vector |
 
 The stored value is encoded as QA = 1, QB = 0 for 0, QA = 0, QB = 1 for 1, and QA = QB = 0 for a
 don't care. A masked key bit drives both search lines low. The supplies are separate nets: VDDML
@@ -192,6 +202,15 @@ pass in the script and reached on Metal2 stubs.
   0.26 ns after the clock and seb_l releases the ML at 0.29 ns, so no missing line is caught, and
   the sense window grows by 0.15 ns. A missing line draws its charging current that much longer,
   which moved the energy ratio from 0.725 to 0.752.
+- The line model has three states, not two: the ML, the sense node and the feedback node. On the
+  extracted row at typical the feedback node takes about 0.2 ns from the inverter's trip to
+  mid-supply, and a model that switched the feedback with the inverter's static transfer found its
+  earliest correct strobe at 0.99 ns against the row's 1.47 ns. The latch decides on its input one
+  setup time before se_l falls, because its master follows the input through a clocked inverter,
+  and its setup time and clock-to-output time against the overdrive left there are taken from the
+  drawn latch, its input replaying the model's own feedback node (design notes).
+- The `macro` deck sets `xtrtol=7`. Once an XSPICE device is in a circuit, ngspice lowers trtol to 1
+  for the whole of it, and the run took 1.7 times as long with the same figures.
 - The drawn row's testbench in `signoff/row.toml` includes its bias and drivers as schematic
   fixtures from the deck, and the configuration lists only the drawn row and its leaves, so its
   rows are judged on the extraction.
@@ -200,7 +219,10 @@ pass in the script and reached on Metal2 stubs.
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| `macro` | whole circuit: writes 46 cells, then one unmeasured and five measured searches, one fully masked | `wrong_bits`, `vbias_kick_mv`, `vref_kick_mv` |
+| `macro` | whole circuit: writes 46 cells, then one unmeasured and five measured searches (one fully masked) and one idle cycle, with the priority encoder in Icarus on the MLSA outputs | `wrong_bits` (cells, match bits, encoder address and valid bits), `wrong_addr_bits`, `wrong_valid_bits`, `vbias_kick_mv`, `vref_kick_mv` |
+| `model` | block runs of the MLSA, precharge, cell and bias currents, the drawn row's node capacitances and its latch replaying the model's feedback node, then the line model's strobe search and the extracted row's | `delay_error_pct`, `model_delay_ns`, `row_delay_ns`, `charge_ua`, `onset_mv`, `latch_setup_ns`, `line_energy_k0_fj` to `line_energy_k16_fj` |
+| `encoder` (no corners) | `prio_encoder` in Icarus: a self-checking testbench around a reference model, and a reset test with the match vector unknown until the first search | `failures`, `reset_failures` |
+| `encoder_flow` (no corners) | `prio_encoder` through the kit's stock OpenROAD flow on `sg13g2_stdcell`, timed at the slow and fast Liberty corners with a 5 % derate | `setup_slack_ns`, `hold_slack_ns`, `violations`, `area_um2` |
 | `search` | two extracted rows with drivers, SE driver and bias; the measured search's strobe bisected on a 10 ps grid (eight runs a corner) | `delay_ns`, `operating_delay_ns`, `strobe_margin_ns` |
 | `energy` | the same two rows, one match and one one-bit miss at the operating timing | `fj_per_bit` and its parts per phase |
 | `ratio` | two schematic rows with wire loads beside two reference rows, each scheme with its own SE driver | `energy_ratio`, `reference_miss_line_fj`, `cml_vdd2_fj` |
@@ -216,11 +238,16 @@ pass in the script and reached on Metal2 stubs.
 
 Every bench starts with one unmeasured search of the opposite outcome, because the latch has no
 reset. The inputs come from PWL sources with 60 ps edges through 500 ohm, and each MATCH output
-carries 2 fF for the next stage. The measurement code in `violetmatchline/` has pytest tests on
-synthetic waveforms with known answers in `tests/`. Two faults are planted: the patch
-`tests/faults/swapped_search_lines.patch` swaps the search lines of one compare stack and must
-fail `function_typical`, and `tests/faults/row_missing_contact.patch` drops a contact in the
-layout script and must fail LVS of the drawn row.
+carries 2 fF for the next stage. The measurement code and the line model in `violetmatchline/`
+have pytest tests on synthetic waveforms and cases with known answers in `tests/`. Four faults are
+planted, each a patch that the check applies to a copy:
+
+| Patch | Slip | Must fail |
+|---|---|---|
+| `tests/faults/swapped_search_lines.patch` | one compare stack gated by the wrong search line | `function_typical` |
+| `tests/faults/wide_bias_diode.patch` | the bias loop's unit diode twice as wide as the row sources, which halves the line model's charging current (`model.charge_ua`, 6.57 to 3.12 uA at typical) | `bias_current_low` |
+| `tests/faults/highest_index_wins.patch` | the priority encoder lets the highest matching index win | `encoder_bench` |
+| `tests/faults/row_missing_contact.patch` | a contact left out of the drawn row | LVS of the drawn row (`signoff/row.toml`) |
 
 ## Run times
 
