@@ -116,12 +116,6 @@ def test_effective_threshold_needs_a_clean_boundary():
         line_model.effective_threshold([0.1, 0.2, 0.3], [True, False, True], "high")
 
 
-def test_bisect_finds_the_earliest_right_strobe():
-    assert line_model.bisect_strobe(lambda strobe: strobe >= 1.234e-9, 0.25e-9, 1.7e-9) == pytest.approx(1.24e-9)
-    with pytest.raises(ModelError):
-        line_model.bisect_strobe(lambda strobe: False, 0.25e-9, 1.7e-9)
-
-
 def test_search_picks_the_later_edge_at_the_earliest_strobe():
     # the matching line's feedback node falls 2 V/ns once its sense node passes 0.6 V
     inverter = np.where(NODE[:, None] > 0.6, -8e-6, 0.0) * np.ones((1, NODE.size))
@@ -133,8 +127,14 @@ def test_search_picks_the_later_edge_at_the_earliest_strobe():
     search = line_model.Search(line=line, timing=timing, rise=rise, fall=fall, tse_rise=0.15e-9, tse_fall=1.7e-9)
     earliest = search.earliest()
     assert search.right(earliest) and not search.right(earliest - 10e-12)
+    assert round(earliest / 10e-12) * 10e-12 == pytest.approx(earliest)
     delays = search.delays(earliest)
     assert delays["match"] - delays["miss"] == pytest.approx(0.05e-9)
+
+    # a line that never matches has no earliest strobe
+    search.match = search.miss
+    with pytest.raises(ModelError):
+        search.earliest()
 
 
 def test_parameter_file_round_trip(tmp_path):

@@ -7,9 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
+from .search_bench import bisect
+
 STEP = 1e-12
 ENERGY_STEP = 4e-12
-GRID = 10e-12
 
 
 class ModelError(ValueError):
@@ -241,25 +242,6 @@ class Timing:
     se: float
 
 
-def bisect_strobe(right, floor, operating, step=GRID, limit=12):
-    """Earliest strobe on the grid at which right() holds, floor taken as wrong, as the search bench does."""
-    low = math.ceil(floor / step - 1e-6)
-    high = round(operating / step)
-    if high <= low:
-        raise ModelError("the operating strobe is not after the search floor")
-    if not right(high * step):
-        raise ModelError("a decision is wrong at the operating strobe")
-    for _ in range(limit):
-        if high - low <= 1:
-            return high * step
-        middle = (low + high) // 2
-        if right(middle * step):
-            high = middle
-        else:
-            low = middle
-    raise ModelError(f"the strobe search did not close within {limit} halvings")
-
-
 @dataclass
 class Search:
     line: Line
@@ -290,7 +272,10 @@ class Search:
         return {"match": start + match, "miss": start + miss}
 
     def earliest(self):
-        return bisect_strobe(self.right, self.tse_rise + 0.1e-9, self.tse_fall)
+        """Earliest correct strobe, bisected on the search bench's own grid."""
+        if not self.right(self.tse_fall):
+            raise ModelError("a decision is wrong at the operating strobe")
+        return bisect(self.right, self.tse_rise + 0.1e-9, self.tse_fall)
 
 
 def line_energy(line, timing, tse_fall, mismatches):
