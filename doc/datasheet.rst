@@ -323,7 +323,7 @@ latch clocks, the SE driver and the bias, which the ``energy`` bench includes.
      - 14.09 fJ, 1.12 fJ
      - schematic driver on the extracted rows, ``energy`` bench, CI
    * - One line with k mismatching bits, release to strobe
-     - 19.26 fJ at k = 0, 12.72 fJ at k = 1 to 16
+     - 19.24 fJ at k = 0, 12.71 fJ at k = 1 to 16
      - model, CI
    * - 1000 random 16-entry searches with a quarter of the stored bits don't care
      - 0.806 fJ per bit per search (release to strobe), no wrong line

@@ -775,3 +775,11 @@ Trip tolerance with the encoder in the macro
    Once an XSPICE device is in a circuit, ngspice lowers trtol to 1 for the whole of it. The
    ``macro`` run at typical took 459 s instead of 278 s with the same figures (kicks 16.87 and
    9.931 mV against 16.89 and 9.93 mV), so the deck sets ``xtrtol=7``.
+
+Parallel runs in CI
+   The whole CI run with the model, the encoder and the new faults took 25.5 minutes wall and
+   147.5 core-minutes on 8 cores, against 108.0 core-minutes for the run before them. One mismatch
+   sample that takes 10.3 s alone took 13.9 s with four copies running at once and 19.2 s with
+   eight, so most of the rise was the machine's own slowdown under eight parallel runs (the
+   mismatch bench alone went from about 50 to 67 core-minutes with no change to it). ``make
+   signoff`` now runs ``signoff run`` with four jobs at most.

@@ -102,16 +102,18 @@ def model_waveforms(run, timing, out):
     save(figure, out / "model.png")
 
 
-def delay_by_corner(table, out):
+def delay_by_corner(run, out):
+    """The search bench's delays at each corner; a corner where it printed none lost its match."""
+    delays = {corner: figures(run / "spec" / "search" / corner / "command.log") for corner in CORNERS}
     figure, axis = plt.subplots(figsize=(6.4, 3.2))
-    for offset, (row, label) in enumerate((("search_delay", "earliest correct strobe"),
-                                           ("operating_delay", "operating strobe"))):
-        values = {entry["where"]: float(entry["value"]) for entry in table if entry["row"] == row}
-        positions = [index + 0.2 * (offset - 0.5) for index, corner in enumerate(CORNERS) if corner in values]
-        axis.bar(positions, [values[corner] for corner in CORNERS if corner in values], width=0.4, label=label)
-        for index, corner in enumerate(CORNERS):
-            if corner not in values and offset == 0:
-                axis.text(index, 0.1, "match lost", ha="center", rotation=90, fontsize=8)
+    for offset, (name, label) in enumerate((("delay_ns", "earliest correct strobe"),
+                                            ("operating_delay_ns", "operating strobe"))):
+        found = [corner for corner in CORNERS if name in delays[corner]]
+        axis.bar([CORNERS.index(corner) + 0.4 * (offset - 0.5) for corner in found],
+                 [delays[corner][name] for corner in found], width=0.4, label=label)
+    for index, corner in enumerate(CORNERS):
+        if "delay_ns" not in delays[corner]:
+            axis.text(index, 0.1, "match lost", ha="center", rotation=90, fontsize=8)
     axis.axhline(2.0, color="red", linewidth=1, label="limit")
     axis.set_xticks(range(len(CORNERS)), CORNERS)
     axis.set_ylabel("SL edge to MATCH (ns)")
@@ -161,7 +163,7 @@ def main():
     table = rows(run)
     timing_diagram(run, timing, out)
     model_waveforms(run, timing, out)
-    delay_by_corner(table, out)
+    delay_by_corner(run, out)
     energy_by_mismatch(run, out)
     sense_margins(table, out)
 

@@ -79,12 +79,14 @@ against C_ML VDD<sup>2</sup> = 28.8 fJ from its own restore charge.
 
 ## Using it
 
-Two commands do all the set-up on a fresh machine of this project's kind (with ngspice, Magic,
-netgen, KLayout, the `signoff` command and the IHP SG13G2 PDK under `$PDK_ROOT`):
+Two commands do all the set-up on a fresh machine of this project's kind (with ngspice and its
+Icarus bridge for `d_cosim`, Icarus Verilog, Yosys, OpenROAD with the flow scripts under
+`$FLOW_HOME`, Magic, netgen, KLayout, the `signoff` command and the IHP SG13G2 PDK under
+`$PDK_ROOT`):
 
 | Command | What it does |
 |---|---|
-| `make typical` | installs the Python packages, draws the row, writes the pattern with don't-care bits into the whole circuit at typical and searches it, then prints each match vector beside the expected one, the search delay and the energy per bit |
+| `make typical` | installs the Python packages, draws the row, compiles the encoder, writes the pattern with don't-care bits into the whole circuit at typical and searches it, then prints each match vector and the encoder's address and valid flag beside the expected ones, the search delay and the energy per bit |
 | `make check` | installs the Python packages, runs the pytest suite, then `signoff run` whole on `signoff/violetmatchline.toml` and on `signoff/row.toml` |
 
 `make typical` also prints every row that its three benches feed, as `signoff sim` judges them at
