@@ -5,7 +5,7 @@ CONFIG := signoff/violetmatchline.toml
 CONFIGS := $(CONFIG) signoff/row.toml
 TYPICAL := build/typical
 
-.PHONY: all setup levels stimulus layout rtl picture tables test signoff check typical crossings encoder model-records plots clean
+.PHONY: all setup levels stimulus layout rtl picture tables test signoff check typical crossings encoder model-records plots noise clean
 
 all: levels stimulus layout rtl
 
@@ -65,6 +65,10 @@ model-records: setup all
 	$(PYTHON) -m violetmatchline.records --parameters $(MODEL)/spec/model/typical/line_model.json \
 		--searches 1000 --seed 1 > $(MODEL)/records.md
 	cat $(MODEL)/records.md
+
+# noise of a line held by one missing bit at the five corners, outside CI
+noise: setup all
+	for corner in typical slow fast sf fs; do signoff sim $(CONFIG) noise --corner $$corner --out build/noise || exit 1; done
 
 # the datasheet's plots, from the run folders of a whole signoff run
 plots:

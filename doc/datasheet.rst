@@ -335,10 +335,44 @@ Mismatch
 One ML with its MLSA, drivers, SE driver and bias was simulated with 100 fixed-seed mismatch
 samples at slow and at fast. The sense margin of a sample is its feedback onset (the ML voltage at
 which the matching line's slope first reaches twice its starting slope) less its one-bit-miss level
-at the strobe. No sample decided wrongly. The thermal noise of this clocked circuit was not
-simulated: ngspice has no periodic noise analysis and its devices are silent in transient. As a
-hand estimate only, kT/C is 0.4 mV rms on a 25 fF ML and 1.1 mV rms on the 3.5 fF sense node,
-against the smallest margin of 87 mV.
+at the strobe. No sample decided wrongly.
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of
+this clocked circuit is only an estimate from ``.noise``. The ``noise`` bench (``make noise``, which runs
+outside CI) takes the one state of a sensing line that stands still, a line held
+by one missing bit with its source, load and bias on and its feedback node at VDD, and integrates the
+noise from 1 kHz to 100 GHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Miss level
+     - Noise on the ML
+     - Noise on the sense node
+   * - typical
+     - 40.8 mV
+     - 0.57 mV rms
+     - 2.33 mV rms
+   * - slow
+     - 48.2 mV
+     - 0.56 mV rms
+     - 2.22 mV rms
+   * - fast
+     - 42.8 mV
+     - 0.62 mV rms
+     - 2.65 mV rms
+   * - sf
+     - 54.8 mV
+     - 0.57 mV rms
+     - 2.22 mV rms
+   * - fs
+     - 43.2 mV
+     - 0.64 mV rms
+     - 2.88 mV rms
+
+Against the smallest sense margin of 87 mV the ML's noise is more than 100 standard deviations
+away.
 
 .. image:: margin.png
 

@@ -783,3 +783,10 @@ Parallel runs in CI
    eight, so most of the rise was the machine's own slowdown under eight parallel runs (the
    mismatch bench alone went from about 50 to 67 core-minutes with no change to it). ``make
    signoff`` now runs ``signoff run`` with four jobs at most.
+
+Noise at a bistable operating point
+   The first ``noise`` deck let the operating point settle freely, and at slow and fast it settled
+   with the feedback on, the ML at 207 mV and 363 mV instead of the 48 mV and 43 mV that a missing
+   line holds through the sense window. A node set on the ML, the sense node and the feedback node
+   did not move it. The feedback node is now held at VDD, and the miss levels agree with the
+   ``mlsa`` table.

@@ -185,6 +185,9 @@ def test_dc_table_fails_on_garbled_input(tmp_path):
     path.write_text("v-sweep i(vml)\n0 1e-6\n")
     with pytest.raises(MeasureError):
         model_bench.read_table(path, ["v-sweep", "i(vsns)"])
+    path.write_text("")
+    with pytest.raises(MeasureError):
+        model_bench.read_table(path, ["v-sweep"])
     with pytest.raises(MeasureError):
         model_bench.square(np.zeros(5), np.zeros(2), np.zeros(3), "input")
 

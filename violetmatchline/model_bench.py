@@ -16,7 +16,7 @@ from .timing import TIMING_FILE, read_timing
 from .waveform import WaveformError, read_wrdata
 
 ML_STEP = 0.02
-STEP = 0.02
+NODE_STEP = 0.02
 RAMP = 1e-9
 ML_TOP = 0.9
 SPAN = (0.1, 0.9)
@@ -81,7 +81,7 @@ def currents_decks(vdd):
         "xla ml high 0 qa high 0 ml_latch",
         "xlb dlb high 0 qb high 0 ml_latch", "vdlb dlb 0 0",
         *follow("mkeep", "xlb.m", "ml"),
-        *control, f"dc vml {full} {ML_STEP} vsns {full} {STEP}",
+        *control, f"dc vml {full} {ML_STEP} vsns {full} {NODE_STEP}",
         "wrdata input.txt v(xsa.sns) i(vml) i(vsns) i(vmls) i(vmlx) i(vmlm) v(xla.m) v(xlb.mb) v(vbias) v(vref) "
         "v(xbias.von)", ".endc", ".end"]
     feedback_deck = ["violetmatchline model feedback source"] + common + [
@@ -89,7 +89,7 @@ def currents_decks(vdd):
         "vvsf vsf 0 {vdd}",
         "xsf ml se_l seb_l rst_l vref vbias matchf vsf 0 mlsa",
         "vml ml 0 0", *follow("snsf", "xsf.sns", "ml"), "vfbf xsf.fb 0 {vdd}",
-        *control, f"dc vml {full} {ML_STEP} vfbf {full} {STEP}", "wrdata feedback.txt v(xsf.fb) i(vml)",
+        *control, f"dc vml {full} {ML_STEP} vfbf {full} {NODE_STEP}", "wrdata feedback.txt v(xsf.fb) i(vml)",
         ".endc", ".end"]
     inverter_deck = ["violetmatchline model regeneration and inverter"] + common + [
         "* MLSA with the ML held at the onset",
@@ -101,7 +101,7 @@ def currents_decks(vdd):
         "vvsp vsp 0 {vdd}",
         "xsp mlp 0 high 0 vref vbias matchp vsp 0 mlsa", "vmlp mlp 0 0",
         *follow("snsp", "xsp.sns", "xsr.sns"), *follow("fbp", "xsp.fb", "xsr.fb"),
-        *control, f"dc vsnsr {full} {STEP} vfbr {full} {STEP}",
+        *control, f"dc vsnsr {full} {NODE_STEP} vfbr {full} {NODE_STEP}",
         "wrdata inverter.txt v(xsr.fb) i(vsnsr) i(vfbr) i(vvsp)", ".endc", ".end"]
     return {name: "\n".join(deck) + "\n" for name, deck in
             (("input", input_deck), ("feedback", feedback_deck), ("inverter", inverter_deck))}
@@ -227,6 +227,8 @@ def read_table(path, columns):
     if not path.is_file():
         raise MeasureError(f"no table {path}")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path.name} holds no table")
     header = [name.lower() for name in lines[0]]
     missing = [name for name in columns if name not in header]
     if missing:
@@ -285,7 +287,7 @@ def measure_line(folder, vdd):
     for name, text in currents_decks(vdd).items():
         simulate(folder, name, text)
     ml = np.round(np.arange(0, vdd + ML_STEP / 2, ML_STEP), 6)
-    node = np.round(np.arange(0, vdd + STEP / 2, STEP), 6)
+    node = np.round(np.arange(0, vdd + NODE_STEP / 2, NODE_STEP), 6)
 
     # input, load, source and cells against the ML and the sense node
     table = read_table(folder / "input.txt", ["v-sweep", "v(xsa.sns)", "i(vml)", "i(vsns)", "i(vmls)", "i(vmlx)",

@@ -109,6 +109,7 @@ Other targets:
 | `make crossings` | runs the short benches at the crossings of the supply, temperature and passive ranges into `build/crossings/table.md`, outside CI |
 | `make model-records` | runs the `model` bench at typical into `build/model`, then 1000 random 16-entry searches on the line model with seed 1 into `build/model/records.md`, outside CI |
 | `make encoder` | runs the encoder's Icarus testbench and reset test, then the stock OpenROAD flow into `build/flow` |
+| `make noise` | runs the `noise` bench at the five corners into `build/noise`, outside CI; ngspice has no periodic noise analysis, so this `.noise` run at the one-bit-miss DC state is the noise estimate |
 | `make plots` | redraws the datasheet's plots in `doc/` from the run folders of a whole `signoff run` in `build/signoff/violetmatchline` |
 
 ## Blocks
@@ -235,6 +236,7 @@ pass in the script and reached on Metal2 stubs.
 | `startup` | `ml_bias` from supply ramps of 1 us and 10 ns, then 16 matching rows switched on at once | `failed_ramps`, `settle_ns`, kicks |
 | `leakage` | one idle cell in each stored state with its drivers, current in its vss pin | `cell_na` |
 | `phase_load` | the SE phase load of one row (no row; it feeds the slice estimates) | `se_l_ff`, `seb_l_ff`, `rst_l_ff` |
+| `noise` (no row, `make noise`) | one line held by one missing bit, its feedback node at VDD, `.noise` at that DC state from 1 kHz to 100 GHz | `miss_level_mv`, `ml_noise_uv`, `sense_noise_uv` |
 | `row_cml` (`signoff/row.toml`, no row) | the drawn and the schematic row, each charged from ground by 2 uA with its sources and compare stacks off | `cml_drawn_ff`, `cml_schematic_ff` |
 | `row_search` (`signoff/row.toml`) | the extracted row alone with its fixtures: a write, then a miss, a match and a miss at the operating strobe | `wrong_decisions`, `operating_delay_ns` |
 
