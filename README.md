@@ -55,8 +55,13 @@ marked **unmet** and stands in `signoff/pending` with its reason.
 | Encoder detailed-route and antenna violations (`encoder_routing`) | 0 | typical | 0 | routed layout | met |
 
 The stretch rows (1.0 fJ per bit, 1.2 ns) are printed by the run and gate nothing. The drawn row
-passes the kit's KLayout DRC with no error and matches its schematic in netgen LVS, and its
-planted layout fault is caught by LVS.
+passes the kit's KLayout DRC with no error and matches its schematic in netgen LVS. Each of the four
+planted faults (below, under Benches) fails its row in the run.
+
+The line model gives the search delay at typical within 1.1 % of the extracted row's, and over
+1000 random 16-entry searches (`make model-records`, seed 1) it decides no line wrongly. Its
+energy per line, from the release to the strobe, is 19.24 fJ for a match and 12.71 fJ for any
+count of mismatching bits from 1 to 16.
 
 On the schematic row the MLSA decides at all five corners, and the whole circuit writes and
 searches its pattern with no wrong bit at any corner. The extracted row decides at typical, fast,
@@ -256,33 +261,44 @@ planted, each a patch that the check applies to a copy:
 ## Run times
 
 Wall time of each run in the whole CI run of this revision (`.ci/run` on a clean clone with an
-empty HOME, 8 cores, one thread per ngspice run), taken from the run folders. It took 18.6 minutes
-wall and 108.0 core-minutes (6,424 s user and 54 s system CPU time of every process the run waited
-for), within the 120 core-minutes that a 2-core CI machine allows within its 120 minutes, and ended
-with both configurations `SIGNOFF OPEN`.
+empty HOME, 8 cores, `signoff run` with four jobs, one thread per ngspice run), taken from the run
+folders. It took 38.2 minutes wall and 133.9 core-minutes (7,938 s user and 95 s system CPU time of
+every process the run waited for), and ended with both configurations `SIGNOFF OPEN`. That is over
+the 120 core-minutes that a 2-core CI machine allows within its 120 minutes. The same work took
+122.7 core-minutes in the run before, on an earlier commit whose only differences are the `noise`
+bench, which no row runs, and names in the model bench. On this machine an ngspice run takes 1.35
+times as long with four running at once and 1.9 times with eight (design notes), so a 2-core
+machine, which runs two at a time, spends fewer core-minutes on the same runs.
 
 | Bench | typical | slow | fast | sf | fs |
 |---|---|---|---|---|---|
-| `macro` | 218 s | 211 s | 218 s | 213 s | 194 s |
-| `search` | 158 s | 19 s | 162 s | 172 s | 159 s |
-| `energy` | 18 s |  |  |  |  |
-| `ratio` | 40 s |  |  |  |  |
-| `hold` | 10 s | 11 s | 12 s | 16 s | 9 s |
-| `latch_hold` |  |  | 44 s |  |  |
+| `macro` | 261 s | 254 s | 268 s | 256 s | 205 s |
+| `search` | 135 s | 21 s | 139 s | 149 s | 167 s |
+| `model` | 410 s |  |  |  |  |
+| `energy` | 22 s |  |  |  |  |
+| `ratio` | 46 s |  |  |  |  |
+| `hold` | 16 s | 14 s | 15 s | 15 s | 15 s |
+| `latch_hold` |  |  | 50 s |  |  |
 | `leakage` |  |  | 2 s |  |  |
-| `bias` | 32 s | 34 s | 41 s | 44 s | 42 s |
-| `startup` | 142 s | 146 s | 143 s | 149 s | 148 s |
-| `mismatch`, median per sample |  | 15 s | 17 s |  |  |
-| `row_search` (`signoff/row.toml`) | 40 s | 28 s | 38 s | 30 s | 31 s |
+| `bias` | 45 s | 52 s | 54 s | 53 s | 56 s |
+| `startup` | 182 s | 184 s | 163 s | 183 s | 165 s |
+| `mismatch`, median per sample |  | 19 s | 20 s |  |  |
+| `encoder`, `encoder_flow` (no corners) | 1 s, 112 s |  |  |  |  |
+| `row_search` (`signoff/row.toml`) | 33 s | 37 s | 42 s | 50 s | 39 s |
 
 The `search` bench stops after its opening search at slow, where the extracted row loses its
-match, and bisects eight strobes at the other four corners. The planted fault
-`swapped_search_lines` reruns the `macro` bench at typical (232 s for the fault check), and the
-drawn row's DRC, LVS and extraction take about 16 s. The 200 mismatch samples are about half of
-the CPU time.
+match, and bisects eight strobes at the other four corners. The `model` bench spends about half of
+its time on its own strobe search of the extracted row and about 120 s on five runs of the latch
+replays. The planted faults take 253 s (`swapped_search_lines`, the `macro` bench at typical),
+112 s (`wide_bias_diode`, the `bias` bench at typical, slow and sf), 1 s (`highest_index_wins`) and
+3 s (`row_missing_contact`), and the drawn row's DRC, LVS and extraction about 16 s. The 200
+mismatch samples (3,778 s in all) are about half of the CPU time.
 
 ## Design records
 
+`doc/datasheet.rst` describes the macro as you use it, with its plots in `doc/` (drawn by
+`scripts/datasheet_plots.py` from the run folders of the whole CI run, `make plots`).
 `doc/design_review.rst` holds the review of the plan and of the first cut with the test or run
 that covers each finding, and `doc/design_notes.rst` the block tables (bias, MLSA at five corners,
-energy per phase, crossings) and the design failures met so far with their causes and fixes.
+energy per phase, crossings), the line model's records and the design failures met so far with
+their causes and fixes.
