@@ -782,7 +782,9 @@ Parallel runs in CI
    sample that takes 10.3 s alone took 13.9 s with four copies running at once and 19.2 s with
    eight, so most of the rise was the machine's own slowdown under eight parallel runs (the
    mismatch bench alone went from about 50 to 67 core-minutes with no change to it). ``make
-   signoff`` now runs ``signoff run`` with four jobs at most.
+   signoff`` now runs ``signoff run`` with four jobs at most. Two whole CI runs of the same work
+   with four jobs then took 122.7 and 133.9 core-minutes (34.6 and 38.2 minutes wall), still over
+   the 120 core-minutes aimed at on this machine.
 
 Noise at a bistable operating point
    The first ``noise`` deck let the operating point settle freely, and at slow and fast it settled
