@@ -160,8 +160,8 @@ A search is one clock cycle. You change the key at the rising clock edge while e
 ground, raise SE once the search lines have settled, and drop SE at the strobe. MATCH changes only
 after the strobe: a miss after a match gives a falling edge, and MATCH stays valid while the clock
 is stopped. The encoder registers the match vector and the ``search`` flag at the next rising edge.
-The latch has no reset, so the first search after power-up gives no defined vector, and ``valid``
-stays low after any cycle without a search.
+The latch has no reset, so the match vector is undefined from power-up until the first strobe, and
+``valid`` stays low after any cycle without a search.
 
 .. list-table::
    :header-rows: 1
@@ -180,7 +180,7 @@ stays low after any cycle without a search.
 The timing diagram below is the ``search`` bench at typical on the extracted row, at the operating
 strobe (whole CI run of this revision). The matching line's sense node passes the inverter's trip
 point about 1.2 ns after the clock edge, its feedback node falls, and the extra current lifts its
-ML; the missing line stays at about 41 mV.
+ML. The missing line stays at about 41 mV.
 
 .. image:: timing.png
 
