@@ -265,8 +265,8 @@ empty HOME, 8 cores, `signoff run` with four jobs, one thread per ngspice run), 
 folders. It took 38.2 minutes wall and 133.9 core-minutes (7,938 s user and 95 s system CPU time of
 every process the run waited for), and ended with both configurations `SIGNOFF OPEN`. That is over
 the 120 core-minutes that a 2-core CI machine allows within its 120 minutes. The same work took
-122.7 core-minutes in the run before, on an earlier commit whose only differences are the `noise`
-bench, which no row runs, and names in the model bench. On this machine an ngspice run takes 1.35
+122.7 core-minutes in the run before, on an earlier commit that differs only in documents, in the
+`noise` bench, which no row runs, and in names and one input check of the model bench. On this machine an ngspice run takes 1.35
 times as long with four running at once and 1.9 times with eight (design notes), so a 2-core
 machine, which runs two at a time, spends fewer core-minutes on the same runs.
 
