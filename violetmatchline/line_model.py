@@ -181,9 +181,11 @@ class Line:
         return lookup(self.ml, self.source, 0.0) + lookup2(self.sense, self.ml, self.load, onset, 0.0)
 
     def rates(self, state, mismatches):
+        """dV/dt of the three nodes, and the supply current, at one state."""
         v, vs, vf = state
-        i_ml, i_sense, i_feedback, _ = self.currents(v, vs, vf, mismatches)
-        return np.array([i_ml / lookup(self.ml, self.c_ml, v), i_sense / self.c_sense, i_feedback / self.c_feedback])
+        i_ml, i_sense, i_feedback, i_supply = self.currents(v, vs, vf, mismatches)
+        slopes = np.array([i_ml / lookup(self.ml, self.c_ml, v), i_sense / self.c_sense, i_feedback / self.c_feedback])
+        return slopes, i_supply
 
     def evaluate(self, mismatches, duration, step=STEP):
         """Trace from the release of the line, the ML and sense node at ground, for duration."""
@@ -197,11 +199,10 @@ class Line:
         states[0] = (0.0, 0.0, self.vdd)
         for n in range(count - 1):
             # advance with Heun's method
-            slope = self.rates(states[n], mismatches)
+            slope, supply[n] = self.rates(states[n], mismatches)
             guess = states[n] + step * slope
-            states[n + 1] = states[n] + step * (slope + self.rates(guess, mismatches)) / 2
-            supply[n] = self.currents(*states[n], mismatches)[3]
-        supply[-1] = self.currents(*states[-1], mismatches)[3]
+            states[n + 1] = states[n] + step * (slope + self.rates(guess, mismatches)[0]) / 2
+        supply[-1] = self.rates(states[-1], mismatches)[1]
         return Trace(time=np.arange(count) * step, ml=states[:, 0], sense=states[:, 1],
                      latch_input=states[:, 2], supply=supply)
 
@@ -242,6 +243,11 @@ class Timing:
     se: float
 
 
+def sample_time(timing, latch, strobe):
+    """Time from the release at which the latch takes its input, one setup time before se_l falls."""
+    return strobe + timing.close - latch.setup - timing.release
+
+
 @dataclass
 class Search:
     line: Line
@@ -257,8 +263,7 @@ class Search:
         self.miss = self.line.evaluate(1, end)
 
     def latch_input(self, trace, strobe, latch):
-        """The latch input one setup time before se_l falls."""
-        return trace.at(trace.latch_input, strobe + self.timing.close - latch.setup - self.timing.release)
+        return trace.at(trace.latch_input, sample_time(self.timing, latch, strobe))
 
     def right(self, strobe):
         return (self.latch_input(self.match, strobe, self.rise) < self.rise.threshold

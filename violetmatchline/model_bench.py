@@ -9,7 +9,7 @@ import numpy as np
 
 from . import line_model, pattern
 from .line_model import Line, ModelError, Timing
-from .measure import MeasureError, crossing, feedback_onset
+from .measure import MeasureError, crossing, feedback_onset, worst_delay
 from .post import check_log, report, supply
 from .search_bench import ROOT, Search, environment, strobe_search, write_spiceinit
 from .timing import TIMING_FILE, read_timing
@@ -185,10 +185,8 @@ def latch_deck(name, replays, vdd, timing):
     its timing are the search bench's, so the phases and the search line see the same load.
     """
     start = timing["tclk"] + timing["tse_rise"] + ESTIMATED_RELEASE
-    buses = " ".join(f"{bus}{bit}" for bus in ("kp", "kn") for bit in range(pattern.BITS))
-    bitlines = " ".join(f"{bus}{bit}" for bus in ("bla", "blab", "blb", "blbb") for bit in range(pattern.BITS))
-    bitlines = " ".join("high" for _ in bitlines.split())
-    keys = " ".join("0" if net != "kp15" else "kp15" for net in buses.split())
+    keys = " ".join("kp15" if (bus, bit) == ("kp", 15) else "0" for bus in ("kp", "kn") for bit in range(pattern.BITS))
+    bitlines = " ".join(["high"] * 4 * pattern.BITS)
     lines = [f"violetmatchline model latch replay {name}"] + header_lines() + [
         f".include {ROOT / 'levels' / 'rows.sp'}", f".include {ROOT / 'levels' / 'search_slice.sp'}",
         "vhigh high 0 {vdd}",
@@ -428,8 +426,8 @@ def main():
     search = line_model.Search(line=line, timing=edges, rise=rise, fall=fall, tse_rise=timing["tse_rise"],
                                tse_fall=timing["tse_fall"])
     earliest = search.earliest()
-    name, model_delay = max(search.delays(earliest).items(), key=lambda item: item[1])
-    _, model_operating = max(search.delays(timing["tse_fall"]).items(), key=lambda item: item[1])
+    name, model_delay = worst_delay(search.delays(earliest))
+    _, model_operating = worst_delay(search.delays(timing["tse_fall"]))
     print(f"model: earliest correct strobe {earliest * 1e9:.3f} ns, worse edge {name}", flush=True)
 
     # onset and energy against mismatching bits

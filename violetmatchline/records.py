@@ -7,7 +7,7 @@ import numpy as np
 
 from . import line_model, pattern
 from .line_model import ModelError
-from .measure import MeasureError, expected_match_vector, priority_address
+from .measure import MeasureError, count_wrong_bits, expected_match_vector, priority_address
 from .timing import read_timing
 
 MASKED_KEY_BIT = 1 / 16
@@ -40,8 +40,8 @@ class Model:
     def __init__(self, path):
         self.line, self.timing, self.rise, self.fall, _ = line_model.load(path)
         bench = read_timing()
-        self.tse_rise, self.tse_fall = bench["tse_rise"], bench["tse_fall"]
-        self.sample = self.tse_fall + self.timing.close - self.rise.setup - self.timing.release
+        self.tse_fall = bench["tse_fall"]
+        self.sample = line_model.sample_time(self.timing, self.rise, self.tse_fall)
         self.known = {}
 
     def line_at(self, count):
@@ -69,7 +69,7 @@ def run(model, searches, seed, out=None):
             match, line_energy = model.line_at(count)
             decided.append(int(match))
             energy += line_energy
-        wrong_lines += sum(1 for want, got in zip(expected, decided) if want != got)
+        wrong_lines += count_wrong_bits(expected, decided)
         wrong_addresses += priority_address(expected) != priority_address(decided)
         matched += sum(expected)
         energies.append(energy)
