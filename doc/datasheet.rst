@@ -338,10 +338,11 @@ which the matching line's slope first reaches twice its starting slope) less its
 at the strobe. No sample decided wrongly.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of
-this clocked circuit is only an estimate from ``.noise``. The ``noise`` bench (``make noise``, which runs
-outside CI) takes the one state of a sensing line that stands still, a line held
-by one missing bit with its source, load and bias on and its feedback node at VDD, and integrates the
-noise from 1 kHz to 100 GHz:
+this clocked circuit is only an estimate from ``.noise``. The ``noise`` bench takes the one state
+of a sensing line that stands still, a line held by one missing bit with its source, load and bias
+on and its feedback node at VDD, and integrates the noise from 1 kHz to 100 GHz. The figures below
+are from the schematic leaf blocks, by ``signoff sim signoff/violetmatchline.toml noise`` at each
+corner on the sources of this revision (``make noise``), outside CI:
 
 .. list-table::
    :header-rows: 1
@@ -393,13 +394,13 @@ netgen LVS and is extracted with Magic.
      - Basis
    * - Drawn row
      - 949.7 um\ :sup:`2` (78.6 um by 12.1 um, the sense end on two device rows beside the cells)
-     - ``tcam_row.area_um2`` from ``signoff run signoff/row.toml``
+     - ``tcam_row.area_um2`` from ``signoff run signoff/row.toml``, CI
    * - Priority encoder
      - 825.6 um\ :sup:`2` of cells, on a 60.0 um by 56.7 um core in a 95.5 um by 95.8 um die
-     - ``encoder_flow`` bench, the kit's stock OpenROAD flow on ``sg13g2_stdcell``
+     - ``encoder_flow`` bench, the kit's stock OpenROAD flow on ``sg13g2_stdcell``, CI
    * - Whole macro, estimate
      - about 0.022 mm\ :sup:`2`
-     - 16 drawn rows at their bounding box (15,195 um\ :sup:`2`), the encoder's core
+     - an estimate from the CI figures above: 16 drawn rows at their bounding box (15,195 um\ :sup:`2`), the encoder's core
        (3,402 um\ :sup:`2`), and about 3,800 um\ :sup:`2` for the 541 transistors of the drivers,
        the SE driver and the bias at twice the drawn row's 3.2 um\ :sup:`2` per transistor (their
        devices are wider) with the two bias resistors at three times their body area. The bias's
@@ -424,23 +425,23 @@ once.
    * - Testbench failures against the reference model
      - 0
      - 0 of 661 checks
-     - Icarus, ``encoder`` bench
+     - Icarus, ``encoder`` bench, CI
    * - Unknown or wrong outputs after reset
      - 0
      - 0 of 56 checks
-     - Icarus, ``encoder`` bench
+     - Icarus, ``encoder`` bench, CI
    * - Setup slack, worst of slow and fast, 5 % derate
      - at least 0
      - 0.680 ns (slow), 1.351 ns (fast)
-     - routed layout, ``encoder_flow`` bench
+     - routed layout, ``encoder_flow`` bench, CI
    * - Hold slack, worst of slow and fast, 5 % derate
      - at least 0
      - 0.081 ns (slow), 0.062 ns (fast)
-     - routed layout, ``encoder_flow`` bench
+     - routed layout, ``encoder_flow`` bench, CI
    * - Detailed-route and antenna violations
      - 0
      - 0
-     - routed layout, ``encoder_flow`` bench
+     - routed layout, ``encoder_flow`` bench, CI
 
 The timing assumes a 4.0 ns clock, the match vector valid 2.0 ns after the edge and 10 fF on each
 output. In the whole-circuit run the encoder runs in Icarus through ngspice's ``d_cosim`` on the

@@ -254,7 +254,7 @@ planted, each a patch that the check applies to a copy:
 | Patch | Slip | Must fail |
 |---|---|---|
 | `tests/faults/swapped_search_lines.patch` | one compare stack gated by the wrong search line | `function_typical` |
-| `tests/faults/wide_bias_diode.patch` | the bias loop's unit diode twice as wide as the row sources, which halves the line model's charging current (`model.charge_ua`, 6.57 to 3.12 uA at typical) | `bias_current_low` |
+| `tests/faults/wide_bias_diode.patch` | the bias loop's unit diode twice as wide as the row sources, which halves the line model's charging current (`model.charge_ua`, 6.57 to 3.12 uA at typical, schematic, from the `model` bench's block runs on a patched copy, outside CI) | `bias_current_low` |
 | `tests/faults/highest_index_wins.patch` | the priority encoder lets the highest matching index win | `encoder_bench` |
 | `tests/faults/row_missing_contact.patch` | a contact left out of the drawn row | LVS of the drawn row (`signoff/row.toml`) |
 
