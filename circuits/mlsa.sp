@@ -25,5 +25,5 @@ xnfc fd vdd ml vss sg13_lv_nmos w=0.30u l=0.13u        ; clamp, stops a matched 
 xpr sns fb fs vdd sg13_lv_pmos w=0.30u l=0.13u
 
 * output latch
-xlat fb se_l seb_l match vdd vss ml_latch
+xlat fb se_l seb_l match vdd vss follow_latch
 .ends mlsa
