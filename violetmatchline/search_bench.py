@@ -16,11 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 STEP = 10e-12
 MAX_HALVINGS = 12
-# The inner nodes of both rows are kept for the datasheet's timing diagram.
-SAVED = ("v(xdut.sl15) v(se) v(matchm) v(matchx) v(xdut.se_l) v(xdut.seb_l) v(xdut.rowm_ml) v(xdut.rowx_ml) "
-         "v(xdut.xrowm.xsa_sns) v(xdut.xrowx.xsa_sns) v(xdut.xrowm.xsa_fb) v(xdut.xrowx.xsa_fb)")
 BUSES = ("kp", "kn", "bla", "blab", "blb", "blbb")
-SLICE = ROOT / "levels" / "search_slice.sp"
 
 
 def environment(name):
@@ -30,16 +26,50 @@ def environment(name):
     return value
 
 
+class View:
+    """The drawn row's view in this run, with the slice and the inner node names that go with it.
+
+    The schematic view runs the row's schematic with the wire loads of its extraction and names the
+    MLSA's nodes hierarchically (xsa.sns). The extraction is flat and names them xsa_sns.
+    """
+
+    def __init__(self, netlist):
+        text = Path(netlist).read_text()
+        start = text.find(".subckt tcam_row ")
+        if start < 0:
+            raise MeasureError(f"{netlist} holds no tcam_row")
+        body = text[start:text.find(".ends", start)]
+        self.schematic = any(line.startswith("xsa ") for line in body.splitlines())
+        if self.schematic:
+            self.name = "schematic"
+            self.levels = [ROOT / "levels" / "tcam_row_wired.sp", ROOT / "levels" / "search_wired_slice.sp"]
+            self.slice = "search_wired_slice"
+        else:
+            self.name = "extracted"
+            self.levels = [ROOT / "levels" / "search_slice.sp"]
+            self.slice = "search_slice"
+
+    def node(self, row, name):
+        return f"xdut.xrow{row}.xrow.xsa.{name}" if self.schematic else f"xdut.xrow{row}.xsa_{name}"
+
+    def saved(self):
+        # The inner nodes of both rows are kept for the datasheet's timing diagram.
+        inner = " ".join(f"v({self.node(row, name)})" for name in ("sns", "fb") for row in "mx")
+        return ("v(xdut.sl15) v(se) v(matchm) v(matchx) v(xdut.se_l) v(xdut.seb_l) v(xdut.rowm_ml) "
+                f"v(xdut.rowx_ml) {inner}")
+
+
 def write_spiceinit(folder):
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     lines = ["set ng_nomodcheck", "set num_threads=1"] + [f"osdi {models / name}" for name in OSDI]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def deck(strobe, timing_lines, output):
+def deck(strobe, timing_lines, output, view):
     includes = [environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
-                ROOT / "levels" / "rows.sp", SLICE,
+                ROOT / "levels" / "rows.sp", *view.levels,
                 ROOT / "benches" / "stimulus" / "search.inc"]
+    saved = view.saved()
     buses = " ".join(f"{name}{bit}" for name in BUSES for bit in range(pattern.BITS))
     supplies = ("vddm", "vddx", "vddb", "vddse", "vdds", "vddc")
     return "\n".join(
@@ -48,12 +78,12 @@ def deck(strobe, timing_lines, output):
         + timing_lines
         + [f".param tstrobe={strobe:.6g}"]
         + [f"v{supply} {supply} 0 {{vdd}}" for supply in supplies]
-        + [f"xdut se {' '.join(supplies)} 0 {buses} wlinm wlinx matchm matchx search_slice",
+        + [f"xdut se {' '.join(supplies)} 0 {buses} wlinm wlinx matchm matchx {view.slice}",
            "cnextm matchm 0 {cnext}", "cnextx matchx 0 {cnext}",
            ".option method=gear reltol=1e-4",
            f".tran 50p {{{pattern.TWO_ROW_WRITES}*twrite+2*tclk}}",
-           ".control", f"save {SAVED}", "run", "set wr_singlescale", "set wr_vecnames",
-           f"wrdata {output} {SAVED}", ".endc", ".end"]) + "\n"
+           ".control", f"save {saved}", "run", "set wr_singlescale", "set wr_vecnames",
+           f"wrdata {output} {saved}", ".endc", ".end"]) + "\n"
 
 
 class Search:
@@ -63,13 +93,15 @@ class Search:
         self.timing = read_timing()
         self.timing_lines = [line for line in TIMING_FILE.read_text().splitlines() if line.startswith(".param")]
         self.written = pattern.TWO_ROW_WRITES * self.timing["twrite"]
+        self.view = View(environment("SIGNOFF_NETLIST"))
+        print(f"drawn row: {self.view.name} view", flush=True)
         write_spiceinit(self.folder)
         self.tried = {}
 
     def simulate(self, strobe):
         """Run one search pair with the SE falling edge at strobe; return the waveforms."""
         name = f"strobe_{round(strobe * 1e12)}ps"
-        (self.folder / f"{name}.sp").write_text(deck(strobe, self.timing_lines, f"{name}.txt"))
+        (self.folder / f"{name}.sp").write_text(deck(strobe, self.timing_lines, f"{name}.txt", self.view))
         with open(self.folder / f"{name}.log", "w") as log:
             result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=log,
                                     stderr=subprocess.STDOUT, timeout=900)
