@@ -1,0 +1,69 @@
+"""Node table of the drawn row: netlist reading"""
+
+import pytest
+
+from violetmatchline.measure import MeasureError
+from violetmatchline.row_nodes import capacitor_value, subckt_lines, wire_capacitance
+
+NETLIST = """* two cells
+.subckt other a b
+Cw0 a b 9e-15
+.ends other
+.subckt tcam_row ml se_l
++ xsa_sns vss
+X0 ml g vss vss sg13_lv_nmos w=0.15u l=0.13u
+Cw0 ml vss 2e-15
+Cw1 xsa_sns se_l 0.3f
+Cw2 ml
++ xsa_sns 1.0fF
+* a comment
+Cw3 xsa_sns vss 5e-16
+.ends tcam_row
+"""
+
+
+def test_values_in_every_spice_form():
+    assert capacitor_value("1.88e-15") == pytest.approx(1.88e-15)
+    assert capacitor_value("60f") == pytest.approx(60e-15)
+    assert capacitor_value("0.105p") == pytest.approx(105e-15)
+    assert capacitor_value("1.5fF") == pytest.approx(1.5e-15)
+
+
+@pytest.mark.parametrize("token", ["", "abc", "1.5x", "1.5e"])
+def test_garbled_value_fails(token):
+    with pytest.raises(MeasureError):
+        capacitor_value(token)
+
+
+def test_reads_only_the_named_subcircuit_with_its_continuations():
+    lines = subckt_lines(NETLIST, "tcam_row")
+    assert lines[0].startswith("X0")
+    assert "Cw2 ml xsa_sns 1.0fF" in lines
+    assert not any(line.startswith("*") for line in lines)
+
+
+def test_missing_or_unfinished_subcircuit_fails():
+    with pytest.raises(MeasureError):
+        subckt_lines(NETLIST, "mlsa")
+    with pytest.raises(MeasureError):
+        subckt_lines(NETLIST.replace(".ends tcam_row", ""), "tcam_row")
+
+
+def test_wire_sums_each_node_and_its_coupling():
+    totals, coupling = wire_capacitance(subckt_lines(NETLIST, "tcam_row"), ["ml", "xsa_sns", "se_l"])
+    assert totals["ml"] == pytest.approx(3e-15)
+    assert totals["xsa_sns"] == pytest.approx(1.8e-15)
+    assert totals["se_l"] == pytest.approx(0.3e-15)
+    assert coupling["xsa_sns"]["se_l"] == pytest.approx(0.3e-15)
+    assert coupling["xsa_sns"]["ml"] == pytest.approx(1.0e-15)
+    assert coupling["ml"]["vss"] == pytest.approx(2e-15)
+
+
+def test_netlist_without_capacitors_fails():
+    with pytest.raises(MeasureError):
+        wire_capacitance(["X0 a b c d sg13_lv_nmos"], ["a"])
+
+
+def test_short_capacitor_line_fails():
+    with pytest.raises(MeasureError):
+        wire_capacitance(["Cw0 a b"], ["a"])
