@@ -21,8 +21,10 @@ xaxbb blbb wl qbb vss sg13_lv_nmos w=0.20u l=0.13u
 * compare stacks
 * The data device sits at the ML, so a search-line edge couples into the inner node and not the ML.
 * Two 0.22u devices in series hold a one-bit miss near 40 mV at typical and keep the ML near 1 fF per cell.
-xcda ml  qa  nca vss sg13_lv_nmos w=0.22u l=0.13u
-xcsa nca sl  vss vss sg13_lv_nmos w=0.22u l=0.13u
-xcdb ml  qb  ncb vss sg13_lv_nmos w=0.22u l=0.13u
-xcsb ncb slb vss vss sg13_lv_nmos w=0.22u l=0.13u
+* Junctions as drawn: the two stacks share one ML contact and each inner node is an uncontacted gap,
+* where the kit's defaults give each device a contacted diffusion and put about 5 fF more on the ML.
+xcda ml  qa  nca vss sg13_lv_nmos w=0.22u l=0.13u ad=0.0637p pd=0.77u as=0.02035p ps=0.405u
+xcsa nca sl  vss vss sg13_lv_nmos w=0.22u l=0.13u ad=0.02035p pd=0.405u as=0.1065p ps=1.35u
+xcdb ml  qb  ncb vss sg13_lv_nmos w=0.22u l=0.13u ad=0.0637p pd=0.77u as=0.02035p ps=0.405u
+xcsb ncb slb vss vss sg13_lv_nmos w=0.22u l=0.13u ad=0.02035p pd=0.405u as=0.1065p ps=1.35u
 .ends tcam_cell

@@ -67,3 +67,12 @@ def test_netlist_without_capacitors_fails():
 def test_short_capacitor_line_fails():
     with pytest.raises(MeasureError):
         wire_capacitance(["Cw0 a b"], ["a"])
+
+
+def test_extraction_without_the_named_inner_nodes_fails(tmp_path):
+    from violetmatchline.row_nodes import Names
+
+    netlist = tmp_path / "row.spice"
+    netlist.write_text(NETLIST.replace("xsa_sns", "net_1_2"))
+    with pytest.raises(MeasureError):
+        Names(netlist)

@@ -100,7 +100,12 @@ class Names:
         else:
             self.cell, self.levels = "tcam_row", []
             flat = {"ml": "ml", "xsa_sns": "sns", "xsa_fb": "fb", **{p: p for p in PHASES}}
-            wired, coupling = wire_capacitance(subckt_lines(Path(netlist).read_text(), "tcam_row"), list(flat))
+            lines = subckt_lines(Path(netlist).read_text(), "tcam_row")
+            nets = {net for line in lines if line[0] in "Xx" for net in line.split()[1:5]}
+            missing = [node for node in ("xsa_sns", "xsa_fb") if node not in nets]
+            if missing:
+                raise MeasureError(f"the extracted row has no net {', '.join(missing)}; its LVS names are missing")
+            wired, coupling = wire_capacitance(lines, list(flat))
             self.wire = {flat[node]: value for node, value in wired.items()}
             self.coupling = {flat[node]: {flat.get(other, other): value for other, value in values.items()}
                              for node, values in coupling.items()}
