@@ -15,13 +15,41 @@ xdut se vddml vddb vddse vdds vddc 0 kp0 kp1 kp2 kp3 kp4 kp5 kp6 kp7 kp8 kp9 kp1
 + kn0 kn1 kn2 kn3 kn4 kn5 kn6 kn7 kn8 kn9 kn10 kn11 kn12 kn13 kn14 kn15 match sense_slice
 cnext match 0 {cnext}
 
+* static sweeps of the same MLSA
+* Each source reaches its node through 1e15 ohm, which the control section closes to 1 ohm for its sweep.
+* The nodes go by their flattened names, so both sweeps act on the transient's own devices and mismatch.
+* The ML sweep starts 0.2 V under ground, because with its ML at ground and SE high the MLSA is bistable and
+* the operating point settled on the tripped state at fs. Well under ground the input holds sns low alone.
+vforce_ml force_ml 0 0
+rforce_ml force_ml xdut.xrow.ml0 1e15
+vforce_fb force_fb 0 0
+rforce_fb force_fb xdut.xrow.xsa.fb 1e15
+vhold_se hold_se 0 {vdd}
+rhold_se hold_se se 1e15
+
 .option method=gear reltol=1e-4
 .tran 20p {3*tclk}
 .control
-save v(se) v(match) v(vddml) v(xdut.xrow.ml0) v(xdut.xrow.ml15) v(xdut.xrow.xsa.sns) v(xdut.xrow.xsa.fb) v(xdut.xbias.von) i(vvddml)
+save v(se) v(match) v(vddml) v(xdut.seb_l) v(xdut.xrow.ml0) v(xdut.xrow.ml15) v(xdut.xrow.xsa.sns) v(xdut.xrow.xsa.fb) v(xdut.xbias.von) i(vvddml)
+* log the running total of analysis time after each analysis, which times the static sweep
 run
+rusage time
 set wr_singlescale
 set wr_vecnames
-wrdata sense.txt v(se) v(match) v(vddml) v(xdut.xrow.ml0) v(xdut.xrow.ml15) v(xdut.xrow.xsa.sns) v(xdut.xrow.xsa.fb) v(xdut.xbias.von) i(vvddml)
+wrdata sense.txt v(se) v(match) v(vddml) v(xdut.seb_l) v(xdut.xrow.ml0) v(xdut.xrow.ml15) v(xdut.xrow.xsa.sns) v(xdut.xrow.xsa.fb) v(xdut.xbias.von) i(vvddml)
+
+* static trip: SE held high, ML forced up through ground
+alter rhold_se 1
+alter rforce_ml 1
+dc vforce_ml -0.2 0.3 2.5m
+rusage time
+wrdata static.txt v(xdut.xrow.ml0) v(xdut.xrow.xsa.fb)
+
+* latch input threshold: ML free again, feedback node forced up from ground
+alter rforce_ml 1e15
+alter rforce_fb 1
+dc vforce_fb 0 1.32 20m
+rusage time
+wrdata latch.txt v(xdut.xrow.xsa.fb) v(match)
 .endc
 .end

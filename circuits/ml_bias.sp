@@ -22,7 +22,34 @@ xns vbias kickb vss vss sg13_lv_nmos w=0.50u l=0.50u   ; pulls VBIAS down during
 * VREF sits one gate-source drop above VON at the input device's current density. The MLSA input, with its
 * gate at VREF, then stops passing its load current when the ML reaches VON.
 xpr vref vbias vdd vdd sg13_lv_pmos w=1.00u l=0.50u ng=2 ; two units
-xnr vref vref von vss sg13_lv_nmos w=0.15u l=0.25u     ; one finger of the MLSA input, which carries six units on three
+* Five parallel strings of five input fingers each keep the finger's W/L and current density. Each device
+* is its own instance, so the 25 mismatch draws average to a shared offset of about 4 mV sigma, where one
+* finger gave 20 mV.
+xnr11 vref vref r11 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr12 r11 vref r12 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr13 r12 vref r13 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr14 r13 vref r14 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr15 r14 vref von vss sg13_lv_nmos w=0.15u l=0.25u
+xnr21 vref vref r21 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr22 r21 vref r22 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr23 r22 vref r23 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr24 r23 vref r24 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr25 r24 vref von vss sg13_lv_nmos w=0.15u l=0.25u
+xnr31 vref vref r31 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr32 r31 vref r32 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr33 r32 vref r33 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr34 r33 vref r34 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr35 r34 vref von vss sg13_lv_nmos w=0.15u l=0.25u
+xnr41 vref vref r41 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr42 r41 vref r42 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr43 r42 vref r43 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr44 r43 vref r44 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr45 r44 vref von vss sg13_lv_nmos w=0.15u l=0.25u
+xnr51 vref vref r51 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr52 r51 vref r52 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr53 r52 vref r53 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr54 r53 vref r54 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr55 r54 vref von vss sg13_lv_nmos w=0.15u l=0.25u
 xron von vss vss rppd w=0.50u l=128u                   ; 67 kOhm of rppd, which moves 9% over the corners where rhigh moves 45%
 
 * decoupling

@@ -183,6 +183,190 @@ ML rise in moderate inversion. Four attempts at slow gave these VON-to-feedback 
    * - Kept: 0.15/0.25 um pull-up, 0.30/0.25 um pull-down, regeneration from the feedback supply
      - 0.444 ns (0.421 ns with the 0.3 um feedback switch)
 
+Static trip and hand-over
+-------------------------
+
+The ``mlsa`` bench also finds the MLSA's static trip on the same instance as its transient. After the
+transient, the control section holds SE high, forces the ML through 1 Ohm and sweeps it in DC from
+-0.2 V to 0.3 V in 2.5 mV steps. The static trip is the ML voltage at which the feedback node falls
+through mid-supply. A third analysis forces the feedback node from 0 V up with the ML free and gives
+the output latch's input threshold, where MATCH falls through mid-supply. The post step prints
+these figures beside the earlier ones:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``static_trip_mv``
+     - ML voltage at which the forced sweep flips the MLSA
+   * - ``static_margin_mv``
+     - static trip less the one-bit-miss level at the strobe
+   * - ``overshoot_mv``
+     - dynamic onset less static trip
+   * - ``release_to_trip_ns``
+     - seb_l at mid-supply (the release) to the match's ML at the static trip
+   * - ``trip_to_feedback_ns``
+     - the match's ML at the static trip to the feedback node at mid-supply
+   * - ``latch_threshold_mv``, ``miss_feedback_low_mv``, ``latch_input_margin_mv``
+     - the latch's input threshold, the lowest feedback node of a missing line while SE is high, and
+       their difference
+   * - ``static_sweep_s``
+     - simulator time of the static sweep, from ngspice's running total of analysis time
+
+The table below is from ``signoff sim signoff/violetmatchline.toml mlsa --corner C --schematic``
+(runs ``r3/mlsa_C``), on the schematic row with the wire loads of the compact sense block, the
+following latch of twelve devices and the 25-device onset replica of this revision. The charging
+current is the missing line's mean supply current from 0.6 ns after the SE rise to 0.3 ns before the
+strobe.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Miss level (mV)
+     - Dynamic onset (mV)
+     - Static trip (mV)
+     - Overshoot (mV)
+     - Static trip less miss (mV)
+     - Release to static trip (ns)
+     - Static trip to feedback (ns)
+     - Charging current (uA)
+   * - typical
+     - 41.5
+     - 230.8
+     - 123.4
+     - 107.4
+     - 81.9
+     - 0.453
+     - 0.484
+     - 6.67
+   * - slow
+     - 48.7
+     - 222.2
+     - 118.6
+     - 103.6
+     - 70.0
+     - 0.582
+     - 0.562
+     - 5.80
+   * - fast
+     - 43.6
+     - 227.6
+     - 118.6
+     - 109.0
+     - 75.0
+     - 0.352
+     - 0.464
+     - 7.32
+   * - sf
+     - 55.6
+     - 243.4
+     - 126.2
+     - 117.2
+     - 70.6
+     - 0.454
+     - 0.481
+     - 7.11
+   * - fs
+     - 43.7
+     - 206.2
+     - 101.1
+     - 105.1
+     - 57.5
+     - 0.488
+     - 0.541
+     - 5.52
+
+The static sweep took 3.2 s to 7.5 s of simulator time in these runs, against about 18 s for the
+transient. The latch's input threshold lies at 510 mV to 670 mV, and a missing line's feedback node
+never fell under 1065 mV while SE was high, so a missing line can't set the latch at any corner (the
+smallest margin is 477 mV, at sf).
+
+Against the targets of this revision:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Figure
+     - Status
+   * - Release to static trip at most 0.5 ns at slow and sf
+     - 0.582 ns and 0.454 ns
+     - **unmet** at slow
+   * - Static trip to feedback at mid-supply at most 0.45 ns at slow and sf
+     - 0.562 ns and 0.481 ns
+     - **unmet**
+   * - Static trip less miss level at least 70 mV at fast and fs
+     - 75.0 mV and 57.5 mV
+     - **unmet** at fs
+   * - Charging current 4.5 uA to 7 uA at typical
+     - 6.67 uA
+     - met
+   * - Earliest correct strobe at slow about 1.15 ns or less (``search --schematic``)
+     - 1.49 ns (delay 1.578 ns, operating delay 1.500 ns, strobe margin 0.21 ns)
+     - **unmet**
+   * - SE at 50 % to se_l and seb_l past mid-supply at slow, at most 0.2 ns
+     - 0.175 ns (se_l), 0.093 ns (seb_l), ``search --corner slow --schematic`` at the 1.7 ns strobe,
+       before the phase loads were updated
+     - met, se_driver unchanged
+
+The static trip sits about 7 mV under VON at every corner with a one-finger replica, and about 3 mV
+over it with the 25-device replica, whose stacked devices need a little more gate drive than one
+finger. The fs corner is low because the unit current is 0.83 of typical there, and both VON and
+the static trip scale with it.
+
+Each hand-over attempt below was run with ``signoff sim ... mlsa --corner slow --schematic`` and
+changed one thing from the row before the replica change (static trip 106.9 mV, overshoot 97.4 mV,
+0.530 ns to the trip, 0.569 ns to the feedback).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Static trip (mV)
+     - Overshoot (mV)
+     - Release to trip (ns)
+     - Trip to feedback (ns)
+     - Kept
+   * - First-stage NMOS from 0.30/0.25 um to 0.30/0.40 um, for a lower trip point
+     - 105.0
+     - 106.1
+     - 0.521
+     - 0.599
+     - no
+   * - First-stage PMOS from 0.15/0.25 um to 0.15/0.50 um, for a lower trip point
+     - 106.9
+     - 100.9
+     - 0.540
+     - 0.618
+     - no
+   * - Input twice as wide (0.90/0.25 um on six fingers, replica on two), for weaker inversion
+     - 110.9
+     - 89.5
+     - 0.574
+     - 0.581
+     - no
+   * - Load at 6.24/1.00 um, twice its drain, for a larger release kick
+     - 89.0
+     - not measured
+     - 0.285
+     - 0.319
+     - no
+   * - Onset replica of 25 devices (below)
+     - 117.0
+     - 104.5
+     - 0.573
+     - 0.570
+     - yes
+
+A lower first-stage trip cost more in gate capacitance on the sense node than it saved in swing,
+and the wider input added its source to the ML and its drain to the sense node. The longer load
+looked fast only because the mirror at L = 1 um carries more than six units: the charging current
+rose from 8.4 uA to 10.2 uA on the figure of that time and the miss level to 65.4 mV, so it is not
+a valid comparison and is over the current budget. The charge that holds the hand-over back is
+about equal parts sense node (about 2.7 fF over 0.5 V) and ML overshoot (25 fF over about 0.07 V).
+
 Energy at typical
 -----------------
 
@@ -714,6 +898,45 @@ Open: slow corner timing
 
 Open: bias at typical with wcs passives
    See the crossings above. The unit current falls to 0.78 of typical there.
+
+Following latch, static trip and onset replica
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Latch output on its storage node
+   The first following latch drove MATCH from its storage node, so q carried the 2 fF of the next
+   stage and passed 0.6 V about 0.28 ns after the feedback node crossed mid-supply at slow, and the
+   earliest correct strobe of the ``search`` bench on the schematic was 1.55 ns. The latch now keeps
+   its storage node light and drives MATCH through an output inverter: a clocked input inverter, a
+   forward inverter, a clocked keeper from the forward inverter's output and the output inverter,
+   twelve devices of which four are clocked. At slow the input PMOS conducts only once the feedback
+   node is under about 0.35 V, so the storage node crosses mid-supply about 0.14 ns after the
+   feedback node. With a 0.30 um input PMOS the earliest strobe at slow was 1.44 ns (``search
+   --corner slow --schematic``, delay 1.633 ns, operating delay 1.453 ns, strobe margin 0.26 ns), and
+   1.49 ns with the 0.45 um input PMOS and the 25-device replica of this revision.
+
+Slow clear of a line that matched before
+   With the forward inverter at 0.15/0.30 um and the output NMOS at 0.15 um, a missing line whose
+   latch held a match cleared over 0.2 ns with crowbar current in the output stage, and the mean
+   supply current over the ``mlsa`` bench's charging window rose from 6.85 uA to 7.95 uA at slow.
+   Balancing both inverters did not help, because se_l itself rises about 0.2 ns after SE at slow and
+   the clear waits for it. The forward inverter stays skewed toward a match, and the charging
+   window now starts 0.6 ns after the SE rise, after the clear.
+
+Static sweep on the tripped branch
+   With its ML forced to ground and SE high, the MLSA has two operating points, because the
+   regeneration PMOS holds the sense node up once the feedback node is low. At fs the DC sweep's
+   first operating point settled on the tripped one, with the feedback node at 23 mV, and a node set
+   on the feedback and sense nodes did not move it. A slow ramp instead of the DC sweep (5 mV/ns)
+   read 10 mV high at slow, because the sense node settles slowly next to the trip, and took 13 s.
+   The DC sweep now starts at -0.2 V, where the input holds the sense node down alone, and the post
+   step fails when the sweep starts with the feedback node low.
+
+One-finger onset replica
+   The onset replica was one 0.15/0.25 um finger with about 20 mV sigma, shared by the whole array.
+   It is now five parallel strings of five such fingers, each its own instance, which keeps the
+   finger's W/L and current density at the same two units and gives about 4 mV sigma by the kit's
+   A_VT. The stacked strings need a little more gate drive, so the static trip rose by about 10 mV
+   at every corner and the time to it at slow by about 0.04 ns.
 
 Line model and encoder
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -25,8 +25,8 @@ ROW_VBIAS_LOAD = 30e-15
 ROW_VREF_LOAD = 2e-15
 
 # SE phase loads of one absent row, from the phase_load bench at typical (the matching row, the
-# larger one)
-ROW_PHASE_LOAD = {"se_l": 0.82e-15, "seb_l": 2.00e-15, "rst_l": 0.64e-15}
+# larger one), less the 0.5 fF of its own phase wire that the bench's row carries and ROW_WIRE adds here
+ROW_PHASE_LOAD = {"se_l": 0.60e-15, "seb_l": 2.10e-15, "rst_l": 0.64e-15}
 
 # ref_sense row: the same latch plus the 0.4 um precharge gate on se_l, by gate count
 REF_PHASE_LOAD = {"se_l": 1.35e-15, "seb_l": 0.82e-15}

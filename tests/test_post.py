@@ -308,6 +308,10 @@ ONSET = 0.05 + SLOPE * (KNEE - TCLK - RISE)
 MISS_LEVEL = 0.12
 VON = 0.15
 CHARGE = 5 * UA
+STATIC_TRIP = 0.15
+LATCH_THRESHOLD = 0.45
+RELEASE = TCLK + RISE + 0.1 * NS
+ANALYSIS_TOTALS = (10.5, 14.7, 16.0)
 
 
 def sense_traces(first, second, miss_level=MISS_LEVEL):
@@ -324,13 +328,50 @@ def sense_traces(first, second, miss_level=MISS_LEVEL):
            (TCLK + FALL + 0.6 * NS, 0.0)]
     supply_current = level(0.0, [(2 * TCLK + RISE, -CHARGE - 50 * UA), (2 * TCLK + RISE + 0.1 * NS, -CHARGE),
                                  (2 * TCLK + FALL, -80 * UA), (2 * TCLK + FALL + 0.1 * NS, 0.0)])
+    seb_l = [(0.0, VDD)] + ramp(VDD, 0.0, RELEASE)[1:] + [(TCLK + FALL, 0.0), (TCLK + FALL + 0.1 * NS, VDD)]
     return {"v(match)": output(VDD, 0, first, second), "v(xdut.xrow.ml0)": ml, "v(xdut.xrow.xsa.fb)": fb,
-            "v(xdut.xrow.xsa.sns)": sns, "v(xdut.xbias.von)": [(0.0, VON)], "i(vvddml)": supply_current}
+            "v(xdut.xrow.xsa.sns)": sns, "v(xdut.xbias.von)": [(0.0, VON)], "i(vvddml)": supply_current,
+            "v(xdut.seb_l)": seb_l}
+
+
+def write_sweep(path, columns, start, stop, step):
+    """A DC sweep as wrdata writes it, each column given as knots over the swept value."""
+    sweep = np.round(np.arange(start, stop + step / 2, step), 12)
+    data = {"v-sweep": sweep}
+    for name, knots in columns.items():
+        points, values = zip(*knots)
+        data[name] = np.interp(sweep, points, values)
+    rows = [" ".join(f"{value: .15e}" for value in row) for row in zip(*data.values())]
+    path.write_text(" " + "  ".join(data) + "\n" + "\n".join(rows) + "\n")
+
+
+def write_sense(run_dir, traces, trip=STATIC_TRIP, threshold=LATCH_THRESHOLD, totals=ANALYSIS_TOTALS):
+    """The transient, both static sweeps and a log with ngspice's running analysis times."""
+    write_wrdata(run_dir / "sense.txt", 3 * TCLK, traces, step=20e-12)
+    write_sweep(run_dir / "static.txt", {"v(xdut.xrow.ml0)": [(-0.2, -0.2), (0.3, 0.3)],
+                                          "v(xdut.xrow.xsa.fb)": [(-0.2, VDD), (trip - 0.001, VDD), (trip + 0.001, 0.0)]},
+                -0.2, 0.3, 0.0025)
+    write_sweep(run_dir / "latch.txt", {"v(xdut.xrow.xsa.fb)": [(0.0, 0.0), (1.32, 1.32)],
+                                         "v(match)": [(0.0, VDD), (threshold - 0.05, VDD), (threshold + 0.05, 0.0)]},
+                0.0, 1.32, 0.02)
+    log = "".join(f"Total analysis time (seconds) = {total}\n" for total in totals)
+    (run_dir / "run.log").write_text("Initial Transient Solution\n" + log)
+
+
+def miss_dips(traces, first, second):
+    """Feedback-node dips of the missing lines, in cycle 0 and cycle 2, while SE is high."""
+    fb = traces["v(xdut.xrow.xsa.fb)"]
+    dips = []
+    for cycle, low in ((0, first), (2, second)):
+        middle = cycle * TCLK + RISE + 0.7 * NS
+        dips.append([(middle - 0.1 * NS, VDD), (middle, low), (middle + 0.1 * NS, VDD)])
+    traces["v(xdut.xrow.xsa.fb)"] = dips[0] + fb[1:] + dips[1]
+    return traces
 
 
 def test_sense_known_values(run_dir, capsys):
     assert ONSET == approx(0.25, rel=1e-12)
-    write_wrdata(run_dir / "sense.txt", 3 * TCLK, sense_traces(1, 0), step=20e-12)
+    write_sense(run_dir, sense_traces(1, 0))
     code, figures, err = run("sense", capsys)
     assert code == 0, err
 
@@ -349,11 +390,75 @@ def test_sense_known_values(run_dir, capsys):
     assert figures["trip_mv"] == approx(650.0)
     assert figures["charge_ua"] == approx(5.0)
 
+    # the line crosses the static trip 0.4 ns after SE rises, 0.3 ns after seb_l, 0.55 ns before fb falls
+    assert figures["static_trip_mv"] == approx(150.0)
+    assert figures["static_margin_mv"] == approx(30.0)
+    assert figures["overshoot_mv"] == approx(100.0, absolute=0.5)
+    assert figures["release_to_trip_ns"] == approx(0.3)
+    assert figures["trip_to_feedback_ns"] == approx(0.55)
+    assert figures["static_sweep_s"] == approx(4.2)
+    assert figures["latch_threshold_mv"] == approx(450.0)
+    assert figures["miss_feedback_low_mv"] == approx(VDD * 1e3)
+    assert figures["latch_input_margin_mv"] == approx(VDD * 1e3 - 450.0)
+
+
+@pytest.mark.parametrize("first, second", [(0.9, 1.0), (1.0, 0.9)])
+def test_sense_takes_lowest_miss_feedback(run_dir, capsys, first, second):
+    write_sense(run_dir, miss_dips(sense_traces(1, 0), first, second))
+    code, figures, err = run("sense", capsys)
+    assert code == 0, err
+    assert figures["miss_feedback_low_mv"] == approx(900.0)
+    assert figures["latch_input_margin_mv"] == approx(450.0)
+
+
+def test_sense_static_trip_follows_sweep(run_dir, capsys):
+    write_sense(run_dir, sense_traces(1, 0), trip=0.2)
+    code, figures, err = run("sense", capsys)
+    assert code == 0, err
+    assert figures["static_trip_mv"] == approx(200.0)
+    assert figures["overshoot_mv"] == approx(50.0, absolute=0.5)
+    assert figures["trip_to_feedback_ns"] == approx(0.35)
+
+
+@pytest.mark.parametrize("name", ["static.txt", "latch.txt"])
+def test_sense_fails_without_sweep(run_dir, capsys, name):
+    write_sense(run_dir, sense_traces(1, 0))
+    (run_dir / name).unlink()
+    code, _, err = run("sense", capsys)
+    assert code == 1
+    assert name in err
+
+
+def test_sense_fails_on_garbled_sweep(run_dir, capsys):
+    write_sense(run_dir, sense_traces(1, 0))
+    text = (run_dir / "static.txt").read_text().splitlines()
+    text[5] = text[5].replace("e", "x", 1)
+    (run_dir / "static.txt").write_text("\n".join(text) + "\n")
+    code, _, err = run("sense", capsys)
+    assert code == 1
+    assert "not a number" in err
+
+
+def test_sense_fails_when_sweep_starts_tripped(run_dir, capsys):
+    write_sense(run_dir, sense_traces(1, 0))
+    write_sweep(run_dir / "static.txt", {"v(xdut.xrow.ml0)": [(-0.2, -0.2), (0.3, 0.3)],
+                                          "v(xdut.xrow.xsa.fb)": [(-0.2, 0.02), (0.3, 0.02)]}, -0.2, 0.3, 0.0025)
+    code, _, err = run("sense", capsys)
+    assert code == 1
+    assert "already on" in err
+
+
+def test_sense_fails_without_analysis_times(run_dir, capsys):
+    write_sense(run_dir, sense_traces(1, 0), totals=(10.5,))
+    code, _, err = run("sense", capsys)
+    assert code == 1
+    assert "analyses" in err
+
 
 def test_sense_fails_when_feedback_never_falls(run_dir, capsys):
     traces = sense_traces(1, 0)
     traces["v(xdut.xrow.xsa.fb)"] = [(0.0, 0.0), (KNEE + 0.1 * NS, 0.0), (KNEE + 0.2 * NS, VDD)]
-    write_wrdata(run_dir / "sense.txt", 3 * TCLK, traces, step=20e-12)
+    write_sense(run_dir, traces)
     code, _, err = run("sense", capsys)
     assert code == 1
     assert "fall crossing" in err
@@ -362,14 +467,14 @@ def test_sense_fails_when_feedback_never_falls(run_dir, capsys):
 def test_sense_fails_without_sense_node(run_dir, capsys):
     traces = sense_traces(1, 0)
     del traces["v(xdut.xrow.xsa.sns)"]
-    write_wrdata(run_dir / "sense.txt", 3 * TCLK, traces, step=20e-12)
+    write_sense(run_dir, traces)
     code, _, err = run("sense", capsys)
     assert code == 1
     assert "sns" in err
 
 
 def test_sense_margin_keeps_sign(run_dir, capsys):
-    write_wrdata(run_dir / "sense.txt", 3 * TCLK, sense_traces(1, 0, miss_level=0.3), step=20e-12)
+    write_sense(run_dir, sense_traces(1, 0, miss_level=0.3))
     code, figures, err = run("sense", capsys)
     assert code == 0, err
     assert figures["miss_level_mv"] == approx(300.0)
@@ -383,7 +488,7 @@ def test_sense_leaves_margin_unmeasured_when_onset_is_past_strobe(run_dir, capsy
     traces["v(xdut.xrow.ml0)"] = [(0.0, 0.05), (TCLK + RISE, 0.05), (strobe, 0.4), (strobe + 0.3 * NS, VDD),
                                   (strobe + 0.6 * NS, 0.05), (2 * TCLK + RISE, 0.05),
                                   (TCLK + strobe, MISS_LEVEL), (TCLK + strobe + 0.1 * NS, 0.05)]
-    write_wrdata(run_dir / "sense.txt", 3 * TCLK, traces, step=20e-12)
+    write_sense(run_dir, traces)
     code, figures, err = run("sense", capsys)
     assert code == 0, err
     assert figures["false_decisions"] == 0
@@ -394,7 +499,7 @@ def test_sense_leaves_margin_unmeasured_when_onset_is_past_strobe(run_dir, capsy
 
 @pytest.mark.parametrize("first, second, wrong", [(0, 0, 1), (1, 1, 1), (0, 1, 2)])
 def test_sense_counts_false_decisions(run_dir, capsys, first, second, wrong):
-    write_wrdata(run_dir / "sense.txt", 3 * TCLK, sense_traces(first, second), step=20e-12)
+    write_sense(run_dir, sense_traces(first, second))
     code, figures, err = run("sense", capsys)
     assert code == 0, err
     assert figures["false_decisions"] == wrong

@@ -291,6 +291,39 @@ def feedback_onset(t, v, t_start, t_stop, window=None):
     return float(time), float(np.interp(time, t, v))
 
 
+def static_trip(sweep, ml, fb, vdd):
+    """Forced ML voltage at which the feedback node first falls through mid-supply in a DC sweep."""
+    sweep, ml, fb = _trace(sweep, ml, fb)
+    vdd = _number(vdd, "vdd")
+    if fb[0] <= 0.5 * vdd:
+        raise MeasureError(f"the feedback node starts the sweep at {fb[0]:.3g} V, already on")
+    point = crossing(sweep, fb, 0.5 * vdd, "fall")
+    return float(np.interp(point, sweep, ml))
+
+
+def input_threshold(sweep, output, vdd):
+    """Input level of an upward DC sweep at which an inverting output first falls through mid-supply."""
+    sweep, output = _trace(sweep, output)
+    vdd = _number(vdd, "vdd")
+    if output[0] <= 0.5 * vdd:
+        raise MeasureError(f"the output starts the sweep at {output[0]:.3g} V, already low")
+    return crossing(sweep, output, 0.5 * vdd, "fall")
+
+
+def lowest_value(t, v, windows):
+    """Lowest value of v over several windows, each given as (start, stop)."""
+    t, v = _trace(t, v)
+    if not windows:
+        raise MeasureError("no window given")
+    lowest = math.inf
+    for t_start, t_stop in windows:
+        t_start, t_stop = _window(t, t_start, t_stop)
+        inside = (t > t_start) & (t < t_stop)
+        values = np.concatenate(([np.interp(t_start, t, v)], v[inside], [np.interp(t_stop, t, v)]))
+        lowest = min(lowest, float(values.min()))
+    return lowest
+
+
 def sense_margin(onset_voltage, miss_level):
     """Onset voltage minus the settled miss-line level, sign kept."""
     return _number(onset_voltage, "onset_voltage") - _number(miss_level, "miss_level")

@@ -240,12 +240,27 @@ def ratio():
 
 SETTLE_AFTER_EDGE = 0.3e-9
 RELEASED_V = 0.02
+# The miss follows a match, whose latch flips from the SE rise until about 0.5 ns after it at slow.
+CHARGE_START = 0.6e-9
+
+# ngspice logs its running total after each analysis: the transient, the static sweep, the latch sweep
+ANALYSIS_TIME = re.compile(r"total analysis time \(seconds\) = ([0-9.eE+-]+)", re.IGNORECASE)
+SENSE_ANALYSES = 3
+
+
+def analysis_times(path):
+    """Seconds spent in each analysis of a run, from the running totals in its log."""
+    totals = [float(value) for value in ANALYSIS_TIME.findall(Path(path).read_text(errors="replace"))]
+    return list(np.diff([0.0] + totals))
 
 
 def sense():
     timing, vdd = read_timing(), supply()
     data = load("sense.txt")
-    tclk, rise, fall = timing["tclk"], timing["tse_rise"], timing["tse_fall"]
+    static = read_wrdata(run_dir() / "static.txt")
+    latch = read_wrdata(run_dir() / "latch.txt")
+    tclk, rise, fall, edge = timing["tclk"], timing["tse_rise"], timing["tse_fall"], timing["tedge"]
+    time = data["time"]
 
     # count wrong latched decisions, match in cycle 1 and one-bit miss in cycle 2
     decisions = {}
@@ -253,12 +268,29 @@ def sense():
         decisions[cycle] = decision(data, "v(match)", (cycle + 1) * tclk - 0.1e-9, vdd) == expected
     report("false_decisions", sum(not right for right in decisions.values()))
     ml = data["v(xdut.xrow.ml0)"]
-    miss_level = value_at(data["time"], ml, 2 * tclk + fall)
+    miss_level = value_at(time, ml, 2 * tclk + fall)
     report("miss_level_mv", miss_level * 1e3)
 
-    # a missing line draws its charging current for the whole window, away from the SE edges
-    window = (2 * tclk + rise + SETTLE_AFTER_EDGE, 2 * tclk + fall - SETTLE_AFTER_EDGE)
-    report("charge_ua", -measure.mean_current(data["time"], data["i(vvddml)"], *window) * 1e6)
+    # a missing line draws its charging current for the whole window, away from the SE edges and the latch flip
+    window = (2 * tclk + rise + CHARGE_START, 2 * tclk + fall - SETTLE_AFTER_EDGE)
+    report("charge_ua", -measure.mean_current(time, data["i(vvddml)"], *window) * 1e6)
+
+    # static trip of the same MLSA, its ML forced and swept up with SE high
+    trip = measure.static_trip(static["v-sweep"], static["v(xdut.xrow.ml0)"], static["v(xdut.xrow.xsa.fb)"], vdd)
+    report("static_trip_mv", trip * 1e3)
+    report("static_margin_mv", (trip - miss_level) * 1e3)
+    durations = analysis_times(run_dir() / "run.log")
+    if len(durations) != SENSE_ANALYSES:
+        raise MeasureError(f"run.log times {len(durations)} analyses, not {SENSE_ANALYSES}")
+    report("static_sweep_s", durations[1])
+
+    # a missing line's feedback node must stay above the latch's input threshold while SE is high
+    threshold = measure.input_threshold(latch["v-sweep"], latch["v(match)"], vdd)
+    lowest = measure.lowest_value(time, data["v(xdut.xrow.xsa.fb)"],
+                                  [(cycle * tclk + rise, cycle * tclk + fall + edge) for cycle in (0, 2)])
+    report("latch_threshold_mv", threshold * 1e3)
+    report("miss_feedback_low_mv", lowest * 1e3)
+    report("latch_input_margin_mv", (lowest - threshold) * 1e3)
 
     # a match that never fed back has no onset, so its margin is left unmeasured
     if not decisions[1]:
@@ -266,27 +298,34 @@ def sense():
         return
     # take the starting slope once the line has left ground, because the hold-low lets go a little after SE
     start = tclk + rise
-    released = measure.crossing(data["time"], ml, value_at(data["time"], ml, start) + RELEASED_V, "rise",
+    released = measure.crossing(time, ml, value_at(time, ml, start) + RELEASED_V, "rise",
                                 after=start, before=tclk + fall)
+    feedback_on = measure.crossing(time, data["v(xdut.xrow.xsa.fb)"], 0.5 * vdd, "fall",
+                                   after=start, before=tclk + fall)
+
+    # time the match from its release (seb_l at mid-supply) to the static trip and on to the feedback
+    release = measure.crossing(time, data["v(xdut.seb_l)"], 0.5 * vdd, "fall", after=start)
+    tripped = measure.crossing(time, ml, trip, "rise", after=start, before=feedback_on)
+    report("release_to_trip_ns", (tripped - release) * 1e9)
+    report("trip_to_feedback_ns", (feedback_on - tripped) * 1e9)
     try:
-        onset_time, onset = measure.feedback_onset(data["time"], ml, released, tclk + fall, window=0.2e-9)
+        onset_time, onset = measure.feedback_onset(time, ml, released, tclk + fall, window=0.2e-9)
     except measure.NoOnsetError as error:
         print(f"the match latched but its onset lies past the strobe ({error}), so no sense margin is given")
         return
     report("onset_mv", onset * 1e3)
+    report("overshoot_mv", (onset - trip) * 1e3)
     report("time_to_onset_ns", (onset_time - start) * 1e9)
     report("timing_margin_ns", (tclk + fall - onset_time) * 1e9)
     report("sense_margin_mv", measure.sense_margin(onset, miss_level) * 1e3)
 
     # time the match to VON and the hand-over from VON to the feedback node's fall
-    von = value_at(data["time"], data["v(xdut.xbias.von)"], start)
-    reached = measure.crossing(data["time"], ml, von, "rise", after=start, before=tclk + fall)
-    feedback_on = measure.crossing(data["time"], data["v(xdut.xrow.xsa.fb)"], 0.5 * vdd, "fall",
-                                   after=start, before=tclk + fall)
+    von = value_at(time, data["v(xdut.xbias.von)"], start)
+    reached = measure.crossing(time, ml, von, "rise", after=start, before=tclk + fall)
     report("von_mv", von * 1e3)
     report("time_to_von_ns", (reached - start) * 1e9)
     report("feedback_on_ns", (feedback_on - reached) * 1e9)
-    report("trip_mv", value_at(data["time"], data["v(xdut.xrow.xsa.sns)"], feedback_on) * 1e3)
+    report("trip_mv", value_at(time, data["v(xdut.xrow.xsa.sns)"], feedback_on) * 1e3)
 
 
 def hold():
