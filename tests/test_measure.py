@@ -16,14 +16,17 @@ from violetmatchline.measure import (
     energy_ratio,
     expected_match_vector,
     feedback_onset,
+    input_threshold,
     leakage_current,
     logic_level,
+    lowest_value,
     mean_current,
     mean_value,
     priority_address,
     saturation_headroom,
     sense_margin,
     settling_time,
+    static_trip,
     supply_energy,
     ternary_match,
     worst_delay,
@@ -529,3 +532,60 @@ def test_settling_time_failures():
         settling_time(t, v, 0.5, 0.002, 1 * NS, 30 * NS)
     with pytest.raises(MeasureError):
         settling_time(t, v[:-1], 0.5, 0.002, 1 * NS, 20 * NS)
+
+
+# Static trip and latch threshold
+
+def test_static_trip_known_value():
+    sweep = np.linspace(-0.2, 0.3, 201)
+    ml = sweep + 0.001
+    fb = np.where(sweep < 0.119, 1.2, 0.0)
+    # the feedback node steps between 0.1175 V and 0.12 V, so mid-supply falls half way
+    assert static_trip(sweep, ml, fb, 1.2) == pytest.approx(0.11875 + 0.001, abs=1e-9)
+
+
+def test_static_trip_fails_when_already_tripped():
+    sweep = np.linspace(0.0, 0.3, 121)
+    with pytest.raises(MeasureError, match="already on"):
+        static_trip(sweep, sweep, np.full(sweep.size, 0.02), 1.2)
+
+
+def test_static_trip_fails_without_a_trip():
+    sweep = np.linspace(0.0, 0.3, 121)
+    with pytest.raises(MeasureError):
+        static_trip(sweep, sweep, np.full(sweep.size, 1.2), 1.2)
+
+
+def test_input_threshold_known_value():
+    sweep = np.linspace(0.0, 1.2, 61)
+    output = np.interp(sweep, [0.0, 0.5, 0.6, 1.2], [1.2, 1.2, 0.0, 0.0])
+    assert input_threshold(sweep, output, 1.2) == pytest.approx(0.55)
+
+
+def test_input_threshold_fails_on_garbled_sweep():
+    sweep = np.linspace(0.0, 1.2, 61)
+    output = np.interp(sweep, [0.0, 0.5, 0.6, 1.2], [1.2, 1.2, 0.0, 0.0])
+    output[10] = np.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        input_threshold(sweep, output, 1.2)
+
+
+@pytest.mark.parametrize("first, second", [(0.9, 1.0), (1.0, 0.9)])
+def test_lowest_value_takes_the_worse_window(first, second):
+    t = np.linspace(0.0, 10e-9, 1001)
+    v = np.full(t.size, 1.2)
+    v[(t > 2e-9) & (t < 3e-9)] = first
+    v[(t > 7e-9) & (t < 8e-9)] = second
+    assert lowest_value(t, v, [(1e-9, 4e-9), (6e-9, 9e-9)]) == pytest.approx(0.9)
+
+
+def test_lowest_value_ignores_outside_windows():
+    t = np.linspace(0.0, 10e-9, 1001)
+    v = np.where((t > 4.5e-9) & (t < 5.5e-9), 0.1, 1.2)
+    assert lowest_value(t, v, [(1e-9, 4e-9), (6e-9, 9e-9)]) == pytest.approx(1.2)
+
+
+def test_lowest_value_fails_without_windows():
+    t = np.linspace(0.0, 10e-9, 11)
+    with pytest.raises(MeasureError, match="no window"):
+        lowest_value(t, np.ones(t.size), [])
