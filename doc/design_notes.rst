@@ -304,7 +304,8 @@ Against the targets of this revision:
      - 6.67 uA
      - met
    * - Earliest correct strobe at slow about 1.15 ns or less (``search --schematic``)
-     - 1.49 ns (delay 1.578 ns, operating delay 1.500 ns, strobe margin 0.21 ns)
+     - 1.49 ns (delay 1.578 ns, operating delay 1.500 ns, strobe margin 0.21 ns), and 1.22 ns at sf
+       (delay 1.281 ns, operating delay 1.220 ns, strobe margin 0.48 ns)
      - **unmet**
    * - SE at 50 % to se_l and seb_l past mid-supply at slow, at most 0.2 ns
      - 0.175 ns (se_l), 0.093 ns (seb_l), ``search --corner slow --schematic`` at the 1.7 ns strobe,
@@ -936,7 +937,9 @@ One-finger onset replica
    It is now five parallel strings of five such fingers, each its own instance, which keeps the
    finger's W/L and current density at the same two units and gives about 4 mV sigma by the kit's
    A_VT. The stacked strings need a little more gate drive, so the static trip rose by about 10 mV
-   at every corner and the time to it at slow by about 0.04 ns.
+   at every corner and the time to it at slow by about 0.04 ns. The replica draws the same two units,
+   and the ``bias`` bench gives the same unit current and headroom as before at slow (0.8143 uA,
+   65.42 mV) and fs (0.7653 uA, 249.1 mV).
 
 Line model and encoder
 ~~~~~~~~~~~~~~~~~~~~~~
