@@ -28,7 +28,8 @@ vhold_se hold_se 0 {vdd}
 rhold_se hold_se se 1e15
 
 .option method=gear reltol=1e-4
-.tran 20p {3*tclk}
+* a match, then a far-end one-bit miss, to 0.3 ns past the miss's strobe
+.tran 20p {tclk+tse_fall+0.3n}
 .control
 save v(se) v(match) v(vddml) v(xdut.seb_l) v(xdut.xrow.ml0) v(xdut.xrow.ml15) v(xdut.xrow.xsa.sns) v(xdut.xrow.xsa.fb) v(xdut.xbias.von) i(vvddml)
 * log the running total of analysis time after each analysis, which times the static sweep

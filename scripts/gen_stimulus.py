@@ -184,7 +184,7 @@ def search():
 
 
 def sense():
-    keys = pattern.sense_keys()
+    keys = pattern.sense_keys()[1:]
     return emit(key_waves(keys, "0") + [se_wave(len(keys), "0")],
                 bias_nodeset() + slice_ics([("xdut.xrow", pattern.ROW0)]))
 

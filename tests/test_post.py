@@ -303,33 +303,32 @@ def test_ratio_fails_on_small_swing(run_dir, capsys):
 # Sense
 
 SLOPE = 0.25 / NS
-KNEE = TCLK + RISE + 0.8 * NS
-ONSET = 0.05 + SLOPE * (KNEE - TCLK - RISE)
+KNEE = RISE + 0.8 * NS
+ONSET = 0.05 + SLOPE * (KNEE - RISE)
 MISS_LEVEL = 0.12
 VON = 0.15
 CHARGE = 5 * UA
 STATIC_TRIP = 0.15
 LATCH_THRESHOLD = 0.45
-RELEASE = TCLK + RISE + 0.1 * NS
+RELEASE = RISE + 0.1 * NS
+SENSE_END = TCLK + FALL + 0.3 * NS
 ANALYSIS_TOTALS = (10.5, 14.7, 16.0)
 
 
 def sense_traces(first, second, miss_level=MISS_LEVEL):
-    """One-bit miss, match with a five-fold knee at ONSET, then the miss again."""
-    strobe = TCLK + FALL
-    ml = [(0.0, 0.05), (RISE, 0.05), (FALL, 0.2), (FALL + 0.3 * NS, 0.05),
-          (TCLK + RISE, 0.05), (KNEE, ONSET), (strobe, ONSET + 5 * SLOPE * (strobe - KNEE)),
+    """Match with a five-fold knee at ONSET, then the one-bit miss, to 0.3 ns past its strobe."""
+    strobe = FALL
+    ml = [(0.0, 0.05), (RISE, 0.05), (KNEE, ONSET), (strobe, ONSET + 5 * SLOPE * (strobe - KNEE)),
           (strobe + 0.1 * NS, VDD), (strobe + 0.3 * NS, VDD), (strobe + 0.6 * NS, 0.05),
-          (2 * TCLK + RISE, 0.05), (2 * TCLK + 1.0 * NS, miss_level - 0.03),
+          (TCLK + RISE, 0.05), (TCLK + 1.0 * NS, miss_level - 0.03),
           (TCLK + strobe, miss_level), (TCLK + strobe + 0.1 * NS, 0.05)]
-    fb = [(0.0, VDD), (KNEE + 0.1 * NS, VDD), (KNEE + 0.2 * NS, 0.0), (TCLK + FALL + 0.5 * NS, 0.0),
-          (TCLK + FALL + 0.6 * NS, VDD)]
-    sns = [(0.0, 0.0), (KNEE, 0.1), (KNEE + 0.3 * NS, VDD), (TCLK + FALL + 0.5 * NS, VDD),
-           (TCLK + FALL + 0.6 * NS, 0.0)]
-    supply_current = level(0.0, [(2 * TCLK + RISE, -CHARGE - 50 * UA), (2 * TCLK + RISE + 0.1 * NS, -CHARGE),
-                                 (2 * TCLK + FALL, -80 * UA), (2 * TCLK + FALL + 0.1 * NS, 0.0)])
-    seb_l = [(0.0, VDD)] + ramp(VDD, 0.0, RELEASE)[1:] + [(TCLK + FALL, 0.0), (TCLK + FALL + 0.1 * NS, VDD)]
-    return {"v(match)": output(VDD, 0, first, second), "v(xdut.xrow.ml0)": ml, "v(xdut.xrow.xsa.fb)": fb,
+    fb = [(0.0, VDD), (KNEE + 0.1 * NS, VDD), (KNEE + 0.2 * NS, 0.0), (FALL + 0.5 * NS, 0.0),
+          (FALL + 0.6 * NS, VDD)]
+    sns = [(0.0, 0.0), (KNEE, 0.1), (KNEE + 0.3 * NS, VDD), (FALL + 0.5 * NS, VDD), (FALL + 0.6 * NS, 0.0)]
+    supply_current = level(0.0, [(TCLK + RISE, -CHARGE - 50 * UA), (TCLK + RISE + 0.1 * NS, -CHARGE),
+                                 (TCLK + FALL, -80 * UA), (TCLK + FALL + 0.1 * NS, 0.0)])
+    seb_l = [(0.0, VDD)] + ramp(VDD, 0.0, RELEASE)[1:] + [(FALL, 0.0), (FALL + 0.1 * NS, VDD)]
+    return {"v(match)": output(VDD, first, second), "v(xdut.xrow.ml0)": ml, "v(xdut.xrow.xsa.fb)": fb,
             "v(xdut.xrow.xsa.sns)": sns, "v(xdut.xbias.von)": [(0.0, VON)], "i(vvddml)": supply_current,
             "v(xdut.seb_l)": seb_l}
 
@@ -347,7 +346,7 @@ def write_sweep(path, columns, start, stop, step):
 
 def write_sense(run_dir, traces, trip=STATIC_TRIP, threshold=LATCH_THRESHOLD, totals=ANALYSIS_TOTALS):
     """The transient, both static sweeps and a log with ngspice's running analysis times."""
-    write_wrdata(run_dir / "sense.txt", 3 * TCLK, traces, step=20e-12)
+    write_wrdata(run_dir / "sense.txt", SENSE_END, traces, step=20e-12)
     write_sweep(run_dir / "static.txt", {"v(xdut.xrow.ml0)": [(-0.2, -0.2), (0.3, 0.3)],
                                           "v(xdut.xrow.xsa.fb)": [(-0.2, VDD), (trip - 0.001, VDD), (trip + 0.001, 0.0)]},
                 -0.2, 0.3, 0.0025)
@@ -359,13 +358,13 @@ def write_sense(run_dir, traces, trip=STATIC_TRIP, threshold=LATCH_THRESHOLD, to
 
 
 def miss_dips(traces, first, second):
-    """Feedback-node dips of the missing lines, in cycle 0 and cycle 2, while SE is high."""
+    """Two feedback-node dips of the missing line while SE is high, an early and a late one."""
     fb = traces["v(xdut.xrow.xsa.fb)"]
     dips = []
-    for cycle, low in ((0, first), (2, second)):
-        middle = cycle * TCLK + RISE + 0.7 * NS
-        dips.append([(middle - 0.1 * NS, VDD), (middle, low), (middle + 0.1 * NS, VDD)])
-    traces["v(xdut.xrow.xsa.fb)"] = dips[0] + fb[1:] + dips[1]
+    for offset, low in ((0.5 * NS, first), (1.2 * NS, second)):
+        middle = TCLK + RISE + offset
+        dips += [(middle - 0.1 * NS, VDD), (middle, low), (middle + 0.1 * NS, VDD)]
+    traces["v(xdut.xrow.xsa.fb)"] = fb + dips
     return traces
 
 
@@ -455,6 +454,14 @@ def test_sense_fails_without_analysis_times(run_dir, capsys):
     assert "analyses" in err
 
 
+def test_sense_fails_when_run_ends_before_the_miss_latch_closes(run_dir, capsys):
+    write_sense(run_dir, sense_traces(1, 0))
+    write_wrdata(run_dir / "sense.txt", TCLK + FALL + 0.1 * NS, sense_traces(1, 0), step=20e-12)
+    code, _, err = run("sense", capsys)
+    assert code == 1
+    assert "closed" in err
+
+
 def test_sense_fails_when_feedback_never_falls(run_dir, capsys):
     traces = sense_traces(1, 0)
     traces["v(xdut.xrow.xsa.fb)"] = [(0.0, 0.0), (KNEE + 0.1 * NS, 0.0), (KNEE + 0.2 * NS, VDD)]
@@ -484,9 +491,9 @@ def test_sense_margin_keeps_sign(run_dir, capsys):
 def test_sense_leaves_margin_unmeasured_when_onset_is_past_strobe(run_dir, capsys):
     # a straight ramp that latched right has no knee before the strobe
     traces = sense_traces(1, 0)
-    strobe = TCLK + FALL
-    traces["v(xdut.xrow.ml0)"] = [(0.0, 0.05), (TCLK + RISE, 0.05), (strobe, 0.4), (strobe + 0.3 * NS, VDD),
-                                  (strobe + 0.6 * NS, 0.05), (2 * TCLK + RISE, 0.05),
+    strobe = FALL
+    traces["v(xdut.xrow.ml0)"] = [(0.0, 0.05), (RISE, 0.05), (strobe, 0.4), (strobe + 0.3 * NS, VDD),
+                                  (strobe + 0.6 * NS, 0.05), (TCLK + RISE, 0.05),
                                   (TCLK + strobe, MISS_LEVEL), (TCLK + strobe + 0.1 * NS, 0.05)]
     write_sense(run_dir, traces)
     code, figures, err = run("sense", capsys)

@@ -242,6 +242,9 @@ SETTLE_AFTER_EDGE = 0.3e-9
 RELEASED_V = 0.02
 # The miss follows a match, whose latch flips from the SE rise until about 0.5 ns after it at slow.
 CHARGE_START = 0.6e-9
+# The sense run holds a match and then a far-end one-bit miss, because the following latch keeps nothing
+# from before a search, and ends once the miss's latch has closed, which takes about 0.2 ns at slow.
+SENSE_CLOSED = 0.25e-9
 
 # ngspice logs its running total after each analysis: the transient, the static sweep, the latch sweep
 ANALYSIS_TIME = re.compile(r"total analysis time \(seconds\) = ([0-9.eE+-]+)", re.IGNORECASE)
@@ -261,18 +264,20 @@ def sense():
     latch = read_wrdata(run_dir() / "latch.txt")
     tclk, rise, fall, edge = timing["tclk"], timing["tse_rise"], timing["tse_fall"], timing["tedge"]
     time = data["time"]
+    match_start, miss_start = 0.0, tclk
 
-    # count wrong latched decisions, match in cycle 1 and one-bit miss in cycle 2
-    decisions = {}
-    for cycle, expected in ((1, 1), (2, 0)):
-        decisions[cycle] = decision(data, "v(match)", (cycle + 1) * tclk - 0.1e-9, vdd) == expected
+    # count wrong decisions, the match held before the next search and the miss once its latch has closed
+    if time[-1] < miss_start + fall + SENSE_CLOSED:
+        raise MeasureError("the sense run ends before the miss's latch has closed")
+    decisions = {"match": decision(data, "v(match)", tclk - 0.1e-9, vdd) == 1,
+                 "miss": decision(data, "v(match)", time[-1], vdd) == 0}
     report("false_decisions", sum(not right for right in decisions.values()))
     ml = data["v(xdut.xrow.ml0)"]
-    miss_level = value_at(time, ml, 2 * tclk + fall)
+    miss_level = value_at(time, ml, miss_start + fall)
     report("miss_level_mv", miss_level * 1e3)
 
     # a missing line draws its charging current for the whole window, away from the SE edges and the latch flip
-    window = (2 * tclk + rise + CHARGE_START, 2 * tclk + fall - SETTLE_AFTER_EDGE)
+    window = (miss_start + rise + CHARGE_START, miss_start + fall - SETTLE_AFTER_EDGE)
     report("charge_ua", -measure.mean_current(time, data["i(vvddml)"], *window) * 1e6)
 
     # static trip of the same MLSA, its ML forced and swept up with SE high
@@ -286,22 +291,21 @@ def sense():
 
     # a missing line's feedback node must stay above the latch's input threshold while SE is high
     threshold = measure.input_threshold(latch["v-sweep"], latch["v(match)"], vdd)
-    lowest = measure.lowest_value(time, data["v(xdut.xrow.xsa.fb)"],
-                                  [(cycle * tclk + rise, cycle * tclk + fall + edge) for cycle in (0, 2)])
+    lowest = measure.lowest_value(time, data["v(xdut.xrow.xsa.fb)"], [(miss_start + rise, miss_start + fall + edge)])
     report("latch_threshold_mv", threshold * 1e3)
     report("miss_feedback_low_mv", lowest * 1e3)
     report("latch_input_margin_mv", (lowest - threshold) * 1e3)
 
     # a match that never fed back has no onset, so its margin is left unmeasured
-    if not decisions[1]:
+    if not decisions["match"]:
         print("the match never fed back before the strobe, so no onset or sense margin is given")
         return
     # take the starting slope once the line has left ground, because the hold-low lets go a little after SE
-    start = tclk + rise
+    start, strobe = match_start + rise, match_start + fall
     released = measure.crossing(time, ml, value_at(time, ml, start) + RELEASED_V, "rise",
-                                after=start, before=tclk + fall)
+                                after=start, before=strobe)
     feedback_on = measure.crossing(time, data["v(xdut.xrow.xsa.fb)"], 0.5 * vdd, "fall",
-                                   after=start, before=tclk + fall)
+                                   after=start, before=strobe)
 
     # time the match from its release (seb_l at mid-supply) to the static trip and on to the feedback
     release = measure.crossing(time, data["v(xdut.seb_l)"], 0.5 * vdd, "fall", after=start)
@@ -309,19 +313,19 @@ def sense():
     report("release_to_trip_ns", (tripped - release) * 1e9)
     report("trip_to_feedback_ns", (feedback_on - tripped) * 1e9)
     try:
-        onset_time, onset = measure.feedback_onset(time, ml, released, tclk + fall, window=0.2e-9)
+        onset_time, onset = measure.feedback_onset(time, ml, released, strobe, window=0.2e-9)
     except measure.NoOnsetError as error:
         print(f"the match latched but its onset lies past the strobe ({error}), so no sense margin is given")
         return
     report("onset_mv", onset * 1e3)
     report("overshoot_mv", (onset - trip) * 1e3)
     report("time_to_onset_ns", (onset_time - start) * 1e9)
-    report("timing_margin_ns", (tclk + fall - onset_time) * 1e9)
+    report("timing_margin_ns", (strobe - onset_time) * 1e9)
     report("sense_margin_mv", measure.sense_margin(onset, miss_level) * 1e3)
 
     # time the match to VON and the hand-over from VON to the feedback node's fall
     von = value_at(time, data["v(xdut.xbias.von)"], start)
-    reached = measure.crossing(time, ml, von, "rise", after=start, before=tclk + fall)
+    reached = measure.crossing(time, ml, von, "rise", after=start, before=strobe)
     report("von_mv", von * 1e3)
     report("time_to_von_ns", (reached - start) * 1e9)
     report("feedback_on_ns", (feedback_on - reached) * 1e9)
