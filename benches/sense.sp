@@ -42,14 +42,14 @@ wrdata sense.txt v(se) v(match) v(vddml) v(xdut.seb_l) v(xdut.xrow.ml0) v(xdut.x
 * static trip: SE held high, ML forced up through ground
 alter rhold_se 1
 alter rforce_ml 1
-dc vforce_ml -0.2 0.3 2.5m
+dc vforce_ml -0.2 0.3 5m
 rusage time
 wrdata static.txt v(xdut.xrow.ml0) v(xdut.xrow.xsa.fb)
 
 * latch input threshold: ML free again, feedback node forced up from ground
 alter rforce_ml 1e15
 alter rforce_fb 1
-dc vforce_fb 0 1.32 20m
+dc vforce_fb 0 1.32 50m
 rusage time
 wrdata latch.txt v(xdut.xrow.xsa.fb) v(match)
 .endc
