@@ -29,10 +29,10 @@ cnext match 0 {cnext}
 .option method=gear reltol=1e-4
 .tran 20p {twrite+3*tclk}
 .control
-save v(se) v(match) v(xdut.sl15) v(xdut.ml)
+save v(se) v(match) v(xdut.sl15) v(xdut.ml) v(xdut.se_l) v(xdut.seb_l)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata row_search.txt v(se) v(match) v(xdut.sl15) v(xdut.ml)
+wrdata row_search.txt v(se) v(match) v(xdut.sl15) v(xdut.ml) v(xdut.se_l) v(xdut.seb_l)
 .endc
 .end

@@ -5,7 +5,7 @@ import json
 import numpy as np
 import pytest
 
-from violetmatchline import line_model, model_bench, records
+from violetmatchline import line_model, model_bench, records, search_bench
 from violetmatchline.line_model import Line, ModelError
 from violetmatchline.measure import MeasureError
 
@@ -48,8 +48,8 @@ def test_supply_charge_is_source_and_load():
     line = quiet_line(source=np.full(ML.size, 1e-6), load=np.full((NODE.size, ML.size), 3e-6))
     trace = line.evaluate(0, 1e-9)
     assert trace.charge(0.8e-9) == pytest.approx(4e-6 * 0.8e-9, rel=1e-6)
-    assert line_model.line_energy(line, line_model.Timing(sl=0.1e-9, release=0.3e-9, close=0.2e-9, se=0.03e-9),
-                                  0.9e-9, 0) == pytest.approx(VDD * 4e-6 * 0.8e-9, rel=1e-3)
+    timing = line_model.Timing(sl=0.1e-9, release=0.3e-9, input_close=0.1e-9, close=0.2e-9)
+    assert line_model.line_energy(line, timing, 0.9e-9, 0) == pytest.approx(VDD * 4e-6 * 0.8e-9, rel=1e-3)
 
 
 # a stack that exactly balances the source
@@ -88,17 +88,27 @@ def test_bad_parameters_fail():
 
 # latch fit, threshold and strobe search
 
-def test_latch_fit_recovers_a_logarithmic_delay():
-    overdrives = np.array([0.01, 0.03, 0.1, 0.3])
-    delays = 0.2e-9 + 0.05e-9 * np.log(0.3 / overdrives)
-    fit = line_model.fit_latch(overdrives, delays, 0.55, setup=0.2e-9)
-    assert fit.delay(0.03) == pytest.approx(0.2e-9 + 0.05e-9 * np.log(10), rel=1e-6)
-    assert fit.delay(0.3) == pytest.approx(0.2e-9, rel=1e-6)
-    assert fit.delay(0.001) == pytest.approx(fit.delay(0.01))
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
+def test_latch_fit_takes_the_setup_boundary_and_the_longest_lead(order):
+    leads = np.array([0.05, 0.1, 0.15, 0.2, 0.3]) * 1e-9
+    right = np.array([False, False, True, True, True])
+    delays = np.array([None, None, 0.14e-9, 0.13e-9, 0.12e-9], dtype=object)
+    fit = line_model.fit_latch(leads[order], right[order], list(delays[order]), 0.55)
+    assert fit.setup == pytest.approx(0.125e-9)
+    assert fit.delay == pytest.approx(0.12e-9)
+    assert fit.threshold == 0.55
+
+
+def test_latch_fit_fails_on_missing_or_bad_delays():
+    leads = [0.1e-9, 0.2e-9, 0.3e-9]
     with pytest.raises(ModelError):
-        fit.delay(0.0)
+        line_model.fit_latch(leads, [False, True, True], [None, None, 0.1e-9], 0.55)
     with pytest.raises(ModelError):
-        line_model.fit_latch([0.1, -0.1], [1e-10, 2e-10], 0.5)
+        line_model.fit_latch(leads, [False, True, True], [None, 0.1e-9, float("nan")], 0.55)
+    with pytest.raises(ModelError):
+        line_model.fit_latch(leads, [False, True, True], [None, 0.1e-9], 0.55)
+    with pytest.raises(ModelError):
+        line_model.fit_latch(leads, [True, True, True], [0.1e-9] * 3, 0.55)
 
 
 @pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
@@ -116,34 +126,62 @@ def test_effective_threshold_needs_a_clean_boundary():
         line_model.effective_threshold([0.1, 0.2, 0.3], [True, False, True], "high")
 
 
-def test_search_picks_the_later_edge_at_the_earliest_strobe():
-    # the matching line's feedback node falls 2 V/ns once its sense node passes 0.6 V
-    inverter = np.where(NODE[:, None] > 0.6, -8e-6, 0.0) * np.ones((1, NODE.size))
-    line = quiet_line(load=np.full((NODE.size, ML.size), 4e-6), stack=np.full(ML.size, 5e-6),
-                      input=np.where(ML[None, :] < 0.05, 4e-6, 0.0) * np.ones((NODE.size, 1)), inverter=inverter)
-    timing = line_model.Timing(sl=0.1e-9, release=0.3e-9, close=0.2e-9, se=0.03e-9)
-    rise = line_model.LatchFit(threshold=0.6, offset=0.3e-9, slope=0.0, setup=0.1e-9)
-    fall = line_model.LatchFit(threshold=0.6, offset=0.25e-9, slope=0.0, setup=0.1e-9)
-    search = line_model.Search(line=line, timing=timing, rise=rise, fall=fall, tse_rise=0.15e-9, tse_fall=1.7e-9)
-    earliest = search.earliest()
-    assert search.right(earliest) and not search.right(earliest - 10e-12)
-    assert round(earliest / 10e-12) * 10e-12 == pytest.approx(earliest)
-    delays = search.delays(earliest)
-    assert delays["match"] - delays["miss"] == pytest.approx(0.05e-9)
+def falling_trace(start, duration=2.5e-9, step=1e-12):
+    """Feedback node falling 2 V/ns from VDD from start, or held at VDD when start is None."""
+    time = np.arange(int(round(duration / step)) + 1) * step
+    node = np.full(time.size, VDD) if start is None else np.clip(VDD - 2e9 * np.clip(time - start, 0, None), 0, VDD)
+    zeros = np.zeros(time.size)
+    return line_model.Trace(time=time, ml=zeros, sense=zeros, latch_input=node, supply=zeros)
 
-    # a line that never matches has no earliest strobe
-    search.match = search.miss
+
+class RampLine:
+    """A line whose feedback node falls 2 V/ns from 0.803 ns after the release when it matches."""
+
+    def evaluate(self, mismatches, duration, step=1e-12):
+        return falling_trace(None if mismatches else 0.803e-9, duration, step)
+
+
+def test_first_crossing_interpolates_and_never_crosses():
+    assert line_model.first_crossing(falling_trace(0.803e-9), 0.6) == pytest.approx(1.103e-9, rel=1e-6)
+    assert line_model.first_crossing(falling_trace(None), 0.6) == float("inf")
+    assert line_model.first_crossing(falling_trace(0.803e-9), 1.3) == 0.0
+
+
+TIMING = line_model.Timing(sl=0.1e-9, release=0.3e-9, input_close=0.1e-9, close=0.15e-9)
+
+
+# The match crosses 0.6 V 1.103 ns after the release, so it is kept from a strobe of 1.453 ns, and 1.46 ns
+# is the earliest on the bench's grid. There a miss settles 1.51 ns after the SL edge and the match 1.423 ns,
+# or 1.553 ns with a slower latch.
+@pytest.mark.parametrize("latch_delay, worse, delay", [(0.12e-9, "miss", 1.51e-9), (0.25e-9, "match", 1.553e-9)])
+def test_search_times_the_match_edge_and_the_closed_miss(latch_delay, worse, delay):
+    latch = line_model.LatchFit(threshold=0.6, setup=0.15e-9, delay=latch_delay)
+    search = line_model.Search(line=RampLine(), timing=TIMING, latch=latch, tse_rise=0.15e-9, tse_fall=1.7e-9)
+    earliest = search.earliest()
+    assert earliest == pytest.approx(1.46e-9)
+    assert search.right(1.46e-9) and not search.right(1.45e-9)
+    delays = search.delays(earliest)
+    assert max(delays, key=delays.get) == worse
+    assert delays[worse] == pytest.approx(delay, rel=1e-6)
+    assert search.delays(1.7e-9)["miss"] == pytest.approx(1.75e-9)
+
+
+def test_search_without_a_match_or_with_a_false_match_fails():
+    latch = line_model.LatchFit(threshold=0.6, setup=0.15e-9, delay=0.12e-9)
+    search = line_model.Search(line=RampLine(), timing=TIMING, latch=latch, tse_rise=0.15e-9, tse_fall=1.7e-9)
+    search.crossings["match"] = float("inf")
     with pytest.raises(ModelError):
         search.earliest()
+    search.crossings = {"match": 1.103e-9, "miss": 1.0e-9}
+    assert not search.right(1.7e-9)
 
 
 def test_parameter_file_round_trip(tmp_path):
     line = quiet_line(source=np.full(ML.size, 1e-6))
-    edges = line_model.Timing(sl=0.1e-9, release=0.3e-9, close=0.2e-9, se=0.03e-9)
-    fit = line_model.LatchFit(threshold=0.6, offset=0.3e-9, slope=0.0)
-    model_bench.save_parameters(tmp_path / "line_model.json", line, edges, fit, fit, {"von": 0.12})
-    loaded, timing, rise, _, extra = line_model.load(tmp_path / "line_model.json")
-    assert np.array_equal(loaded.source, line.source) and timing == edges and rise == fit
+    latch = line_model.LatchFit(threshold=0.6, setup=0.15e-9, delay=0.12e-9)
+    model_bench.save_parameters(tmp_path / "line_model.json", line, TIMING, latch, {"von": 0.12})
+    loaded, timing, fit, extra = line_model.load(tmp_path / "line_model.json")
+    assert np.array_equal(loaded.source, line.source) and timing == TIMING and fit == latch
     assert extra["von"] == 0.12
 
 
@@ -167,14 +205,19 @@ def test_ramp_capacitance_cancels_the_dc_current():
     assert np.allclose(model_bench.ramp_capacitance(time, voltage, current, axis, start, top), 5e-15, rtol=1e-2)
 
 
-def test_latch_threshold_meets_the_keeper_trip():
+def test_latch_threshold_at_mid_supply_output():
     levels = np.linspace(0, 1.2, 121)
-    master = 1.2 / (1 + np.exp((levels - 0.5) / 0.03))
-    keeper = 1.2 / (1 + np.exp((levels - 0.6) / 0.03))
-    threshold = model_bench.threshold_of(levels, master, keeper)
-    assert float(np.interp(threshold, levels, master)) == pytest.approx(0.6, abs=0.01)
+    output = 1.2 / (1 + np.exp((levels - 0.55) / 0.03))
+    assert model_bench.input_threshold(levels, output, 1.2) == pytest.approx(0.55, abs=1e-3)
+
+
+@pytest.mark.parametrize("output", [np.zeros(121), np.full(121, 1.2), np.linspace(0, 1.2, 121),
+                                    1.2 * (np.abs(np.linspace(-1, 1, 121)) > 0.5)])
+def test_latch_threshold_needs_one_falling_crossing(output):
     with pytest.raises(MeasureError):
-        model_bench.threshold_of(levels, master, np.zeros(levels.size))
+        model_bench.input_threshold(np.linspace(0, 1.2, 121), output, 1.2)
+    with pytest.raises(MeasureError):
+        model_bench.input_threshold(np.linspace(0, 1.2, 120), output, 1.2)
 
 
 def test_dc_table_fails_on_garbled_input(tmp_path):
@@ -203,6 +246,46 @@ def test_replay_keeps_time_in_order():
     assert len(times) < 100
 
 
+def test_replay_fails_when_it_moves_before_its_start():
+    trace = line_model.Trace(time=np.arange(1001) * 1e-12, ml=np.zeros(1001), sense=np.zeros(1001),
+                             latch_input=np.clip(1.2 - np.arange(1001) * 4e-3, 0, 1.2), supply=np.zeros(1001))
+    with pytest.raises(MeasureError):
+        model_bench.replay(trace, 4.3e-9, -0.2e-9, 0.0, 1.2)
+
+
+# views of the drawn row
+
+def netlist(tmp_path, body):
+    path = tmp_path / "cells.spice"
+    path.write_text(f".subckt tcam_row wl ml match\n{body}\n.ends\n")
+    return path
+
+
+def test_view_names_inner_nodes_of_each_view(tmp_path):
+    schematic = search_bench.View(netlist(tmp_path, "xsa ml se_l seb_l rst_l vref vbias match vdd vss mlsa"))
+    assert schematic.name == "schematic" and schematic.row == "tcam_row_wired"
+    assert schematic.inner("xrs", "xsa", "sns") == "xrs.xrow.xsa.sns"
+    assert schematic.node("m", "fb") == "xdut.xrowm.xrow.xsa.fb"
+    extracted = search_bench.View(netlist(tmp_path, "x1 xsa_fb xsa_sns vss sg13_lv_nmos w=1u l=0.13u"))
+    assert extracted.name == "extracted" and extracted.row == "tcam_row"
+    assert extracted.inner("xrc", "xc3", "qa") == "xrc.xc3_qa"
+    assert extracted.node("x", "fb") == "xdut.xrowx.xsa_fb"
+
+
+def test_view_needs_the_drawn_row(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt mlsa ml\n.ends\n")
+    with pytest.raises(MeasureError):
+        search_bench.View(path)
+
+
+def test_storage_ics_follow_the_view(tmp_path):
+    extracted = search_bench.View(netlist(tmp_path, "x1 a b c"))
+    assert "v(xrc.xc0_qa)=" in model_bench.storage_ics("xrc", "0" * 16, extracted)[0]
+    schematic = search_bench.View(netlist(tmp_path, "xsa a b c mlsa"))
+    assert "v(xrc.xrow.xc0.qbb)=" in model_bench.storage_ics("xrc", "0" * 16, schematic)[0]
+
+
 # random-pattern records
 
 def test_mismatching_bits_skip_masked_and_stored_x():
@@ -210,6 +293,19 @@ def test_mismatching_bits_skip_masked_and_stored_x():
     assert records.mismatches("1111", "0000") == 4
     assert records.mismatches("XXXX", "0101") == 0
     assert records.mismatches("0101", "XXXX") == 0
+
+
+@pytest.mark.parametrize("pull, decision", [(-4e-6, True), (0.0, False)])
+def test_records_model_decides_at_the_latch_deadline(tmp_path, pull, decision):
+    # a pull of 4 uA on 4 fF takes the feedback node under 0.6 V 0.6 ns after the release
+    line = quiet_line(inverter=np.full((NODE.size, NODE.size), pull), source=np.full(ML.size, 1e-6))
+    latch = line_model.LatchFit(threshold=0.6, setup=0.15e-9, delay=0.12e-9)
+    model_bench.save_parameters(tmp_path / "line_model.json", line, TIMING, latch, {})
+    model = records.Model(tmp_path / "line_model.json")
+    assert model.deadline == pytest.approx(1.7e-9 + 0.1e-9 - 0.15e-9 - 0.3e-9)
+    match, energy = model.line_at(3)
+    assert match == decision
+    assert energy == pytest.approx(VDD * 1e-6 * (1.7e-9 + 0.15e-9 - 0.3e-9), rel=1e-2)
 
 
 class TruthModel:

@@ -16,6 +16,9 @@ from violetmatchline.measure import (
     energy_ratio,
     expected_match_vector,
     feedback_onset,
+    first_departure,
+    last_crossing,
+    latch_close,
     leakage_current,
     logic_level,
     mean_current,
@@ -23,6 +26,7 @@ from violetmatchline.measure import (
     priority_address,
     saturation_headroom,
     sense_margin,
+    settled_output,
     settling_time,
     supply_energy,
     ternary_match,
@@ -98,6 +102,108 @@ def test_crossing_failures():
         crossing(t, np.where(v > 1, np.nan, v), 0.6, "rise")
     with pytest.raises(MeasureError):
         crossing([], [], 0.6, "rise")
+
+
+# Last crossing, latch close and settled output
+
+def square_wave():
+    """Rises at 0.5, 2.5, 4.5 ... ns and falls at 1.5, 3.5 ... ns through 0.6 V."""
+    t = np.linspace(0.0, 10.0, 11) * NS
+    return t, np.array([0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0], dtype=float) * 1.2
+
+
+def test_last_crossing_on_either_or_one_edge():
+    t, v = square_wave()
+    assert last_crossing(t, v, 0.6, 0.0, 4.0 * NS) == approx(3.5 * NS)
+    assert last_crossing(t, v, 0.6, 0.0, 4.0 * NS, edge="rise") == approx(2.5 * NS)
+    assert last_crossing(t, v, 0.6, 0.0, 3.0 * NS, edge="fall") == approx(1.5 * NS)
+    assert last_crossing(t, v, 0.6, 2.0 * NS, 3.0 * NS) == approx(2.5 * NS)
+
+
+def test_last_crossing_failures():
+    t, v = square_wave()
+    with pytest.raises(MeasureError, match="no crossing"):
+        last_crossing(t, v, 0.6, 2.6 * NS, 3.4 * NS)
+    with pytest.raises(MeasureError):
+        last_crossing(t, v, 0.6, 3.0 * NS, 2.0 * NS)
+    with pytest.raises(MeasureError):
+        last_crossing(t, v, 0.6, 0.0, None)
+    with pytest.raises(MeasureError):
+        last_crossing(t, v, 0.6, 0.0, 4.0 * NS, edge="either")
+    with pytest.raises(MeasureError):
+        last_crossing(t, np.where(v > 1, np.nan, v), 0.6, 0.0, 4.0 * NS)
+
+
+def clocks(seb_rise, se_l_fall):
+    """seb_l low and se_l high from 1 ns, each returning through 0.6 V at the time given."""
+    t = np.linspace(0.0, 4.0, 4001) * NS
+    seb_l = np.where((t > 1 * NS) & (t < seb_rise), 0.0, 1.2)
+    se_l = np.where((t > 1 * NS) & (t < se_l_fall), 1.2, 0.0)
+    return t, se_l, seb_l
+
+
+@pytest.mark.parametrize("seb_rise, se_l_fall", [(2.1 * NS, 2.2 * NS), (2.2 * NS, 2.1 * NS)])
+def test_latch_close_takes_the_later_clock(seb_rise, se_l_fall):
+    t, se_l, seb_l = clocks(seb_rise, se_l_fall)
+    assert latch_close(t, se_l, seb_l, 0.6, 2.0 * NS) == approx(2.2 * NS, rel=1e-3)
+
+
+def test_latch_close_needs_both_clocks():
+    t, se_l, seb_l = clocks(2.1 * NS, 2.2 * NS)
+    with pytest.raises(MeasureError):
+        latch_close(t, se_l, np.zeros(t.size), 0.6, 2.0 * NS)
+    with pytest.raises(MeasureError):
+        latch_close(t, se_l, seb_l[:-1], 0.6, 2.0 * NS)
+
+
+@pytest.mark.parametrize("edge, closed, settled", [(1.5, 3.0, 3.0), (3.5, 3.0, 3.5)])
+def test_settled_output_takes_the_later_of_edge_and_close(edge, closed, settled):
+    t = np.linspace(0.0, 5.0, 501) * NS
+    v = np.interp(t, [0.0, (edge - 0.05) * NS, (edge + 0.05) * NS, 5.0 * NS], [1.2, 1.2, 0.0, 0.0])
+    assert settled_output(t, v, 0.6, closed * NS, 1.0 * NS, 4.0 * NS) == approx(settled * NS, rel=1e-3)
+
+
+def test_settled_output_without_an_edge_settles_at_the_close():
+    t = np.linspace(0.0, 5.0, 501) * NS
+    assert settled_output(t, np.zeros(t.size), 0.6, 3.0 * NS, 1.0 * NS, 4.0 * NS) == approx(3.0 * NS)
+
+
+def test_settled_output_failures():
+    t = np.linspace(0.0, 5.0, 501) * NS
+    v = np.where(t < 1.5 * NS, 1.2, 0.0)
+    with pytest.raises(MeasureError):
+        settled_output(t, np.where(t < 2 * NS, np.nan, v), 0.6, 3.0 * NS, 1.0 * NS, 4.0 * NS)
+    with pytest.raises(MeasureError):
+        settled_output(t, v, 0.6, "late", 1.0 * NS, 4.0 * NS)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_first_departure_in_either_direction(sign):
+    t = np.linspace(0.0, 4.0, 401) * NS
+    v = 0.6 + sign * np.clip((t - 1.0 * NS) / (1.0 * NS), 0.0, 0.5)
+    assert first_departure(t, v, 0.5 * NS, 0.12) == approx(1.12 * NS, rel=1e-6)
+
+
+def test_first_departure_takes_the_earlier_direction():
+    t = np.linspace(0.0, 4.0, 401) * NS
+    v = np.interp(t, [0.0, 1.0 * NS, 1.5 * NS, 2.0 * NS, 4.0 * NS], [1.2, 1.2, 1.14, 1.2, 0.0])
+    assert first_departure(t, v, 0.0, 0.12) == approx((2.0 + 0.12 / 1.2 * 2.0) * NS, rel=1e-6)
+    assert first_departure(t, v, 0.0, 0.05) == approx((1.0 + 0.05 / 0.06 * 0.5) * NS, rel=1e-6)
+
+
+def test_first_departure_failures():
+    t = np.linspace(0.0, 4.0, 401) * NS
+    v = np.full(t.size, 1.2)
+    with pytest.raises(MeasureError, match="stays within"):
+        first_departure(t, v, 1.0 * NS, 0.12)
+    with pytest.raises(MeasureError):
+        first_departure(t, v, 5.0 * NS, 0.12)
+    with pytest.raises(MeasureError):
+        first_departure(t, v, 1.0 * NS, 0.0)
+    with pytest.raises(MeasureError):
+        first_departure(t, v[:-1], 1.0 * NS, 0.12)
+    with pytest.raises(MeasureError):
+        first_departure(t, v, 1.0 * NS, 0.12, before=0.5 * NS)
 
 
 # Delay

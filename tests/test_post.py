@@ -815,15 +815,30 @@ def test_macro_fails_when_the_run_ends_before_the_idle_capture(run_dir, capsys):
 
 # Search delays
 
-def search_data(edge, match_cross, miss_cross):
-    """Cycle-1 SL15 edge at 4.03 ns after a cycle-0 glitch of the same sense."""
+def search_phases(seb_delay, se_l_delay):
+    """SE crossing mid-supply at its edges in cycles 0 and 1, seb_l and se_l following it."""
+    se, seb_l, se_l = [(0.0, 0.0)], [(0.0, VDD)], [(0.0, 0.0)]
+    for begin in (0.0, TCLK):
+        for time, low, high in ((begin + RISE, 0.0, VDD), (begin + FALL, VDD, 0.0)):
+            se += ramp(low, high, time)[1:]
+            seb_l += ramp(high, low, time + seb_delay)[1:]
+            se_l += ramp(low, high, time + se_l_delay)[1:]
+    return {"v(se)": se, "v(xdut.seb_l)": seb_l, "v(xdut.se_l)": se_l}
+
+
+def search_data(edge, match_cross, miss_cross, seb_delay=0.08 * NS, se_l_delay=0.12 * NS):
+    """Cycle-1 SL15 edge at 4.03 ns after a cycle-0 glitch of the same sense.
+
+    The missing row matched in cycle 0 and its MATCH falls at miss_cross in cycle 1.
+    """
     low, high = (0.0, VDD) if edge == "rise" else (VDD, 0.0)
     sl = [(0.0, low), (1.0 * NS, low), (1.05 * NS, high), (1.5 * NS, high), (1.55 * NS, low),
           (TCLK, low), (TCLK + 0.06 * NS, high)]
     traces = {
         "v(xdut.sl15)": sl,
         "v(matchm)": ramp(0.0, VDD, match_cross),
-        "v(matchx)": ramp(0.0, VDD, FALL + 0.2 * NS) + ramp(VDD, 0.0, miss_cross)[1:],
+        "v(matchx)": ramp(0.0, VDD, FALL - 0.4 * NS) + ramp(VDD, 0.0, miss_cross)[1:],
+        **search_phases(seb_delay, se_l_delay),
     }
     return sample(WRITTEN + 2 * TCLK, shifted(traces), step=10e-12)
 
@@ -833,15 +848,25 @@ def bare_search(vdd=VDD):
     search.vdd = vdd
     search.timing = TIMING
     search.written = WRITTEN
+    search.tried = {}
     return search
 
 
+# The latch closes 0.12 ns after the strobe unless seb_l is given later. A miss cleared at the SE rise settles
+# at the close, and a miss edge after the close, or a late match, sets the path after the strobe.
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-@pytest.mark.parametrize("match_cross, miss_cross", [(5.90 * NS, 5.95 * NS), (5.98 * NS, 5.88 * NS)])
-def test_search_delays(edge, match_cross, miss_cross):
-    delays = bare_search().delays(search_data(edge, match_cross, miss_cross))
-    assert delays["match"] == approx(match_cross - TCLK - 0.03 * NS, rel=1e-6)
-    assert delays["miss"] == approx(miss_cross - TCLK - 0.03 * NS, rel=1e-6)
+@pytest.mark.parametrize("match_cross, miss_cross, seb_delay, match, miss, after", [
+    (5.90 * NS, 4.35 * NS, 0.08 * NS, 1.87, 1.79, 0.20),
+    (5.70 * NS, 4.35 * NS, 0.15 * NS, 1.67, 1.82, 0.15),
+    (5.70 * NS, 5.95 * NS, 0.08 * NS, 1.67, 1.92, 0.25),
+])
+def test_search_delays(edge, match_cross, miss_cross, seb_delay, match, miss, after):
+    data = search_data(edge, match_cross, miss_cross, seb_delay=seb_delay)
+    search = bare_search()
+    delays = search.delays(data)
+    assert delays["match"] == approx(match * NS, rel=1e-6)
+    assert delays["miss"] == approx(miss * NS, rel=1e-6)
+    assert search.after_strobe(data) == approx(after * NS, rel=1e-6)
 
 
 def test_search_delays_need_cycle_one_edge():
@@ -849,6 +874,53 @@ def test_search_delays_need_cycle_one_edge():
     data["v(xdut.sl15)"] = np.where(data["time"] < WRITTEN + 2 * NS, data["v(xdut.sl15)"], VDD)
     with pytest.raises(MeasureError):
         bare_search().delays(data)
+
+
+@pytest.mark.parametrize("node", ["v(xdut.se_l)", "v(xdut.seb_l)", "v(se)"])
+def test_search_delays_need_every_phase(node):
+    data = search_data("rise", 5.9 * NS, 4.35 * NS)
+    del data[node]
+    with pytest.raises(KeyError):
+        bare_search().delays(data)
+
+
+def test_search_delays_need_a_closed_latch():
+    data = search_data("rise", 5.9 * NS, 4.35 * NS)
+    data["v(xdut.seb_l)"] = np.zeros(data["time"].size)
+    with pytest.raises(MeasureError):
+        bare_search().after_strobe(data)
+
+
+# The row that matched before leaves its rail at 10 % of the supply 0.01 ns into its 0.1 ns ramp.
+@pytest.mark.parametrize("match_cross, miss_cross, change", [
+    (5.90 * NS, 4.35 * NS, 0.31),
+    (5.70 * NS, 5.95 * NS, 1.66),
+])
+def test_search_output_change_takes_the_earlier_row(match_cross, miss_cross, change):
+    data = search_data("rise", match_cross, miss_cross)
+    assert bare_search().output_change(data) == approx(change * NS, rel=1e-6)
+
+
+def test_search_output_change_needs_a_move():
+    data = search_data("rise", 5.9 * NS, 4.35 * NS)
+    for node in ("v(matchm)", "v(matchx)"):
+        data[node] = np.zeros(data["time"].size)
+    with pytest.raises(MeasureError):
+        bare_search().output_change(data)
+
+
+# A following latch starts to clear a line that matched once SE rises, so the opening search is read before
+# the measured search's clock edge.
+@pytest.mark.parametrize("miss_cross, accepted", [(TCLK + 0.12 * NS, True), (TCLK - 0.3 * NS, False)])
+def test_search_reads_the_opening_search_before_the_clock(monkeypatch, capsys, miss_cross, accepted):
+    search = bare_search()
+    monkeypatch.setattr(search, "simulate", lambda strobe: search_data("rise", 5.9 * NS, miss_cross))
+    if accepted:
+        _, right = search.decide(FALL)
+        assert right and search.tried[FALL] == (True, True)
+    else:
+        with pytest.raises(MeasureError, match="opposite outcome"):
+            search.decide(FALL)
 
 
 # Stored pattern

@@ -58,42 +58,32 @@ def lookup2(rows, columns, values, row, column):
 
 @dataclass
 class LatchFit:
-    """Clock-to-output time against the input's overdrive one setup time before the strobe.
+    """The MLSA's output latch, which follows the feedback node while SE is high and which the strobe closes.
 
-    delay = offset + slope * ln(reference / overdrive) over the overdrives that were replayed, because a
-    regenerative latch resolves a small overdrive left on its master in a time that grows with its
-    logarithm. Under the smallest replayed overdrive (least) the delay is held at its value there.
+    A match is kept when the feedback node has fallen through threshold at least setup before seb_l
+    closes the input, so that the storage node passes the keeper's trip in time, and its MATCH edge
+    follows that crossing by delay. A miss is final once both clocks have closed the latch.
     """
 
     threshold: float
-    offset: float
-    slope: float
-    setup: float = 0.0
-    reference: float = 0.1
-    least: float = 0.0
-
-    def delay(self, overdrive):
-        if overdrive <= 0:
-            raise ModelError("the latch has no overdrive, so it takes no decision")
-        return self.offset + self.slope * max(0.0, math.log(self.reference / max(overdrive, self.least)))
+    setup: float
+    delay: float
 
 
-def fit_latch(overdrives, delays, threshold, setup=0.0):
-    """Fit LatchFit to clock-to-output delays measured at overdrives about threshold."""
-    overdrives = np.asarray(overdrives, dtype=float)
-    delays = np.asarray(delays, dtype=float)
-    if overdrives.shape != delays.shape or overdrives.ndim != 1 or overdrives.size < 1:
-        raise ModelError("a latch fit needs overdrives, each with its delay")
-    if np.any(overdrives <= 0) or not np.all(np.isfinite(delays)):
-        raise ModelError("every fitted point needs a positive overdrive and a finite delay")
-    reference = float(overdrives.max())
-    x = np.log(reference / overdrives)
-    if overdrives.size < 2 or np.ptp(x) == 0:
-        slope, offset = 0.0, float(delays.mean())
-    else:
-        slope, offset = np.polyfit(x, delays, 1)
-    return LatchFit(threshold=float(threshold), offset=float(offset), slope=float(max(slope, 0.0)),
-                    setup=float(setup), reference=reference, least=float(overdrives.min()))
+def fit_latch(leads, right, delays, threshold):
+    """Setup time and delay of the latch from replays whose input crossed threshold lead before the close.
+
+    The setup time lies between the shortest lead that kept the match and the longest that lost it. The
+    delay is the one at the longest lead, where the close does not disturb the latch.
+    """
+    leads = np.asarray(leads, dtype=float)
+    if len(delays) != leads.size:
+        raise ModelError("every replayed lead needs its delay, or None where the match was lost")
+    setup = effective_threshold(leads, right, "high")
+    kept = [(lead, delay) for lead, delay, decided in zip(leads, delays, right) if decided]
+    if any(delay is None or not math.isfinite(delay) or delay <= 0 for _, delay in kept):
+        raise ModelError("a kept match needs a positive, finite delay")
+    return LatchFit(threshold=float(threshold), setup=float(setup), delay=float(max(kept)[1]))
 
 
 def effective_threshold(levels, right, side):
@@ -234,26 +224,47 @@ class Timing:
     """Edges of a search from block runs, in seconds after the clock.
 
     sl: 50 % of the search-line edge at its driver; release: seb_l at mid-supply after SE rises;
-    close: se_l at mid-supply less the strobe time; se: SE at mid-supply less the strobe time.
+    input_close: seb_l at mid-supply after SE falls, less the strobe time; close: the later of seb_l
+    and se_l at mid-supply after SE falls, less the strobe time.
     """
 
     sl: float
     release: float
+    input_close: float
     close: float
-    se: float
 
 
-def sample_time(timing, latch, strobe):
-    """Time from the release at which the latch takes its input, one setup time before se_l falls."""
-    return strobe + timing.close - latch.setup - timing.release
+def first_crossing(trace, threshold):
+    """Time from the release at which a trace's feedback node first falls through threshold, or inf."""
+    under = np.flatnonzero(trace.latch_input < threshold)
+    if under.size == 0:
+        return math.inf
+    index = under[0]
+    if index == 0:
+        return float(trace.time[0])
+    start, stop = trace.time[index - 1], trace.time[index]
+    before, after = trace.latch_input[index - 1], trace.latch_input[index]
+    return float(start + (before - threshold) / (before - after) * (stop - start))
+
+
+def deadline(timing, latch, strobe):
+    """Time from the release by which the feedback node must cross the latch threshold to be kept."""
+    return strobe + timing.input_close - latch.setup - timing.release
 
 
 @dataclass
 class Search:
+    """The model's search pair at a strobe t_s, in times after the clock.
+
+    t_x    = release + first fall of Vf through the latch threshold (inf for a line that never falls)
+    match  : kept if t_x <= t_s + input_close - setup, MATCH edge at t_x + delay
+    miss   : right if t_x > t_s + input_close - setup, final at t_s + close
+    delay  = the later of the two, less sl
+    """
+
     line: Line
     timing: Timing
-    rise: LatchFit
-    fall: LatchFit
+    latch: LatchFit
     tse_rise: float
     tse_fall: float
 
@@ -261,20 +272,18 @@ class Search:
         end = self.tse_fall + self.timing.close - self.timing.release + 0.2e-9
         self.match = self.line.evaluate(0, end)
         self.miss = self.line.evaluate(1, end)
-
-    def latch_input(self, trace, strobe, latch):
-        return trace.at(trace.latch_input, sample_time(self.timing, latch, strobe))
+        self.crossings = {name: first_crossing(trace, self.latch.threshold)
+                          for name, trace in (("match", self.match), ("miss", self.miss))}
 
     def right(self, strobe):
-        return (self.latch_input(self.match, strobe, self.rise) < self.rise.threshold
-                and self.latch_input(self.miss, strobe, self.fall) > self.fall.threshold)
+        limit = deadline(self.timing, self.latch, strobe)
+        return self.crossings["match"] <= limit < self.crossings["miss"]
 
     def delays(self, strobe):
-        """SL edge to each MATCH edge at a strobe, as the latch resolves the overdrive left there."""
-        start = strobe + self.timing.se - self.timing.sl
-        match = self.rise.delay(self.rise.threshold - self.latch_input(self.match, strobe, self.rise))
-        miss = self.fall.delay(self.latch_input(self.miss, strobe, self.fall) - self.fall.threshold)
-        return {"match": start + match, "miss": start + miss}
+        """SL edge to the match's MATCH edge and to the miss's closed latch at a strobe."""
+        match = self.timing.release + self.crossings["match"] + self.latch.delay
+        miss = strobe + self.timing.close
+        return {"match": match - self.timing.sl, "miss": miss - self.timing.sl}
 
     def earliest(self):
         """Earliest correct strobe, bisected on the search bench's own grid."""
@@ -291,7 +300,7 @@ def line_energy(line, timing, tse_fall, mismatches):
 
 
 def load(path):
-    """Line, timing and latch fits from the parameter file that the model bench leaves in its run."""
+    """Line, timing and latch fit from the parameter file that the model bench leaves in its run."""
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"no model parameters {path}")
@@ -300,7 +309,6 @@ def load(path):
         line = Line(vdd=record["vdd"], bits=record["bits"], c_sense=record["c_sense"],
                     c_feedback=record["c_feedback"],
                     **{name: np.array(values) for name, values in record["tables"].items()})
-        return (line, Timing(**record["timing"]), LatchFit(**record["rise"]), LatchFit(**record["fall"]),
-                record["extra"])
+        return line, Timing(**record["timing"]), LatchFit(**record["latch"]), record["extra"]
     except (KeyError, TypeError, json.JSONDecodeError) as error:
         raise ModelError(f"{path.name} is not a model parameter file: {error}") from None

@@ -14,6 +14,10 @@ class NoOnsetError(MeasureError):
     """A trace whose slope never doubles inside the window."""
 
 
+class NoCrossingError(MeasureError):
+    """A trace that never crosses its level inside the window."""
+
+
 def _number(value, name):
     try:
         value = float(value)
@@ -63,17 +67,8 @@ def _integral(t, y, t_start, t_stop):
 
 # Timing
 
-def crossing(t, v, level, edge, after=0.0, before=None):
-    """First time in [after, before] at which v crosses level on the given edge."""
-    t, v = _trace(t, v)
-    level = _number(level, "level")
-    after = _number(after, "after")
-    if before is not None:
-        before = _number(before, "before")
-        if before < after:
-            raise MeasureError(f"before {before:g} s is earlier than after {after:g} s")
-
-    # Find segments that reach the level
+def _crossings(t, v, level, edge):
+    """Every interpolated time at which v crosses level on the given edge."""
     if edge == "rise":
         hits = (v[:-1] < level) & (v[1:] >= level)
     elif edge == "fall":
@@ -81,16 +76,80 @@ def crossing(t, v, level, edge, after=0.0, before=None):
     else:
         raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
     index = np.flatnonzero(hits)
-
-    # Interpolate the crossing times
     t0, t1 = t[index], t[index + 1]
     v0, v1 = v[index], v[index + 1]
-    times = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def _span(after, before):
+    after = _number(after, "after")
+    if before is not None:
+        before = _number(before, "before")
+        if before < after:
+            raise MeasureError(f"before {before:g} s is earlier than after {after:g} s")
+    return after, before
+
+
+def crossing(t, v, level, edge, after=0.0, before=None):
+    """First time in [after, before] at which v crosses level on the given edge."""
+    t, v = _trace(t, v)
+    level = _number(level, "level")
+    after, before = _span(after, before)
+    times = _crossings(t, v, level, edge)
     times = times[times >= after]
     if times.size == 0 or (before is not None and times[0] > before):
         span = f"between {after:g} s and {before:g} s" if before is not None else f"after {after:g} s"
         raise MeasureError(f"no {edge} crossing of {level:g} V {span}")
     return float(times[0])
+
+
+def last_crossing(t, v, level, after, before, edge=None):
+    """Last time in [after, before] at which v crosses level, on the given edge or on either."""
+    t, v = _trace(t, v)
+    level = _number(level, "level")
+    after, before = _span(after, before)
+    if before is None:
+        raise MeasureError("the last crossing needs the end of its window")
+    times = np.concatenate([_crossings(t, v, level, name) for name in (("rise", "fall") if edge is None else (edge,))])
+    times = times[(times >= after) & (times <= before)]
+    if times.size == 0:
+        raise NoCrossingError(f"no crossing of {level:g} V between {after:g} s and {before:g} s")
+    return float(times.max())
+
+
+def latch_close(t, se_l, seb_l, level, after):
+    """Time after a strobe at which both clocks of a latch are past level: seb_l risen, se_l fallen."""
+    return max(crossing(t, seb_l, level, "rise", after=after), crossing(t, se_l, level, "fall", after=after))
+
+
+def settled_output(t, v, level, closed, after, before):
+    """Later of an output's last edge through level in [after, before] and its latch's close.
+
+    An output that follows its input while the latch is open is final only once the latch has closed.
+    """
+    closed = _number(closed, "closed")
+    try:
+        edge = last_crossing(t, v, level, after, before)
+    except NoCrossingError:
+        return closed
+    return max(edge, closed)
+
+
+def first_departure(t, v, after, band, before=None):
+    """First time after a time at which v has moved band away from its value at that time."""
+    t, v = _trace(t, v)
+    after, before = _span(after, before)
+    band = _number(band, "band")
+    if band <= 0.0:
+        raise MeasureError(f"band {band:g} is not positive")
+    if not t[0] <= after <= t[-1]:
+        raise MeasureError(f"time {after:g} s is outside the data [{t[0]:g}, {t[-1]:g}] s")
+    start = float(np.interp(after, t, v))
+    times = np.concatenate([_crossings(t, v, start + band, "rise"), _crossings(t, v, start - band, "fall")])
+    times = times[(times >= after) & (times <= (t[-1] if before is None else before))]
+    if times.size == 0:
+        raise NoCrossingError(f"the trace stays within {band:g} of {start:.4g} V after {after:g} s")
+    return float(times.min())
 
 
 def delay(t, v_from, v_to, level_from, level_to, edge_from, edge_to, after=0.0):

@@ -1,4 +1,4 @@
-"""Line model against the extracted row."""
+"""Line model against the drawn row."""
 
 import json
 import subprocess
@@ -9,9 +9,9 @@ import numpy as np
 
 from . import line_model, pattern
 from .line_model import Line, ModelError, Timing
-from .measure import MeasureError, crossing, feedback_onset, worst_delay
+from .measure import MeasureError, crossing, feedback_onset, latch_close, worst_delay
 from .post import check_log, report, supply
-from .search_bench import ROOT, Search, environment, strobe_search, write_spiceinit
+from .search_bench import ROOT, Search, View, environment, strobe_search, write_spiceinit
 from .timing import TIMING_FILE, read_timing
 from .waveform import WaveformError, read_wrdata
 
@@ -22,10 +22,11 @@ ML_TOP = 0.9
 SPAN = (0.1, 0.9)
 
 # The replays are placed on estimates of the SE driver's delays, and their leads are taken again from
-# the edges that each replay run measures.
+# the edges that each replay run measures. A lead is the time from the feedback node's crossing of the
+# latch threshold to seb_l closing the latch's input.
 ESTIMATED_RELEASE = 0.1e-9
-ESTIMATED_CLOSE = 0.18e-9
-LEADS = tuple(lead * 1e-9 for lead in (0.0, 0.12, 0.17, 0.21, 0.25, 0.32, 0.45))
+ESTIMATED_INPUT_CLOSE = 0.1e-9
+LEADS = tuple(lead * 1e-9 for lead in (0.05, 0.1, 0.13, 0.15, 0.17, 0.19, 0.22, 0.27, 0.4))
 PARAMETERS = "line_model.json"
 REPLAY_RESOLUTION = 20e-3
 
@@ -77,13 +78,11 @@ def currents_decks(vdd):
         "xcm 0 high high high high 0 high mlm high 0 tcam_cell",
         *follow("mlm", "mlm", "ml"), *cell_storage("xcm", vdd),
 
-        "* latch threshold: the master's transfer, and its keeper inverter with the loop open",
-        "xla ml high 0 qa high 0 ml_latch",
-        "xlb dlb high 0 qb high 0 ml_latch", "vdlb dlb 0 0",
-        *follow("mkeep", "xlb.m", "ml"),
+        "* latch threshold: the output of the open latch against its input",
+        "xla ml high 0 qa high 0 follow_latch",
         *control, f"dc vml {full} {ML_STEP} vsns {full} {NODE_STEP}",
-        "wrdata input.txt v(xsa.sns) i(vml) i(vsns) i(vmls) i(vmlx) i(vmlm) v(xla.m) v(xlb.mb) v(vbias) v(vref) "
-        "v(xbias.von)", ".endc", ".end"]
+        "wrdata input.txt v(xsa.sns) i(vml) i(vsns) i(vmls) i(vmlx) i(vmlm) v(qa) v(vbias) v(vref) v(xbias.von)",
+        ".endc", ".end"]
     feedback_deck = ["violetmatchline model feedback source"] + common + [
         "* MLSA with no drop across its input",
         "vvsf vsf 0 {vdd}",
@@ -107,8 +106,8 @@ def currents_decks(vdd):
             (("input", input_deck), ("feedback", feedback_deck), ("inverter", inverter_deck))}
 
 
-def row_instance(name, ports):
-    """A tcam_row instance; ports maps port names to nets and every other port idles."""
+def row_instance(name, ports, view):
+    """A drawn row instance; ports maps port names to nets and every other port idles."""
     idle = {"wl": "0", "se_l": "0", "seb_l": "high", "rst_l": "0", "vbias": "high", "vref": "0",
             "ml": f"{name}_ml", "match": f"{name}_match", "vddml": "high", "vddc": "high", "vss": "0"}
     idle.update(ports)
@@ -117,17 +116,17 @@ def row_instance(name, ports):
     for bus, level in (("sl", "0"), ("slb", "0"), ("bla", "high"), ("blab", "high"), ("blb", "high"),
                        ("blbb", "high")):
         nets += [idle.get(f"{bus}{bit}", level) for bit in range(pattern.BITS)]
-    return f"x{name} " + " ".join(nets) + " tcam_row"
+    return f"x{name} " + " ".join(nets) + f" {view.row}"
 
 
-def storage_ics(instance, word):
-    """.ic lines for a word stored in a drawn row, whose storage nets keep the schematic's names."""
+def storage_ics(instance, word, view):
+    """.ic lines for a word stored in a drawn row, named as the view names the cells' storage nodes."""
     lines = []
     for bit in range(pattern.BITS):
         qa, qb = pattern.cell_state(pattern.bit_of(word, bit))
-        cell = f"{instance}.xc{bit}_"
-        lines.append(f".ic v({cell}qa)={{{qa}*vdd}} v({cell}qab)={{{1 - qa}*vdd}} "
-                     f"v({cell}qb)={{{qb}*vdd}} v({cell}qbb)={{{1 - qb}*vdd}}")
+        node = {name: view.inner(instance, f"xc{bit}", name) for name in ("qa", "qab", "qb", "qbb")}
+        lines.append(f".ic v({node['qa']})={{{qa}*vdd}} v({node['qab']})={{{1 - qa}*vdd}} "
+                     f"v({node['qb']})={{{qb}*vdd}} v({node['qbb']})={{{1 - qb}*vdd}}")
     return lines
 
 
@@ -135,28 +134,30 @@ def triangle(top, start=0.2e-9):
     return f"pwl(0 0 {start:.4g} 0 {start + RAMP:.4g} {top:.4g} {start + 2 * RAMP:.4g} 0)"
 
 
-def capacitance_deck(vdd):
+def capacitance_deck(vdd, view):
+    sense, feedback = view.inner("xrs", "xsa", "sns"), view.inner("xrf", "xsa", "fb")
     lines = ["violetmatchline model node capacitance of the drawn row"] + header_lines(timing=False) + [
+        *[f".include {path}" for path in view.levels],
         "vhigh high 0 {vdd}", "vmid mid 0 {vdd/2}",
         *bias_lines(),
 
         "* ML with its sources, stacks and MLSA input off",
-        row_instance("rc", {}),
+        row_instance("rc", {}, view),
         f"vmlc rc_ml 0 {triangle(ML_TOP)}",
 
         "* sense node with the phases idle and the ML held at the onset",
-        row_instance("rs", {"vref": "vref", "vbias": "vbias"}),
+        row_instance("rs", {"vref": "vref", "vbias": "vbias"}, view),
         *follow("mls", "rs_ml", "xbias.von"),
-        f"vsns xrs.xsa_sns 0 {triangle(vdd)}",
+        f"vsns {sense} 0 {triangle(vdd)}",
 
         "* feedback node with the phases idle and the sense node at mid-supply",
-        row_instance("rf", {"vref": "vref", "vbias": "vbias"}),
-        "vsnsf xrf.xsa_sns mid 0",
-        f"vfb xrf.xsa_fb 0 {triangle(vdd)}",
+        row_instance("rf", {"vref": "vref", "vbias": "vbias"}, view),
+        f"vsnsf {view.inner('xrf', 'xsa', 'sns')} mid 0",
+        f"vfb {feedback} 0 {triangle(vdd)}",
     ]
     for row in ("xrc", "xrs", "xrf"):
-        lines += storage_ics(row, pattern.ROW0)
-    saved = "v(rc_ml) i(vmlc) v(xrs.xsa_sns) i(vsns) v(xrf.xsa_fb) i(vfb)"
+        lines += storage_ics(row, pattern.ROW0, view)
+    saved = f"v(rc_ml) i(vmlc) v({sense}) i(vsns) v({feedback}) i(vfb)"
     lines += [f".tran 10p {0.2e-9 + 2 * RAMP + 0.1e-9:.4g}", ".control", f"save {saved}", "run",
               "set wr_singlescale", "set wr_vecnames", f"wrdata capacitance.txt {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -175,10 +176,13 @@ def replay(trace, start, shift, before, vdd):
             points.append((start + shift + time, level))
             kept = level
     points.append((start + shift + trace.time[-1], trace.latch_input[-1]))
+    times = [time for time, _ in points]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError("the replayed feedback node moves before the replay's start")
     return " ".join(f"{time:.6g} {level:.4g}" for time, level in points)
 
 
-def latch_deck(name, replays, vdd, timing):
+def latch_deck(name, replays, vdd, timing, view):
     """The search slice with both drawn rows' feedback nodes replaying model traces.
 
     replays holds (trace, shift, level before) for the matching row and the missing row. The slice and
@@ -188,7 +192,7 @@ def latch_deck(name, replays, vdd, timing):
     keys = " ".join("kp15" if (bus, bit) == ("kp", 15) else "0" for bus in ("kp", "kn") for bit in range(pattern.BITS))
     bitlines = " ".join(["high"] * 4 * pattern.BITS)
     lines = [f"violetmatchline model latch replay {name}"] + header_lines() + [
-        f".include {ROOT / 'levels' / 'rows.sp'}", f".include {ROOT / 'levels' / 'search_slice.sp'}",
+        f".include {ROOT / 'levels' / 'rows.sp'}", *[f".include {path}" for path in view.levels],
         "vhigh high 0 {vdd}",
         *[f"v{net} {net} 0 {{vdd}}" for net in ("vddm", "vddx", "vddb", "vddse", "vdds", "vddc")],
         ".nodeset v(xdut.vbias)={vdd-0.55} v(xdut.vref)=0.65 v(xdut.xbias.von)=0.15",
@@ -198,11 +202,11 @@ def latch_deck(name, replays, vdd, timing):
         " {tclk+tse_rise} 0 {tclk+tse_rise+tedge} {vdd} {tclk+tse_fall} {vdd} {tclk+tse_fall+tedge} 0)",
         "rse se_src se {rsource}",
         "vkp kp_src 0 pwl(0 0 {tclk} 0 {tclk+tedge} {vdd})", "rkp kp_src kp15 {rsource}",
-        f"xdut se vddm vddx vddb vddse vdds vddc 0 {keys} {bitlines} 0 0 matchm matchx search_slice",
+        f"xdut se vddm vddx vddb vddse vdds vddc 0 {keys} {bitlines} 0 0 matchm matchx {view.slice}",
         "cnextm matchm 0 {cnext}", "cnextx matchx 0 {cnext}",
     ]
     for row, (trace, shift, before) in zip(("m", "x"), replays):
-        lines.append(f"vfb{row} xdut.xrow{row}.xsa_fb 0 pwl({replay(trace, start, shift, before, vdd)})")
+        lines.append(f"vfb{row} {view.node(row, 'fb')} 0 pwl({replay(trace, start, shift, before, vdd)})")
     saved = "v(se) v(xdut.se_l) v(xdut.seb_l) v(xdut.sl15) v(matchm) v(matchx)"
     lines += [".tran 50p {2*tclk}", ".control", f"save {saved}", "run", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {name}.txt {saved}", ".endc", ".end"]
@@ -240,18 +244,18 @@ def read_table(path, columns):
     return {name: data[:, header.index(name)] for name in columns}
 
 
-def threshold_of(ml, master, keeper):
-    """Latch input level at which the master's output meets the keeper inverter's own trip point."""
-    above = keeper - ml
-    trip = np.nonzero((above[:-1] > 0) & (above[1:] <= 0))[0]
-    if trip.size != 1:
-        raise MeasureError("the keeper inverter's transfer does not cross its input exactly once")
-    index = trip[0]
-    fraction = (keeper[index] - ml[index]) / ((keeper[index] - ml[index]) - (keeper[index + 1] - ml[index + 1]))
-    keeper_trip = ml[index] + fraction * (ml[index + 1] - ml[index])
-    if np.any(np.diff(master) > 1e-6):
-        raise MeasureError("the latch master's transfer is not falling")
-    return float(np.interp(keeper_trip, master[::-1], ml[::-1]))
+def input_threshold(levels, output, vdd):
+    """Input level at which the open latch's output falls through mid-supply."""
+    levels, output = np.asarray(levels, dtype=float), np.asarray(output, dtype=float)
+    if levels.shape != output.shape or levels.size < 2:
+        raise MeasureError("the latch transfer needs an output for every input level")
+    high = output > vdd / 2
+    changes = np.flatnonzero(high[:-1] != high[1:])
+    if changes.size != 1 or not high[0]:
+        raise MeasureError("the open latch's output does not fall through mid-supply exactly once")
+    index = changes[0]
+    fraction = (output[index] - vdd / 2) / (output[index] - output[index + 1])
+    return float(levels[index] + fraction * (levels[index + 1] - levels[index]))
 
 
 def ramp_capacitance(time, voltage, current, axis, start, top):
@@ -279,7 +283,7 @@ def check_axis(name, values, axis):
         raise MeasureError(f"the {name} axis of a DC sweep is not the expected grid")
 
 
-def measure_line(folder, vdd):
+def measure_line(folder, vdd, view):
     """Currents and node capacitances of one line."""
     print("model: block currents", flush=True)
     for name, text in currents_decks(vdd).items():
@@ -289,8 +293,7 @@ def measure_line(folder, vdd):
 
     # input, load, source and cells against the ML and the sense node
     table = read_table(folder / "input.txt", ["v-sweep", "v(xsa.sns)", "i(vml)", "i(vsns)", "i(vmls)", "i(vmlx)",
-                                               "i(vmlm)", "v(xla.m)", "v(xlb.mb)", "v(vbias)", "v(vref)",
-                                               "v(xbias.von)"])
+                                               "i(vmlm)", "v(qa)", "v(vbias)", "v(vref)", "v(xbias.von)"])
     check_axis("ML", square(table["v-sweep"], node, ml, "input")[0], ml)
     check_axis("sense", square(table["v(xsa.sns)"], node, ml, "input")[:, 0], node)
     von = float(table["v(xbias.von)"][0])
@@ -299,7 +302,7 @@ def measure_line(folder, vdd):
     first = slice(0, ml.size)
     input_current = square(table["i(vml)"], node, ml, "input")
     load = square(table["i(vsns)"], node, ml, "input") + input_current
-    threshold = threshold_of(ml, table["v(xla.m)"][first], table["v(xlb.mb)"][first])
+    threshold = input_threshold(ml, table["v(qa)"][first], vdd)
 
     # feedback source against the ML and the feedback node
     feedback = read_table(folder / "feedback.txt", ["v-sweep", "v(xsf.fb)", "i(vml)"])
@@ -313,7 +316,7 @@ def measure_line(folder, vdd):
 
     # node capacitances of the drawn row
     print("model: node capacitance of the drawn row", flush=True)
-    simulate(folder, "capacitance", capacitance_deck(vdd))
+    simulate(folder, "capacitance", capacitance_deck(vdd, view))
     data = read_wrdata(folder / "capacitance.txt")
     c_ml = ramp_capacitance(data["time"], data["v(rc_ml)"], data["i(vmlc)"], np.minimum(ml, 0.97 * ML_TOP),
                             0.2e-9, ML_TOP)
@@ -321,8 +324,9 @@ def measure_line(folder, vdd):
     # The inverter's gates switch at different levels on the two sides of a ramp, so the sense and
     # feedback nodes take their mean over the swing, charge over swing.
     span = np.linspace(SPAN[0] * vdd, SPAN[1] * vdd, 81)
-    c_sense = ramp_capacitance(data["time"], data["v(xrs.xsa_sns)"], data["i(vsns)"], span, 0.2e-9, vdd).mean()
-    c_feedback = ramp_capacitance(data["time"], data["v(xrf.xsa_fb)"], data["i(vfb)"], span, 0.2e-9, vdd).mean()
+    nodes = {name: f"v({view.inner(row, 'xsa', name)})" for row, name in (("xrs", "sns"), ("xrf", "fb"))}
+    c_sense = ramp_capacitance(data["time"], data[nodes["sns"]], data["i(vsns)"], span, 0.2e-9, vdd).mean()
+    c_feedback = ramp_capacitance(data["time"], data[nodes["fb"]], data["i(vfb)"], span, 0.2e-9, vdd).mean()
 
     line = Line(vdd=vdd, ml=ml, sense=node, feedback_node=node, source=-table["i(vmls)"][first],
                 stack=table["i(vmlx)"][first], leak=table["i(vmlm)"][first], input=input_current, load=load,
@@ -330,85 +334,76 @@ def measure_line(folder, vdd):
                 inverter=square(inverter["i(vfbr)"], node, node, "inverter").T,
                 pullup=-square(inverter["i(vvsp)"], node, node, "inverter").T,
                 c_ml=c_ml, c_sense=float(c_sense), c_feedback=float(c_feedback), bits=pattern.BITS)
-    return line, {"von": von, "vref": float(table["v(vref)"][0]), "dc_threshold": threshold}
+    return line, {"von": von, "vref": float(table["v(vref)"][0]), "latch_threshold": threshold}
 
 
-def measure_latch(folder, line, extra, timing):
-    """Setup, threshold and delay of the drawn latch, its input replaying the model's feedback node."""
-    vdd = line.vdd
+def measure_latch(folder, line, extra, timing, view):
+    """Setup time and delay of the drawn latch, its input replaying the model's feedback node."""
+    vdd, threshold = line.vdd, extra["latch_threshold"]
     window = timing["tse_fall"] - timing["tse_rise"] + 0.6e-9
     match, miss = line.evaluate(0, window), line.evaluate(1, window)
-    falling = np.nonzero(match.latch_input < extra["dc_threshold"])[0]
-    if falling.size == 0:
+    crossing_time = line_model.first_crossing(match, threshold)
+    if not np.isfinite(crossing_time):
         raise MeasureError("the model's matching line never pulls its feedback node under the latch threshold")
-    crossing_time = float(match.time[falling[0]])
 
-    # place the replays so that the latch closes from just at that crossing to well after it
+    # place the replays so that the feedback node crosses the threshold at each lead before seb_l rises
     start = timing["tclk"] + timing["tse_rise"] + ESTIMATED_RELEASE
-    close = timing["tclk"] + timing["tse_fall"] + ESTIMATED_CLOSE - start
-    shifts = [close - crossing_time - lead for lead in LEADS]
-    if min(shifts) < 0:
-        raise MeasureError("the model's feedback node falls too late for its replays")
+    shut = timing["tclk"] + timing["tse_fall"] + ESTIMATED_INPUT_CLOSE - start
+    shifts = [shut - crossing_time - lead for lead in LEADS]
 
     # two rows a run: matching replays in pairs, the last run's second row replaying the missing line
+    if len(shifts) % 2 == 0:
+        raise MeasureError("the replays leave no row for the missing line")
     runs = []
     for first in range(0, len(shifts), 2):
         pair = shifts[first:first + 2]
         second = (match, pair[1], vdd) if len(pair) == 2 else (miss, 0.0, 0.0)
         runs.append(((match, pair[0], vdd), second))
-    if len(shifts) % 2 == 0:
-        raise MeasureError("the replays leave no row for the missing line")
 
     tclk, half = timing["tclk"], vdd / 2
     strobe = tclk + timing["tse_fall"]
-    right, delays, edges, fall_delay = [], [], None, None
+    right, delays, edges = [], [], None
     for index, replays in enumerate(runs):
         name = f"latch{index}"
         print(f"model: latch replay {index + 1} of {len(runs)}", flush=True)
-        simulate(folder, name, latch_deck(name, replays, vdd, timing))
+        simulate(folder, name, latch_deck(name, replays, vdd, timing, view))
         data = read_wrdata(folder / f"{name}.txt")
         time = data["time"]
         se_fall = crossing(time, data["v(se)"], half, "fall", after=tclk + timing["tse_rise"])
-        closing = crossing(time, data["v(xdut.se_l)"], half, "fall", after=tclk + timing["tse_rise"])
+        closed = latch_close(time, data["v(xdut.se_l)"], data["v(xdut.seb_l)"], half, after=se_fall)
         edges = Timing(sl=crossing(time, data["v(xdut.sl15)"], half, "rise", after=tclk) - tclk,
                        release=crossing(time, data["v(xdut.seb_l)"], half, "fall", after=tclk) - tclk,
-                       close=closing - strobe, se=se_fall - strobe)
-        for node, (trace, _, _) in zip(("v(matchm)", "v(matchx)"), replays):
+                       input_close=crossing(time, data["v(xdut.seb_l)"], half, "rise", after=se_fall) - strobe,
+                       close=closed - strobe)
+        for node, (trace, shift, _) in zip(("v(matchm)", "v(matchx)"), replays):
             output = data[node]
             if trace is miss:
                 if output[-1] > 0.1 * vdd:
                     raise MeasureError("the latch replaying the missing line did not read a miss")
-                fall_delay = crossing(time, output, half, "fall", after=se_fall - 0.2e-9) - se_fall
                 continue
             decided = bool(output[-1] > 0.9 * vdd)
             right.append(decided)
-            delays.append(crossing(time, output, half, "rise", after=se_fall - 0.2e-9) - se_fall if decided else None)
+            crossed = start + shift + crossing_time
+            delays.append(crossing(time, output, half, "rise", after=crossed) - crossed if decided else None)
 
-    # The master follows the input through a clocked inverter, so the latch decides on its input one
-    # setup time before se_l falls, and resolves the overdrive left there.
-    leads = [lead + edges.close - ESTIMATED_CLOSE for lead in LEADS]
-    for lead, decided in zip(leads, right):
-        print(f"model: feedback node under the latch threshold {lead * 1e9:.3f} ns before the strobe, "
-              f"{'match' if decided else 'no match'}", flush=True)
-    setup = line_model.effective_threshold(leads, right, "high")
-    overdrives = [extra["dc_threshold"] - float(np.interp(crossing_time + lead - setup, match.time, match.latch_input))
-                  for lead, decided in zip(leads, right) if decided]
-    rise = line_model.fit_latch(overdrives, [delay for delay in delays if delay is not None],
-                                extra["dc_threshold"], setup=setup)
-    miss_level = float(np.interp(strobe + edges.close - start - setup, miss.time, miss.latch_input))
-    fall = line_model.fit_latch([miss_level - extra["dc_threshold"]], [fall_delay], extra["dc_threshold"],
-                                setup=setup)
+    # take the leads again from the measured close of the input
+    leads = [lead + edges.input_close - ESTIMATED_INPUT_CLOSE for lead in LEADS]
+    for lead, decided, delay in zip(leads, right, delays):
+        kept = f"match, MATCH {delay * 1e9:.3f} ns after the crossing" if decided else "no match"
+        print(f"model: feedback node under the latch threshold {lead * 1e9:.3f} ns before seb_l rises, {kept}",
+              flush=True)
+    latch = line_model.fit_latch(leads, right, delays, threshold)
     extra.update({"latch_leads": leads, "latch_right": right, "latch_delays": delays})
-    return edges, rise, fall
+    return edges, latch
 
 
-def save_parameters(path, line, edges, rise, fall, extra):
+def save_parameters(path, line, edges, latch, extra):
     """Keep the parameters beside the run, for the long records that run outside CI."""
     arrays = {name: getattr(line, name).tolist() for name in
               ("ml", "sense", "feedback_node", "source", "stack", "leak", "input", "load", "feedback", "regen",
                "inverter", "pullup", "c_ml")}
     record = {"vdd": line.vdd, "bits": line.bits, "c_sense": line.c_sense, "c_feedback": line.c_feedback,
-              "tables": arrays, "timing": vars(edges), "rise": vars(rise), "fall": vars(fall), "extra": extra}
+              "tables": arrays, "timing": vars(edges), "latch": vars(latch), "extra": extra}
     Path(path).write_text(json.dumps(record))
 
 
@@ -416,14 +411,16 @@ def main():
     folder = Path(environment("SIGNOFF_DIR"))
     vdd = supply()
     timing = read_timing()
+    view = View(environment("SIGNOFF_NETLIST"))
+    print(f"model: drawn row on its {view.name} view", flush=True)
     write_spiceinit(folder)
-    line, extra = measure_line(folder, vdd)
-    edges, rise, fall = measure_latch(folder, line, extra, timing)
-    save_parameters(folder / PARAMETERS, line, edges, rise, fall, extra)
+    line, extra = measure_line(folder, vdd, view)
+    edges, latch = measure_latch(folder, line, extra, timing, view)
+    save_parameters(folder / PARAMETERS, line, edges, latch, extra)
 
     # the model's strobe search
     print("model: strobe search", flush=True)
-    search = line_model.Search(line=line, timing=edges, rise=rise, fall=fall, tse_rise=timing["tse_rise"],
+    search = line_model.Search(line=line, timing=edges, latch=latch, tse_rise=timing["tse_rise"],
                                tse_fall=timing["tse_fall"])
     earliest = search.earliest()
     name, model_delay = worst_delay(search.delays(earliest))
@@ -444,16 +441,18 @@ def main():
     report("c_ml_ff", float(np.interp(extra["von"], line.ml, line.c_ml)) * 1e15)
     report("c_sense_ff", line.c_sense * 1e15)
     report("c_feedback_ff", line.c_feedback * 1e15)
-    report("latch_setup_ns", rise.setup * 1e9)
+    report("latch_threshold_mv", latch.threshold * 1e3)
+    report("latch_setup_ns", latch.setup * 1e9)
+    report("latch_delay_ns", latch.delay * 1e9)
     for k, energy in enumerate(energies):
         report(f"line_energy_k{k}_fj", energy * 1e15)
 
-    # the extracted row's strobe search
-    print("model: strobe search of the extracted row", flush=True)
-    row_earliest, row_delay, _ = strobe_search(Search())
-    report("row_delay_ns", row_delay * 1e9)
-    report("row_earliest_strobe_ns", row_earliest * 1e9)
-    report("delay_error_pct", 100 * abs(model_delay - row_delay) / row_delay)
+    # the drawn row's strobe search, on the view that runs
+    print(f"model: strobe search of the drawn row on its {view.name} view", flush=True)
+    row = strobe_search(Search())
+    report("row_delay_ns", row["delay"] * 1e9)
+    report("row_earliest_strobe_ns", row["earliest"] * 1e9)
+    report("delay_error_pct", 100 * abs(model_delay - row["delay"]) / row["delay"])
 
 
 if __name__ == "__main__":

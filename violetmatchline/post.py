@@ -422,19 +422,30 @@ def row_search():
         print("a decision is wrong at the operating strobe, so no delay is given")
         return
 
-    # delay from the 50% point of the bit-15 search-line edge at its driver to the MATCH edge
-    delays = {}
-    for cycle, name, edge in ((1, "match", "rise"), (2, "miss", "fall")):
+    # delay from the 50% point of the bit-15 search-line edge at its driver to the match's MATCH edge, and to
+    # the miss's settling, the later of its last MATCH edge and the closed latch
+    half = vdd / 2
+    delays, after_strobe = {}, []
+    for cycle, name in ((1, "match"), (2, "miss")):
         begin = start + cycle * tclk
+        end = begin + tclk - 0.1e-9
         rising = value_at(time, sl, begin + 0.5 * tclk) > value_at(time, sl, begin - 0.1e-9)
-        sl_time = measure.crossing(time, sl, vdd / 2, "rise" if rising else "fall",
+        sl_time = measure.crossing(time, sl, half, "rise" if rising else "fall",
                                    after=begin - 0.1e-9, before=begin + 0.5 * tclk)
-        out_time = measure.crossing(time, match, vdd / 2, edge, after=sl_time, before=begin + tclk)
+        strobe = measure.crossing(time, data["v(se)"], half, "fall", after=begin + timing["tse_rise"], before=end)
+        closed = measure.latch_close(time, data["v(xdut.se_l)"], data["v(xdut.seb_l)"], half, after=strobe)
+        settled = measure.settled_output(time, match, half, closed, sl_time, end)
+        if name == "match":
+            out_time = measure.last_crossing(time, match, half, sl_time, end, edge="rise")
+        else:
+            out_time = settled
         delays[name] = out_time - sl_time
+        after_strobe.append(settled - strobe)
         report(f"{name}_delay_ns", delays[name] * 1e9)
     report("miss_level_mv", value_at(time, data["v(xdut.ml)"], start + 2 * tclk + timing["tse_fall"]) * 1e3)
     _, worst = measure.worst_delay(delays)
     report("operating_delay_ns", worst * 1e9)
+    report("after_strobe_ns", max(after_strobe) * 1e9)
 
 
 BIAS_ROWS = 16

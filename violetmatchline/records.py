@@ -38,16 +38,16 @@ class Model:
     """Decisions and energies of lines by their count of mismatching bits, each worked out once."""
 
     def __init__(self, path):
-        self.line, self.timing, self.rise, self.fall, _ = line_model.load(path)
+        self.line, self.timing, self.latch, _ = line_model.load(path)
         bench = read_timing()
         self.tse_fall = bench["tse_fall"]
-        self.sample = line_model.sample_time(self.timing, self.rise, self.tse_fall)
+        self.deadline = line_model.deadline(self.timing, self.latch, self.tse_fall)
         self.known = {}
 
     def line_at(self, count):
         if count not in self.known:
-            trace = self.line.evaluate(count, self.sample + 0.1e-9)
-            match = trace.at(trace.latch_input, self.sample) < self.rise.threshold
+            trace = self.line.evaluate(count, self.deadline + 0.1e-9)
+            match = line_model.first_crossing(trace, self.latch.threshold) <= self.deadline
             energy = line_model.line_energy(self.line, self.timing, self.tse_fall, count)
             self.known[count] = (match, energy)
         return self.known[count]

@@ -27,10 +27,10 @@ def environment(name):
 
 
 class View:
-    """The drawn row's view in this run, with the slice and the inner node names that go with it.
+    """The drawn row's view in this run, with the row, the slice and the inner node names that go with it.
 
     The schematic view runs the row's schematic with the wire loads of its extraction and names the
-    MLSA's nodes hierarchically (xsa.sns). The extraction is flat and names them xsa_sns.
+    row's inner nodes hierarchically (xrow.xsa.sns). The extraction is flat and names them xsa_sns.
     """
 
     def __init__(self, netlist):
@@ -43,14 +43,20 @@ class View:
         if self.schematic:
             self.name = "schematic"
             self.levels = [ROOT / "levels" / "tcam_row_wired.sp", ROOT / "levels" / "search_wired_slice.sp"]
+            self.row = "tcam_row_wired"
             self.slice = "search_wired_slice"
         else:
             self.name = "extracted"
             self.levels = [ROOT / "levels" / "search_slice.sp"]
+            self.row = "tcam_row"
             self.slice = "search_slice"
 
+    def inner(self, instance, *path):
+        """Name of a node inside a row instance, given by its schematic path (xsa, fb)."""
+        return f"{instance}.xrow.{'.'.join(path)}" if self.schematic else f"{instance}.{'_'.join(path)}"
+
     def node(self, row, name):
-        return f"xdut.xrow{row}.xrow.xsa.{name}" if self.schematic else f"xdut.xrow{row}.xsa_{name}"
+        return self.inner(f"xdut.xrow{row}", "xsa", name)
 
     def saved(self):
         # The inner nodes of both rows are kept for the datasheet's timing diagram.
@@ -110,9 +116,13 @@ class Search:
         check_log(self.folder / f"{name}.log")
         return read_wrdata(self.folder / f"{name}.txt")
 
+    def sample(self, cycle):
+        """Time at which a search's outputs are read, 0.1 ns before the next clock edge."""
+        return self.written + (cycle + 1) * self.timing["tclk"] - 0.1e-9
+
     def latched(self, data, node, sample=None):
         """The level latched by a search, the measured one by default, or None for an undecided output."""
-        sample = self.written + 2 * self.timing["tclk"] - 0.1e-9 if sample is None else sample
+        sample = self.sample(1) if sample is None else sample
         try:
             return measure.logic_level(data["time"], data[node], sample, self.vdd)
         except MeasureError:
@@ -122,7 +132,9 @@ class Search:
         data = self.simulate(strobe)
 
         # check that the unmeasured search left the opposite outcome in both latches
-        before = self.written + self.timing["tclk"] + self.timing["tse_rise"]
+        # Read them before the measured search's clock edge, because a following latch starts to clear a
+        # line that matched as soon as SE rises.
+        before = self.sample(0)
         if (self.latched(data, "v(matchm)", before), self.latched(data, "v(matchx)", before)) != (0, 1):
             raise MeasureError("the unmeasured first search did not latch its opposite outcome")
         outcomes = {"match": (self.latched(data, "v(matchm)"), 1), "miss": (self.latched(data, "v(matchx)"), 0)}
@@ -134,16 +146,48 @@ class Search:
         print(f"strobe {strobe * 1e9:.3f} ns: {', '.join(words)}", flush=True)
         return data, match and miss
 
-    def delays(self, data):
-        """SL edge at its driver to each MATCH edge, in the measured cycle."""
+    def edges(self, data):
+        """Times of the measured search: SL edge, strobe, latch closed, the match's edge, each output settled.
+
+        A miss is final only once its latch has closed, and a following latch clears a line that matched
+        before at the SE rise, long before any decision.
+        """
         tclk, half = self.timing["tclk"], self.vdd / 2
         time = data["time"]
+        clock = self.written + tclk
+        end = self.sample(1)
         sl = data["v(xdut.sl15)"]
-        edge = "rise" if sl[-1] > half else "fall"
-        start = measure.crossing(time, sl, half, edge, after=self.written + tclk - 0.1e-9)
-        match = measure.crossing(time, data["v(matchm)"], half, "rise", after=start) - start
-        miss = measure.crossing(time, data["v(matchx)"], half, "fall", after=start) - start
-        return {"match": match, "miss": miss}
+        start = measure.crossing(time, sl, half, "rise" if sl[-1] > half else "fall", after=clock - 0.1e-9)
+        strobe = measure.crossing(time, data["v(se)"], half, "fall", after=clock + self.timing["tse_rise"])
+        closed = measure.latch_close(time, data["v(xdut.se_l)"], data["v(xdut.seb_l)"], half, after=strobe)
+        settled = {name: measure.settled_output(time, data[node], half, closed, start, end)
+                   for name, node in (("match", "v(matchm)"), ("miss", "v(matchx)"))}
+        return {"clock": clock, "sl": start, "strobe": strobe, "closed": closed,
+                "match": measure.last_crossing(time, data["v(matchm)"], half, start, end, edge="rise"),
+                "miss": settled["miss"], "settled": max(settled.values())}
+
+    def delays(self, data):
+        """SL edge at its driver to the match's MATCH edge and to the miss's settling, in the measured cycle."""
+        edges = self.edges(data)
+        return {"match": edges["match"] - edges["sl"], "miss": edges["miss"] - edges["sl"]}
+
+    def after_strobe(self, data):
+        """SE at mid-supply at the strobe to the later of the last MATCH edge and the closed latch."""
+        edges = self.edges(data)
+        return edges["settled"] - edges["strobe"]
+
+    def output_change(self, data):
+        """Clock edge to the first move of either output by a tenth of the supply, in the measured cycle."""
+        clock, end = self.written + self.timing["tclk"], self.sample(1)
+        changes = []
+        for node in ("v(matchm)", "v(matchx)"):
+            try:
+                changes.append(measure.first_departure(data["time"], data[node], clock, 0.1 * self.vdd, before=end))
+            except measure.NoCrossingError:
+                pass
+        if not changes:
+            raise MeasureError("neither output moves in the measured search")
+        return min(changes) - clock
 
 
 def bisect(decide, floor, operating, step=STEP, limit=MAX_HALVINGS):
@@ -168,12 +212,13 @@ def bisect(decide, floor, operating, step=STEP, limit=MAX_HALVINGS):
 
 
 def strobe_search(search):
-    """Bisect the strobe of the rows in search; return the earliest strobe and both delays."""
+    """Bisect the strobe of the rows in search; return the earliest strobe, its delay and the operating figures."""
     operating = search.timing["tse_fall"]
     data, right = search.decide(operating)
     if not right:
         raise MeasureError("a decision is wrong at the operating strobe")
-    operating_delays = search.delays(data)
+    figures = {"operating_delay": measure.worst_delay(search.delays(data))[1],
+               "after_strobe": search.after_strobe(data), "output_change": search.output_change(data)}
     kept = {operating: data}
 
     # halve the interval between the floor and the operating strobe
@@ -188,19 +233,21 @@ def strobe_search(search):
     strobes = sorted(search.tried)
     earliest = measure.earliest_correct_strobe(strobes, [search.tried[s][0] for s in strobes],
                                                [search.tried[s][1] for s in strobes])
-    name, delay = measure.worst_delay(search.delays(kept[earliest]))
-    _, operating_delay = measure.worst_delay(operating_delays)
+    name, figures["delay"] = measure.worst_delay(search.delays(kept[earliest]))
+    figures["earliest"] = earliest
     print(f"earliest correct strobe {earliest * 1e9:.3f} ns after the clock, worse edge {name}")
-    return earliest, delay, operating_delay
+    return figures
 
 
 def main():
     search = Search()
-    earliest, delay, operating_delay = strobe_search(search)
-    report("earliest_strobe_ns", earliest * 1e9)
-    report("delay_ns", delay * 1e9)
-    report("operating_delay_ns", operating_delay * 1e9)
-    report("strobe_margin_ns", (search.timing["tse_fall"] - earliest) * 1e9)
+    figures = strobe_search(search)
+    report("earliest_strobe_ns", figures["earliest"] * 1e9)
+    report("delay_ns", figures["delay"] * 1e9)
+    report("operating_delay_ns", figures["operating_delay"] * 1e9)
+    report("strobe_margin_ns", (search.timing["tse_fall"] - figures["earliest"]) * 1e9)
+    report("after_strobe_ns", figures["after_strobe"] * 1e9)
+    report("output_change_ns", figures["output_change"] * 1e9)
 
 
 if __name__ == "__main__":

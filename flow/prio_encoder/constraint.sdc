@@ -21,6 +21,9 @@ set_load 0.010 [all_outputs]
 # registered logic on the same clock.
 set inputs [all_inputs -no_clocks]
 set_input_delay -clock clk -max 2.0 $inputs
+# The MLSA's following latch clears a line that matched before at the next SE rise, so match[i] moves
+# early in the cycle. At fast on the schematic row it leaves 10 % of its swing 0.278 ns after the clock
+# edge and crosses mid-supply at 0.324 ns (search bench, run s1_fast), later than this minimum.
 set_input_delay -clock clk -min 0.1 $inputs
 set_output_delay -clock clk -max 1.5 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
