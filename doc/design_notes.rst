@@ -792,3 +792,44 @@ Noise at a bistable operating point
    line holds through the sense window. A node set on the ML, the sense node and the feedback node
    did not move it. The feedback node is now held at VDD, and the miss levels agree with the
    ``mlsa`` table.
+
+Miss timed at the SE rise
+   With the following latch, MATCH of the line that matched in the opening search falls 0.37 ns
+   after the clock at typical, at the SE rise and before any decision. The ``search`` bench took
+   that edge as the miss's delay, so its search delay and operating delay timed the match alone
+   (1.131 and 1.138 ns at typical on the schematic view, with the bench of the previous revision).
+   A miss is now timed at the later of its last MATCH edge and the latch's close, where seb_l has
+   risen and se_l has fallen past mid-supply, and a match at its MATCH edge. The same row then gives
+   1.221 ns at the earliest correct strobe, over the 1.2 ns stretch, and 1.72 ns at the operating
+   strobe (run ``s1_typ``).
+   ``row_search`` times its miss the same way, and both print the path from SE at mid-supply at the
+   strobe to that time. The opening search is read 0.1 ns before the measured search's clock edge,
+   because at its SE rise a following latch has already started to clear.
+
+Model latch that samples at the strobe
+   The model bench took the latch threshold from the master and keeper inverter of ``ml_latch``,
+   which the MLSA no longer holds, and replayed its feedback node into the extraction's node names
+   only. The threshold is now the input at which the open ``follow_latch`` pulls its output through
+   mid-supply, read at its ports, and the replays reach the feedback node through the view that
+   runs. A match is kept when the feedback node crosses that threshold at least a setup time before
+   seb_l rises, and a miss is timed at the latch's close. At typical on the schematic view the
+   threshold is 577.8 mV, a match is kept from a lead of 0.15 ns and lost at 0.13 ns (setup time
+   0.140 ns), and MATCH follows the crossing by 0.118 ns at every kept lead. The model then gives
+   1.291 ns against the row's 1.221 ns, 5.8 % (run ``m1_typ``).
+
+Model feedback node late on the schematic row
+   The model's feedback node crosses the latch threshold at 1.223 ns after the clock at typical,
+   against 1.140 ns on the schematic row, so its earliest correct strobe is 1.27 ns against 1.20 ns.
+   Its sense node lags from the release (0.146 V against 0.185 V at 0.6 ns, 0.415 V against 0.53 V
+   at 1.0 ns) and its ML by 10 to 20 mV, about the lift that the load node's charge gives the
+   schematic row at the release. The model starts both nodes at ground, which the extraction's
+   smaller release kick had hidden.
+
+Setup time of the following latch at slow
+   On the schematic view at slow the earliest correct strobe is 1.53 ns, a strobe margin of
+   0.17 ns against 0.3 ns (run ``s1_slow``). The feedback node reaches mid-supply 1.362 ns after
+   the clock, but MATCH reaches it only at 1.592 ns, and a match is kept only when the feedback
+   node is at mid-supply about 0.29 ns before seb_l rises, against 0.05 ns for the latch in the
+   slow delay budget. The storage node is the output, so it charges the encoder's input (2 fF in
+   the bench) through two series PMOS devices. The latch is being resized with an output inverter
+   that takes this load off the storage node. The path after the strobe is 0.175 ns there.

@@ -80,7 +80,7 @@ def timing_diagram(run, timing, out):
 
 def model_waveforms(run, timing, out):
     folder = run / "spec" / "model" / "typical"
-    line, edges, rise, fall, _ = line_model.load(folder / "line_model.json")
+    line, edges, _, _ = line_model.load(folder / "line_model.json")
     data = read_wrdata(operating_run(folder, timing))
     start = timing["twrite"] + timing["tclk"]
     time = (data["time"] - start) * 1e9

@@ -213,10 +213,12 @@ pass in the script and reached on Metal2 stubs.
 - The line model has three states, not two: the ML, the sense node and the feedback node. On the
   extracted row at typical the feedback node takes about 0.2 ns from the inverter's trip to
   mid-supply, and a model that switched the feedback with the inverter's static transfer found its
-  earliest correct strobe at 0.99 ns against the row's 1.47 ns. The latch decides on its input one
-  setup time before se_l falls, because its master follows the input through a clocked inverter,
-  and its setup time and clock-to-output time against the overdrive left there are taken from the
-  drawn latch, its input replaying the model's own feedback node (design notes).
+  earliest correct strobe at 0.99 ns against the row's 1.47 ns. The latch follows the feedback
+  node while SE is high, so a match is kept when the feedback node crosses the latch's input
+  threshold at least a setup time before seb_l closes the input, its MATCH edge follows that
+  crossing by the latch's own delay, and a miss is timed at the latch's close. The threshold comes
+  from the open latch's transfer, and the setup time and delay from the drawn latch, its input
+  replaying the model's own feedback node (design notes).
 - The `macro` deck sets `xtrtol=7`. Once an XSPICE device is in a circuit, ngspice lowers trtol to 1
   for the whole of it, and the run took 1.7 times as long with the same figures.
 - The drawn row's testbench in `signoff/row.toml` includes its bias and drivers as schematic
@@ -228,10 +230,10 @@ pass in the script and reached on Metal2 stubs.
 | Bench | Circuit | Figures |
 |---|---|---|
 | `macro` | whole circuit: writes 46 cells, then one unmeasured and five measured searches (one fully masked) and one idle cycle, with the priority encoder in Icarus on the MLSA outputs | `wrong_bits` (cells, match bits, encoder address and valid bits), `wrong_addr_bits`, `wrong_valid_bits`, `vbias_kick_mv`, `vref_kick_mv` |
-| `model` | block runs of the MLSA, precharge, cell and bias currents, the drawn row's node capacitances and its latch replaying the model's feedback node, then the line model's strobe search and the extracted row's | `delay_error_pct`, `model_delay_ns`, `row_delay_ns`, `charge_ua`, `onset_mv`, `latch_setup_ns`, `line_energy_k0_fj` to `line_energy_k16_fj` |
+| `model` | block runs of the MLSA, precharge, cell and bias currents, the drawn row's node capacitances and its latch replaying the model's feedback node, then the line model's strobe search and the drawn row's, on either view | `delay_error_pct`, `model_delay_ns`, `row_delay_ns`, `charge_ua`, `onset_mv`, `latch_threshold_mv`, `latch_setup_ns`, `latch_delay_ns`, `line_energy_k0_fj` to `line_energy_k16_fj` |
 | `encoder` (no corners) | `prio_encoder` in Icarus: a self-checking testbench around a reference model, and a reset test with the match vector unknown until the first search | `failures`, `reset_failures` |
 | `encoder_flow` (no corners) | `prio_encoder` through the kit's stock OpenROAD flow on `sg13g2_stdcell`, timed at the slow and fast Liberty corners with a 5 % derate | `setup_slack_ns`, `hold_slack_ns`, `violations`, `area_um2` |
-| `search` | two extracted rows with drivers, SE driver and bias; the measured search's strobe bisected on a 10 ps grid (eight runs a corner) | `delay_ns`, `operating_delay_ns`, `strobe_margin_ns` |
+| `search` | two extracted rows with drivers, SE driver and bias; the measured search's strobe bisected on a 10 ps grid (eight runs a corner) | `delay_ns`, `operating_delay_ns`, `strobe_margin_ns`, `after_strobe_ns`, `output_change_ns` (clock edge to the first output move) |
 | `energy` | the same two rows, one match and one one-bit miss at the operating timing | `fj_per_bit` and its parts per phase |
 | `ratio` | two schematic rows with wire loads beside two reference rows, each scheme with its own SE driver | `energy_ratio`, `reference_miss_line_fj`, `cml_vdd2_fj` |
 | `mlsa`, `mismatch` | one schematic row with its bias, SE driver and search-line drivers, match then far-end one-bit miss | `false_decisions`, `onset_mv`, `miss_level_mv`, `sense_margin_mv`, `time_to_von_ns`, `feedback_on_ns`, `charge_ua` |
@@ -243,7 +245,7 @@ pass in the script and reached on Metal2 stubs.
 | `phase_load` | the SE phase load of one row (no row; it feeds the slice estimates) | `se_l_ff`, `seb_l_ff`, `rst_l_ff` |
 | `noise` (no row, `make noise`) | one line held by one missing bit, its feedback node at VDD, `.noise` at that DC state from 1 kHz to 100 GHz | `miss_level_mv`, `ml_noise_uv`, `sense_noise_uv` |
 | `row_cml` (`signoff/row.toml`, no row) | the drawn and the schematic row, each charged from ground by 2 uA with its sources and compare stacks off | `cml_drawn_ff`, `cml_schematic_ff` |
-| `row_search` (`signoff/row.toml`) | the extracted row alone with its fixtures: a write, then a miss, a match and a miss at the operating strobe | `wrong_decisions`, `operating_delay_ns` |
+| `row_search` (`signoff/row.toml`) | the extracted row alone with its fixtures: a write, then a miss, a match and a miss at the operating strobe | `wrong_decisions`, `operating_delay_ns`, `after_strobe_ns` |
 
 Every bench starts with one unmeasured search of the opposite outcome, because the latch has no
 reset. The inputs come from PWL sources with 60 ps edges through 500 ohm, and each MATCH output
