@@ -833,3 +833,11 @@ Setup time of the following latch at slow
    slow delay budget. The storage node is the output, so it charges the encoder's input (2 fF in
    the bench) through two series PMOS devices. The latch is being resized with an output inverter
    that takes this load off the storage node. The path after the strobe is 0.175 ns there.
+
+Closed latch at its metastable point in the pull-up sweep
+   The inverter's pull-up current comes from a DC sweep of an MLSA whose load and feedback are
+   switched off, so its output latch is closed. With ``follow_latch`` the sweep started that latch
+   at its metastable point, where it drew 6.86 uA at typical, and every line's model energy counted
+   it: 25.78 fJ for a missing line against about 13 fJ of charging current (run ``m1_typ``). The
+   deck now sets the latch's output low with a node set on its port, and the current at the same
+   point is 34 pA.
