@@ -815,7 +815,9 @@ Model latch that samples at the strobe
    seb_l rises, and a miss is timed at the latch's close. At typical on the schematic view the
    threshold is 577.8 mV, a match is kept from a lead of 0.15 ns and lost at 0.13 ns (setup time
    0.140 ns), and MATCH follows the crossing by 0.118 ns at every kept lead. The model then gives
-   1.291 ns against the row's 1.221 ns, 5.8 % (run ``m1_typ``).
+   1.291 ns against the row's 1.221 ns, 5.8 % (run ``m2_typ``). At slow the setup time is
+   0.262 ns and the delay 0.202 ns, and the model gives 1.557 ns, as the row does (run
+   ``m2_slow``).
 
 Model feedback node late on the schematic row
    The model's feedback node crosses the latch threshold at 1.223 ns after the clock at typical,
@@ -829,8 +831,9 @@ Setup time of the following latch at slow
    On the schematic view at slow the earliest correct strobe is 1.53 ns, a strobe margin of
    0.17 ns against 0.3 ns (run ``s1_slow``). The feedback node reaches mid-supply 1.362 ns after
    the clock, but MATCH reaches it only at 1.592 ns, and a match is kept only when the feedback
-   node is at mid-supply about 0.29 ns before seb_l rises, against 0.05 ns for the latch in the
-   slow delay budget. The storage node is the output, so it charges the encoder's input (2 fF in
+   node is at mid-supply about 0.29 ns before seb_l rises (the model bench's replays give a setup
+   time of 0.262 ns from the latch threshold), against 0.05 ns for the latch in the slow delay
+   budget. The storage node is the output, so it charges the encoder's input (2 fF in
    the bench) through two series PMOS devices. The latch is being resized with an output inverter
    that takes this load off the storage node. The path after the strobe is 0.175 ns there.
 
@@ -839,5 +842,6 @@ Closed latch at its metastable point in the pull-up sweep
    switched off, so its output latch is closed. With ``follow_latch`` the sweep started that latch
    at its metastable point, where it drew 6.86 uA at typical, and every line's model energy counted
    it: 25.78 fJ for a missing line against about 13 fJ of charging current (run ``m1_typ``). The
-   deck now sets the latch's output low with a node set on its port, and the current at the same
-   point is 34 pA.
+   deck now sets the latch's output low with a node set on its port, the current at the same point
+   is 34 pA, and the model gives 18.64 fJ for a matching line and 12.61 fJ for a missing one
+   (run ``m2_typ``).
