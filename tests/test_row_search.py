@@ -2,9 +2,6 @@
 
 import pytest
 
-from violetmatchline import post
-from violetmatchline.measure import MeasureError
-
 from test_post import NS, TCLK, TIMING, VDD, approx, level, run, run_dir, write_wrdata  # noqa: F401
 
 START = TIMING["twrite"]
@@ -147,54 +144,3 @@ def test_row_search_fails_without_waveforms(run_dir, capsys):
     assert code == 1
     assert "row_search.txt" in err
     assert not figures
-
-
-# Match-line capacitance
-
-def cml_traces(drawn, schematic, current=2e-6, start=2 * NS, stop=8 * NS):
-    """Both MLs charged from ground by the same current from the start time."""
-    traces = {}
-    for node, capacitance in (("v(ml)", drawn), ("v(sml0)", schematic)):
-        slope = current / capacitance
-        traces[node] = [(0.0, 0.0), (start, 0.0), (stop, slope * (stop - start))]
-    return traces
-
-
-def test_row_cml_known_values(run_dir, capsys):
-    write_wrdata(run_dir / "row_cml.txt", 8 * NS, cml_traces(24e-15, 20e-15), step=10e-12)
-    code, figures, _ = run("row_cml", capsys)
-    assert code == 0
-    assert figures["cml_drawn_ff"] == approx(24.0)
-    assert figures["cml_schematic_ff"] == approx(20.0)
-
-
-def test_row_cml_reads_the_deck_current_and_start():
-    assert post.deck_parameter(post.CML_DECK, "icharge") == pytest.approx(2e-6)
-    assert post.deck_parameter(post.CML_DECK, "tcharge") == pytest.approx(2e-9)
-
-
-def test_row_cml_ignores_a_kick_before_the_current(run_dir, capsys):
-    traces = cml_traces(24e-15, 20e-15)
-    traces["v(ml)"] = [(0.0, 0.0), (0.3 * NS, 0.1), (0.6 * NS, 0.0)] + traces["v(ml)"][1:]
-    write_wrdata(run_dir / "row_cml.txt", 8 * NS, traces, step=10e-12)
-    code, figures, _ = run("row_cml", capsys)
-    assert code == 0
-    assert figures["cml_drawn_ff"] == approx(24.0)
-
-
-def test_deck_parameter_scales_and_fails(tmp_path):
-    deck = tmp_path / "deck.sp"
-    deck.write_text("title\n.param icharge=500n\n.param other=3\n")
-    assert post.deck_parameter(deck, "icharge") == pytest.approx(5e-7)
-    assert post.deck_parameter(deck, "other") == pytest.approx(3.0)
-    with pytest.raises(MeasureError):
-        post.deck_parameter(deck, "missing")
-
-
-def test_row_cml_fails_when_a_line_never_charges(run_dir, capsys):
-    traces = cml_traces(24e-15, 20e-15)
-    traces["v(sml0)"] = [(0.0, 0.0)]
-    write_wrdata(run_dir / "row_cml.txt", 8 * NS, traces, step=10e-12)
-    code, _, err = run("row_cml", capsys)
-    assert code == 1
-    assert "crossing" in err

@@ -9,7 +9,7 @@ import numpy as np
 
 from . import measure, pattern
 from .measure import MeasureError
-from .timing import TimingError, number, read_timing
+from .timing import read_timing
 from .waveform import read_wrdata, value_at
 
 FEMTO = 1e15
@@ -581,38 +581,9 @@ def startup():
     report("settle_ns", settle * 1e9)
 
 
-# The charging current of the row_cml deck, and the ML window over which it is timed
-CML_DECK = Path(__file__).resolve().parent.parent / "benches" / "row_cml.sp"
-CML_WINDOW = (0.05, 0.35)
-
-
-def deck_parameter(path, name):
-    """Value of one plain .param line of a deck, in SI units."""
-    pattern_text = re.compile(rf"^\.param\s+{name}\s*=\s*([0-9.eE+-]+)([a-zA-Z]?)", re.MULTILINE)
-    found = pattern_text.search(Path(path).read_text())
-    if not found:
-        raise MeasureError(f"{Path(path).name} sets no .param {name}")
-    try:
-        return number(found.group(1), found.group(2))
-    except TimingError as error:
-        raise MeasureError(f"{Path(path).name} gives {name} an {error}") from None
-
-
-def row_cml():
-    data = load("row_cml.txt")
-    current = deck_parameter(CML_DECK, "icharge")
-    start = deck_parameter(CML_DECK, "tcharge")
-    low, high = CML_WINDOW
-
-    # time each ML from low to high on the constant current
-    for name, node in (("drawn", "v(ml)"), ("schematic", "v(sml0)")):
-        capacitance = measure.charged_capacitance(data["time"], data[node], current, low, high, after=start)
-        report(f"cml_{name}_ff", capacitance * FEMTO)
-
-
 BENCHES = {"macro": macro, "energy": energy, "ratio": ratio, "sense": sense, "hold": hold, "leakage": leakage,
            "phase_load": phase_load, "latch_hold": latch_hold, "row_search": row_search, "bias": bias,
-           "startup": startup, "row_cml": row_cml}
+           "startup": startup}
 
 
 def main(argv=None):
