@@ -50,7 +50,7 @@ xnr52 r51 vref r52 vss sg13_lv_nmos w=0.15u l=0.25u
 xnr53 r52 vref r53 vss sg13_lv_nmos w=0.15u l=0.25u
 xnr54 r53 vref r54 vss sg13_lv_nmos w=0.15u l=0.25u
 xnr55 r54 vref von vss sg13_lv_nmos w=0.15u l=0.25u
-xron von vss vss rppd w=0.50u l=128u                   ; 67 kOhm of rppd, which moves 9% over the corners where rhigh moves 45%
+xron von vss vss rppd w=0.50u l=146u                   ; 76 kOhm of rppd, which moves 9% over the corners where rhigh moves 45%
 
 * decoupling
 xcb vdd vbias cap_cmim w=26u l=26u                     ; 1 pF against the per-cycle kick of 32 source drains

@@ -368,6 +368,239 @@ rose from 8.4 uA to 10.2 uA on the figure of that time and the miss level to 65.
 a valid comparison and is over the current budget. The charge that holds the hand-over back is
 about equal parts sense node (about 2.7 fF over 0.5 V) and ML overshoot (25 fF over about 0.07 V).
 
+Release kick and onset resistor
+-------------------------------
+
+This revision keeps three changes to the sense block. A gate capacitor on the load node (``xkick``,
+an NMOS of 0.50/0.30 um with its gate on ``ld`` and its other terminals on ground) is charged to
+VDD while SE is low, and the release dumps that charge through the sense node and the input into
+the ML. It is one new device, so the drawn sense block must add it. The onset resistor is 146 um of
+rppd (76 kOhm) in place of 128 um, which lifts the static trip by 12 % to 15 % at every corner and
+brings the fs corner over 70 mV above its miss level. The regeneration PMOS is 0.15/0.13 um in place
+of 0.30/0.13 um, because its drain loads the sense node. The charging current, the mirror ratio and
+the bias current are unchanged, and the ``bias`` bench gives the same unit current and the same
+smallest headroom at every corner (65.4 mV at slow, on the loop's follower).
+
+The kick is sized on the fast corner. While the line is sensed, ``ld`` sits about one PMOS
+threshold above the sense node, so it swings by 0.27 V at slow and by 0.65 V at fast. At fast the
+input, biased near the onset, passes the kick to the ML more slowly than the switch delivers it,
+and the charge piles up on the sense node of a missing line. With twice the kept size, a missing
+line's feedback node fell to 0.97 V at fast and its sense node stayed near 0.5 V for 0.2 ns, and
+with that size at the older resistor a missing line latched as a match at fast. With the kept size
+the lowest feedback node of a missing line is 1250 mV at fast, against 1299 mV without the kick,
+and unchanged at slow.
+
+The figures below are from ``signoff sim signoff/violetmatchline.toml mlsa --corner slow
+--schematic`` (runs ``circuit2/NAME_mlsa_slow``), on the schematic row with the planned wire loads.
+Each row changes one thing from the row named in its first column. The bench reports no dynamic
+onset, and so no overshoot, once the kick is in: the line leaves ground at a steep slope, and the
+slope never reaches twice that starting slope before the strobe. The ML at the moment the feedback
+node falls through mid-supply, less the static trip, is given instead, from the same runs' waveforms.
+It was 76.7 mV before this pass, against the bench's overshoot of 105.8 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Static trip (mV)
+     - ML at feedback less trip (mV)
+     - Release to trip (ns)
+     - Trip to feedback (ns)
+     - Kept
+   * - Start of this pass (``base``)
+     - 118.6
+     - 76.7
+     - 0.527
+     - 0.547
+     - reference
+   * - Kick of 1.00/0.30 um on the start (``a1``)
+     - 118.6
+     - 75.5
+     - 0.394
+     - 0.521
+     - no, a missing line latched at fast
+   * - Kick of 0.50/0.30 um on the start (``a1h``)
+     - 118.6
+     - 77.3
+     - 0.448
+     - 0.553
+     - yes
+   * - rppd of 146 um on ``a1h`` (``a3``)
+     - 133.1
+     - 77.4
+     - 0.503
+     - 0.549
+     - yes
+   * - Regeneration PMOS 0.15 um wide on ``a3`` (``b1``)
+     - 133.1
+     - 75.2
+     - 0.500
+     - 0.525
+     - yes
+   * - First-stage NMOS at 0.30/0.13 um on ``b1`` (``b2``)
+     - 133.8
+     - 81.2
+     - 0.504
+     - 0.589
+     - no
+   * - First-stage NMOS at 0.22/0.25 um on ``b1`` (``c1``)
+     - 133.7
+     - 75.3
+     - 0.499
+     - 0.525
+     - no
+   * - First-stage NMOS at 0.30/0.18 um on ``b1`` (``c2``)
+     - 133.7
+     - 75.9
+     - 0.502
+     - 0.533
+     - no
+   * - Load switch 0.30 um wide on ``b1`` (``s1``)
+     - 131.2
+     - 78.5
+     - 0.487
+     - 0.550
+     - no
+   * - Feedback source 0.20 um wide on ``b1`` (``f2``)
+     - 133.1
+     - 75.8
+     - 0.499
+     - 0.520
+     - no
+   * - Latch input PMOS 0.30 um wide on ``b1`` (``f1``)
+     - 133.1
+     - 74.7
+     - 0.500
+     - 0.520
+     - no
+   * - Latch input PMOS 0.70 um wide on ``b1`` (``l2``)
+     - 133.1
+     - 76.0
+     - 0.500
+     - 0.532
+     - no
+   * - Latch input NMOS 0.15/0.25 um on ``b1`` (``l1``)
+     - 133.1
+     - 76.0
+     - 0.500
+     - 0.532
+     - no
+
+No attempt moved the ML's rise past the static trip by more than a few millivolts, so the kick
+buys time only before the trip. The larger resistor costs about 0.05 ns before the trip at slow,
+and the kept kick wins back about 0.08 ns. A wider load switch lowers ``ld`` and enlarges the kick
+at slow more than at fast, but its drain on the sense node cost more after the trip than the kick
+saved before it. None of the three first-stage NMOS changes lowered the time after the trip. The
+latch's input devices moved its input threshold at slow by at most 40 mV (510 mV with the longer
+NMOS, 530 mV with the 0.30 um PMOS and 570 mV with the 0.70 um PMOS, against 550 mV, in 20 mV
+steps), while the wider PMOS added 7 ps after the trip on the feedback node. None of them was run
+through the ``search`` bench, and the latch is unchanged. A narrower feedback source
+saved 5 ps and was not kept, because it sets the current that lifts a matching ML to its clamp.
+
+The kept design at the five corners (runs ``circuit2/final_mlsa_C``, ``--schematic``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Miss level (mV)
+     - Static trip (mV)
+     - Static trip less miss (mV)
+     - ML at feedback less trip (mV)
+     - Release to static trip (ns)
+     - Static trip to feedback (ns)
+     - Lowest missing fb (mV)
+     - Charging current (uA)
+   * - typical
+     - 41.5
+     - 138.6
+     - 97.1
+     - 79.2
+     - 0.341
+     - 0.434
+     - 1184
+     - 6.69
+   * - slow
+     - 48.8
+     - 133.1
+     - 84.3
+     - 75.2
+     - 0.500
+     - 0.525
+     - 1068
+     - 5.83
+   * - fast
+     - 43.6
+     - 133.6
+     - 90.0
+     - 83.8
+     - 0.262
+     - 0.302
+     - 1250
+     - 7.36
+   * - sf
+     - 55.7
+     - 143.7
+     - 87.9
+     - 79.8
+     - 0.372
+     - 0.443
+     - 1068
+     - 7.14
+   * - fs
+     - 43.8
+     - 116.0
+     - 72.1
+     - 74.2
+     - 0.403
+     - 0.469
+     - 1065
+     - 5.56
+
+The bench's overshoot is 134.0, 112.3 and 131.8 mV at typical, fast and fs, and is not given at
+slow and sf for the reason above. The latch's input threshold is 510 mV to 670 mV, unchanged, and
+the smallest margin from a missing line's feedback node to it is 478 mV, at sf.
+
+The ``hold`` bench holds a one-bit miss for ten sense phases. No corner gave a false match, and the
+highest ML was 50.4, 57.2, 67.5, 62.8 and 51.2 mV at slow, typical, fast, sf and fs (runs
+``circuit2/final_hold_C``), against 46.8 mV at fast before the kick. The ``latch_hold`` bench at fast
+gave no wrong value at the hold (run ``circuit2/final_latch_hold_fast``).
+
+Against the targets of this pass:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Figure
+     - Status
+   * - Earliest correct strobe at slow of about 1.2 ns on the schematic (``search --schematic``)
+     - 1.37 ns (delay 1.466 ns, operating delay 1.380 ns, strobe margin 0.33 ns), against 1.42 ns
+       at the start of this pass (run ``circuit2/base_search_slow``); 1.10 ns at sf and 1.03 ns at
+       typical
+     - **unmet** at slow
+   * - Release to static trip at most 0.5 ns at slow and sf
+     - 0.500 ns and 0.372 ns
+     - met
+   * - Static trip to feedback at mid-supply at most 0.45 ns at slow and sf
+     - 0.525 ns and 0.443 ns
+     - **unmet** at slow
+   * - Static trip less miss level at least 70 mV at fast and fs
+     - 90.0 mV and 72.1 mV
+     - met
+   * - Charging current 4.5 uA to 7 uA at typical
+     - 6.69 uA
+     - met
+   * - No false match on a held one-bit miss at any corner (``hold``)
+     - none
+     - met
+
+The time after the static trip is still the limit at slow. The sense node must rise from about
+0.2 V to the first stage's trip near 0.6 V on the excess of the load current over what the input
+still takes, and the regeneration PMOS conducts only once the feedback node is under about 0.5 V,
+which is after mid-supply. None of the sizes tried here moved the time after the trip by more
+than 5 %.
+
 Energy at typical
 -----------------
 
