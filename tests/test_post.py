@@ -378,7 +378,7 @@ def test_sense_known_values(run_dir, capsys):
     assert figures["false_decisions"] == 0
     assert figures["onset_mv"] == approx(250.0, absolute=0.5)
     assert figures["miss_level_mv"] == approx(120.0)
-    assert figures["sense_margin_mv"] == approx(130.0, absolute=0.5)
+    assert figures["onset_margin_mv"] == approx(130.0, absolute=0.5)
     assert figures["time_to_onset_ns"] == approx(0.8, absolute=0.005)
     assert figures["timing_margin_ns"] == approx((FALL - RISE) / NS - 0.8, absolute=0.005)
 
@@ -391,7 +391,7 @@ def test_sense_known_values(run_dir, capsys):
 
     # the line crosses the static trip 0.4 ns after SE rises, 0.3 ns after seb_l, 0.55 ns before fb falls
     assert figures["static_trip_mv"] == approx(150.0)
-    assert figures["static_margin_mv"] == approx(30.0)
+    assert figures["sense_margin_mv"] == approx(30.0)
     assert figures["overshoot_mv"] == approx(100.0, absolute=0.5)
     assert figures["release_to_trip_ns"] == approx(0.3)
     assert figures["trip_to_feedback_ns"] == approx(0.55)
@@ -485,7 +485,8 @@ def test_sense_margin_keeps_sign(run_dir, capsys):
     code, figures, err = run("sense", capsys)
     assert code == 0, err
     assert figures["miss_level_mv"] == approx(300.0)
-    assert figures["sense_margin_mv"] == approx(-50.0, absolute=0.5)
+    assert figures["sense_margin_mv"] == approx(-150.0)
+    assert figures["onset_margin_mv"] == approx(-50.0, absolute=0.5)
 
 
 def test_sense_leaves_margin_unmeasured_when_onset_is_past_strobe(run_dir, capsys):
@@ -500,7 +501,8 @@ def test_sense_leaves_margin_unmeasured_when_onset_is_past_strobe(run_dir, capsy
     assert code == 0, err
     assert figures["false_decisions"] == 0
     assert figures["miss_level_mv"] == approx(120.0)
-    assert "sense_margin_mv" not in figures
+    assert figures["sense_margin_mv"] == approx(30.0)
+    assert "onset_margin_mv" not in figures
     assert "onset_mv" not in figures
 
 

@@ -283,7 +283,7 @@ def sense():
     # static trip of the same MLSA, its ML forced and swept up with SE high
     trip = measure.static_trip(static["v-sweep"], static["v(xdut.xrow.ml0)"], static["v(xdut.xrow.xsa.fb)"], vdd)
     report("static_trip_mv", trip * 1e3)
-    report("static_margin_mv", (trip - miss_level) * 1e3)
+    report("sense_margin_mv", measure.sense_margin(trip, miss_level) * 1e3)
     durations = analysis_times(run_dir() / "run.log")
     if len(durations) != SENSE_ANALYSES:
         raise MeasureError(f"run.log times {len(durations)} analyses, not {SENSE_ANALYSES}")
@@ -296,9 +296,9 @@ def sense():
     report("miss_feedback_low_mv", lowest * 1e3)
     report("latch_input_margin_mv", (lowest - threshold) * 1e3)
 
-    # a match that never fed back has no onset, so its margin is left unmeasured
+    # a match that never fed back has no onset, so its onset margin is left unmeasured
     if not decisions["match"]:
-        print("the match never fed back before the strobe, so no onset or sense margin is given")
+        print("the match never fed back before the strobe, so no onset or onset margin is given")
         return
     # take the starting slope once the line has left ground, because the hold-low lets go a little after SE
     start, strobe = match_start + rise, match_start + fall
@@ -315,13 +315,13 @@ def sense():
     try:
         onset_time, onset = measure.feedback_onset(time, ml, released, strobe, window=0.2e-9)
     except measure.NoOnsetError as error:
-        print(f"the match latched but its onset lies past the strobe ({error}), so no sense margin is given")
+        print(f"the match latched but its onset lies past the strobe ({error}), so no onset margin is given")
         return
     report("onset_mv", onset * 1e3)
     report("overshoot_mv", (onset - trip) * 1e3)
     report("time_to_onset_ns", (onset_time - start) * 1e9)
     report("timing_margin_ns", (strobe - onset_time) * 1e9)
-    report("sense_margin_mv", measure.sense_margin(onset, miss_level) * 1e3)
+    report("onset_margin_mv", measure.sense_margin(onset, miss_level) * 1e3)
 
     # time the match to VON and the hand-over from VON to the feedback node's fall
     von = value_at(time, data["v(xdut.xbias.von)"], start)
