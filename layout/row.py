@@ -6,22 +6,29 @@ import pathlib
 
 import gdstk
 
-# MLSA and precharge device widths, um (a finger's width for multi-finger devices)
+# device sizes of mlsa, follow_latch and ml_precharge, um (a finger's width for multi-finger devices)
 MLSA_INPUT_W = 0.15
+MLSA_INPUT_L = 0.25
 MLSA_LOAD_W = 0.52
+MLSA_LOAD_L = 0.50
 MLSA_LOAD_FINGERS = 6
 MLSA_LOAD_SWITCH_W = 0.15
 MLSA_RESET_W = 0.15
 MLSA_INV_P_W = 0.15
 MLSA_INV_N_W = 0.30
+MLSA_INV_L = 0.25
 MLSA_REGEN_W = 0.30
 MLSA_FB_SWITCH_W = 0.30
 MLSA_FB_SOURCE_W = 0.30
 MLSA_CLAMP_W = 0.30
-LATCH_W = 0.15
-LATCH_OUT_P_W = 0.30
+LATCH_P_W = 0.30
+LATCH_N_W = 0.15
+KEEP_W = 0.15
+KEEP_P_L = 0.50
+KEEP_N_L = 1.00
 PRE_HOLD_W = 0.15
 PRE_SOURCE_W = 0.50
+PRE_SOURCE_L = 0.50
 PRE_SWITCH_W = 0.15
 
 BITS = 16
@@ -319,510 +326,269 @@ def label_cell(cell):
     pen.label("m1", "wl", -1.60 + B_SHIFT, VSS_TOP_Y - WL_Y)
 
 
-# sense block: ml_latch, the precharge cluster and the sense core, left to right on shared rows
-# The three parts share the core's rows: NMOS hanging from the vss rail, PMOS under the vddml rail,
-# local Metal1 in the gap between them. Only the phases, the ML, fs and the latch's own links run
-# on a channel of Metal3 tracks over the rows, reached on Metal2 stubs. The feedback node runs on
-# one short Metal4 line at the gap from the latch input over the cluster to the core, because on a
-# channel track across the block it carried 4.0 fF of wiring and the extracted row lost its match.
+# sense block: ml_precharge, mlsa and its follow_latch as one compact cell
+# Every device is a short strip with vertical gates, and the strips are stacked so that the gates of
+# one net line up: seb_l is one poly column through all its six devices, rst_l one column through
+# both reset stacks and fb one column through the feedback source, the regenerative pull-up and both
+# latch input devices. The block is drawn in its own frame (vss rail at y = 0, rows upward: the
+# reset and input rows, the PMOS rows, then the latch's NMOS row under a second vss rail), and is
+# placed mirrored and flipped, so that the input's outer ML contact meets the cells' ML line.
 
 PORTS = ("se_l", "seb_l", "rst_l", "vbias", "vref", "match")
-GATE_TO_CONTACT = 0.45
-GATE_PITCH = 0.50
-STRIP_GAP = 0.60
-TRACK_PITCH = 0.42
-TRACK_BASE = 2.65
-SUPPLY = ("vdd", "vss")
-PART_GAP = 1.20
-FB_Y = 2.20
+SEB_X = 0.0
+FB_X = 0.60
+RST_X = -0.60
+LOAD_PITCH = 0.88
+INPUT_PITCH = 0.72
+BLOCK_ML_X = -3.06
+
+# row centres
+HOLD_Y = 1.00
+INPUT_Y = 2.40
+ML_BAR_Y = 1.45
+SENSE_BAR_Y = 2.82
+FB_STUB_Y = 3.25
+LOAD_Y = 3.75
+SWITCH_Y = 4.60
+SOURCE_Y = 5.60
+VDD_RAIL_Y = 6.40
+LATCH_P_Y = 7.20
+LATCH_N_Y = 8.55
+TOP_RAIL_Y = 9.55
 
 
-# precharge cluster: the feedback source and its switch, the clamp, and ml_precharge
-# The feedback drain fd is the left column of both rows, one strap through the gap. The PMOS row
-# carries the feedback source and switch sharing fs, then the precharge source and switch; the NMOS
-# row the clamp, which shares its ML contact with the hold-low stack.
-def cluster_p():
-    return [("c", "fd"), ("g", "fb", MLSA_FB_SOURCE_W, 0.13), ("c", "fs"), ("g", "seb_l", MLSA_FB_SWITCH_W, 0.13),
-            ("c", "vdd"), ("g", "vbias", PRE_SOURCE_W, 0.50), ("j",), ("g", "seb_l", PRE_SWITCH_W, 0.13),
-            ("c", "ml")]
-
-
-def cluster_n():
-    return [("c", "fd"), ("g", "vdd", MLSA_CLAMP_W, 0.13), ("c", "ml"), ("g", "rst_l", PRE_HOLD_W, 0.13), ("j",),
-            ("g", "seb_l", PRE_HOLD_W, 0.13), ("c", "vss")]
-
-
-# sense core: the sense node, the feedback inverter, the input fingers and the load on local Metal1
-# The NMOS row hangs from the vss rail and the PMOS row sits over it, as in the 6T cell. The
-# sense node is one strap and one jumper, the inverter input on it. The input's ML contacts are
-# joined on the NMOS row's outer side, and its three gates by a bar in the gap. The load's
-# fingers run on from the load switch over the input, their ld contacts joined by a strap in
-# the gap and their gates by a poly bar on the PMOS row's outer side.
-CORE = {"fb": 0.0, "inv": 0.45, "supply": 0.90, "reset_e": 1.35, "reset": 1.90, "sns": 2.35, "input1": 2.80,
-        "ml1": 3.25, "input2": 3.70, "sns2": 4.15, "input3": 4.60, "ml2": 5.05, "ml_via": 5.65,
-        "fs": 1.45, "regen": 1.90, "switch": 2.80, "ld": 3.25, "fs_via": 2.35,
-        "load_gate": 3.70}
-LOAD_PITCH = 0.90
-CORE_WIDTH = CORE["ld"] + MLSA_LOAD_FINGERS * LOAD_PITCH
-CORE_N_TOP = 1.90
-CORE_Y_A = CORE_N_TOP + 0.30
-CORE_Y_B = CORE_Y_A + 0.52
-CORE_P_BOTTOM = CORE_Y_B + 0.60
-CORE_RAIL = 2.00
-ML_LINK_Y = 1.30
-# The input's gate bar sits on the NMOS row's outer side, under the ML link, so that the gap holds the
-# sense jumper alone; across the gap from it the bar coupled 0.31 fF to the sense node.
-VREF_Y = 0.60
-
-
-def sense_core(pen, cx):
-    """Draws the core with its feedback column at cx; returns its outside terminals as (net, x, y) and
-    its rail's y."""
-    c = {name: cx + value for name, value in CORE.items()}
-    nt, pb = CORE_N_TOP, CORE_P_BOTTOM
-    y_a = CORE_Y_A
-    rail_y = snap(pb + CORE_RAIL)
-    terminals = []
-
-    # NMOS row, top-aligned: inverter, sense reset stack, three input fingers
-    pen.rect("activ", c["fb"], nt - MLSA_INV_N_W, c["supply"], nt)
-    pen.rect("activ", c["supply"], nt - MLSA_RESET_W, c["sns"], nt)
-    pen.rect("activ", c["sns"], nt - MLSA_INPUT_W, c["ml2"], nt)
-    for name in ("fb", "supply", "sns", "ml1", "sns2", "ml2"):
-        pen.rect("activ", c[name] - 0.15, nt - 0.30, c[name] + 0.15, nt)
-        pen.box("cont", c[name], nt - 0.15, 0.16, 0.16)
-        pen.box("m1", c[name], nt - 0.15, 0.16, 0.26)
-
-    # PMOS row, bottom-aligned: inverter, then the regenerative pull-up from fs and the load switch
-    pen.rect("activ", c["fb"], pb, c["supply"], pb + MLSA_INV_P_W)
-    pen.rect("activ", c["fs"], pb, c["sns"], pb + MLSA_REGEN_W)
-    pen.rect("activ", c["sns"], pb, c["ld"], pb + MLSA_LOAD_SWITCH_W)
-    for name in ("fb", "supply", "fs", "sns", "ld"):
-        pen.rect("activ", c[name] - 0.15, pb, c[name] + 0.15, pb + 0.30)
-        pen.box("cont", c[name], pb + 0.15, 0.16, 0.16)
-        pen.box("m1", c[name], pb + 0.15, 0.16, 0.26)
-    end = cx + CORE_WIDTH
-    pen.rect("psd", c["fb"] - 0.33, pb - 0.30, end + 0.33, pb + MLSA_LOAD_W + 0.30)
-    pen.rect("nwell", c["fb"] - 0.46, pb - 0.31, end + 0.46, rail_y + 0.40)
-
-    # inverter gate, one column through both rows, contacted on the sense jumper
-    gate(pen, c["inv"], 0.25, nt - MLSA_INV_N_W - 0.18, pb + MLSA_INV_P_W + 0.18)
-    cont(pen, c["inv"], y_a, "v", poly=True)
-
-    # sense reset stack, contacted on the NMOS row's outer side
-    for name, level in (("reset_e", 1.25), ("reset", 0.75)):
-        gate(pen, c[name], 0.13, level, nt + 0.18)
-        cont(pen, c[name], level, None, poly=True)
-        pen.box("m1", c[name], level, 0.29, 0.32)
-    terminals += [("seb_l", c["reset_e"], 1.25), ("rst_l", c["reset"], 0.75)]
-
-    # input fingers, their gates joined by a bar on the NMOS row's outer side
-    for name in ("input1", "input2", "input3"):
-        gate(pen, c[name], 0.25, VREF_Y, nt + 0.18)
-        cont(pen, c[name], VREF_Y, None, poly=True)
-    pen.rect("m1", c["input1"] - 0.145, VREF_Y - 0.13, c["input3"] + 0.145, VREF_Y + 0.13)
-    terminals.append(("vref", c["input3"], VREF_Y))
-
-    # regenerative pull-up gate on the feedback jumper, which runs next to the PMOS row, away from the
-    # sense jumper; load switch gate on the PMOS row's outer side
-    fb_y = pb - 0.30
-    gate(pen, c["regen"], 0.13, fb_y, pb + MLSA_REGEN_W + 0.18)
-    cont(pen, c["regen"], fb_y, "v", poly=True)
-    gate(pen, c["switch"], 0.13, pb - 0.18, pb + 0.75)
-    cont(pen, c["switch"], pb + 0.75, None, poly=True)
-    pen.box("m1", c["switch"], pb + 0.75, 0.29, 0.32)
-    terminals.append(("seb_l", c["switch"], pb + 0.75))
-
-    # sense node and feedback: straps and jumpers
-    pen.rect("m1", c["fb"] - 0.08, nt - 0.28, c["fb"] + 0.08, pb + 0.28)
-    pen.rect("m1", c["sns"] - 0.08, nt - 0.28, c["sns"] + 0.08, pb + 0.28)
-    pen.rect("m1", c["sns2"] - 0.08, nt - 0.28, c["sns2"] + 0.08, y_a + 0.08)
-    pen.rect("m1", c["inv"], y_a - 0.08, c["sns2"] + 0.08, y_a + 0.08)
-    pen.rect("m1", c["fb"] - 0.08, fb_y - 0.08, c["regen"], fb_y + 0.08)
-
-    # match line: the input's ML contacts joined on the outer side, then up at the via column
-    for name in ("ml1", "ml2"):
-        pen.rect("m1", c[name] - 0.08, ML_LINK_Y - 0.08, c[name] + 0.08, nt - 0.15)
-    pen.rect("m1", c["ml1"] - 0.08, ML_LINK_Y - 0.08, c["ml_via"] + 0.105, ML_LINK_Y + 0.08)
-    terminals.append(("ml", c["ml_via"], ML_LINK_Y))
-
-    # fs up over the PMOS row and across to its via column, the load switch's ld straight up
-    pen.rect("m1", c["fs"] - 0.08, pb + 0.15, c["fs"] + 0.08, pb + 1.25)
-    pen.rect("m1", c["fs"] - 0.08, pb + 1.17, c["fs_via"] + 0.105, pb + 1.33)
-    pen.rect("m1", c["fs_via"] - 0.105, pb + 1.105, c["fs_via"] + 0.105, pb + 1.395)
-    terminals.append(("fs", c["fs_via"], pb + 1.25))
-
-    # load fingers: ld and vdd contacts in turn, mid-finger
-    strap_y = pb - 0.14
-    load_y = pb + MLSA_LOAD_W / 2
-    bar_y = pb + MLSA_LOAD_W + 0.33
-    pen.rect("activ", c["ld"] - 0.15, pb, end + 0.15, pb + MLSA_LOAD_W)
-    for finger in range(MLSA_LOAD_FINGERS):
-        gate(pen, c["ld"] + (finger + 0.5) * LOAD_PITCH, 0.50, pb - 0.18, bar_y)
-    pen.rect("poly", c["ld"] + 0.20, bar_y - 0.15, end - 0.20, bar_y + 0.15)
-    for finger in range(1, MLSA_LOAD_FINGERS + 1):
-        x = c["ld"] + finger * LOAD_PITCH
-        pen.box("cont", x, load_y, 0.16, 0.16)
-        if finger % 2 == 1:
-            pen.rect("m1", x - 0.08, load_y - 0.13, x + 0.08, rail_y)
-        else:
-            pen.rect("m1", x - 0.08, strap_y - 0.08, x + 0.08, load_y + 0.13)
-    pen.rect("m1", c["ld"] - 0.08, strap_y - 0.08, end + 0.08, strap_y + 0.08)
-    pen.rect("m1", c["ld"] - 0.08, strap_y - 0.08, c["ld"] + 0.08, pb + 0.15)
-
-    # load gates' contact over the first finger, next to the switch's
-    cont(pen, c["load_gate"], bar_y, None, poly=True)
-    pen.box("m1", c["load_gate"], bar_y, 0.29, 0.32)
-    terminals.append(("vbias", c["load_gate"], bar_y))
-
-    # supplies
-    pen.rect("m1", c["supply"] - 0.08, 0.0, c["supply"] + 0.08, nt - 0.15)
-    pen.rect("m1", c["supply"] - 0.08, pb + 0.15, c["supply"] + 0.08, rail_y)
-    pen.rect("activ", c["fb"] - 0.15, rail_y - 0.15, end + 0.15, rail_y + 0.15)
-    pen.rect("m1", cx - 1.80, rail_y - 0.15, end + 0.15, rail_y + 0.15)
-    x = c["fb"]
-    while x <= end:
-        pen.box("cont", x, rail_y, 0.16, 0.16)
-        x += 0.68
-    return terminals, rail_y
-
-
-# output latch: clocked inverters on one shared strip, NMOS under PMOS
-# Gates that both rows share (d, m, mb, q, s) are single poly columns with their contact in the
-# gap, and m, q and s reach them through Metal1 jumpers there. mb crosses the m jumper, so it
-# takes a channel track. The clocks differ between the rows, so each row's clock gates are
-# contacted on its outer side, at two levels on the PMOS side. The slave input and the master
-# keeper share one clock device per row, which is drawn as a branch off their shared node.
-LATCH = {"mb": 0.0, "gate_m1": 0.45, "supply1": 0.90, "clock1": 1.35, "d": 1.85, "m": 2.30, "gate_mb": 2.75,
-         "shared": 3.20, "gate_m2": 3.65, "s": 4.10, "gate_q": 4.55, "clock2": 5.05, "supply2": 5.50,
-         "gate_s": 5.95, "q": 6.40}
-LATCH_WIDTH = 6.40
-BRANCH_GATE = 0.70
-BRANCH_SUPPLY = 1.00
-
-
-def output_latch(pen, lx, rail_y):
-    """Draws ml_latch with its mb column at lx; returns its outside terminals as (net, x, y)."""
-    c = {name: lx + value for name, value in LATCH.items()}
-    nt, pb = CORE_N_TOP, CORE_P_BOTTOM
-    y_a, y_b = CORE_Y_A, CORE_Y_B
-    contacts = ("mb", "supply1", "m", "shared", "s", "supply2", "q")
-    terminals = []
-
-    # diffusion: NMOS row top-aligned, PMOS row bottom-aligned, the output PMOS wider
-    pen.rect("activ", c["mb"], nt - LATCH_W, c["q"], nt)
-    pen.rect("activ", c["mb"], pb, c["supply2"], pb + LATCH_W)
-    pen.rect("activ", c["supply2"], pb, c["q"], pb + LATCH_OUT_P_W)
-    for name in contacts:
-        pen.rect("activ", c[name] - 0.15, nt - 0.30, c[name] + 0.15, nt)
-        pen.box("cont", c[name], nt - 0.15, 0.16, 0.16)
-        height = max(0.30, LATCH_OUT_P_W) if name in ("supply2", "q") else 0.30
-        pen.rect("activ", c[name] - 0.15, pb, c[name] + 0.15, pb + height)
-        pen.box("cont", c[name], pb + 0.15, 0.16, 0.16)
-    # the shared node's pads run outward, clear of the gap contacts, to reach the minimum area
-    pen.rect("m1", c["shared"] - 0.08, nt - 0.60, c["shared"] + 0.08, nt - 0.02)
-    pen.rect("m1", c["shared"] - 0.08, pb + 0.02, c["shared"] + 0.08, pb + 0.60)
-    p_top = pb + max(LATCH_W, LATCH_OUT_P_W)
-
-    # shared gates, contacted in the gap
-    for name, level in (("gate_m1", y_b), ("d", y_a), ("gate_mb", y_a), ("gate_m2", y_b), ("gate_q", y_b),
-                        ("gate_s", y_a)):
-        top = pb + (LATCH_OUT_P_W if name == "gate_s" else LATCH_W) + 0.18
-        gate(pen, c[name], 0.13, nt - LATCH_W - 0.18, top)
-        cont(pen, c[name], level, "v", poly=True)
-        pen.box("m1", c[name], level, 0.29, 0.32)
-    terminals += [("fb", c["d"], y_a), ("mb", c["gate_mb"], y_a)]
-
-    # clock gates, each row's own, contacted outside the rows
-    y_n = nt - 0.30 - 0.40
-    y_p, y_p2 = pb + 0.30 + 0.45, pb + 0.30 + 0.95
-    for name, p_to, p_level, n_net, p_net in (("clock1", "gate_m1", y_p, "se_l", "seb_l"),
-                                              ("clock2", "gate_q", y_p2, "se_l", "seb_l")):
-        x, x_p = c[name], c[p_to]
-        gate(pen, x, 0.13, pb - 0.18, p_level + 0.065)
-        pen.rect("poly", min(x, x_p) - 0.065, p_level - 0.065, max(x, x_p) + 0.065, p_level + 0.065)
-        cont(pen, x_p, p_level, None, poly=True)
-        pen.box("m1", x_p, p_level, 0.29, 0.32)
-        terminals.append((p_net, x_p, p_level))
-        gate(pen, x, 0.13, y_n, nt + 0.18)
-        cont(pen, x, y_n, None, poly=True)
-        pen.box("m1", x, y_n, 0.29, 0.32)
-        terminals.append((n_net, x, y_n))
-
-    # shared clock devices, branched off the shared node toward each rail
-    x = c["shared"]
-    for sign, edge, contact_to, n_side in ((1, pb + 0.30, "s", False), (-1, nt - 0.30, "gate_m2", True)):
-        gate_y = edge + sign * (BRANCH_GATE - 0.30)
-        supply_y = edge + sign * (BRANCH_SUPPLY - 0.30)
-        pen.rect("activ", x - LATCH_W / 2, edge, x + LATCH_W / 2, supply_y)
-        pen.rect("activ", x - 0.15, supply_y - 0.15, x + 0.15, supply_y + 0.15)
-        pen.box("cont", x, supply_y, 0.16, 0.16)
-        x_contact = c[contact_to]
-        pen.rect("poly", x - 0.255, gate_y - 0.065, x_contact + 0.065, gate_y + 0.065)
-        cont(pen, x_contact, gate_y, None, poly=True)
-        pen.box("m1", x_contact, gate_y, 0.29, 0.32)
-        terminals.append(("seb_l" if n_side else "se_l", x_contact, gate_y))
-        if n_side:
-            pen.rect("m1", x - 0.08, 0.0, x + 0.08, supply_y + 0.13)
-        else:
-            pen.rect("m1", x - 0.08, supply_y - 0.13, x + 0.08, rail_y)
-    pen.rect("psd", c["mb"] - 0.33, pb - 0.30, c["q"] + 0.50, p_top + 0.30)
-    pen.rect("psd", x - 0.40, pb, x + 0.40, pb + BRANCH_SUPPLY + 0.40)
-
-    # master, inverted master, slave and output nodes: straps and jumpers
-    for name in ("mb", "m", "s", "q"):
-        pen.rect("m1", c[name] - 0.08, nt - 0.15 - 0.13, c[name] + 0.08, pb + 0.15 + 0.13)
-    pen.rect("m1", c["gate_m1"], y_b - 0.08, c["gate_m2"], y_b + 0.08)
-    pen.rect("m1", c["s"], y_a - 0.08, c["gate_s"], y_a + 0.08)
-    pen.rect("m1", c["gate_q"], y_b - 0.08, c["q"], y_b + 0.08)
-    for name, level in (("mb", y_a), ("q", y_b)):
-        pen.rect("m1", c[name] - 0.105, level - 0.145, c[name] + 0.105, level + 0.145)
-    terminals += [("mb", c["mb"], y_a), ("match", c["q"], y_b)]
-
-    # supplies
-    for name in ("supply1", "supply2"):
-        pen.rect("m1", c[name] - 0.08, 0.0, c[name] + 0.08, nt - 0.15 + 0.13)
-        pen.rect("m1", c[name] - 0.08, pb + 0.02, c[name] + 0.08, rail_y)
-    pen.rect("activ", c["mb"] - 0.15, rail_y - 0.15, c["q"] + 0.15, rail_y + 0.15)
-    x = c["mb"]
-    while x <= c["q"]:
-        pen.box("cont", x, rail_y, 0.16, 0.16)
-        x += 0.68
-    pen.rect("nwell", c["mb"] - 0.46, pb - 0.31, c["q"] + 0.46, rail_y + 0.40)
-    return terminals
-
-
-def pack_tracks(spans, first):
-    """Left-edge packing of net spans into channel slots. The nets in first take the lowest slots,
-    each with an empty slot between it and the rest."""
-    slot_of, ends = {}, []
-    for net in first:
-        slot_of[net] = len(ends)
-        ends += [float("inf"), float("inf")]
-    for net in sorted((n for n in spans if n not in first), key=lambda n: spans[n][0]):
-        x0, x1 = spans[net]
-        for slot, end in enumerate(ends):
-            if end + 0.60 <= x0:
-                break
-        else:
-            slot = len(ends)
-            ends.append(None)
-        ends[slot] = x1
-        slot_of[net] = slot
-    return slot_of
-
-
-def place(strip_items, x):
-    """x of every item of a strip, and the x after it."""
-    xs = []
-    for index, item in enumerate(strip_items):
-        if index > 0:
-            previous = strip_items[index - 1]
-            if item[0] == "j" or previous[0] == "j":
-                # a wide gate's diffusion ends 0.23 um past its poly, and 0.07 um short of the next
-                middle = index if item[0] == "j" else index - 1
-                lengths = strip_items[middle - 1][3] + strip_items[middle + 1][3]
-                x += max(GATE_PITCH, snap(lengths / 2 + 0.30)) / 2
-            else:
-                x += GATE_TO_CONTACT
-        xs.append(x)
-    return xs, x + STRIP_GAP
-
-
-def draw_mos_strip(pen, items, xs, gate_y, contact_y=None):
-    """Activ, poly and contacts of one strip in a frame where the channel lies below y = 0.
-
-    Gate contacts sit at gate_y (under the channel), or at contact_y[index] where given, which may
-    lie past the channel's far side. Returns the terminals as (net, x, y, kind), kind "sd", "gate"
-    or "supply".
-    """
-    terminals = []
+def mos_row(pen, y, items):
+    """One diffusion strip centred on y; items run left to right as ("c", x) for a contact and
+    ("g", x, width, length) for a gate. A contact region is as tall as its wider gate, at least 0.30 um."""
     for index, item in enumerate(items):
-        x = xs[index]
         if item[0] == "g":
-            _, net, width, length = item
-            for side in (-1, 1):
-                neighbour = index + side
-                edge = xs[neighbour]
-                if items[neighbour][0] == "j":
-                    other = items[neighbour + side]
-                    if other[2] < width:
-                        edge = x + side * (length / 2 + 0.23)
-                    else:
-                        edge = xs[neighbour + side]
-                pen.rect("activ", min(x, edge), 0.0, max(x, edge), width)
-            stagger = index > 1 and items[index - 1][0] == "j"
-            y_contact = gate_y[1] if stagger else gate_y[0]
-            y_contact = (contact_y or {}).get(index, y_contact)
-            if y_contact > width:
-                gate(pen, x, length, -0.18, y_contact)
-            else:
-                gate(pen, x, length, y_contact, width + 0.18)
-            cont(pen, x, y_contact, None, poly=True)
-            pen.box("m1", x, y_contact, 0.29, 0.32)
-            terminals.append((net, x, y_contact, "gate"))
-        elif item[0] == "c":
-            net = item[1]
-            adjacent = [items[i][2] for i in (index - 1, index + 1) if 0 <= i < len(items) and items[i][0] == "g"]
-            height = max(0.30, max(adjacent))
-            pen.rect("activ", x - 0.15, 0.0, x + 0.15, height)
-            rows = max(1, int((height - 0.30) / 0.34 + 1e-6) + 1)
-            ys = [0.15 + 0.34 * k for k in range(rows)]
-            for y in ys:
-                pen.box("cont", x, y, 0.16, 0.16)
-            pen.rect("m1", x - 0.08, ys[0] - 0.13, x + 0.08, ys[-1] + 0.13)
-            if net in SUPPLY:
-                terminals.append((net, x, None, "supply"))
-            else:
-                pen.rect("m1", x - 0.105, ys[0] - 0.145, x + 0.105, ys[0] + 0.305)
-                terminals.append((net, x, ys[0], "sd"))
-    return terminals
-
-
-def sense_cluster(pen, x0, rail_y):
-    """Draws the precharge cluster with its fd column at x0; returns its outside terminals as
-    (net, x, y), the xpf gate's contact, and its right edge."""
-    nt, pb = CORE_N_TOP, CORE_P_BOTTOM
-    p_items, n_items = cluster_p(), cluster_n()
-    p_xs, _ = place(p_items, x0)
-    n_xs, _ = place(n_items, x0)
-    # The feedback switch's gate shares its column with the hold-low's rst_l gate, so it is
-    # contacted on the PMOS row's outer side; the clamp's gate takes vddml on the NMOS row's outer side.
-    p_found = draw_mos_strip(pen.at(0.0, pb), p_items, p_xs, (-0.30, -0.80), {3: MLSA_FB_SWITCH_W + 0.45})
-    n_found = draw_mos_strip(pen.at(0.0, nt, flip=True), n_items, n_xs, (-0.30, -0.30), {1: MLSA_CLAMP_W + 0.45})
-    p_term = [(net, x, pb + y if y is not None else None, kind) for net, x, y, kind in p_found]
-    n_term = [(net, x, nt - y if y is not None else None, kind) for net, x, y, kind in n_found]
-    right = max(p_xs[-1], n_xs[-1]) + 0.15
-    p_top = pb + max(item[2] for item in p_items if item[0] == "g")
-
-    # implant over the PMOS row; the NWell is the sense block's
-    pen.rect("psd", x0 - 0.33, pb - 0.30, right + 0.18, p_top + 0.30)
-
-    # supplies to the rails
-    for net, x, y, kind in p_term + n_term:
-        if kind != "supply":
+            _, x, width, length = item
+            pen.rect("activ", items[index - 1][1], y - width / 2, items[index + 1][1], y + width / 2)
+            gate(pen, x, length, y - width / 2 - 0.18, y + width / 2 + 0.18)
             continue
-        if net == "vdd":
-            pen.rect("m1", x - 0.08, pb + 0.02, x + 0.08, rail_y)
-        else:
-            pen.rect("m1", x - 0.08, 0.0, x + 0.08, nt - 0.02)
+        x = item[1]
+        widths = [items[i][2] for i in (index - 1, index + 1) if 0 <= i < len(items) and items[i][0] == "g"]
+        height = max([0.30] + widths)
+        pen.rect("activ", x - 0.15, y - height / 2, x + 0.15, y + height / 2)
+        pen.box("cont", x, y, 0.16, 0.16)
+        pen.box("m1", x, y, 0.16, 0.26)
 
-    # fd: one strap through the gap
-    pen.rect("m1", x0 - 0.08, nt - 0.28, x0 + 0.08, pb + 0.28)
 
-    # the hold-low's seb_l gate joins the precharge switch's gate in the gap
-    n_seb = [(x, y) for net, x, y, kind in n_term if net == "seb_l"][0]
-    p_switch = [(x, y) for net, x, y, kind in p_term if net == "seb_l" and y < pb][0]
-    pen.rect("m1", n_seb[0] - 0.08, n_seb[1] - 0.08, p_switch[0] + 0.08, n_seb[1] + 0.08)
-    pen.rect("m1", p_switch[0] - 0.145, n_seb[1] - 0.08, p_switch[0] + 0.145, p_switch[1])
+def gate_contact(pen, x, y):
+    cont(pen, x, y, None, poly=True)
+    pen.box("m1", x, y, 0.29, 0.32)
 
-    # the clamp's gate to the vddml rail on Metal2, left of the cluster
-    clamp = [(x, y) for net, x, y, kind in n_term if net == "vdd" and kind == "gate"][0]
-    x_tie = x0 - PART_GAP / 2
-    via(pen, 1, clamp[0], clamp[1], above=(0.20, 0.29))
-    wire(pen, "m2", x_tie, clamp[1], clamp[0], clamp[1], 0.20)
-    wire(pen, "m2", x_tie, clamp[1] - 0.10, x_tie, rail_y + 0.145, 0.20)
-    via(pen, 1, x_tie, rail_y, above=(0.20, 0.29))
 
-    # rail ties
-    pen.rect("activ", x0 - 0.15, rail_y - 0.15, right, rail_y + 0.15)
-    x = x0
-    while x <= right - 0.15:
-        pen.box("cont", x, rail_y, 0.16, 0.16)
+def column(pen, x, length, y0, y1):
+    pen.rect("poly", x - length / 2, min(y0, y1), x + length / 2, max(y0, y1))
+
+
+def via_m1(pen, x, y, lower="v", upper="v"):
+    """Via1 with Metal1 and Metal2 pads, each upright (v) or lying (h), of the minimum area."""
+    size = {"v": (0.26, 0.36), "h": (0.36, 0.26)}
+    via(pen, 1, x, y, below=size[lower], above=size[upper])
+
+
+def m1(pen, points):
+    """Metal1 path of minimum width through the given corners."""
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        pen.rect("m1", min(x0, x1) - 0.08, min(y0, y1) - 0.08, max(x0, x1) + 0.08, max(y0, y1) + 0.08)
+
+
+def m2(pen, points):
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        pen.rect("m2", min(x0, x1) - 0.10, min(y0, y1) - 0.10, max(x0, x1) + 0.10, max(y0, y1) + 0.10)
+
+
+def tap_rail(pen, y, x0, x1, ptap=True):
+    """Metal1 rail with its substrate or well tie underneath."""
+    pen.rect("m1", x0, y - 0.15, x1, y + 0.15)
+    pen.rect("activ", x0, y - 0.15, x1, y + 0.15)
+    if ptap:
+        pen.rect("psd", x0 - 0.03, y - 0.18, x1 + 0.03, y + 0.18)
+    x = x0 + 0.25
+    while x < x1 - 0.20:
+        pen.box("cont", x, y, 0.16, 0.16)
         x += 0.68
 
-    outside = [(net, x, y) for net, x, y, kind in p_term + n_term
-               if kind != "supply" and net not in ("fd", "fb", "vdd") and (x, y) != n_seb]
-    xpf_gate = [(x, y) for net, x, y, kind in p_term if net == "fb"][0]
-    return outside, xpf_gate, right
 
+def sense_block(pen, rail_start):
+    """Draws the block in its own frame, its lower vss rail from rail_start, where it meets the cells' rail."""
+    load_gates = [-0.84 - LOAD_PITCH * k for k in range(MLSA_LOAD_FINGERS)]
+    load_contacts = [-0.30] + [gate - LOAD_PITCH / 2 for gate in load_gates]
+    input_gates = [-1.26 - INPUT_PITCH * k for k in range(3)]
+    inverter_x, inverter_in, inverter_out = 2.33, 2.69, 3.14
+    left, right = load_contacts[-1] - 0.15, 3.85
 
-def stack_to_m4(pen, x, y, to_m1=True):
-    """Via1 to Via3 at (x, y). The Metal2 and Metal3 pads reach down, away from the ML track, to
-    their minimum area."""
-    if to_m1:
-        via(pen, 1, x, y, below=(0.29, 0.21))
-        pen.rect("m2", x - 0.145, y - 0.40, x + 0.145, y + 0.105)
-    via(pen, 2, x, y)
-    pen.rect("m3", x - 0.145, y - 0.40, x + 0.145, y + 0.105)
-    via(pen, 3, x, y)
+    # hold-low stack
+    mos_row(pen, HOLD_Y, [("c", -0.90), ("g", RST_X, PRE_HOLD_W, 0.13), ("g", SEB_X, PRE_HOLD_W, 0.13),
+                          ("c", 0.30)])
 
+    # input fingers, sense reset stack, clamp, inverter NMOS
+    row = [("c", BLOCK_ML_X)]
+    for x in reversed(input_gates):
+        row += [("g", x, MLSA_INPUT_W, MLSA_INPUT_L), ("c", x + INPUT_PITCH / 2)]
+    row += [("g", RST_X, MLSA_RESET_W, 0.13), ("g", SEB_X, MLSA_RESET_W, 0.13), ("c", 0.30)]
+    mos_row(pen, INPUT_Y, row)
+    mos_row(pen, INPUT_Y, [("c", 0.90), ("g", 1.20, MLSA_CLAMP_W, 0.13), ("c", 1.82)])
+    mos_row(pen, INPUT_Y, [("c", inverter_x), ("g", inverter_in, MLSA_INV_N_W, MLSA_INV_L), ("c", inverter_out)])
 
-def sense_block(pen, x_left):
-    """Draws the output latch from x_left, the precharge cluster right of it and the sense core right
-    of that; returns where the ports and the ML are."""
-    latch_x = x_left
-    cluster_x = latch_x + LATCH_WIDTH + PART_GAP
-    rail_y = snap(CORE_P_BOTTOM + CORE_RAIL)
-    wired, xpf_gate, cluster_right = sense_cluster(pen, cluster_x, rail_y)
-    core_x = snap(cluster_right + 0.15 + PART_GAP)
-    core_wired, core_rail = sense_core(pen, core_x)
-    # the latch is drawn mirrored, so that its input and its master link face the cluster
-    latch_right = latch_x + LATCH_WIDTH
-    latch_wired = [(net, latch_right - x, y) for net, x, y in output_latch(pen.at(latch_right, mirror=True), 0.0,
-                                                                           core_rail)]
-    wired += [t for t in core_wired + latch_wired if t[0] not in ("fb", "mb")]
+    # load fingers, load switch, regenerative pull-up, feedback source, inverter PMOS
+    row = []
+    for contact, gate_x in zip(load_contacts[::-1], load_gates[::-1]):
+        row += [("c", contact), ("g", gate_x, MLSA_LOAD_W, MLSA_LOAD_L)]
+    row += [("c", -0.30), ("g", SEB_X, MLSA_LOAD_SWITCH_W, 0.13), ("c", 0.30), ("g", FB_X, MLSA_REGEN_W, 0.13),
+            ("c", 0.90), ("g", 1.20, MLSA_FB_SOURCE_W, 0.13), ("c", 1.82)]
+    mos_row(pen, LOAD_Y, row)
+    mos_row(pen, LOAD_Y, [("c", inverter_x), ("g", inverter_in, MLSA_INV_P_W, MLSA_INV_L), ("c", inverter_out)])
 
-    # channel: each net spans its terminals
-    spans = {}
-    for net, x, _ in wired:
-        x0, x1 = spans.get(net, (x, x))
-        spans[net] = (min(x0, x), max(x1, x))
-    for net, (x0, x1) in spans.items():
-        spans[net] = (x0 - 0.15, max(x1 + 0.15, x0 + 0.60))
-    # rst_l takes a low track, under the feedback switch's gate contact on the PMOS row's outer side
-    slot_of = pack_tracks(spans, ["ml", "rst_l"])
-    track_y = {net: TRACK_BASE + TRACK_PITCH * slot for net, slot in slot_of.items()}
+    # feedback switch
+    mos_row(pen, SWITCH_Y, [("c", -0.30), ("g", SEB_X, MLSA_FB_SWITCH_W, 0.13), ("c", 0.30)])
 
-    # terminals to their tracks
-    for net, x, y in wired:
-        if net == "ml" and y < TRACK_BASE - 1.0:
-            # the core's ML link rises on Metal1 beside the input
-            pen.rect("m1", x - 0.105, y - 0.08, x + 0.105, track_y[net] + 0.145)
-            via(pen, 1, x, track_y[net])
-            pen.rect("m2", x - 0.10, track_y[net] - 0.605, x + 0.10, track_y[net] + 0.145)
-        else:
-            via(pen, 1, x, y)
-            low, high = min(y, track_y[net]) - 0.145, max(y, track_y[net]) + 0.145
-            wire(pen, "m2", x, low, x, max(high, low + 0.75), 0.20)
-        via(pen, 2, x, track_y[net])
-    for net, (x0, x1) in spans.items():
-        pen.rect("m3", x0, track_y[net] - 0.10, x1, track_y[net] + 0.10)
+    # precharge source and switch
+    mos_row(pen, SOURCE_Y, [("c", -1.28), ("g", -0.84, PRE_SOURCE_W, PRE_SOURCE_L), ("c", -0.30),
+                            ("g", SEB_X, PRE_SWITCH_W, 0.13), ("c", 0.30)])
+    pen.box("m1", -0.30, SOURCE_Y, 0.16, 0.58)
 
-    # the latch's master link: from its inverted-master gate up to Metal4 and across to the mb strap
-    x_g, x_mb, y_mb = latch_right - LATCH["gate_mb"], latch_right - LATCH["mb"], 3.10
-    stack_to_m4(pen, x_g, CORE_Y_A)
-    via(pen, 1, x_mb, y_mb, below=(0.21, 0.29))
-    pen.rect("m2", x_mb - 0.145, y_mb - 0.10, x_mb + 0.145, y_mb + 0.405)
-    via(pen, 2, x_mb, y_mb)
-    pen.rect("m3", x_mb - 0.145, y_mb - 0.10, x_mb + 0.145, y_mb + 0.405)
-    via(pen, 3, x_mb, y_mb)
-    pen.rect("m4", x_g - 0.10, CORE_Y_A - 0.145, x_g + 0.10, y_mb + 0.10)
-    pen.rect("m4", x_g - 0.10, y_mb - 0.10, x_mb + 0.145, y_mb + 0.10)
+    # latch PMOS: keeper, clocked input
+    mos_row(pen, LATCH_P_Y, [("c", -2.46), ("g", -2.04, KEEP_W, 0.13), ("c", -1.74),
+                             ("g", -1.02, KEEP_W, KEEP_P_L), ("c", -0.30), ("g", SEB_X, LATCH_P_W, 0.13),
+                             ("g", FB_X, LATCH_P_W, 0.13), ("c", 0.90)])
 
-    # feedback node: latch input, feedback source gate and core on one Metal4 line
-    x_d = latch_right - LATCH["d"]
-    stack_to_m4(pen, x_d, FB_Y)
-    stack_to_m4(pen, core_x + CORE["fb"], FB_Y)
-    via(pen, 1, xpf_gate[0], xpf_gate[1])
-    wire(pen, "m2", xpf_gate[0], FB_Y - 0.15, xpf_gate[0], xpf_gate[1] + 0.145, 0.20)
-    stack_to_m4(pen, xpf_gate[0], FB_Y, to_m1=False)
-    pen.rect("m4", x_d - 0.145, FB_Y - 0.10, core_x + CORE["fb"] + 0.145, FB_Y + 0.10)
+    # latch NMOS: keeper, clocked input
+    mos_row(pen, LATCH_N_Y, [("c", -2.46), ("g", -2.04, KEEP_W, 0.13), ("c", -1.74),
+                             ("g", -1.02, KEEP_W, KEEP_N_L), ("c", -0.30), ("g", SEB_X, LATCH_N_W, 0.13),
+                             ("g", FB_X, LATCH_N_W, 0.13), ("c", 0.90)])
 
-    # rails: vss with its ties under all three parts, vddml joining theirs; one NWell over the PMOS rows
-    rail_left, rail_right = latch_x - 0.80, core_x + max(CORE["ml_via"], CORE_WIDTH) + 0.30
-    pen.rect("activ", rail_left + 0.10, -0.15, rail_right, 0.15)
-    pen.rect("psd", rail_left, -0.18, rail_right, 0.18)
-    pen.rect("m1", rail_left, -0.15, rail_right, 0.15)
-    x = rail_left + 0.30
-    while x < rail_right - 0.10:
-        pen.box("cont", x, 0.0, 0.16, 0.16)
-        x += 0.68
-    pen.rect("m1", rail_left, rail_y - 0.15, core_x, rail_y + 0.15)
-    pen.rect("nwell", latch_x - 0.46, CORE_P_BOTTOM - 0.31, core_x, rail_y + 0.40)
+    # seb_l and rst_l columns, contacted under the hold-low row
+    column(pen, SEB_X, 0.13, HOLD_Y - 0.48, LATCH_P_Y + LATCH_P_W / 2 + 0.18)
+    column(pen, RST_X, 0.13, HOLD_Y - 0.48, INPUT_Y + MLSA_RESET_W / 2 + 0.18)
+    gate_contact(pen, SEB_X, HOLD_Y - 0.48)
+    gate_contact(pen, RST_X, HOLD_Y - 0.48)
 
-    ml_x = core_x + CORE["ml_via"]
-    return {"left": rail_left, "right": rail_right, "tracks": track_y, "spans": spans, "vdd_y": rail_y, "ml_x": ml_x}
+    # se_l contacted over the latch's NMOS row
+    column(pen, SEB_X, 0.13, LATCH_N_Y, LATCH_N_Y + 0.50)
+    gate_contact(pen, SEB_X, LATCH_N_Y + 0.50)
+
+    # feedback column from the latch down past the load row, with a stub to the feedback source
+    column(pen, FB_X, 0.13, FB_STUB_Y - 0.075, LATCH_N_Y)
+    column(pen, 1.20, 0.13, FB_STUB_Y - 0.075, LOAD_Y)
+    pen.rect("poly", FB_X - 0.065, FB_STUB_Y - 0.075, 1.77, FB_STUB_Y + 0.075)
+    gate_contact(pen, 1.62, FB_STUB_Y)
+
+    # inverter gate through the well gap, contacted on the sense bar
+    column(pen, inverter_in, MLSA_INV_L, INPUT_Y, LOAD_Y)
+    gate_contact(pen, inverter_in, SENSE_BAR_Y)
+
+    # load gates: the first one runs on up to the precharge source, all joined by a bar
+    bias_y = LOAD_Y + 0.56
+    column(pen, -0.84, PRE_SOURCE_L, LOAD_Y, SOURCE_Y)
+    for gate_x in load_gates:
+        column(pen, gate_x, MLSA_LOAD_L, LOAD_Y, bias_y)
+    pen.rect("poly", load_gates[-1] - MLSA_LOAD_L / 2, bias_y - 0.10, load_gates[0] + MLSA_LOAD_L / 2, bias_y + 0.10)
+    gate_contact(pen, load_gates[-1], bias_y)
+
+    # input gates joined under their row
+    vref_y = INPUT_Y - 0.48
+    for gate_x in input_gates:
+        column(pen, gate_x, MLSA_INPUT_L, vref_y - 0.10, INPUT_Y)
+    pen.rect("poly", input_gates[-1] - MLSA_INPUT_L / 2, vref_y - 0.10, -1.02, vref_y + 0.10)
+    gate_contact(pen, -1.02, vref_y)
+
+    # clamp gate to vddml on Metal2
+    clamp_y = INPUT_Y - 0.50
+    column(pen, 1.20, 0.13, clamp_y, INPUT_Y)
+    gate_contact(pen, 1.20, clamp_y)
+    m1(pen, [(1.20, clamp_y), (1.35, clamp_y)])
+    via_m1(pen, 1.35, clamp_y, "h", "v")
+    m2(pen, [(1.35, clamp_y), (1.35, VDD_RAIL_Y)])
+    via_m1(pen, 1.35, VDD_RAIL_Y, "h", "v")
+
+    # latch keeper gates, contacted in the well gap
+    q_y, qb_y = LATCH_P_Y + 0.87, LATCH_P_Y + 0.40
+    column(pen, -2.04, 0.13, LATCH_P_Y, LATCH_N_Y)
+    column(pen, -1.02, KEEP_P_L, LATCH_P_Y, LATCH_N_Y)
+    column(pen, -1.02, KEEP_N_L, LATCH_N_Y - KEEP_W / 2 - 0.18, LATCH_N_Y)
+    gate_contact(pen, -2.04, q_y)
+    gate_contact(pen, -1.02, qb_y)
+
+    # sense node: input drains, reset drain, the load switch and pull-up drain, the inverter gate
+    m1(pen, [(-2.34, INPUT_Y), (-2.34, SENSE_BAR_Y), (inverter_in, SENSE_BAR_Y)])
+    m1(pen, [(-0.90, INPUT_Y), (-0.90, SENSE_BAR_Y)])
+    m1(pen, [(0.30, LOAD_Y), (0.30, SENSE_BAR_Y)])
+
+    # match line: input sources and the hold-low drain on a bar under the input row
+    for x in (BLOCK_ML_X, -1.62):
+        m1(pen, [(x, INPUT_Y), (x, ML_BAR_Y)])
+    m1(pen, [(-0.90, HOLD_Y), (-0.90, ML_BAR_Y)])
+    m1(pen, [(BLOCK_ML_X, ML_BAR_Y), (-0.30, ML_BAR_Y)])
+
+    # match line: precharge switch and clamp on Metal2
+    via_m1(pen, 0.30, SOURCE_Y)
+    m2(pen, [(0.30, SOURCE_Y), (0.90, SOURCE_Y), (0.90, ML_BAR_Y), (-0.30, ML_BAR_Y)])
+    via_m1(pen, 0.90, INPUT_Y, "h", "v")
+    via_m1(pen, -0.30, ML_BAR_Y, "h", "h")
+
+    # feedback node: inverter output to the column and the latch
+    m1(pen, [(inverter_out, LOAD_Y), (inverter_out, INPUT_Y)])
+    m1(pen, [(1.62, FB_STUB_Y), (inverter_out, FB_STUB_Y)])
+
+    # feedback supply and drain
+    m1(pen, [(0.30, SWITCH_Y), (0.30, (SWITCH_Y + LOAD_Y) / 2), (0.90, (SWITCH_Y + LOAD_Y) / 2), (0.90, LOAD_Y)])
+    via_m1(pen, 1.82, LOAD_Y, "h", "v")
+    via_m1(pen, 1.82, INPUT_Y, "h", "v")
+    m2(pen, [(1.82, LOAD_Y), (1.82, INPUT_Y)])
+
+    # load nodes on Metal2 under the row
+    ld_y = LOAD_Y - 0.55
+    for x in load_contacts[::2]:
+        via_m1(pen, x, LOAD_Y)
+        m2(pen, [(x, LOAD_Y), (x, ld_y)])
+    m2(pen, [(load_contacts[-1], ld_y), (load_contacts[0], ld_y)])
+
+    # latch: master output q and its inverse
+    m1(pen, [(-0.30, LATCH_P_Y), (-0.30, LATCH_N_Y)])
+    m1(pen, [(-0.30, q_y), (-2.04, q_y)])
+    m1(pen, [(-2.46, LATCH_P_Y), (-2.46, LATCH_N_Y)])
+    m1(pen, [(-2.46, qb_y), (-1.02, qb_y)])
+
+    # vddml: rail between the source and latch rows, with a well tie under its left part
+    tap_rail(pen, VDD_RAIL_Y, -4.95, -1.75, ptap=False)
+    pen.rect("m1", -1.75, VDD_RAIL_Y - 0.15, 2.50, VDD_RAIL_Y + 0.15)
+    for x in load_contacts[1::2]:
+        m1(pen, [(x, LOAD_Y), (x, VDD_RAIL_Y)])
+    m1(pen, [(-0.30, SWITCH_Y), (-1.28, SWITCH_Y)])
+    m1(pen, [(-1.28, SOURCE_Y), (-1.28, VDD_RAIL_Y)])
+    m1(pen, [(inverter_x, LOAD_Y), (inverter_x, VDD_RAIL_Y)])
+    for x in (-1.74, 0.90):
+        m1(pen, [(x, LATCH_P_Y), (x, VDD_RAIL_Y)])
+
+    # vss: rails at both ends, joined on the inverter side
+    tap_rail(pen, 0.0, rail_start, right + 0.15)
+    tap_rail(pen, TOP_RAIL_Y, -3.00, right + 0.15)
+    pen.rect("m1", right - 0.15, 0.0, right + 0.15, TOP_RAIL_Y)
+    m1(pen, [(0.30, INPUT_Y), (0.30, HOLD_Y), (0.65, HOLD_Y), (0.65, 0.0)])
+    m1(pen, [(inverter_x, INPUT_Y), (inverter_x, 0.0)])
+    for x in (-1.74, 0.90):
+        m1(pen, [(x, LATCH_N_Y), (x, TOP_RAIL_Y)])
+
+    # wells and implant
+    well_bottom = LOAD_Y - max(MLSA_LOAD_W, 0.30) / 2 - 0.31
+    well_top = LATCH_P_Y + 0.15 + 0.31
+    pen.rect("nwell", left - 0.31, well_bottom, inverter_out + 0.46, well_top)
+    pen.rect("psd", left - 0.33, well_bottom + 0.01, inverter_out + 0.48, VDD_RAIL_Y - 0.35)
+    pen.rect("psd", -2.94, VDD_RAIL_Y + 0.35, 1.38, well_top - 0.01)
+    pen.rect("psd", -1.45, VDD_RAIL_Y - 0.40, 1.38, VDD_RAIL_Y + 0.40)
+
+    # port labels
+    pen.label("m1", "seb_l", SEB_X, HOLD_Y - 0.48)
+    pen.label("m1", "rst_l", RST_X, HOLD_Y - 0.48)
+    pen.label("m1", "se_l", SEB_X, LATCH_N_Y + 0.50)
+    pen.label("m1", "vbias", load_gates[-1], bias_y)
+    pen.label("m1", "vref", -1.02, vref_y)
+    pen.label("m1", "match", -0.30, (LATCH_P_Y + LATCH_N_Y) / 2, width=0.16)
+    pen.label("m1", "vddml", -2.00, VDD_RAIL_Y)
+
 
 
 # row
@@ -850,22 +616,14 @@ def tcam_row(library, cell):
     wire(pen, "m2", x_vss, 0.0, x_vss, VSS_TOP_Y, 0.20)
 
     # sense block at the bit-0 end, hung below its vss rail, which is in line with the cells' lower rail
-    # Hanging it below puts the ML track next to the cells' ML line.
-    # The block is drawn once on a scratch cell to find its width, so that it ends 0.25 um short of the cells.
-    block_pen = pen.at(0.0, 0.0, flip=True)
-    width = sense_block(Pen(gdstk.Cell("scratch")).at(0.0, 0.0, flip=True), 0.0)["right"]
-    block = sense_block(block_pen, snap(left - 0.25 - width))
-    pen.rect("activ", block["right"], -0.15, left, 0.15)
-    pen.rect("psd", block["right"], -0.18, left, 0.18)
-    pen.rect("m1", block["right"], -0.15, left, 0.15)
-    x = block["right"] + 0.30
-    while x < left - 0.20:
-        pen.box("cont", x, 0.0, 0.16, 0.16)
-        x += 0.68
+    # It is mirrored, so that its input's outer ML contact sits on the cells' ML line next to cell 0. Its
+    # load row lies below the cells' bottom edge, so it may reach under the first cells.
+    block_x = snap(left - 0.50 + BLOCK_ML_X)
+    block_pen = pen.at(block_x, 0.0, flip=True, mirror=True)
+    sense_block(block_pen, block_x - left)
 
-    # match line from the cells to the core's ML column
-    ml_x = block["ml_x"]
-    pen.rect("m1", ml_x - 0.08, ML_LINE_Y - 0.08, left, ML_LINE_Y + 0.08)
+    # match line from the cells to the input's ML contact
+    pen.rect("m1", block_x - BLOCK_ML_X, ML_LINE_Y - 0.08, left, ML_LINE_Y + 0.08)
 
     # port labels
     for bit in range(BITS):
@@ -875,9 +633,6 @@ def tcam_row(library, cell):
     pen.label("m1", "vss", 0.8, 0.0)
     pen.label("m1", "vddc", 0.8, VDD_Y)
     pen.label("m2", "wl", x_wl, VDD_Y)
-    block_pen.label("m1", "vddml", block["left"] + 0.20, block["vdd_y"])
-    for name in PORTS:
-        block_pen.label("m3", name, block["spans"][name][0] + 0.20, block["tracks"][name])
     return top
 
 
