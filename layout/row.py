@@ -173,7 +173,7 @@ B_SHIFT = 0.42
 TRACKS = {"bla": -1.27, "blb": -0.85, "sl": -0.43, "slb": 0.83, "blab": 1.27, "blbb": 1.69}
 ML_X = 0.16
 ML_Y = -1.20
-ML_LINE_Y = -2.40
+ML_LINE_Y = -2.52
 CELL_BOTTOM = -2.60
 CELL_TOP = VSS_TOP_Y + 0.20
 WL_Y = 0.515
@@ -495,14 +495,14 @@ def sense_block(pen, rail_start):
     pen.rect("poly", input_gates[-1] - MLSA_INPUT_L / 2, vref_y - 0.10, -1.02, vref_y + 0.10)
     gate_contact(pen, -1.02, vref_y)
 
-    # clamp gate to vddml on Metal2
+    # clamp gate to the inverter's vddml contact on Metal2, away from the ML strap
     clamp_y = INPUT_Y - 0.50
     column(pen, 1.20, 0.13, clamp_y, INPUT_Y)
     gate_contact(pen, 1.20, clamp_y)
     m1(pen, [(1.20, clamp_y), (1.35, clamp_y)])
     via_m1(pen, 1.35, clamp_y, "h", "v")
-    m2(pen, [(1.35, clamp_y), (1.35, VDD_RAIL_Y)])
-    via_m1(pen, 1.35, VDD_RAIL_Y, "h", "v")
+    m2(pen, [(1.35, clamp_y), (inverter_x, clamp_y), (inverter_x, LOAD_Y)])
+    via_m1(pen, inverter_x, LOAD_Y, "v", "v")
 
     # latch keeper gates, contacted in the well gap
     q_y, qb_y = LATCH_P_Y + 0.87, LATCH_P_Y + 0.40
@@ -623,7 +623,7 @@ def tcam_row(library, cell):
     sense_block(block_pen, block_x - left)
 
     # match line from the cells to the input's ML contact
-    pen.rect("m1", block_x - BLOCK_ML_X, ML_LINE_Y - 0.08, left, ML_LINE_Y + 0.08)
+    pen.rect("m1", block_x - BLOCK_ML_X - 0.08, ML_LINE_Y - 0.08, left, ML_LINE_Y + 0.08)
 
     # port labels
     for bit in range(BITS):
