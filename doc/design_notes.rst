@@ -715,6 +715,21 @@ Open: slow corner timing
 Open: bias at typical with wcs passives
    See the crossings above. The unit current falls to 0.78 of typical there.
 
+Compact sense cell
+   The sense block was a strip about 22 um long whose inner nodes ran its length, and with the
+   following latch in place of ``ml_latch`` it had to be redrawn. It is now one cell about 8.4 um
+   wide and 9.9 um deep, with every device a short strip and the strips stacked so that seb_l,
+   rst_l and the feedback node are each one poly column through their devices. In its extraction
+   (``signoff extract signoff/row.toml tcam_row``) seb_l carries 0.87 fF of wiring against 7.35 fF,
+   se_l 0.22 against 2.89 fF, rst_l 0.40 against 2.27 fF and the feedback node 1.47 against 2.63 fF.
+   The sense node rose from 1.16 to 1.56 fF, because its bar runs from the input's inner finger to
+   the inverter past the clamp (0.37 fF to vss, 0.35 fF to the feedback node, 0.24 fF to the ML).
+   The feedback column carries 0.54 fF to the VDDML well, because it crosses the whole PMOS region
+   to the latch. The ML line moved to the cell's lower edge, 0.43 um from the search-line pads, and
+   the clamp's gate tie left the ML strap. C_ML is 24.40 fF against 25.62 fF (``row_cml``,
+   typical, extracted), still over the 23 fF budget. The row's decisions and delays were not rerun
+   on this drawing.
+
 Line model and encoder
 ~~~~~~~~~~~~~~~~~~~~~~
 

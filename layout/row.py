@@ -173,6 +173,7 @@ B_SHIFT = 0.42
 TRACKS = {"bla": -1.27, "blb": -0.85, "sl": -0.43, "slb": 0.83, "blab": 1.27, "blbb": 1.69}
 ML_X = 0.16
 ML_Y = -1.20
+# The ML line lies on the cell's lower edge, 0.43 um from the search-line pads, to cut its coupling to them.
 ML_LINE_Y = -2.52
 CELL_BOTTOM = -2.60
 CELL_TOP = VSS_TOP_Y + 0.20
@@ -327,14 +328,10 @@ def label_cell(cell):
 
 
 # sense block: ml_precharge, mlsa and its follow_latch as one compact cell
-# Every device is a short strip with vertical gates, and the strips are stacked so that the gates of
-# one net line up: seb_l is one poly column through all its six devices, rst_l one column through
-# both reset stacks and fb one column through the feedback source, the regenerative pull-up and both
-# latch input devices. The block is drawn in its own frame (vss rail at y = 0, rows upward: the
-# reset and input rows, the PMOS rows, then the latch's NMOS row under a second vss rail), and is
-# placed mirrored and flipped, so that the input's outer ML contact meets the cells' ML line.
+# The strips are stacked so that the gates of one net line up, and seb_l, rst_l and the feedback node
+# are each one poly column through their devices. The block is drawn with its vss rail at y = 0 and its
+# rows upward, and is placed mirrored and flipped, so that the input's outer ML contact meets the ML line.
 
-PORTS = ("se_l", "seb_l", "rst_l", "vbias", "vref", "match")
 SEB_X = 0.0
 FB_X = 0.60
 RST_X = -0.60

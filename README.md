@@ -149,31 +149,35 @@ and the sense node low. `benches/timing.inc` holds these times, and every bench 
 
 The critical row is drawn by `layout/row.py` with gdstk, under the kit's ordinary logic rules.
 Each ternary cell is 3.40 um wide and 8.96 um tall and tiles by translation. Storage cell B is
-cell A mirrored about the VDDC rail. The ML runs on Metal1 under the cells, the wordline on
-GatPoly along the row, and the six column lines of each cell (bla, blb, sl, slb, blab, blbb) on
-Metal3. The sense end at bit 0 is drawn on two rows of its own, NMOS hanging from the vss rail
-and PMOS under the VDDML rail, with local Metal1 in the gap between them. Left to right it holds
-the output latch (drawn mirrored, its input and master link facing the cluster), a precharge
-cluster (feedback source and switch, clamp, and `ml_precharge`,
-with the feedback drain one strap through the gap), and the sense core (input, load, load switch,
-sense reset and feedback inverter, with the sense node on local Metal1). The feedback node runs on
-one Metal4 line from the latch input over the cluster to the core, and the latch's inverted
-master node on a short Metal4 line to its keeper. The MLSA's onset devices sit
-side by side in one orientation: the load's six fingers continue the core's PMOS row over the
-input's three, whose gates are joined by a bar on the NMOS row's outer side, away from the sense
-node. VDDC and VDDML have separate NWells. The phases, the ML, the feedback supply and the
-latch's own links run on channel tracks of Metal3 over the rows, assigned by a short left-edge
-pass in the script and reached on Metal2 stubs.
+cell A mirrored about the VDDC rail. The ML runs on Metal1 along the cells' lower edge, the wordline
+on GatPoly along the row, and the six column lines of each cell (bla, blb, sl, slb, blab, blbb) on
+Metal3. VDDC and VDDML have separate NWells.
+
+The sense end at bit 0 is one compact cell of `ml_precharge`, `mlsa` and its `follow_latch`, about
+8.4 um wide and 9.9 um deep. It hangs below the cells' lower vss rail and is drawn mirrored, so that
+the input's outer ML contact sits on the cells' ML line next to cell 0. Every device is a short strip
+with vertical gates, and the strips are stacked so that the gates of one net line up. seb_l is one
+poly column through its six devices, rst_l one column through both reset stacks, and the feedback
+node one column through the regenerative pull-up, the feedback source and both latch input devices.
+From the vss rail down you find the hold-low stack, the input's three fingers with the sense reset
+stack, the clamp and the inverter's NMOS, then one NWell with the load's six fingers beside the load
+switch, the pull-up and the feedback source, the feedback switch, the precharge source and switch,
+the VDDML rail and the latch's PMOS row, and last the latch's NMOS row on a second vss rail. The
+MLSA's onset devices keep one orientation. The sense node is one Metal1 bar over the input row, the
+precharge switch and the clamp reach the ML on Metal2, and the load node's four contacts are joined
+on Metal2. The load row lies below the cells' lower edge and reaches under the first cells. The
+phases, vbias, vref and match are Metal1 labels on the cell's own contacts.
 
 ![the drawn row](doc/row_layout.png)
 
 | Drawn row | Figure | Source |
 |---|---|---|
-| Area (`tcam_row.area_um2`) | 949.7 um<sup>2</sup> | `signoff run signoff/row.toml` |
+| Area (`tcam_row.area_um2`, the row's bounding box) | 1026.4 um<sup>2</sup>, of which about 101 um<sup>2</sup> is the sense cell's own box | `signoff run signoff/row.toml` |
 | Cell pitch and height | 3.40 um by 8.96 um | `layout/row.py` |
-| C_ML at typical, by a 2 uA charge from ground | 25.62 fF drawn, 23.5 fF on the schematic row with its wire estimates (budget 25 fF) | `row_cml` bench |
-| ML wiring | 11.3 fF in all, about 0.55 fF a cell, against 0.25 fF a cell in the schematic estimate | the extraction of `signoff run signoff/row.toml` |
-| Other extracted wiring | seb_l 7.35 fF, feedback supply 3.54 fF, feedback node 2.63 fF, latch master nodes 1.33 and 1.37 fF, sense node 1.16 fF, feedback drain 0.36 fF | the same extraction |
+| C_ML at typical, by a 2 uA charge from ground | 24.40 fF drawn, 23.46 fF on the schematic row with its wire estimates (budget 23 fF) | `row_cml` bench, `signoff sim signoff/row.toml row_cml --corner typical` |
+| ML wiring | 9.79 fF in all, 5.87 fF of it to vss, 1.14 fF to the sl lines and 1.01 fF to the slb lines | the extraction of `signoff extract signoff/row.toml tcam_row` |
+| Sense-cell wiring (budget) | sense node 1.56 fF (0.5 fF), feedback node 1.47 fF (about 0.8 fF), seb_l 0.87 fF (0.5 fF), rst_l 0.40 fF (0.5 fF), se_l 0.22 fF (0.5 fF) | the same extraction |
+| Other sense-cell wiring | inverted latch output 0.97 fF, load node 0.95 fF, match 0.80 fF, feedback drain 0.77 fF, feedback supply 0.27 fF | the same extraction |
 
 ## Departures from the plan
 
