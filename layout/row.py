@@ -21,15 +21,22 @@ MLSA_REGEN_W = 0.30
 MLSA_FB_SWITCH_W = 0.30
 MLSA_FB_SOURCE_W = 0.30
 MLSA_CLAMP_W = 0.30
-LATCH_P_W = 0.30
-LATCH_N_W = 0.15
-KEEP_W = 0.15
-KEEP_P_L = 0.50
-KEEP_N_L = 1.00
+LATCH_INPUT_P_W = 0.45
+LATCH_INPUT_N_W = 0.15
+LATCH_FORWARD_P_W = 0.15
+LATCH_FORWARD_N_W = 0.30
+LATCH_KEEP_W = 0.15
+LATCH_OUT_P_W = 0.45
+LATCH_OUT_N_W = 0.30
+LATCH_L = 0.13
 PRE_HOLD_W = 0.15
 PRE_SOURCE_W = 0.50
 PRE_SOURCE_L = 0.50
 PRE_SWITCH_W = 0.15
+
+# Rows of the latch and the feedback devices are spaced for widths up to this, so those sizes can grow
+# without a redraw.
+WIDE_ROOM = 0.45
 
 BITS = 16
 CELL_PITCH = 3.40
@@ -328,30 +335,47 @@ def label_cell(cell):
 
 
 # sense block: ml_precharge, mlsa and its follow_latch as one compact cell
-# The strips are stacked so that the gates of one net line up, and seb_l, rst_l and the feedback node
-# are each one poly column through their devices. The block is drawn with its vss rail at y = 0 and its
-# rows upward, and is placed mirrored and flipped, so that the input's outer ML contact meets the ML line.
+# Every device is a short strip with vertical gates, and the strips are stacked so that seb_l, rst_l and the
+# feedback node each run as one poly column. The block is drawn with its vss rail at y = 0 and its rows
+# upward, and is placed mirrored and flipped, so that the input's outer ML contact meets the ML line.
 
 SEB_X = 0.0
-FB_X = 0.60
 RST_X = -0.60
+FB_X = 0.60
+FB_SOURCE_X = 1.20
 LOAD_PITCH = 0.88
 INPUT_PITCH = 0.72
 BLOCK_ML_X = -3.06
+BLOCK_GAP = 1.00
 
-# row centres
+# N rows, the sense bar and the load row
 HOLD_Y = 1.00
-INPUT_Y = 2.40
-ML_BAR_Y = 1.45
-SENSE_BAR_Y = 2.82
-FB_STUB_Y = 3.25
-LOAD_Y = 3.75
-SWITCH_Y = 4.60
-SOURCE_Y = 5.60
-VDD_RAIL_Y = 6.40
-LATCH_P_Y = 7.20
-LATCH_N_Y = 8.55
-TOP_RAIL_Y = 9.55
+ML_BAR_Y = 1.40
+INPUT_Y = 1.80
+SENSE_BAR_Y = INPUT_Y + 0.585
+LOAD_Y = 3.12
+
+# P rows above the load row, then the latch; each gap is the least its contacts and wells allow
+FB_CONTACT_Y = LOAD_Y + WIDE_ROOM / 2 + 0.24
+SWITCH_Y = FB_CONTACT_Y + 0.22 + WIDE_ROOM / 2
+SOURCE_Y = SWITCH_Y + WIDE_ROOM / 2 + 0.21 + PRE_SOURCE_W / 2
+LATCH_P_Y = SOURCE_Y + 0.87
+LATCH_N_Y = LATCH_P_Y + WIDE_ROOM / 2 + 1.14
+TOP_RAIL_Y = LATCH_N_Y + 0.92
+
+# latch columns
+LATCH_Q_X = -2.34
+LATCH_OUT_X = -1.92
+LATCH_VDD_X = -1.62
+LATCH_SB_X = -1.32
+LATCH_SE_X = -0.72
+LATCH_S_X = -0.36
+LATCH_VDD2_X = 0.90
+LATCH_FORWARD_X = 1.26
+LATCH_SB2_X = 1.68
+
+SPINE_X = 2.60
+BLOCK_RIGHT = 3.05
 
 
 def mos_row(pen, y, items):
@@ -371,9 +395,9 @@ def mos_row(pen, y, items):
         pen.box("m1", x, y, 0.16, 0.26)
 
 
-def gate_contact(pen, x, y):
+def gate_contact(pen, x, y, width=0.29, height=0.32):
     cont(pen, x, y, None, poly=True)
-    pen.box("m1", x, y, 0.29, 0.32)
+    pen.box("m1", x, y, width, height)
 
 
 def column(pen, x, length, y0, y1):
@@ -409,182 +433,225 @@ def tap_rail(pen, y, x0, x1, ptap=True):
         x += 0.68
 
 
-def sense_block(pen, rail_start):
-    """Draws the block in its own frame, its lower vss rail from rail_start, where it meets the cells' rail."""
-    load_gates = [-0.84 - LOAD_PITCH * k for k in range(MLSA_LOAD_FINGERS)]
-    load_contacts = [-0.30] + [gate - LOAD_PITCH / 2 for gate in load_gates]
+def sense_core(pen):
+    """Hold-low stack, input, reset stack, inverter and clamp in the N rows; load, load switch,
+    regenerative pull-up and feedback source in the load row."""
+    load_gates = [-2.375 - LOAD_PITCH * k for k in range(MLSA_LOAD_FINGERS)]
+    load_contacts = [-1.935] + [gate - LOAD_PITCH / 2 for gate in load_gates]
     input_gates = [-1.26 - INPUT_PITCH * k for k in range(3)]
-    inverter_x, inverter_in, inverter_out = 2.33, 2.69, 3.14
-    left, right = load_contacts[-1] - 0.15, 3.85
+    inverter_n, inverter_p = 0.66, -1.575
+    clamp_fd, clamp_gate, clamp_ml = 1.58, 1.88, 2.18
 
     # hold-low stack
     mos_row(pen, HOLD_Y, [("c", -0.90), ("g", RST_X, PRE_HOLD_W, 0.13), ("g", SEB_X, PRE_HOLD_W, 0.13),
                           ("c", 0.30)])
 
-    # input fingers, sense reset stack, clamp, inverter NMOS
+    # input fingers, sense reset stack and inverter NMOS on one strip, clamp beside it
     row = [("c", BLOCK_ML_X)]
     for x in reversed(input_gates):
         row += [("g", x, MLSA_INPUT_W, MLSA_INPUT_L), ("c", x + INPUT_PITCH / 2)]
-    row += [("g", RST_X, MLSA_RESET_W, 0.13), ("g", SEB_X, MLSA_RESET_W, 0.13), ("c", 0.30)]
+    row += [("g", RST_X, MLSA_RESET_W, 0.13), ("g", SEB_X, MLSA_RESET_W, 0.13), ("c", 0.30),
+            ("g", inverter_n, MLSA_INV_N_W, MLSA_INV_L), ("c", 1.07)]
     mos_row(pen, INPUT_Y, row)
-    mos_row(pen, INPUT_Y, [("c", 0.90), ("g", 1.20, MLSA_CLAMP_W, 0.13), ("c", 1.82)])
-    mos_row(pen, INPUT_Y, [("c", inverter_x), ("g", inverter_in, MLSA_INV_N_W, MLSA_INV_L), ("c", inverter_out)])
+    mos_row(pen, INPUT_Y, [("c", clamp_fd), ("g", clamp_gate, MLSA_CLAMP_W, 0.13), ("c", clamp_ml)])
 
-    # load fingers, load switch, regenerative pull-up, feedback source, inverter PMOS
+    # load fingers with the inverter PMOS on their last supply contact; load switch, pull-up, feedback source
     row = []
     for contact, gate_x in zip(load_contacts[::-1], load_gates[::-1]):
         row += [("c", contact), ("g", gate_x, MLSA_LOAD_W, MLSA_LOAD_L)]
-    row += [("c", -0.30), ("g", SEB_X, MLSA_LOAD_SWITCH_W, 0.13), ("c", 0.30), ("g", FB_X, MLSA_REGEN_W, 0.13),
-            ("c", 0.90), ("g", 1.20, MLSA_FB_SOURCE_W, 0.13), ("c", 1.82)]
+    row += [("c", load_contacts[0]), ("g", inverter_p, MLSA_INV_P_W, MLSA_INV_L), ("c", -1.215)]
     mos_row(pen, LOAD_Y, row)
-    mos_row(pen, LOAD_Y, [("c", inverter_x), ("g", inverter_in, MLSA_INV_P_W, MLSA_INV_L), ("c", inverter_out)])
-
-    # feedback switch
-    mos_row(pen, SWITCH_Y, [("c", -0.30), ("g", SEB_X, MLSA_FB_SWITCH_W, 0.13), ("c", 0.30)])
-
-    # precharge source and switch
-    mos_row(pen, SOURCE_Y, [("c", -1.28), ("g", -0.84, PRE_SOURCE_W, PRE_SOURCE_L), ("c", -0.30),
-                            ("g", SEB_X, PRE_SWITCH_W, 0.13), ("c", 0.30)])
-    pen.box("m1", -0.30, SOURCE_Y, 0.16, 0.58)
-
-    # latch PMOS: keeper, clocked input
-    mos_row(pen, LATCH_P_Y, [("c", -2.46), ("g", -2.04, KEEP_W, 0.13), ("c", -1.74),
-                             ("g", -1.02, KEEP_W, KEEP_P_L), ("c", -0.30), ("g", SEB_X, LATCH_P_W, 0.13),
-                             ("g", FB_X, LATCH_P_W, 0.13), ("c", 0.90)])
-
-    # latch NMOS: keeper, clocked input
-    mos_row(pen, LATCH_N_Y, [("c", -2.46), ("g", -2.04, KEEP_W, 0.13), ("c", -1.74),
-                             ("g", -1.02, KEEP_W, KEEP_N_L), ("c", -0.30), ("g", SEB_X, LATCH_N_W, 0.13),
-                             ("g", FB_X, LATCH_N_W, 0.13), ("c", 0.90)])
+    mos_row(pen, LOAD_Y, [("c", -0.30), ("g", SEB_X, MLSA_LOAD_SWITCH_W, 0.13), ("c", 0.30),
+                          ("g", FB_X, MLSA_REGEN_W, 0.13), ("c", 0.90),
+                          ("g", FB_SOURCE_X, MLSA_FB_SOURCE_W, 0.13), ("c", clamp_fd)])
 
     # seb_l and rst_l columns, contacted under the hold-low row
-    column(pen, SEB_X, 0.13, HOLD_Y - 0.48, LATCH_P_Y + LATCH_P_W / 2 + 0.18)
     column(pen, RST_X, 0.13, HOLD_Y - 0.48, INPUT_Y + MLSA_RESET_W / 2 + 0.18)
     gate_contact(pen, SEB_X, HOLD_Y - 0.48)
     gate_contact(pen, RST_X, HOLD_Y - 0.48)
 
-    # se_l contacted over the latch's NMOS row
-    column(pen, SEB_X, 0.13, LATCH_N_Y, LATCH_N_Y + 0.50)
-    gate_contact(pen, SEB_X, LATCH_N_Y + 0.50)
-
-    # feedback column from the latch down past the load row, with a stub to the feedback source
-    column(pen, FB_X, 0.13, FB_STUB_Y - 0.075, LATCH_N_Y)
-    column(pen, 1.20, 0.13, FB_STUB_Y - 0.075, LOAD_Y)
-    pen.rect("poly", FB_X - 0.065, FB_STUB_Y - 0.075, 1.77, FB_STUB_Y + 0.075)
-    gate_contact(pen, 1.62, FB_STUB_Y)
-
-    # inverter gate through the well gap, contacted on the sense bar
-    column(pen, inverter_in, MLSA_INV_L, INPUT_Y, LOAD_Y)
-    gate_contact(pen, inverter_in, SENSE_BAR_Y)
-
-    # load gates: the first one runs on up to the precharge source, all joined by a bar
-    bias_y = LOAD_Y + 0.56
-    column(pen, -0.84, PRE_SOURCE_L, LOAD_Y, SOURCE_Y)
-    for gate_x in load_gates:
-        column(pen, gate_x, MLSA_LOAD_L, LOAD_Y, bias_y)
-    pen.rect("poly", load_gates[-1] - MLSA_LOAD_L / 2, bias_y - 0.10, load_gates[0] + MLSA_LOAD_L / 2, bias_y + 0.10)
-    gate_contact(pen, load_gates[-1], bias_y)
-
-    # input gates joined under their row
-    vref_y = INPUT_Y - 0.48
+    # input gates joined under their row, contacted past the outer ML contact
+    vref_y, vref_x = ML_BAR_Y, BLOCK_ML_X - 0.54
     for gate_x in input_gates:
-        column(pen, gate_x, MLSA_INPUT_L, vref_y - 0.10, INPUT_Y)
-    pen.rect("poly", input_gates[-1] - MLSA_INPUT_L / 2, vref_y - 0.10, -1.02, vref_y + 0.10)
-    gate_contact(pen, -1.02, vref_y)
+        column(pen, gate_x, MLSA_INPUT_L, vref_y, INPUT_Y)
+    pen.rect("poly", vref_x, vref_y - 0.10, input_gates[0] + MLSA_INPUT_L / 2, vref_y + 0.10)
+    gate_contact(pen, vref_x, vref_y)
 
-    # clamp gate to the inverter's vddml contact on Metal2, away from the ML strap
-    clamp_y = INPUT_Y - 0.50
-    column(pen, 1.20, 0.13, clamp_y, INPUT_Y)
-    gate_contact(pen, 1.20, clamp_y)
-    m1(pen, [(1.20, clamp_y), (1.35, clamp_y)])
-    via_m1(pen, 1.35, clamp_y, "h", "v")
-    m2(pen, [(1.35, clamp_y), (inverter_x, clamp_y), (inverter_x, LOAD_Y)])
-    via_m1(pen, inverter_x, LOAD_Y, "v", "v")
-
-    # latch keeper gates, contacted in the well gap
-    q_y, qb_y = LATCH_P_Y + 0.87, LATCH_P_Y + 0.40
-    column(pen, -2.04, 0.13, LATCH_P_Y, LATCH_N_Y)
-    column(pen, -1.02, KEEP_P_L, LATCH_P_Y, LATCH_N_Y)
-    column(pen, -1.02, KEEP_N_L, LATCH_N_Y - KEEP_W / 2 - 0.18, LATCH_N_Y)
-    gate_contact(pen, -2.04, q_y)
-    gate_contact(pen, -1.02, qb_y)
-
-    # sense node: input drains, reset drain, the load switch and pull-up drain, the inverter gate
-    m1(pen, [(-2.34, INPUT_Y), (-2.34, SENSE_BAR_Y), (inverter_in, SENSE_BAR_Y)])
+    # sense node: both input drains, the load switch and pull-up drain and both inverter gates on one bar
+    column(pen, inverter_p, MLSA_INV_L, SENSE_BAR_Y, LOAD_Y)
+    column(pen, inverter_n, MLSA_INV_L, INPUT_Y, SENSE_BAR_Y)
+    gate_contact(pen, inverter_p, SENSE_BAR_Y, 0.16, 0.26)
+    gate_contact(pen, inverter_n, SENSE_BAR_Y, 0.16, 0.26)
+    m1(pen, [(-2.34, INPUT_Y), (-2.34, SENSE_BAR_Y), (inverter_n, SENSE_BAR_Y)])
     m1(pen, [(-0.90, INPUT_Y), (-0.90, SENSE_BAR_Y)])
     m1(pen, [(0.30, LOAD_Y), (0.30, SENSE_BAR_Y)])
 
-    # match line: input sources and the hold-low drain on a bar under the input row
+    # feedback node: inverter NMOS drain to the feedback source gate under the load row, inverter PMOS drain
+    # to the pull-up gate over it, the two gates joined over the fs contact
+    column(pen, FB_SOURCE_X, 0.13, SENSE_BAR_Y, FB_CONTACT_Y)
+    gate_contact(pen, FB_SOURCE_X, SENSE_BAR_Y)
+    m1(pen, [(1.07, INPUT_Y), (1.07, SENSE_BAR_Y), (FB_SOURCE_X, SENSE_BAR_Y)])
+    pen.rect("poly", FB_X - 0.065, FB_CONTACT_Y - 0.065, FB_SOURCE_X + 0.065, FB_CONTACT_Y + 0.065)
+    gate_contact(pen, FB_X, FB_CONTACT_Y, 0.26, 0.16)
+    m1(pen, [(-1.215, LOAD_Y), (-1.215, FB_CONTACT_Y), (FB_X, FB_CONTACT_Y)])
+
+    # match line: input sources and the hold-low drain on a bar under the input row, entry from the ML line
     for x in (BLOCK_ML_X, -1.62):
         m1(pen, [(x, INPUT_Y), (x, ML_BAR_Y)])
     m1(pen, [(-0.90, HOLD_Y), (-0.90, ML_BAR_Y)])
-    m1(pen, [(BLOCK_ML_X, ML_BAR_Y), (-0.30, ML_BAR_Y)])
+    m1(pen, [(BLOCK_ML_X, ML_BAR_Y), (-0.90, ML_BAR_Y)])
+    m1(pen, [(BLOCK_ML_X, INPUT_Y), (BLOCK_ML_X, -ML_LINE_Y)])
 
-    # match line: precharge switch and clamp on Metal2
-    via_m1(pen, 0.30, SOURCE_Y)
-    m2(pen, [(0.30, SOURCE_Y), (0.90, SOURCE_Y), (0.90, ML_BAR_Y), (-0.30, ML_BAR_Y)])
-    via_m1(pen, 0.90, INPUT_Y, "h", "v")
-    via_m1(pen, -0.30, ML_BAR_Y, "h", "h")
+    # match line: clamp and precharge switch on Metal2, down beside the clamp
+    ml_m2_y = 1.25
+    via_m1(pen, -0.90, ml_m2_y)
+    via_m1(pen, clamp_ml, INPUT_Y, "h", "v")
+    via_m1(pen, 0.30, SOURCE_Y, "h", "h")
+    m2(pen, [(-0.90, ml_m2_y), (clamp_ml, ml_m2_y), (clamp_ml, SOURCE_Y), (0.30, SOURCE_Y)])
 
-    # feedback node: inverter output to the column and the latch
-    m1(pen, [(inverter_out, LOAD_Y), (inverter_out, INPUT_Y)])
-    m1(pen, [(1.62, FB_STUB_Y), (inverter_out, FB_STUB_Y)])
+    # feedback drain on Metal2
+    via_m1(pen, clamp_fd, LOAD_Y, "h", "v")
+    via_m1(pen, clamp_fd, INPUT_Y, "h", "v")
+    m2(pen, [(clamp_fd, LOAD_Y), (clamp_fd, INPUT_Y)])
 
-    # feedback supply and drain
-    m1(pen, [(0.30, SWITCH_Y), (0.30, (SWITCH_Y + LOAD_Y) / 2), (0.90, (SWITCH_Y + LOAD_Y) / 2), (0.90, LOAD_Y)])
-    via_m1(pen, 1.82, LOAD_Y, "h", "v")
-    via_m1(pen, 1.82, INPUT_Y, "h", "v")
-    m2(pen, [(1.82, LOAD_Y), (1.82, INPUT_Y)])
+    # clamp gate to the vddml spine
+    column(pen, clamp_gate, 0.13, INPUT_Y, SENSE_BAR_Y)
+    gate_contact(pen, clamp_gate, SENSE_BAR_Y)
+    m1(pen, [(clamp_gate, SENSE_BAR_Y), (SPINE_X, SENSE_BAR_Y)])
 
-    # load nodes on Metal2 under the row
-    ld_y = LOAD_Y - 0.55
-    for x in load_contacts[::2]:
-        via_m1(pen, x, LOAD_Y)
+    # load gates: joined by a bar over the row, which runs on to the precharge source gate
+    bias_y = LOAD_Y + 0.65
+    for gate_x in load_gates:
+        column(pen, gate_x, MLSA_LOAD_L, LOAD_Y, bias_y)
+    pen.rect("poly", load_gates[-1] - MLSA_LOAD_L / 2, bias_y - 0.10, -0.84 + PRE_SOURCE_L / 2, bias_y + 0.10)
+    column(pen, -0.84, PRE_SOURCE_L, bias_y, SOURCE_Y)
+    gate_contact(pen, load_gates[-1], bias_y)
+    pen.label("m1", "vbias", load_gates[-1], bias_y)
+
+    # load node on Metal2 over the row
+    ld_y = LOAD_Y + 0.77
+    for x in [-0.30] + load_contacts[1::2]:
+        via_m1(pen, x, LOAD_Y, "h", "v")
         m2(pen, [(x, LOAD_Y), (x, ld_y)])
-    m2(pen, [(load_contacts[-1], ld_y), (load_contacts[0], ld_y)])
+    m2(pen, [(load_contacts[-2], ld_y), (-0.30, ld_y)])
 
-    # latch: master output q and its inverse
-    m1(pen, [(-0.30, LATCH_P_Y), (-0.30, LATCH_N_Y)])
-    m1(pen, [(-0.30, q_y), (-2.04, q_y)])
-    m1(pen, [(-2.46, LATCH_P_Y), (-2.46, LATCH_N_Y)])
-    m1(pen, [(-2.46, qb_y), (-1.02, qb_y)])
+    # load supply contacts up to the vddml rail
+    for x in load_contacts[0::2]:
+        m1(pen, [(x, LOAD_Y), (x, SOURCE_Y)])
 
-    # vddml: rail between the source and latch rows, with a well tie under its left part
-    tap_rail(pen, VDD_RAIL_Y, -4.95, -1.75, ptap=False)
-    pen.rect("m1", -1.75, VDD_RAIL_Y - 0.15, 2.50, VDD_RAIL_Y + 0.15)
-    for x in load_contacts[1::2]:
-        m1(pen, [(x, LOAD_Y), (x, VDD_RAIL_Y)])
-    m1(pen, [(-0.30, SWITCH_Y), (-1.28, SWITCH_Y)])
-    m1(pen, [(-1.28, SOURCE_Y), (-1.28, VDD_RAIL_Y)])
-    m1(pen, [(inverter_x, LOAD_Y), (inverter_x, VDD_RAIL_Y)])
-    for x in (-1.74, 0.90):
-        m1(pen, [(x, LATCH_P_Y), (x, VDD_RAIL_Y)])
-
-    # vss: rails at both ends, joined on the inverter side
-    tap_rail(pen, 0.0, rail_start, right + 0.15)
-    tap_rail(pen, TOP_RAIL_Y, -3.00, right + 0.15)
-    pen.rect("m1", right - 0.15, 0.0, right + 0.15, TOP_RAIL_Y)
+    # vss of the reset stack and the inverter, and of the hold-low stack
     m1(pen, [(0.30, INPUT_Y), (0.30, HOLD_Y), (0.65, HOLD_Y), (0.65, 0.0)])
-    m1(pen, [(inverter_x, INPUT_Y), (inverter_x, 0.0)])
-    for x in (-1.74, 0.90):
-        m1(pen, [(x, LATCH_N_Y), (x, TOP_RAIL_Y)])
 
-    # wells and implant
-    well_bottom = LOAD_Y - max(MLSA_LOAD_W, 0.30) / 2 - 0.31
-    well_top = LATCH_P_Y + 0.15 + 0.31
-    pen.rect("nwell", left - 0.31, well_bottom, inverter_out + 0.46, well_top)
-    pen.rect("psd", left - 0.33, well_bottom + 0.01, inverter_out + 0.48, VDD_RAIL_Y - 0.35)
-    pen.rect("psd", -2.94, VDD_RAIL_Y + 0.35, 1.38, well_top - 0.01)
-    pen.rect("psd", -1.45, VDD_RAIL_Y - 0.40, 1.38, VDD_RAIL_Y + 0.40)
-
-    # port labels
     pen.label("m1", "seb_l", SEB_X, HOLD_Y - 0.48)
     pen.label("m1", "rst_l", RST_X, HOLD_Y - 0.48)
-    pen.label("m1", "se_l", SEB_X, LATCH_N_Y + 0.50)
-    pen.label("m1", "vbias", load_gates[-1], bias_y)
-    pen.label("m1", "vref", -1.02, vref_y)
-    pen.label("m1", "match", -0.30, (LATCH_P_Y + LATCH_N_Y) / 2, width=0.16)
-    pen.label("m1", "vddml", -2.00, VDD_RAIL_Y)
+    pen.label("m1", "vref", vref_x, vref_y)
+    return load_contacts[-1] - 0.15
+
+
+def sense_supply(pen):
+    """Feedback switch and precharge rows on the seb_l column."""
+    # feedback switch, its fs contact reached from the load row on Metal2
+    mos_row(pen, SWITCH_Y, [("c", -0.30), ("g", SEB_X, MLSA_FB_SWITCH_W, 0.13), ("c", 0.30)])
+    via_m1(pen, 0.90, LOAD_Y, "h", "v")
+    via_m1(pen, 0.30, SWITCH_Y, "h", "h")
+    m2(pen, [(0.90, LOAD_Y), (0.90, SWITCH_Y), (0.30, SWITCH_Y)])
+
+    # precharge source and switch
+    mos_row(pen, SOURCE_Y, [("c", -1.28), ("g", -0.84, PRE_SOURCE_W, PRE_SOURCE_L), ("c", -0.30),
+                            ("g", SEB_X, PRE_SWITCH_W, 0.13), ("c", 0.30)])
+    pen.box("m1", -0.30, SOURCE_Y, 0.36, 0.26)
+
+    # supplies to the vddml rail
+    m1(pen, [(-0.30, SWITCH_Y), (-1.28, SWITCH_Y), (-1.28, SOURCE_Y)])
+
+
+def follow_latch(pen):
+    """Latch PMOS and NMOS rows with the seb_l and feedback columns running through."""
+    p_row = [("c", LATCH_Q_X), ("g", LATCH_OUT_X, LATCH_OUT_P_W, LATCH_L), ("c", LATCH_VDD_X),
+             ("g", LATCH_SB_X, LATCH_KEEP_W, LATCH_L), ("g", LATCH_SE_X, LATCH_KEEP_W, LATCH_L), ("c", LATCH_S_X),
+             ("g", SEB_X, LATCH_INPUT_P_W, LATCH_L), ("g", FB_X, LATCH_INPUT_P_W, LATCH_L), ("c", LATCH_VDD2_X),
+             ("g", LATCH_FORWARD_X, LATCH_FORWARD_P_W, LATCH_L), ("c", LATCH_SB2_X)]
+    n_row = [("c", LATCH_Q_X), ("g", LATCH_OUT_X, LATCH_OUT_N_W, LATCH_L), ("c", LATCH_VDD_X),
+             ("g", LATCH_SB_X, LATCH_KEEP_W, LATCH_L), ("g", LATCH_SE_X, LATCH_KEEP_W, LATCH_L), ("c", LATCH_S_X),
+             ("g", SEB_X, LATCH_INPUT_N_W, LATCH_L), ("g", FB_X, LATCH_INPUT_N_W, LATCH_L), ("c", LATCH_VDD2_X),
+             ("g", LATCH_FORWARD_X, LATCH_FORWARD_N_W, LATCH_L), ("c", LATCH_SB2_X)]
+    mos_row(pen, LATCH_P_Y, p_row)
+    mos_row(pen, LATCH_N_Y, n_row)
+    p_top = LATCH_P_Y + WIDE_ROOM / 2
+
+    # shared columns: both sb gates of each pair, the forward inverter and the feedback node
+    for x in (LATCH_OUT_X, LATCH_SB_X, LATCH_FORWARD_X):
+        column(pen, x, LATCH_L, LATCH_P_Y, LATCH_N_Y)
+    column(pen, FB_X, 0.13, FB_CONTACT_Y, LATCH_N_Y)
+
+    # seb_l column up from the hold-low row; it steps over to the keeper's clocked NMOS between the rows,
+    # because the two clock nets cross there
+    jog_y = p_top + 0.64
+    column(pen, SEB_X, 0.13, HOLD_Y - 0.48, jog_y + 0.065)
+    pen.rect("poly", LATCH_SE_X - 0.065, jog_y - 0.065, SEB_X + 0.065, jog_y + 0.065)
+    column(pen, LATCH_SE_X, 0.13, jog_y - 0.065, LATCH_N_Y)
+
+    # se_l: PMOS gate contacted under the seb_l step, NMOS gate over its row, joined over the keeper's gate
+    se_p_y, se_n_y = p_top + 0.245, LATCH_N_Y + 0.40
+    column(pen, LATCH_SE_X, LATCH_L, LATCH_P_Y, se_p_y)
+    column(pen, SEB_X, LATCH_L, LATCH_N_Y, se_n_y)
+    gate_contact(pen, LATCH_SE_X, se_p_y, 0.16, 0.26)
+    gate_contact(pen, SEB_X, se_n_y, 0.16, 0.26)
+    m1(pen, [(LATCH_SE_X, se_p_y), (LATCH_SE_X, se_n_y), (SEB_X, se_n_y)])
+    pen.label("m1", "se_l", SEB_X, se_n_y, width=0.16)
+
+    # storage node to the forward inverter's gate
+    gap_y = p_top + 0.27
+    m1(pen, [(LATCH_S_X, LATCH_P_Y), (LATCH_S_X, LATCH_N_Y)])
+    m1(pen, [(LATCH_S_X, gap_y), (LATCH_FORWARD_X, gap_y)])
+    gate_contact(pen, LATCH_FORWARD_X, gap_y, 0.16, 0.26)
+
+    # forward inverter output to both sb pairs on Metal2
+    sb_y = p_top + 0.60
+    pen.rect("poly", LATCH_OUT_X - 0.065, gap_y - 0.15, LATCH_SB_X + 0.065, gap_y + 0.15)
+    gate_contact(pen, LATCH_VDD_X, gap_y, 0.26, 0.36)
+    via(pen, 1, LATCH_VDD_X, gap_y, above=(0.20, 0.36))
+    m1(pen, [(LATCH_SB2_X, LATCH_P_Y), (LATCH_SB2_X, LATCH_N_Y)])
+    via_m1(pen, LATCH_SB2_X, sb_y)
+    m2(pen, [(LATCH_SB2_X, sb_y), (LATCH_VDD_X, sb_y), (LATCH_VDD_X, gap_y)])
+
+    # output
+    m1(pen, [(LATCH_Q_X, LATCH_P_Y), (LATCH_Q_X, LATCH_N_Y)])
+    pen.label("m1", "match", LATCH_Q_X, (LATCH_P_Y + LATCH_N_Y) / 2, width=0.16)
+
+    # supplies: PMOS sources to vddml, NMOS sources to the upper vss rail
+    vdd_y = SOURCE_Y + 0.42
+    m1(pen, [(LATCH_VDD_X, LATCH_P_Y), (LATCH_VDD_X, SOURCE_Y)])
+    m1(pen, [(LATCH_VDD2_X, LATCH_P_Y), (LATCH_VDD2_X, vdd_y)])
+    m1(pen, [(LATCH_VDD_X, vdd_y), (SPINE_X, vdd_y), (SPINE_X, SENSE_BAR_Y)])
+    for x in (LATCH_VDD_X, LATCH_VDD2_X):
+        m1(pen, [(x, LATCH_N_Y), (x, TOP_RAIL_Y)])
+
+
+def sense_block(pen, rail_start):
+    """Draws the block in its own frame, its lower vss rail from rail_start, where it meets the cells' rail."""
+    left = sense_core(pen)
+    sense_supply(pen)
+    follow_latch(pen)
+
+    # vddml: rail over the load fingers with a well tie under it
+    tap_rail(pen, SOURCE_Y, left + 0.15, -2.00, ptap=False)
+    pen.rect("m1", left, SOURCE_Y - 0.15, -1.28, SOURCE_Y + 0.15)
+    pen.label("m1", "vddml", -3.00, SOURCE_Y)
+
+    # vss: rails at both ends, joined on the right
+    tap_rail(pen, 0.0, rail_start, BLOCK_RIGHT + 0.15)
+    tap_rail(pen, TOP_RAIL_Y, LATCH_Q_X - 0.30, BLOCK_RIGHT + 0.15)
+    pen.rect("m1", BLOCK_RIGHT - 0.15, 0.0, BLOCK_RIGHT + 0.15, TOP_RAIL_Y)
+
+    # wells and implant
+    well_bottom = LOAD_Y - MLSA_LOAD_W / 2 - 0.31
+    well_top = LATCH_P_Y + WIDE_ROOM / 2 + 0.31
+    well_right = LATCH_SB2_X + 0.15 + 0.31
+    pen.rect("nwell", left - 0.31, well_bottom, well_right, well_top)
+    pen.rect("psd", left - 0.33, well_bottom + 0.01, well_right + 0.02, SOURCE_Y - 0.35)
+    pen.rect("psd", left - 0.33, SOURCE_Y + 0.33, well_right + 0.02, well_top - 0.01)
+    pen.rect("psd", -1.80, SOURCE_Y - 0.40, well_right + 0.02, SOURCE_Y + 0.40)
 
 
 
@@ -615,7 +682,7 @@ def tcam_row(library, cell):
     # sense block at the bit-0 end, hung below its vss rail, which is in line with the cells' lower rail
     # It is mirrored, so that its input's outer ML contact sits on the cells' ML line next to cell 0. Its
     # load row lies below the cells' bottom edge, so it may reach under the first cells.
-    block_x = snap(left - 0.50 + BLOCK_ML_X)
+    block_x = snap(left - BLOCK_GAP + BLOCK_ML_X)
     block_pen = pen.at(block_x, 0.0, flip=True, mirror=True)
     sense_block(block_pen, block_x - left)
 
