@@ -591,13 +591,19 @@ def follow_latch(pen):
     pen.rect("poly", LATCH_SE_X - 0.065, jog_y - 0.065, SEB_X + 0.065, jog_y + 0.065)
     column(pen, LATCH_SE_X, 0.13, jog_y - 0.065, LATCH_N_Y)
 
-    # se_l: PMOS gate contacted under the seb_l step, NMOS gate over its row, joined over the keeper's gate
+    # se_l: PMOS gate contacted under the seb_l step, NMOS gate over its row, joined on Metal2
+    # The Metal2 path keeps se_l off the storage node's Metal1 riser beside it, which took 0.28 fF on Metal1.
     se_p_y, se_n_y = p_top + 0.245, LATCH_N_Y + 0.40
+    se_via_x = LATCH_SE_X - 0.08
     column(pen, LATCH_SE_X, LATCH_L, LATCH_P_Y, se_p_y)
     column(pen, SEB_X, LATCH_L, LATCH_N_Y, se_n_y)
     gate_contact(pen, LATCH_SE_X, se_p_y, 0.16, 0.26)
     gate_contact(pen, SEB_X, se_n_y, 0.16, 0.26)
-    m1(pen, [(LATCH_SE_X, se_p_y), (LATCH_SE_X, se_n_y), (SEB_X, se_n_y)])
+    pen.rect("m1", se_via_x - 0.20, se_p_y - 0.145, LATCH_SE_X + 0.08, se_p_y + 0.145)
+    via(pen, 1, se_via_x, se_p_y, above=(0.20, 0.29))
+    via(pen, 1, SEB_X, se_n_y, above=(0.20, 0.29))
+    pen.rect("m1", SEB_X - 0.145, se_n_y - 0.105, SEB_X + 0.33, se_n_y + 0.105)
+    m2(pen, [(se_via_x, se_p_y), (se_via_x, se_n_y), (SEB_X, se_n_y)])
     pen.label("m1", "se_l", SEB_X, se_n_y, width=0.16)
 
     # storage node to the forward inverter's gate
@@ -606,14 +612,14 @@ def follow_latch(pen):
     m1(pen, [(LATCH_S_X, gap_y), (LATCH_FORWARD_X, gap_y)])
     gate_contact(pen, LATCH_FORWARD_X, gap_y, 0.16, 0.26)
 
-    # forward inverter output to both sb pairs on Metal2
-    sb_y = p_top + 0.60
+    # forward inverter output to both sb pairs on Metal3, over the storage node and se_l
     pen.rect("poly", LATCH_OUT_X - 0.065, gap_y - 0.15, LATCH_SB_X + 0.065, gap_y + 0.15)
     gate_contact(pen, LATCH_VDD_X, gap_y, 0.26, 0.36)
-    via(pen, 1, LATCH_VDD_X, gap_y, above=(0.20, 0.36))
     m1(pen, [(LATCH_SB2_X, LATCH_P_Y), (LATCH_SB2_X, LATCH_N_Y)])
-    via_m1(pen, LATCH_SB2_X, sb_y)
-    m2(pen, [(LATCH_SB2_X, sb_y), (LATCH_VDD_X, sb_y), (LATCH_VDD_X, gap_y)])
+    for x in (LATCH_VDD_X, LATCH_SB2_X):
+        via(pen, 1, x, gap_y, below=(0.21, 0.29), above=(0.38, 0.38))
+        via(pen, 2, x, gap_y, above=(0.29, 0.29))
+    pen.rect("m3", LATCH_VDD_X, gap_y - 0.10, LATCH_SB2_X, gap_y + 0.10)
 
     # output
     m1(pen, [(LATCH_Q_X, LATCH_P_Y), (LATCH_Q_X, LATCH_N_Y)])
