@@ -350,7 +350,7 @@ BLOCK_GAP = 1.00
 
 # N rows, the sense bar and the load row
 HOLD_Y = 1.00
-ML_BAR_Y = 1.40
+ML_BAR_Y = 1.25
 INPUT_Y = 1.80
 SENSE_BAR_Y = INPUT_Y + 0.585
 LOAD_Y = 3.12
@@ -374,8 +374,9 @@ LATCH_VDD2_X = 0.90
 LATCH_FORWARD_X = 1.26
 LATCH_SB2_X = 1.68
 
-SPINE_X = 2.60
-BLOCK_RIGHT = 3.05
+ML_DROP_X = 2.55
+SPINE_X = 2.95
+BLOCK_RIGHT = 3.40
 
 
 def mos_row(pen, y, items):
@@ -471,7 +472,7 @@ def sense_core(pen):
     gate_contact(pen, RST_X, HOLD_Y - 0.48)
 
     # input gates joined under their row, contacted past the outer ML contact
-    vref_y, vref_x = ML_BAR_Y, BLOCK_ML_X - 0.54
+    vref_y, vref_x = INPUT_Y - 0.40, BLOCK_ML_X - 0.54
     for gate_x in input_gates:
         column(pen, gate_x, MLSA_INPUT_L, vref_y, INPUT_Y)
     pen.rect("poly", vref_x, vref_y - 0.10, input_gates[0] + MLSA_INPUT_L / 2, vref_y + 0.10)
@@ -495,19 +496,18 @@ def sense_core(pen):
     gate_contact(pen, FB_X, FB_CONTACT_Y, 0.26, 0.16)
     m1(pen, [(-1.215, LOAD_Y), (-1.215, FB_CONTACT_Y), (FB_X, FB_CONTACT_Y)])
 
-    # match line: input sources and the hold-low drain on a bar under the input row, entry from the ML line
-    for x in (BLOCK_ML_X, -1.62):
-        m1(pen, [(x, INPUT_Y), (x, ML_BAR_Y)])
+    # match line: entry from the ML line, then input sources, the hold-low drain, the clamp and the precharge
+    # switch on Metal2 under the input row and up the right edge
+    # The bar is on Metal2 because on Metal1 it ran 0.19 um under the sense contacts.
+    m1(pen, [(BLOCK_ML_X, ML_BAR_Y), (BLOCK_ML_X, -ML_LINE_Y)])
+    m1(pen, [(-1.62, INPUT_Y), (-1.62, ML_BAR_Y)])
     m1(pen, [(-0.90, HOLD_Y), (-0.90, ML_BAR_Y)])
-    m1(pen, [(BLOCK_ML_X, ML_BAR_Y), (-0.90, ML_BAR_Y)])
-    m1(pen, [(BLOCK_ML_X, INPUT_Y), (BLOCK_ML_X, -ML_LINE_Y)])
-
-    # match line: clamp and precharge switch on Metal2, down beside the clamp
-    ml_m2_y = 1.25
-    via_m1(pen, -0.90, ml_m2_y)
+    for x in (BLOCK_ML_X, -1.62, -0.90):
+        via_m1(pen, x, ML_BAR_Y)
     via_m1(pen, clamp_ml, INPUT_Y, "h", "v")
     via_m1(pen, 0.30, SOURCE_Y, "h", "h")
-    m2(pen, [(-0.90, ml_m2_y), (clamp_ml, ml_m2_y), (clamp_ml, SOURCE_Y), (0.30, SOURCE_Y)])
+    m2(pen, [(BLOCK_ML_X, ML_BAR_Y), (ML_DROP_X, ML_BAR_Y), (ML_DROP_X, SOURCE_Y), (0.30, SOURCE_Y)])
+    pen.rect("m2", clamp_ml - 0.13, INPUT_Y - 0.18, ML_DROP_X + 0.10, INPUT_Y + 0.18)
 
     # feedback drain on Metal2
     via_m1(pen, clamp_fd, LOAD_Y, "h", "v")
