@@ -716,19 +716,47 @@ Open: bias at typical with wcs passives
    See the crossings above. The unit current falls to 0.78 of typical there.
 
 Compact sense cell
-   The sense block was a strip about 22 um long whose inner nodes ran its length, and with the
-   following latch in place of ``ml_latch`` it had to be redrawn. It is now one cell about 8.4 um
-   wide and 9.9 um deep, with every device a short strip and the strips stacked so that seb_l,
-   rst_l and the feedback node are each one poly column through their devices. In its extraction
-   (``signoff extract signoff/row.toml tcam_row``) seb_l carries 0.87 fF of wiring against 7.35 fF,
-   se_l 0.22 against 2.89 fF, rst_l 0.40 against 2.27 fF and the feedback node 1.47 against 2.63 fF.
-   The sense node rose from 1.16 to 1.56 fF, because its bar runs from the input's inner finger to
-   the inverter past the clamp (0.37 fF to vss, 0.35 fF to the feedback node, 0.24 fF to the ML).
-   The feedback column carries 0.54 fF to the VDDML well, because it crosses the whole PMOS region
-   to the latch. The ML line moved to the cell's lower edge, 0.43 um from the search-line pads, and
-   the clamp's gate tie left the ML strap. C_ML is 24.40 fF against 25.62 fF (``row_cml``,
-   typical, extracted), still over the 23 fF budget. The row's decisions and delays were not rerun
-   on this drawing.
+   The sense end is one cell of ``ml_precharge``, ``mlsa`` and the 12-device ``follow_latch``, about
+   11.3 um wide and 8.1 um deep under the row (the first compact drawing, with the 8-device latch,
+   was 8.4 um wide and 9.9 um deep). Its node table at typical is in the README's Layout section,
+   from ``signoff sim signoff/row.toml row_nodes --corner typical`` on the extracted row. The
+   figures below are the extracted wiring of that run, coupling to other nets included.
+
+   The sense node's wiring fell from 1.56 to 1.02 fF. The inverter's NMOS now shares the reset
+   stack's vss contact and its PMOS the load's last supply contact, so both gates land on the sense
+   bar and the bar no longer runs past the clamp. The bar still spans 3.0 um, from the input's outer
+   drain to the NMOS gate, and it carries 0.28 fF to vss, 0.17 fF to vddml, 0.16 fF to the feedback
+   node and 0.16 fF to the ML. The ML contacts under it were moved from a Metal1 bar to Metal2,
+   which took about 0.07 fF off the sense node's coupling to the ML. The sense node's total is
+   3.19 fF against 2.8 fF. With the planned 0.5 fF of wire the schematic row gives 2.90 fF, so the
+   devices alone leave no room for the budget as sized.
+
+   The feedback node carries 1.38 fF of wiring against 1.47 fF, 0.59 fF of it to the VDDML well,
+   because its column still crosses the feedback switch and precharge rows to reach the latch. Its
+   total is 2.79 fF. The schematic row with the planned 0.8 fF of wire gives 2.64 fF, because the
+   latch's input PMOS is now 0.45 um wide, so the 2.0 fF budget is out of reach for these sizes on
+   either view.
+
+   seb_l carries 0.93 fF (0.36 fF to vss, 0.20 fF to vddml, 0.09 fF to the feedback node), because
+   its column passes seven rows, and the keeper's clocked NMOS needs a 0.72 um step in it where the
+   clock nets cross between the latch rows. se_l carries 0.74 fF, 0.34 fF of it to vss: its PMOS
+   and NMOS gates sit on either side of that step and are joined on Metal2 around the keeper. On
+   Metal1 beside the storage node's riser the same path coupled 0.28 fF into that node (0.10 fF on
+   Metal2), though its total was only 0.05 fF higher. rst_l carries 0.31 fF.
+
+   C_ML is 24.15 fF (``row_nodes`` and ``row_cml``, typical, extracted), of which 10.22 fF is
+   wire, against 24.40 and 9.79 fF on the first compact drawing. The cells hold most of the wire:
+   the Metal1 line along the cell's lower edge and its 1.45 um strap from the compare drain carry
+   most of the 5.96 fF to vss, and the six Metal3 column lines crossing the line and the
+   search-line pads beside the strap give 2.14 fF to sl and slb. The couplings to the sense cell's
+   own nets add 1.45 fF (0.42 fF to vddml, 0.22 fF to the feedback drain, 0.16 fF each to the
+   sense node and the feedback supply). A step of the NWell beside the precharge rows was tried and
+   left out, because it only moved about 0.03 fF from vddml to vss. The cells' ML line and strap
+   were not changed in this pass, so the ML stays over its budget.
+
+   The ``row_search`` bench on this drawing at typical (extracted) makes no wrong decision, with a
+   1.151 ns operating delay, the matching line rising to 0.58 V and the missing one held at 41 mV.
+   The other corners were not run on this drawing.
 
 Line model and encoder
 ~~~~~~~~~~~~~~~~~~~~~~

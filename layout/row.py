@@ -592,7 +592,7 @@ def follow_latch(pen):
     column(pen, LATCH_SE_X, 0.13, jog_y - 0.065, LATCH_N_Y)
 
     # se_l: PMOS gate contacted under the seb_l step, NMOS gate over its row, joined on Metal2
-    # The Metal2 path keeps se_l off the storage node's Metal1 riser beside it, which took 0.28 fF on Metal1.
+    # On Metal1 this path ran beside the storage node's riser and coupled 0.28 fF into it.
     se_p_y, se_n_y = p_top + 0.245, LATCH_N_Y + 0.40
     se_via_x = LATCH_SE_X - 0.08
     column(pen, LATCH_SE_X, LATCH_L, LATCH_P_Y, se_p_y)

@@ -153,31 +153,56 @@ cell A mirrored about the VDDC rail. The ML runs on Metal1 along the cells' lowe
 on GatPoly along the row, and the six column lines of each cell (bla, blb, sl, slb, blab, blbb) on
 Metal3. VDDC and VDDML have separate NWells.
 
-The sense end at bit 0 is one compact cell of `ml_precharge`, `mlsa` and its `follow_latch`, about
-8.4 um wide and 9.9 um deep. It hangs below the cells' lower vss rail and is drawn mirrored, so that
-the input's outer ML contact sits on the cells' ML line next to cell 0. Every device is a short strip
-with vertical gates, and the strips are stacked so that the gates of one net line up. seb_l is one
-poly column through its six devices, rst_l one column through both reset stacks, and the feedback
-node one column through the regenerative pull-up, the feedback source and both latch input devices.
-From the vss rail down you find the hold-low stack, the input's three fingers with the sense reset
-stack, the clamp and the inverter's NMOS, then one NWell with the load's six fingers beside the load
-switch, the pull-up and the feedback source, the feedback switch, the precharge source and switch,
-the VDDML rail and the latch's PMOS row, and last the latch's NMOS row on a second vss rail. The
-MLSA's onset devices keep one orientation. The sense node is one Metal1 bar over the input row, the
-precharge switch and the clamp reach the ML on Metal2, and the load node's four contacts are joined
-on Metal2. The load row lies below the cells' lower edge and reaches under the first cells. The
+The sense end at bit 0 is one compact cell of `ml_precharge`, `mlsa` and its 12-device
+`follow_latch`, about 11.3 um wide and 8.1 um deep. It hangs below the cells' lower vss rail and is
+drawn mirrored, so that the input's outer ML contact sits 1.0 um from cell 0 and meets the cells' ML
+line with a short Metal1 riser. Every device is a short strip with vertical gates, and the strips are
+stacked so that the gates of one net line up. seb_l is one poly column through its seven devices,
+with one step between the latch rows where the two clock nets cross. rst_l is one column through
+both reset stacks, and the feedback node one column from the regenerative pull-up up through the
+feedback source's row, the precharge rows and both latch input devices.
+
+From the vss rail down you find the hold-low stack, then one strip with the input's three fingers,
+the sense reset stack and the inverter's NMOS on the reset stack's vss contact, with the clamp
+beside it. One NWell follows, with the load's six fingers, the inverter's PMOS on the load's last
+supply contact, the load switch, the pull-up and the feedback source in one row, then the feedback
+switch, the precharge source and switch under the VDDML rail, and the latch's PMOS row. The latch's
+NMOS row sits on a second vss rail. The sense node is one Metal1 bar over the input row, which both
+inverter gates reach directly. The ML contacts are joined on Metal2 under the input row, and that
+wire runs up the block's outer edge to the clamp and the precharge switch. The load node is joined
+on Metal2 over its row, se_l crosses the latch on Metal2 and the latch's sb node on Metal3. The
 phases, vbias, vref and match are Metal1 labels on the cell's own contacts.
+
+Every device width and length of the block is a named constant at the top of `layout/row.py`. The
+rows of the feedback devices and of the latch are spaced for widths up to 0.45 um (`WIDE_ROOM`), so
+those sizes can change without a redraw.
 
 ![the drawn row](doc/row_layout.png)
 
 | Drawn row | Figure | Source |
 |---|---|---|
-| Area (`tcam_row.area_um2`, the row's bounding box) | 1026.4 um<sup>2</sup>, of which about 101 um<sup>2</sup> is the sense cell's own box | `signoff run signoff/row.toml` |
+| Area (`tcam_row.area_um2`, the row's bounding box) | 919.9 um<sup>2</sup>, of which about 93 um<sup>2</sup> is the sense cell's own box | `signoff run signoff/row.toml --only drc,lvs,pex` |
 | Cell pitch and height | 3.40 um by 8.96 um | `layout/row.py` |
-| C_ML at typical, by a 2 uA charge from ground | 24.40 fF drawn, 23.46 fF on the schematic row with its wire estimates (budget 23 fF) | `row_cml` bench, `signoff sim signoff/row.toml row_cml --corner typical` |
-| ML wiring | 9.79 fF in all, 5.87 fF of it to vss, 1.14 fF to the sl lines and 1.01 fF to the slb lines | the extraction of `signoff extract signoff/row.toml tcam_row` |
-| Sense-cell wiring (budget) | sense node 1.56 fF (0.5 fF), feedback node 1.47 fF (about 0.8 fF), seb_l 0.87 fF (0.5 fF), rst_l 0.40 fF (0.5 fF), se_l 0.22 fF (0.5 fF) | the same extraction |
-| Other sense-cell wiring | inverted latch output 0.97 fF, load node 0.95 fF, match 0.80 fF, feedback drain 0.77 fF, feedback supply 0.27 fF | the same extraction |
+| C_ML at typical, by a 2 uA charge from ground | 24.15 fF drawn, 23.47 fF on the schematic row with its wire estimates (budget 23 fF) | `row_cml` bench, `signoff sim signoff/row.toml row_cml --corner typical` |
+| ML wiring | 10.22 fF in all, 5.96 fF of it to vss, 1.13 fF to the sl lines and 1.01 fF to the slb lines | the extraction that the `row_nodes` bench runs |
+
+The node table of the sense cell comes from the `row_nodes` bench at typical:
+`signoff sim signoff/row.toml row_nodes --corner typical` on the extracted row, and the same
+command with `--schematic` on the schematic row with its planned wire loads. Each node's
+capacitance is measured by a ramp, and its wire is the extraction's capacitance on that net,
+coupling to the phases and the ML included.
+
+| Node | Budget | Extracted row | Schematic row with planned loads |
+|---|---|---|---|
+| ML (`ml_ff`) | at most 23 fF | 24.15 fF, 10.22 fF of it wire | 24.26 fF |
+| Sense node (`sense_ff`) | at most 2.8 fF, at most 0.5 fF of it wire | 3.19 fF, 1.02 fF of it wire | 2.90 fF, 0.5 fF of it wire |
+| Feedback node (`feedback_ff`) | at most 2.0 fF | 2.79 fF, 1.38 fF of it wire | 2.64 fF, 0.8 fF of it wire |
+| seb_l wiring | at most 0.5 fF | 0.93 fF | 0.5 fF |
+| se_l wiring | at most 0.5 fF | 0.74 fF | 0.5 fF |
+| rst_l wiring | at most 0.5 fF | 0.31 fF | 0.5 fF |
+
+Only rst_l is within its budget on the drawn row. The design notes (Compact sense cell) list where
+each node's wire goes.
 
 ## Departures from the plan
 
