@@ -359,9 +359,9 @@ LOAD_Y = 3.12
 FB_CONTACT_Y = LOAD_Y + WIDE_ROOM / 2 + 0.24
 SWITCH_Y = FB_CONTACT_Y + 0.22 + WIDE_ROOM / 2
 SOURCE_Y = SWITCH_Y + WIDE_ROOM / 2 + 0.21 + PRE_SOURCE_W / 2
-LATCH_P_Y = SOURCE_Y + 0.87
-LATCH_N_Y = LATCH_P_Y + WIDE_ROOM / 2 + 1.14
-TOP_RAIL_Y = LATCH_N_Y + 0.92
+LATCH_P_Y = SOURCE_Y + PRE_SOURCE_W / 2 + 0.54 + WIDE_ROOM / 2
+LATCH_N_Y = LATCH_P_Y + WIDE_ROOM / 2 + 1.065 + WIDE_ROOM / 2
+TOP_RAIL_Y = LATCH_N_Y + WIDE_ROOM / 2 + 0.70
 
 # latch columns
 LATCH_Q_X = -2.34
@@ -593,7 +593,7 @@ def follow_latch(pen):
 
     # se_l: PMOS gate contacted under the seb_l step, NMOS gate over its row, joined on Metal2
     # On Metal1 this path ran beside the storage node's riser and coupled 0.28 fF into it.
-    se_p_y, se_n_y = p_top + 0.245, LATCH_N_Y + 0.40
+    se_p_y, se_n_y = p_top + 0.245, LATCH_N_Y + WIDE_ROOM / 2 + 0.22
     se_via_x = LATCH_SE_X - 0.08
     column(pen, LATCH_SE_X, LATCH_L, LATCH_P_Y, se_p_y)
     column(pen, SEB_X, LATCH_L, LATCH_N_Y, se_n_y)
