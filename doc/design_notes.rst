@@ -717,7 +717,7 @@ Open: bias at typical with wcs passives
 
 Compact sense cell
    The sense end is one cell of ``ml_precharge``, ``mlsa`` and the 12-device ``follow_latch``, about
-   11.3 um wide and 8.1 um deep under the row (the first compact drawing, with the 8-device latch,
+   11.3 um wide and 8.4 um deep under the row (the first compact drawing, with the 8-device latch,
    was 8.4 um wide and 9.9 um deep). Its node table at typical is in the README's Layout section,
    from ``signoff sim signoff/row.toml row_nodes --corner typical`` on the extracted row. The
    figures below are the extracted wiring of that run, coupling to other nets included.
@@ -728,21 +728,22 @@ Compact sense cell
    drain to the NMOS gate, and it carries 0.28 fF to vss, 0.17 fF to vddml, 0.16 fF to the feedback
    node and 0.16 fF to the ML. The ML contacts under it were moved from a Metal1 bar to Metal2,
    which took about 0.07 fF off the sense node's coupling to the ML. The sense node's total is
-   3.19 fF against 2.8 fF. With the planned 0.5 fF of wire the schematic row gives 2.90 fF, so the
-   devices alone leave no room for the budget as sized.
+   3.19 fF against 2.8 fF. With the planned 0.5 fF of wire the schematic row gives 2.90 fF, so at
+   these sizes the total leaves only about 0.4 fF for wire.
 
-   The feedback node carries 1.38 fF of wiring against 1.47 fF, 0.59 fF of it to the VDDML well,
+   The feedback node carries 1.41 fF of wiring against 1.47 fF, 0.60 fF of it to the VDDML well,
    because its column still crosses the feedback switch and precharge rows to reach the latch. Its
-   total is 2.79 fF. The schematic row with the planned 0.8 fF of wire gives 2.64 fF, because the
-   latch's input PMOS is now 0.45 um wide, so the 2.0 fF budget is out of reach for these sizes on
-   either view.
+   total is 2.82 fF. The schematic row with the planned 0.8 fF of wire gives 2.64 fF, so at these
+   sizes the 2.0 fF budget is out of reach on either view.
 
-   seb_l carries 0.93 fF (0.36 fF to vss, 0.20 fF to vddml, 0.09 fF to the feedback node), because
+   seb_l carries 0.96 fF (0.37 fF to vss, 0.21 fF to vddml, 0.09 fF to the feedback node), because
    its column passes seven rows, and the keeper's clocked NMOS needs a 0.72 um step in it where the
-   clock nets cross between the latch rows. se_l carries 0.74 fF, 0.34 fF of it to vss: its PMOS
+   clock nets cross between the latch rows. se_l carries 0.77 fF, 0.38 fF of it to vss: its PMOS
    and NMOS gates sit on either side of that step and are joined on Metal2 around the keeper. On
    Metal1 beside the storage node's riser the same path coupled 0.28 fF into that node (0.10 fF on
-   Metal2), though its total was only 0.05 fF higher. rst_l carries 0.31 fF.
+   Metal2), though its total was only 0.05 fF higher. rst_l carries 0.31 fF. The latch rows and the
+   gap under them are spaced for widths up to 0.45 um, which costs about 0.03 fF each on the feedback
+   node, seb_l and se_l, and a drawing with every latch and feedback width at 0.45 um passes DRC.
 
    C_ML is 24.15 fF (``row_nodes`` and ``row_cml``, typical, extracted), of which 10.22 fF is
    wire, against 24.40 and 9.79 fF on the first compact drawing. The cells hold most of the wire:
@@ -751,11 +752,13 @@ Compact sense cell
    search-line pads beside the strap give 2.14 fF to sl and slb. The couplings to the sense cell's
    own nets add 1.45 fF (0.42 fF to vddml, 0.22 fF to the feedback drain, 0.16 fF each to the
    sense node and the feedback supply). A step of the NWell beside the precharge rows was tried and
-   left out, because it only moved about 0.03 fF from vddml to vss. The cells' ML line and strap
-   were not changed in this pass, so the ML stays over its budget.
+   left out, because it only moved about 0.03 fF from vddml to vss. Moving the cells' ML line up
+   under the compare strip (a 0.55 um strap instead of 1.45 um, search-line pads 0.2 um lower) raised
+   C_ML to 24.80 fF, because the line then crossed both search gates' poly in every cell (ML to sl
+   and slb 2.72 fF against 2.14 fF), and it was left out too. The ML stays over its budget.
 
    The ``row_search`` bench on this drawing at typical (extracted) makes no wrong decision, with a
-   1.151 ns operating delay, the matching line rising to 0.58 V and the missing one held at 41 mV.
+   1.153 ns operating delay, the matching line rising to 0.60 V and the missing one held at 41 mV.
    The other corners were not run on this drawing.
 
 Line model and encoder

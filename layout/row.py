@@ -355,7 +355,7 @@ INPUT_Y = 1.80
 SENSE_BAR_Y = INPUT_Y + 0.585
 LOAD_Y = 3.12
 
-# P rows above the load row, then the latch; each gap is the least its contacts and wells allow
+# P rows above the load row and the latch rows, each gap the least that its contacts and wells allow
 FB_CONTACT_Y = LOAD_Y + WIDE_ROOM / 2 + 0.24
 SWITCH_Y = FB_CONTACT_Y + 0.22 + WIDE_ROOM / 2
 SOURCE_Y = SWITCH_Y + WIDE_ROOM / 2 + 0.21 + PRE_SOURCE_W / 2
@@ -456,7 +456,8 @@ def sense_core(pen):
     mos_row(pen, INPUT_Y, row)
     mos_row(pen, INPUT_Y, [("c", clamp_fd), ("g", clamp_gate, MLSA_CLAMP_W, 0.13), ("c", clamp_ml)])
 
-    # load fingers with the inverter PMOS on their last supply contact; load switch, pull-up, feedback source
+    # load fingers with the inverter PMOS on their last supply contact, then the load switch, pull-up and
+    # feedback source
     row = []
     for contact, gate_x in zip(load_contacts[::-1], load_gates[::-1]):
         row += [("c", contact), ("g", gate_x, MLSA_LOAD_W, MLSA_LOAD_L)]
@@ -519,7 +520,7 @@ def sense_core(pen):
     gate_contact(pen, clamp_gate, SENSE_BAR_Y)
     m1(pen, [(clamp_gate, SENSE_BAR_Y), (SPINE_X, SENSE_BAR_Y)])
 
-    # load gates: joined by a bar over the row, which runs on to the precharge source gate
+    # load gates joined by a bar over the row, which runs on to the precharge source gate
     bias_y = LOAD_Y + 0.65
     for gate_x in load_gates:
         column(pen, gate_x, MLSA_LOAD_L, LOAD_Y, bias_y)
@@ -584,8 +585,8 @@ def follow_latch(pen):
         column(pen, x, LATCH_L, LATCH_P_Y, LATCH_N_Y)
     column(pen, FB_X, 0.13, FB_CONTACT_Y, LATCH_N_Y)
 
-    # seb_l column up from the hold-low row; it steps over to the keeper's clocked NMOS between the rows,
-    # because the two clock nets cross there
+    # seb_l column up from the hold-low row
+    # It steps over to the keeper's clocked NMOS between the latch rows, because the two clock nets cross there.
     jog_y = p_top + 0.64
     column(pen, SEB_X, 0.13, HOLD_Y - 0.48, jog_y + 0.065)
     pen.rect("poly", LATCH_SE_X - 0.065, jog_y - 0.065, SEB_X + 0.065, jog_y + 0.065)

@@ -154,19 +154,20 @@ on GatPoly along the row, and the six column lines of each cell (bla, blb, sl, s
 Metal3. VDDC and VDDML have separate NWells.
 
 The sense end at bit 0 is one compact cell of `ml_precharge`, `mlsa` and its 12-device
-`follow_latch`, about 11.3 um wide and 8.1 um deep. It hangs below the cells' lower vss rail and is
+`follow_latch`, about 11.3 um wide and 8.4 um deep. It hangs below the cells' lower vss rail and is
 drawn mirrored, so that the input's outer ML contact sits 1.0 um from cell 0 and meets the cells' ML
 line with a short Metal1 riser. Every device is a short strip with vertical gates, and the strips are
 stacked so that the gates of one net line up. seb_l is one poly column through its seven devices,
 with one step between the latch rows where the two clock nets cross. rst_l is one column through
-both reset stacks, and the feedback node one column from the regenerative pull-up up through the
-feedback source's row, the precharge rows and both latch input devices.
+both reset stacks, and the feedback node one column from the regenerative pull-up through the
+feedback switch and precharge rows to both latch input devices.
 
 From the vss rail down you find the hold-low stack, then one strip with the input's three fingers,
 the sense reset stack and the inverter's NMOS on the reset stack's vss contact, with the clamp
 beside it. One NWell follows, with the load's six fingers, the inverter's PMOS on the load's last
 supply contact, the load switch, the pull-up and the feedback source in one row, then the feedback
-switch, the precharge source and switch under the VDDML rail, and the latch's PMOS row. The latch's
+switch, the precharge source and switch in line with the VDDML rail over the load fingers, and the
+latch's PMOS row. The latch's
 NMOS row sits on a second vss rail. The sense node is one Metal1 bar over the input row, which both
 inverter gates reach directly. The ML contacts are joined on Metal2 under the input row, and that
 wire runs up the block's outer edge to the clamp and the precharge switch. The load node is joined
@@ -175,13 +176,14 @@ phases, vbias, vref and match are Metal1 labels on the cell's own contacts.
 
 Every device width and length of the block is a named constant at the top of `layout/row.py`. The
 rows of the feedback devices and of the latch are spaced for widths up to 0.45 um (`WIDE_ROOM`), so
-those sizes can change without a redraw.
+those sizes can change without a redraw. That room costs about 0.03 fF each on the feedback node,
+seb_l and se_l at the present sizes.
 
 ![the drawn row](doc/row_layout.png)
 
 | Drawn row | Figure | Source |
 |---|---|---|
-| Area (`tcam_row.area_um2`, the row's bounding box) | 919.9 um<sup>2</sup>, of which about 93 um<sup>2</sup> is the sense cell's own box | `signoff run signoff/row.toml --only drc,lvs,pex` |
+| Area (`tcam_row.area_um2`, the row's bounding box) | 939.1 um<sup>2</sup>, of which about 96 um<sup>2</sup> is the sense cell's own box | `signoff run signoff/row.toml --only drc,lvs,pex` |
 | Cell pitch and height | 3.40 um by 8.96 um | `layout/row.py` |
 | C_ML at typical, by a 2 uA charge from ground | 24.15 fF drawn, 23.47 fF on the schematic row with its wire estimates (budget 23 fF) | `row_cml` bench, `signoff sim signoff/row.toml row_cml --corner typical` |
 | ML wiring | 10.22 fF in all, 5.96 fF of it to vss, 1.13 fF to the sl lines and 1.01 fF to the slb lines | the extraction that the `row_nodes` bench runs |
@@ -194,11 +196,11 @@ coupling to the phases and the ML included.
 
 | Node | Budget | Extracted row | Schematic row with planned loads |
 |---|---|---|---|
-| ML (`ml_ff`) | at most 23 fF | 24.15 fF, 10.22 fF of it wire | 24.26 fF |
+| ML (`ml_ff`) | at most 23 fF | 24.15 fF, 10.22 fF of it wire | 24.26 fF, 4.8 fF of it wire |
 | Sense node (`sense_ff`) | at most 2.8 fF, at most 0.5 fF of it wire | 3.19 fF, 1.02 fF of it wire | 2.90 fF, 0.5 fF of it wire |
-| Feedback node (`feedback_ff`) | at most 2.0 fF | 2.79 fF, 1.38 fF of it wire | 2.64 fF, 0.8 fF of it wire |
-| seb_l wiring | at most 0.5 fF | 0.93 fF | 0.5 fF |
-| se_l wiring | at most 0.5 fF | 0.74 fF | 0.5 fF |
+| Feedback node (`feedback_ff`) | at most 2.0 fF | 2.82 fF, 1.41 fF of it wire | 2.64 fF, 0.8 fF of it wire |
+| seb_l wiring | at most 0.5 fF | 0.96 fF | 0.5 fF |
+| se_l wiring | at most 0.5 fF | 0.77 fF | 0.5 fF |
 | rst_l wiring | at most 0.5 fF | 0.31 fF | 0.5 fF |
 
 Only rst_l is within its budget on the drawn row. The design notes (Compact sense cell) list where
