@@ -746,7 +746,8 @@ Compact sense cell
    node, seb_l and se_l, and a drawing with every latch and feedback width at 0.45 um passes DRC.
 
    C_ML is 24.15 fF (``row_nodes`` and ``row_cml``, typical, extracted), of which 10.22 fF is
-   wire, against 24.40 and 9.79 fF on the first compact drawing. The cells hold most of the wire:
+   wire and 13.93 fF the devices' own, against 24.40 and 9.79 fF on the first compact drawing. The
+   23 fF budget would need 1.15 fF less wire. The cells hold most of the wire:
    the Metal1 line along the cell's lower edge and its 1.45 um strap from the compare drain carry
    most of the 5.96 fF to vss, and the six Metal3 column lines crossing the line and the
    search-line pads beside the strap give 2.14 fF to sl and slb. The couplings to the sense cell's
