@@ -7,11 +7,11 @@ from pathlib import Path
 BITS = 16
 ROWS = 16
 
-# wire loads of one drawn row (F), which the schematic rows carry as lumped capacitors
-# These are the node budgets of the compact sense block, to be replaced by its extraction.
-ROW_WIRE = {"ml": 4.8e-15, "xsa.sns": 0.5e-15, "xsa.fb": 0.8e-15, "se_l": 0.5e-15, "seb_l": 0.5e-15,
-            "rst_l": 0.5e-15}
-ML_WIRE = ROW_WIRE["ml"] / 16
+# wire loads of one drawn row (F), which the schematic rows carry as lumped capacitors: each node's wire
+# to ground, and the coupling between two of the nodes, which swing against each other while sensing
+ROW_GROUND = {"ml": 4.8e-15, "sns": 0.5e-15, "fb": 0.8e-15, "se_l": 0.5e-15, "seb_l": 0.5e-15, "rst_l": 0.5e-15}
+ROW_COUPLING = {}
+ML_WIRE = ROW_GROUND["ml"] / 16
 
 # absent-cell load estimates, per cell pitch (F)
 WL_WIRE = 0.25e-15
@@ -68,11 +68,18 @@ def sense_end(lines, ml):
     lines.append(f"xsa {ml} {PHASES} vref vbias match vddml vss mlsa")
 
 
-def sense_wire(lines, prefix=""):
-    # drawn wire on the MLSA's inner nodes and on the row's share of the phases
-    for node in ("xsa.sns", "xsa.fb", *PHASES.split()):
-        name = node.replace("xsa.", "")
-        lines.append(cap(f"w{name}", f"{prefix}{node}" if "." in node else node, ROW_WIRE[node]))
+def row_wire(node):
+    """A node's whole wiring in the drawn row, its couplings to the other nodes included."""
+    return ROW_GROUND[node] + sum(value for pair, value in ROW_COUPLING.items() if node in pair)
+
+
+def sense_wire(lines, prefix="", ml="ml"):
+    # drawn wire on the MLSA's inner nodes and the row's share of the phases, then the couplings
+    nets = {"ml": ml, "sns": f"{prefix}xsa.sns", "fb": f"{prefix}xsa.fb", **{p: p for p in PHASES.split()}}
+    for node in ("sns", "fb", *PHASES.split()):
+        lines.append(cap(f"w{node}", nets[node], ROW_GROUND[node]))
+    for (one, other), value in ROW_COUPLING.items():
+        lines.append(f"cw{one}_{other} {nets[one]} {nets[other]} {value:.3g}")
 
 
 def ml_wire(lines):
@@ -95,7 +102,7 @@ def ml_row():
     cells(lines)
     ml_wire(lines)
     sense_end(lines, "ml0")
-    sense_wire(lines)
+    sense_wire(lines, ml="ml0")
     lines.append(".ends ml_row")
     return "\n".join(lines)
 
@@ -114,7 +121,7 @@ def wired_row():
     # the drawn row's schematic with the wire loads of its extraction, for the schematic view
     ports = f"wl {PHASES} vbias vref ml match vddml vddc vss {column_ports()}"
     lines = [wrap(f".subckt tcam_row_wired {ports}"), wrap(f"xrow {ports} tcam_row")]
-    lines.append(cap("wml", "ml", ROW_WIRE["ml"]))
+    lines.append(cap("wml", "ml", ROW_GROUND["ml"]))
     sense_wire(lines, "xrow.")
     lines.append(".ends tcam_row_wired")
     return "\n".join(lines)
@@ -127,7 +134,7 @@ def ref_row():
     ml_wire(lines)
     lines.append("xsa ml0 se_l seb_l match vddml vss ref_sense")
     for phase in ("se_l", "seb_l"):
-        lines.append(cap(f"w{phase}", phase, ROW_WIRE[phase]))
+        lines.append(cap(f"w{phase}", phase, row_wire(phase)))
     lines.append(".ends ref_row")
     return "\n".join(lines)
 
@@ -176,7 +183,7 @@ def se_phases(lines, rows_present, phases=PHASES, row_load=None):
     lines.append(f"xsed se {PHASES} vddse vss se_driver")
     for phase in phases.split():
         if rows_present < ROWS:
-            lines.append(cap(phase, phase, (ROWS - rows_present) * (row_load[phase] + ROW_WIRE[phase])))
+            lines.append(cap(phase, phase, (ROWS - rows_present) * (row_load[phase] + row_wire(phase))))
 
 
 def bitlines_high(lines):

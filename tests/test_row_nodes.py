@@ -76,3 +76,34 @@ def test_extraction_without_the_named_inner_nodes_fails(tmp_path):
     netlist.write_text(NETLIST.replace("xsa_sns", "net_1_2"))
     with pytest.raises(MeasureError):
         Names(netlist)
+
+
+EXTRACTED = """* drawn row
+.subckt tcam_row ml se_l seb_l rst_l vss
+X0 xsa_sns vref ml vss sg13_lv_nmos w=0.15u l=0.25u
+X1 xsa_fb xsa_sns vss vss sg13_lv_nmos w=0.3u l=0.25u
+Cw0 xsa_sns xsa_fb 0.3f
+Cw1 xsa_sns vss 0.2f
+Cw2 xsa_fb seb_l 0.1f
+Cw3 ml xsa_sns 0.05f
+Cw4 ml vss 9f
+Cw5 se_l vddml 0.4f
+.ends tcam_row
+"""
+
+
+def test_names_split_each_node_into_ground_and_pairs(tmp_path):
+    from violetmatchline.row_nodes import Names
+
+    netlist = tmp_path / "row.spice"
+    netlist.write_text(EXTRACTED)
+    names = Names(netlist)
+    assert names.view.name == "extracted"
+    assert names.wire["sns"] == pytest.approx(0.55e-15)
+    assert names.coupling["sns"]["fb"] == pytest.approx(0.3e-15)
+    assert names.coupling["fb"]["sns"] == pytest.approx(0.3e-15)
+    assert names.ground["sns"] == pytest.approx(0.2e-15)
+    assert names.ground["fb"] == pytest.approx(0.0, abs=1e-21)
+    assert names.ground["ml"] == pytest.approx(9e-15)
+    assert names.ground["se_l"] == pytest.approx(0.4e-15)
+    assert names.ground["rst_l"] == 0.0

@@ -23,6 +23,7 @@ SWING = (0.1, 0.9)
 WIRED_ROW = ROOT / "levels" / "tcam_row_wired.sp"
 INNER = ("sns", "fb")
 PHASES = ("se_l", "seb_l", "rst_l")
+NODES = ("ml", *INNER, *PHASES)
 VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)$")
 
 
@@ -86,7 +87,11 @@ def wire_capacitance(lines, nodes):
 
 
 class Names:
-    """Row cell, node names and wire figures of the view that runs."""
+    """Row cell, node names and wire figures of the view that runs.
+
+    wire holds each node's whole wiring, coupling holds each pair of the nodes' share of it, and
+    ground the rest, which ends on supplies or on nets that hold still while the row senses.
+    """
 
     def __init__(self, netlist):
         self.view = View(netlist)
@@ -94,21 +99,21 @@ class Names:
             self.cell, self.levels = "tcam_row_wired", [WIRED_ROW]
             lines = subckt_lines(WIRED_ROW.read_text(), "tcam_row_wired")
             flat = {"ml": "ml", "xrow.xsa.sns": "sns", "xrow.xsa.fb": "fb", **{p: p for p in PHASES}}
-            wired, coupling = wire_capacitance(lines, list(flat))
-            self.wire = {flat[node]: value for node, value in wired.items()}
-            self.coupling = {flat[node]: {} for node in flat}
         else:
             self.cell, self.levels = "tcam_row", []
-            flat = {"ml": "ml", "xsa_sns": "sns", "xsa_fb": "fb", **{p: p for p in PHASES}}
             lines = subckt_lines(Path(netlist).read_text(), "tcam_row")
+            flat = {"ml": "ml", "xsa_sns": "sns", "xsa_fb": "fb", **{p: p for p in PHASES}}
             nets = {net for line in lines if line[0] in "Xx" for net in line.split()[1:5]}
             missing = [node for node in ("xsa_sns", "xsa_fb") if node not in nets]
             if missing:
                 raise MeasureError(f"the extracted row has no net {', '.join(missing)}; its LVS names are missing")
-            wired, coupling = wire_capacitance(lines, list(flat))
-            self.wire = {flat[node]: value for node, value in wired.items()}
-            self.coupling = {flat[node]: {flat.get(other, other): value for other, value in values.items()}
-                             for node, values in coupling.items()}
+        wired, coupling = wire_capacitance(lines, list(flat))
+        self.wire = {flat[node]: value for node, value in wired.items()}
+        self.coupling = {flat[node]: {flat.get(other, other): value for other, value in values.items()}
+                         for node, values in coupling.items()}
+        self.ground = {node: self.wire[node] - sum(value for other, value in self.coupling[node].items()
+                                                   if other in NODES and other != node)
+                       for node in NODES}
 
     def inner(self, instance, name):
         return f"x{instance}.xrow.xsa.{name}" if self.view.schematic else f"x{instance}.xsa_{name}"
@@ -185,12 +190,16 @@ def main():
     report("ml_ff", c_ml * FEMTO)
     report("sense_ff", c_sense * FEMTO)
     report("feedback_ff", c_feedback * FEMTO)
-    for node in ("ml", *INNER, *PHASES):
+    for node in NODES:
         report(f"{node}_wire_ff", names.wire[node] * FEMTO)
     report("phase_wire_ff", max(names.wire[phase] for phase in PHASES) * FEMTO)
-    for node in INNER:
-        to_phases = sum(names.coupling[node].get(phase, 0.0) for phase in PHASES)
-        report(f"{node}_to_phases_ff", to_phases * FEMTO)
+
+    # the split that the schematic levels carry: each node's wire to ground, and the pairs between nodes
+    for node in NODES:
+        report(f"{node}_ground_ff", names.ground[node] * FEMTO)
+    for index, node in enumerate(NODES):
+        for other in NODES[index + 1:]:
+            report(f"{node}_{other}_ff", names.coupling[node].get(other, 0.0) * FEMTO)
 
 
 if __name__ == "__main__":
