@@ -17,10 +17,12 @@ MLSA_RESET_W = 0.15
 MLSA_INV_P_W = 0.15
 MLSA_INV_N_W = 0.30
 MLSA_INV_L = 0.25
-MLSA_REGEN_W = 0.30
+MLSA_REGEN_W = 0.15
 MLSA_FB_SWITCH_W = 0.30
 MLSA_FB_SOURCE_W = 0.30
 MLSA_CLAMP_W = 0.30
+MLSA_KICK_W = 0.50
+MLSA_KICK_L = 0.30
 LATCH_INPUT_P_W = 0.45
 LATCH_INPUT_N_W = 0.15
 LATCH_FORWARD_P_W = 0.15
@@ -347,10 +349,12 @@ LOAD_PITCH = 0.88
 INPUT_PITCH = 0.72
 BLOCK_ML_X = -3.06
 BLOCK_GAP = 1.00
+KICK_X = -4.10
 
 # N rows, the sense bar and the load row
 HOLD_Y = 1.00
 ML_BAR_Y = 1.25
+KICK_Y = 1.53
 INPUT_Y = 1.80
 SENSE_BAR_Y = INPUT_Y + 0.585
 LOAD_Y = 3.12
@@ -435,7 +439,7 @@ def tap_rail(pen, y, x0, x1, ptap=True):
 
 
 def sense_core(pen):
-    """Hold-low stack, input, reset stack, inverter and clamp in the N rows; load, load switch,
+    """Hold-low stack, input, release kick, reset stack, inverter and clamp in the N rows; load, load switch,
     regenerative pull-up and feedback source in the load row."""
     load_gates = [-2.375 - LOAD_PITCH * k for k in range(MLSA_LOAD_FINGERS)]
     load_contacts = [-1.935] + [gate - LOAD_PITCH / 2 for gate in load_gates]
@@ -472,12 +476,25 @@ def sense_core(pen):
     gate_contact(pen, SEB_X, HOLD_Y - 0.48)
     gate_contact(pen, RST_X, HOLD_Y - 0.48)
 
-    # input gates joined under their row, contacted past the outer ML contact
-    vref_y, vref_x = INPUT_Y - 0.40, BLOCK_ML_X - 0.54
+    # input gates joined under their row, contacted below the bar
+    bar_y, vref_x, vref_y = INPUT_Y - 0.40, -2.34, HOLD_Y
     for gate_x in input_gates:
-        column(pen, gate_x, MLSA_INPUT_L, vref_y, INPUT_Y)
-    pen.rect("poly", vref_x, vref_y - 0.10, input_gates[0] + MLSA_INPUT_L / 2, vref_y + 0.10)
+        column(pen, gate_x, MLSA_INPUT_L, bar_y, INPUT_Y)
+    pen.rect("poly", input_gates[-1] - MLSA_INPUT_L / 2, bar_y - 0.10, input_gates[0] + MLSA_INPUT_L / 2,
+             bar_y + 0.10)
+    column(pen, vref_x, 0.30, vref_y, bar_y)
     gate_contact(pen, vref_x, vref_y)
+
+    # release kick past the outer ML contact, under the edge of cell 0
+    # Its gate reaches ld on Metal2, because the cells' ML line on Metal1 lies between it and the load row.
+    kick_contacts = (KICK_X - 0.36, KICK_X + 0.36)
+    kick_gate_y = KICK_Y + MLSA_KICK_W / 2 + 0.24
+    mos_row(pen, KICK_Y, [("c", kick_contacts[0]), ("g", KICK_X, MLSA_KICK_W, MLSA_KICK_L), ("c", kick_contacts[1])])
+    column(pen, KICK_X, MLSA_KICK_L, KICK_Y, kick_gate_y)
+    poly_to_m2(pen, KICK_X, kick_gate_y)
+    m2(pen, [(KICK_X, kick_gate_y), (load_contacts[3], kick_gate_y), (load_contacts[3], LOAD_Y)])
+    for x in kick_contacts:
+        m1(pen, [(x, KICK_Y), (x, 0.0)])
 
     # sense node: both input drains, the load switch and pull-up drain and both inverter gates on one bar
     column(pen, inverter_p, MLSA_INV_L, SENSE_BAR_Y, LOAD_Y)
@@ -583,7 +600,7 @@ def follow_latch(pen):
     # shared columns: both sb gates of each pair, the forward inverter and the feedback node
     for x in (LATCH_OUT_X, LATCH_SB_X, LATCH_FORWARD_X):
         column(pen, x, LATCH_L, LATCH_P_Y, LATCH_N_Y)
-    column(pen, FB_X, 0.13, FB_CONTACT_Y, LATCH_N_Y)
+    column(pen, FB_X, 0.13, LOAD_Y, LATCH_N_Y)
 
     # seb_l column up from the hold-low row
     # It steps over to the keeper's clocked NMOS between the latch rows, because the two clock nets cross there.
