@@ -1221,6 +1221,26 @@ Compact sense cell
    1.153 ns operating delay, the matching line rising to 0.60 V and the missing one held at 41 mV.
    The other corners were not run on this drawing.
 
+   The third pass draws the release kick and the narrower regeneration PMOS. The kick is placed past
+   the input's outer ML contact, under the edge of cell 0, where the substrate is free of the load
+   row's NWell, and both its diffusions drop straight to the vss rail. Its gate reaches the nearest
+   load-node contact with about 1.6 um of Metal2, because the cells' ML line on Metal1 lies between
+   them. The vref contact moved below the input gates' bar to make room. netgen keeps the kick on both
+   netlists, one device of its size with drain and source on vss on each side, and the row without
+   it fails LVS with 205 NMOS devices against 206.
+
+   On the extracted row at typical (run ``layout3/N``) the 0.15 um regeneration PMOS takes the sense
+   node from 3.19 to 3.07 fF and the feedback node from 2.82 to 2.73 fF, with their wiring unchanged
+   at 1.03 and 1.41 fF. The load node's wiring is 1.57 fF, and its coupling to the ML rose from 0.14
+   to 0.22 fF where the kick's gate wire crosses the ML line, so C_ML is 24.21 fF. The moved vref
+   contact adds 0.014 fF to the sense node. The second pass's next steps (one sense contact over the
+   inner input drain, the latch's PMOS row on the load row, the hold and reset stacks in one strip)
+   are not drawn yet, and every node but rst_l stays over its budget. The schematic row now gives
+   21.52 fF on the ML (run ``layout3/NS``), because its compare stacks carry their drawn junctions.
+   The ``row_search`` bench at slow on this drawing (run ``layout3/S``, extracted) makes no wrong
+   decision, with a 1.705 ns operating delay, the match at 1.494 ns, the missing line held at
+   48.8 mV and 0.166 ns after the strobe.
+
 Line model and encoder
 ~~~~~~~~~~~~~~~~~~~~~~
 
