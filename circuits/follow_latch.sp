@@ -1,29 +1,30 @@
 * follow_latch: match output latch of the MLSA
 * q follows the complement of d while se_l is high and holds it while se_l is low.
 .subckt follow_latch d se_l seb_l q vdd vss
+* Junctions are the drawn row's, set with pre_layout=0 from its extraction by scripts/drawn_junctions.py.
 
 * clocked input inverter, on while SE is high
 * The clock devices sit at the storage node s, so d moving while the latch is closed doesn't couple into s.
-xpd pd d vdd vdd sg13_lv_pmos w=0.45u l=0.13u       ; sets a match; at slow it conducts only once d is under 0.5 V
-xpc s seb_l pd vdd sg13_lv_pmos w=0.45u l=0.13u
-xnc s se_l nd vss sg13_lv_nmos w=0.15u l=0.13u      ; clears a line that matched before, at the SE rise
-xnd nd d vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpd pd d vdd vdd sg13_lv_pmos w=0.45u l=0.13u ad=0.1057p pd=0.92u as=0.0975p ps=0.98u pre_layout=0 ; sets a match; at slow it conducts only once d is under 0.5 V
+xpc s seb_l pd vdd sg13_lv_pmos w=0.45u l=0.13u ad=0.111p pd=1.04u as=0.1057p ps=0.92u pre_layout=0
+xnc s se_l nd vss sg13_lv_nmos w=0.15u l=0.13u ad=0.06675p pd=0.89u as=0.03525p ps=0.62u pre_layout=0 ; clears a line that matched before, at the SE rise
+xnd nd d vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.03525p pd=0.62u as=0.07313p ps=0.83u pre_layout=0
 
 * forward inverter
 * Skewed low, so a rising s (a match) turns it over early.
-xpf sb s vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xnf sb s vss vss sg13_lv_nmos w=0.30u l=0.13u
+xpf sb s vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.1207p pd=1.61u as=0.0975p ps=0.98u pre_layout=0
+xnf sb s vss vss sg13_lv_nmos w=0.30u l=0.13u ad=0.1515p pd=1.61u as=0.07313p ps=0.83u pre_layout=0
 
 * keeper, a clocked inverter on while SE is low
 * A weak unclocked keeper can't be used: the kit's long NMOS has a low threshold and held the node near
 * 0.4 V against the input at slow.
-xpkd pk sb vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xpkc s se_l pk vdd sg13_lv_pmos w=0.15u l=0.13u
-xnkc s seb_l nk vss sg13_lv_nmos w=0.15u l=0.13u
-xnkd nk sb vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpkd pk sb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.03525p pd=0.62u as=0.093p ps=0.92u pre_layout=0
+xpkc s se_l pk vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.111p pd=1.04u as=0.03525p ps=0.62u pre_layout=0
+xnkc s seb_l nk vss sg13_lv_nmos w=0.15u l=0.13u ad=0.06675p pd=0.89u as=0.03525p ps=0.62u pre_layout=0
+xnkd nk sb vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.03525p pd=0.62u as=0.06412p ps=0.77u pre_layout=0
 
 * output inverter
 * It carries the 2 fF of the next stage, so s stays light. A match raises q, hence the wide PMOS.
-xpo q sb vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-xno q sb vss vss sg13_lv_nmos w=0.30u l=0.13u
+xpo q sb vdd vdd sg13_lv_pmos w=0.45u l=0.13u ad=0.2272p pd=1.91u as=0.093p ps=0.92u pre_layout=0
+xno q sb vss vss sg13_lv_nmos w=0.30u l=0.13u ad=0.1515p pd=1.61u as=0.06412p ps=0.77u pre_layout=0
 .ends follow_latch

@@ -23,8 +23,9 @@ xaxbb blbb wl qbb vss sg13_lv_nmos w=0.20u l=0.13u
 * Two 0.22u devices in series hold a one-bit miss near 40 mV at typical and keep the ML near 1 fF per cell.
 * Junctions as drawn: the two stacks share one ML contact and each inner node is an uncontacted gap,
 * where the kit's defaults give each device a contacted diffusion and put about 5 fF more on the ML.
-xcda ml  qa  nca vss sg13_lv_nmos w=0.22u l=0.13u ad=0.0637p pd=0.77u as=0.02035p ps=0.405u
-xcsa nca sl  vss vss sg13_lv_nmos w=0.22u l=0.13u ad=0.02035p pd=0.405u as=0.1065p ps=1.35u
-xcdb ml  qb  ncb vss sg13_lv_nmos w=0.22u l=0.13u ad=0.0637p pd=0.77u as=0.02035p ps=0.405u
-xcsb ncb slb vss vss sg13_lv_nmos w=0.22u l=0.13u ad=0.02035p pd=0.405u as=0.1065p ps=1.35u
+* pre_layout=0 drops the kit's own wiring estimate, because the schematic rows carry the drawn wire.
+xcda ml  qa  nca vss sg13_lv_nmos w=0.22u l=0.13u ad=0.0637p pd=0.77u as=0.02035p ps=0.405u pre_layout=0
+xcsa nca sl  vss vss sg13_lv_nmos w=0.22u l=0.13u ad=0.02035p pd=0.405u as=0.1065p ps=1.35u pre_layout=0
+xcdb ml  qb  ncb vss sg13_lv_nmos w=0.22u l=0.13u ad=0.0637p pd=0.77u as=0.02035p ps=0.405u pre_layout=0
+xcsb ncb slb vss vss sg13_lv_nmos w=0.22u l=0.13u ad=0.02035p pd=0.405u as=0.1065p ps=1.35u pre_layout=0
 .ends tcam_cell

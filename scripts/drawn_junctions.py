@@ -41,21 +41,41 @@ def devices(lines):
     return found
 
 
+JUNCTION = re.compile(r"\s+(?:ad|pd|as|ps|pre_layout)=\S+")
+
+
+def annotate(path, junctions):
+    """Set the junction parameters of the named device lines of a leaf, keeping each line's comment."""
+    lines = path.read_text().splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words or words[0] not in junctions:
+            continue
+        body, _, comment = line.partition(";")
+        body = JUNCTION.sub("", body.rstrip()) + " " + junctions[words[0]]
+        lines[index] = f"{body:<55} ;{comment}" if comment else body
+    path.write_text("\n".join(lines) + "\n")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("extracted", help="the drawn row's extraction, from signoff extract")
+    parser.add_argument("--write", action="store_true", help="set them on the device lines in circuits/")
     args = parser.parse_args()
     drawn = devices(subckt_lines(Path(args.extracted).read_text(), "tcam_row"))
 
     for leaf, path, ports in LEAVES:
         print(f"* {leaf}")
-        for name, nets, model, params in devices(subckt_lines((ROOT / "circuits" / f"{leaf}.sp").read_text(), leaf)):
+        junctions = {}
+        circuit = ROOT / "circuits" / f"{leaf}.sp"
+        for name, nets, model, params in devices(subckt_lines(circuit.read_text(), leaf)):
             row_nets = [ports.get(net, f"{path}_{net}") for net in nets]
             fingers = int(params.get("ng", 1))
             width = params["w"] / fingers
             drain, gate, source, bulk = row_nets
             if drain == source:
-                print(f"{name}: drain and source on one net, left at the kit's junctions")
+                junctions[name] = "pre_layout=0"
+                print(f"{name}: drain and source on one net, its junctions left at the kit's")
                 continue
             area = {drain: 0.0, source: 0.0}
             perimeter = {drain: 0.0, source: 0.0}
@@ -73,8 +93,12 @@ def main():
             if count != fingers:
                 print(f"{name}: {count} drawn fingers found against {fingers}")
                 continue
-            print(f"{name}: ad={area[drain] * 1e12:.4g}p pd={perimeter[drain] * 1e6:.4g}u "
-                  f"as={area[source] * 1e12:.4g}p ps={perimeter[source] * 1e6:.4g}u")
+            junctions[name] = (f"ad={area[drain] * 1e12:.4g}p pd={perimeter[drain] * 1e6:.4g}u "
+                               f"as={area[source] * 1e12:.4g}p ps={perimeter[source] * 1e6:.4g}u pre_layout=0")
+            print(f"{name}: {junctions[name]}")
+        if args.write:
+            annotate(circuit, junctions)
+            print(f"wrote the junctions of {len(junctions)} devices into {circuit}")
 
 
 if __name__ == "__main__":

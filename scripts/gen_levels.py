@@ -9,8 +9,22 @@ ROWS = 16
 
 # wire loads of one drawn row (F), which the schematic rows carry as lumped capacitors: each node's wire
 # to ground, and the coupling between two of the nodes, which swing against each other while sensing
-ROW_GROUND = {"ml": 4.8e-15, "sns": 0.5e-15, "fb": 0.8e-15, "se_l": 0.5e-15, "seb_l": 0.5e-15, "rst_l": 0.5e-15}
-ROW_COUPLING = {}
+# From the drawn row's extraction: signoff sim signoff/row.toml row_nodes --corner typical (ml, the MLSA's
+# inner nodes and the phases), pairs under 0.01 fF folded into both nodes' ground.
+ROW_GROUND = {"ml": 9.46e-15, "sns": 0.533e-15, "fb": 0.827e-15, "ld": 1.1e-15, "fs": 0.105e-15,
+              "fd": 0.125e-15, "xlat.s": 0.463e-15, "xlat.sb": 0.885e-15, "se_l": 0.475e-15,
+              "seb_l": 0.606e-15, "rst_l": 0.21e-15}
+ROW_COUPLING = {("ml", "sns"): 0.16e-15, ("ml", "fb"): 0.0244e-15, ("ml", "ld"): 0.224e-15,
+                ("ml", "fs"): 0.157e-15, ("ml", "fd"): 0.222e-15, ("ml", "xlat.sb"): 0.0217e-15,
+                ("ml", "seb_l"): 0.015e-15, ("ml", "rst_l"): 0.0137e-15, ("sns", "fb"): 0.159e-15,
+                ("sns", "ld"): 0.067e-15, ("sns", "fs"): 0.0373e-15, ("sns", "seb_l"): 0.0579e-15,
+                ("sns", "rst_l"): 0.0123e-15, ("fb", "ld"): 0.0964e-15, ("fb", "fs"): 0.096e-15,
+                ("fb", "fd"): 0.0526e-15, ("fb", "xlat.s"): 0.0493e-15, ("fb", "se_l"): 0.0111e-15,
+                ("fb", "seb_l"): 0.0961e-15, ("ld", "fs"): 0.0551e-15, ("ld", "xlat.sb"): 0.0134e-15,
+                ("ld", "se_l"): 0.0109e-15, ("fs", "fd"): 0.0685e-15, ("xlat.s", "xlat.sb"): 0.0977e-15,
+                ("xlat.s", "se_l"): 0.104e-15, ("xlat.s", "seb_l"): 0.0334e-15,
+                ("xlat.sb", "se_l"): 0.113e-15, ("xlat.sb", "seb_l"): 0.0288e-15,
+                ("se_l", "seb_l"): 0.0515e-15, ("seb_l", "rst_l"): 0.0766e-15}
 ML_WIRE = ROW_GROUND["ml"] / 16
 
 # absent-cell load estimates, per cell pitch (F)
@@ -75,11 +89,13 @@ def row_wire(node):
 
 def sense_wire(lines, prefix="", ml="ml"):
     # drawn wire on the MLSA's inner nodes and the row's share of the phases, then the couplings
-    nets = {"ml": ml, "sns": f"{prefix}xsa.sns", "fb": f"{prefix}xsa.fb", **{p: p for p in PHASES.split()}}
-    for node in ("sns", "fb", *PHASES.split()):
-        lines.append(cap(f"w{node}", nets[node], ROW_GROUND[node]))
+    nets = {"ml": ml, **{p: p for p in PHASES.split()}}
+    nets.update({node: f"{prefix}xsa.{node}" for node in ROW_GROUND if node not in nets})
+    for node, value in ROW_GROUND.items():
+        if node != "ml":
+            lines.append(cap(f"w{node.replace('.', '_')}", nets[node], value))
     for (one, other), value in ROW_COUPLING.items():
-        lines.append(f"cw{one}_{other} {nets[one]} {nets[other]} {value:.3g}")
+        lines.append(f"cw{one.replace('.', '_')}_{other.replace('.', '_')} {nets[one]} {nets[other]} {value:.3g}")
 
 
 def ml_wire(lines):

@@ -82,6 +82,9 @@ EXTRACTED = """* drawn row
 .subckt tcam_row ml se_l seb_l rst_l vss
 X0 xsa_sns vref ml vss sg13_lv_nmos w=0.15u l=0.25u
 X1 xsa_fb xsa_sns vss vss sg13_lv_nmos w=0.3u l=0.25u
+X2 xsa_ld vbias vddml vddml sg13_lv_pmos w=0.52u l=0.5u
+X3 xsa_fd xsa_fb xsa_fs vddml sg13_lv_pmos w=0.3u l=0.13u
+X4 xsa_xlat_s xsa_xlat_sb vss vss sg13_lv_nmos w=0.15u l=0.13u
 Cw0 xsa_sns xsa_fb 0.3f
 Cw1 xsa_sns vss 0.2f
 Cw2 xsa_fb seb_l 0.1f
@@ -107,3 +110,13 @@ def test_names_split_each_node_into_ground_and_pairs(tmp_path):
     assert names.ground["ml"] == pytest.approx(9e-15)
     assert names.ground["se_l"] == pytest.approx(0.4e-15)
     assert names.ground["rst_l"] == 0.0
+    assert names.ground["xlat.s"] == 0.0
+
+
+def test_names_fail_on_a_missing_inner_node(tmp_path):
+    from violetmatchline.row_nodes import Names
+
+    netlist = tmp_path / "row.spice"
+    netlist.write_text(EXTRACTED.replace("xsa_xlat_sb", "net_5_6"))
+    with pytest.raises(MeasureError, match="xsa_xlat_sb"):
+        Names(netlist)

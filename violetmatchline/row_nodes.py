@@ -22,8 +22,11 @@ ML_WINDOW = (0.05, 0.35)
 SWING = (0.1, 0.9)
 WIRED_ROW = ROOT / "levels" / "tcam_row_wired.sp"
 INNER = ("sns", "fb")
+# other inner nodes of the MLSA that carry drawn wire: the load node, the feedback supply and drain, and the
+# latch's storage node and its complement
+OTHER_INNER = ("ld", "fs", "fd", "xlat.s", "xlat.sb")
 PHASES = ("se_l", "seb_l", "rst_l")
-NODES = ("ml", *INNER, *PHASES)
+NODES = ("ml", *INNER, *OTHER_INNER, *PHASES)
 VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)$")
 
 
@@ -86,6 +89,15 @@ def wire_capacitance(lines, nodes):
     return totals, coupling
 
 
+def figure(node):
+    return node.replace(".", "_")
+
+
+def extracted(node):
+    """Flat name of an MLSA inner node in the extracted row."""
+    return "xsa_" + node.replace(".", "_")
+
+
 class Names:
     """Row cell, node names and wire figures of the view that runs.
 
@@ -98,13 +110,15 @@ class Names:
         if self.view.schematic:
             self.cell, self.levels = "tcam_row_wired", [WIRED_ROW]
             lines = subckt_lines(WIRED_ROW.read_text(), "tcam_row_wired")
-            flat = {"ml": "ml", "xrow.xsa.sns": "sns", "xrow.xsa.fb": "fb", **{p: p for p in PHASES}}
+            flat = {"ml": "ml", **{f"xrow.xsa.{node}": node for node in (*INNER, *OTHER_INNER)},
+                    **{p: p for p in PHASES}}
         else:
             self.cell, self.levels = "tcam_row", []
             lines = subckt_lines(Path(netlist).read_text(), "tcam_row")
-            flat = {"ml": "ml", "xsa_sns": "sns", "xsa_fb": "fb", **{p: p for p in PHASES}}
+            flat = {"ml": "ml", **{extracted(node): node for node in (*INNER, *OTHER_INNER)},
+                    **{p: p for p in PHASES}}
             nets = {net for line in lines if line[0] in "Xx" for net in line.split()[1:5]}
-            missing = [node for node in ("xsa_sns", "xsa_fb") if node not in nets]
+            missing = [node for node in flat if node not in nets and node not in PHASES and node != "ml"]
             if missing:
                 raise MeasureError(f"the extracted row has no net {', '.join(missing)}; its LVS names are missing")
         wired, coupling = wire_capacitance(lines, list(flat))
@@ -191,15 +205,15 @@ def main():
     report("sense_ff", c_sense * FEMTO)
     report("feedback_ff", c_feedback * FEMTO)
     for node in NODES:
-        report(f"{node}_wire_ff", names.wire[node] * FEMTO)
+        report(f"{figure(node)}_wire_ff", names.wire[node] * FEMTO)
     report("phase_wire_ff", max(names.wire[phase] for phase in PHASES) * FEMTO)
 
     # the split that the schematic levels carry: each node's wire to ground, and the pairs between nodes
     for node in NODES:
-        report(f"{node}_ground_ff", names.ground[node] * FEMTO)
+        report(f"{figure(node)}_ground_ff", names.ground[node] * FEMTO)
     for index, node in enumerate(NODES):
         for other in NODES[index + 1:]:
-            report(f"{node}_{other}_ff", names.coupling[node].get(other, 0.0) * FEMTO)
+            report(f"{figure(node)}_{figure(other)}_ff", names.coupling[node].get(other, 0.0) * FEMTO)
 
 
 if __name__ == "__main__":
