@@ -4,11 +4,13 @@
 * Junctions are the drawn row's, set with pre_layout=0 from its extraction by scripts/drawn_junctions.py.
 
 * clocked input inverter, on while SE is high
-* The clock devices sit at the storage node s, so d moving while the latch is closed doesn't couple into s.
-xpd pd d vdd vdd sg13_lv_pmos w=0.45u l=0.13u ad=0.1057p pd=0.92u as=0.0975p ps=0.98u pre_layout=0 ; sets a match; at slow it conducts only once d is under 0.5 V
-xpc s seb_l pd vdd sg13_lv_pmos w=0.45u l=0.13u ad=0.111p pd=1.04u as=0.1057p ps=0.92u pre_layout=0
-xnc s se_l nd vss sg13_lv_nmos w=0.15u l=0.13u ad=0.06675p pd=0.89u as=0.03525p ps=0.62u pre_layout=0 ; clears a line that matched before, at the SE rise
-xnd nd d vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.03525p pd=0.62u as=0.07313p ps=0.83u pre_layout=0
+* The clock devices sit at the rails, so the node between each pair is held at its rail while the latch
+* is open. With the clock PMOS at s, that node floated while d was high, seb_l's fall coupled it to -0.3 V
+* on the drawn row, and a match then reached s only after d had lifted it back, too late at slow.
+xpd s d pc vdd sg13_lv_pmos w=0.45u l=0.13u ad=0.1057p pd=0.92u as=0.0975p ps=0.98u pre_layout=0 ; sets a match; at slow it conducts only once d is under 0.5 V
+xpc pc seb_l vdd vdd sg13_lv_pmos w=0.45u l=0.13u ad=0.111p pd=1.04u as=0.1057p ps=0.92u pre_layout=0
+xnc nc se_l vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.06675p pd=0.89u as=0.03525p ps=0.62u pre_layout=0 ; clears a line that matched before, at the SE rise
+xnd s d nc vss sg13_lv_nmos w=0.15u l=0.13u ad=0.03525p pd=0.62u as=0.07313p ps=0.83u pre_layout=0
 
 * forward inverter
 * Skewed low, so a rising s (a match) turns it over early.
