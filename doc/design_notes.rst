@@ -1241,6 +1241,76 @@ Compact sense cell
    decision, with a 1.705 ns operating delay, the match at 1.494 ns, the missing line held at
    48.8 mV and 0.166 ns after the strobe.
 
+Drawn row against the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Search bench on the schematic view
+   The ``search`` bench saved the MLSA's inner nodes by their extracted names (``xsa_sns``), so with
+   ``--schematic`` ngspice wrote no data file and the bench stopped. It now reads the drawn row's view
+   from the netlist that signoff gives it, and takes the slice and the inner node names of that view:
+   the extraction is flat (``xsa_sns``), and the schematic view runs the row's schematic inside
+   ``tcam_row_wired``, which carries the extracted wire, with hierarchical names
+   (``xrow.xsa.sns``). The ``row_nodes`` bench does the same, and fails on an extraction whose LVS
+   names are missing, where a ramp on a missing node had read about 0 fF.
+
+Schematic wire taken from the extraction
+   The schematic rows first carried the plan's node budgets as wire (0.3 fF a cell on the ML, 0.5 fF
+   on the sense node, 0.8 fF on the feedback node, 0.5 fF of each phase). Once the row was drawn
+   they carry its extraction instead (``scripts/gen_levels.py``, ``ROW_GROUND`` and
+   ``ROW_COUPLING``): each node's wire to ground, and the couplings between the ML, the MLSA's inner
+   nodes (sense, feedback, load, feedback supply and drain, and the latch's storage node and its
+   complement) and the phases, because those nodes swing against each other while the line senses.
+   The load node alone carries 1.57 fF, which the release kick depends on.
+
+   With that wire alone the schematic still read 27.3 fF on the ML, 3.35 fF on the sense node and
+   3.19 fF on the feedback node against 24.2, 3.07 and 2.73 fF drawn (``row_nodes``, typical, both
+   views), and at slow the ``search`` bench gave a search delay of 1.829 ns against 1.595 ns on the
+   extracted row of the same revision, 15 % apart. Two things were counted twice or too large. The
+   kit's device models add an estimate of the contact wiring unless ``pre_layout=0`` (a longer gate
+   overlap), and the extraction gives that wiring again. And the kit's default junctions give every
+   finger a contacted diffusion, where the drawing shares diffusions and leaves the series nodes
+   uncontacted. The sense end's devices and the compare stacks now carry their drawn junctions and
+   ``pre_layout=0`` (``scripts/drawn_junctions.py`` reads them from the extraction and writes them
+   into the leaves), and the schematic reads 24.15, 3.02 and 2.73 fF, within 2 % of the drawn row.
+
+Floating node in the latch's input stack
+   On the extracted row at slow the earliest correct strobe was 1.47 ns but the search delay there
+   1.961 ns: at that strobe the feedback node was fully low 0.1 ns before seb_l rose, yet MATCH
+   crossed mid-supply only 0.6 ns after the strobe. A copy of the run with the latch's nodes saved
+   showed why. The node between the latch's data PMOS (at VDD) and its clock PMOS (at the storage
+   node) floated while the feedback node was high, and seb_l's fall coupled it to -0.3 V through the
+   clock device's overlap, because the drawn node is an uncontacted gap of about 0.1 fF. When the
+   feedback node fell, the data PMOS first had to lift that node back, so the storage node reached
+   only 0.8 V before seb_l closed the input and the keeper then resolved it slowly. The clock devices
+   now sit at the rails and the data devices at the storage node, so the node between each pair is
+   held at its rail while the latch is open. On the schematic with the drawn junctions at slow the
+   earliest strobe moved from 1.48 to 1.45 ns and the search delay there from 1.917 to 1.585 ns.
+
+Larger release kick (dropped)
+   A 0.75/0.30 um kick in place of 0.50/0.30 um moved the schematic's earliest strobe at slow from
+   1.45 to 1.41 ns. At fast it lifted the sense node past its trip by itself: in 4 of 16 mismatch
+   samples the matching line's feedback node fell before the line reached its static trip, which
+   the kick could equally do on a missing line, and a missing line's feedback node fell to 1.037 V
+   against 1.163 V. The kick stays at 0.50/0.30 um.
+
+Sense margin against the static trip
+   With the release kick the matching line leaves ground steeply, so its slope no longer doubles
+   before the strobe at slow and sf and the dynamic onset can't be found there. The ``mlsa`` and
+   ``mismatch`` benches now take the sense margin as the sample's static trip, from the DC sweep of
+   its own ML on the same mismatch draw, less its one-bit-miss level at the strobe, and print the
+   dynamic onset's margin beside it as ``onset_margin_mv`` where an onset is found. The onset also
+   held the hand-over's overshoot, so the old figure overstated the margin by about 100 mV.
+
+Mismatch sample run time
+   The sense deck ran three searches, the first an unmeasured one of the opposite outcome for the
+   sampling latch. The following latch keeps nothing from before a search, so the deck now runs a
+   match and then the far-end one-bit miss and ends 0.3 ns after the miss's strobe, which halved the
+   transient (9.2 s against about 19 s a sample at slow). The static sweep of the ML added 5.7 s and
+   the latch threshold sweep 3.5 s, so the sweeps now step 5 mV and 50 mV, and a sample takes about
+   16 s. In the ``mlsa`` bench the match now follows the operating point rather than a miss, and at
+   slow its release-to-trip time reads 0.512 ns against 0.582 ns after a miss, so the MLSA keeps
+   some state of its own from one search to the next (the load node and the feedback supply).
+
 Line model and encoder
 ~~~~~~~~~~~~~~~~~~~~~~
 
