@@ -98,9 +98,11 @@ def currents_decks(vdd):
 
         "* inverter pull-up alone, with the load and feedback switched off",
         "vvsp vsp 0 {vdd}",
-        "* Set the closed latch's output low, or the sweep can start it at its metastable point, where it",
-        "* draws as much current as the line's whole charging current.",
-        "xsp mlp 0 high 0 vref vbias matchp vsp 0 mlsa", "vmlp mlp 0 0", ".nodeset v(matchp)=0",
+        "* Set the closed latch's storage node and its complement, or the sweep can start its keeper loop",
+        "* at the metastable point, where it draws about 11 uA, more than the line's whole charging current.",
+        "* A node set on the output alone no longer holds the loop, because an inverter stands between them.",
+        "xsp mlp 0 high 0 vref vbias matchp vsp 0 mlsa", "vmlp mlp 0 0",
+        ".nodeset v(matchp)=0 v(xsp.xlat.s)=0 v(xsp.xlat.sb)={vdd}",
         *follow("snsp", "xsp.sns", "xsr.sns"), *follow("fbp", "xsp.fb", "xsr.fb"),
         *control, f"dc vsnsr {full} {NODE_STEP} vfbr {full} {NODE_STEP}",
         "wrdata inverter.txt v(xsr.fb) i(vsnsr) i(vfbr) i(vvsp)", ".endc", ".end"]
