@@ -1241,6 +1241,36 @@ Compact sense cell
    decision, with a 1.705 ns operating delay, the match at 1.494 ns, the missing line held at
    48.8 mV and 0.166 ns after the strobe.
 
+   The fourth pass contacts the inverter NMOS gate on its left side, at the P-side riser, so the
+   sense bar ends 0.21 um sooner and 0.41 um from the feedback drain's riser instead of 0.25 um.
+   On the extracted row at typical (run ``layout4/N``, against ``layout4/N0`` of the third pass's
+   drawing) the sense node falls from 3.07 to 3.04 fF and its wiring from 1.03 to 1.01 fF, with its
+   coupling to the feedback node from 0.16 to 0.13 fF. The feedback node falls from 2.73 to
+   2.71 fF. seb_l rises by 0.005 fF, because the gate contact sits nearer its column. The other
+   nodes are unchanged.
+
+   The three steps named above were worked through on this floorplan and none is drawn. A single
+   sense contact can't serve three input fingers and the reset stack in one strip, because a
+   contact has two sides there and the third finger would be a second sense drain. A third finger
+   turned vertical under the inner drain, with the vref bar as its gate, would run the bar's end cap
+   into the rst_l column. The load switch and pull-up can't take their sense contact over the inner
+   input drain, because that would put the load switch's gate 0.6 um off the seb_l column and the
+   pull-up's gate on the inverter PMOS drain.
+
+   Placing the latch's PMOS row on the load row needs the feedback switch and precharge rows off
+   the seb_l column. Every route for seb_l to such rows crosses the feedback column, the latch's
+   gate columns or the inverter PMOS gate in poly, so it would need a poly contact, about 2.5 um of
+   Metal1 and a second poly column of about 1.2 um, together with Metal2 for fs and the ML to the
+   new rows. A probe drawing with the precharge-to-latch gap 0.5 um wider (run ``layout4/P``,
+   extracted, typical) gave 0.057 fF more on the feedback node's wiring and 0.054 fF more on seb_l,
+   so the 1.6 um that the move saves is worth about 0.18 fF on each. At that rate the new seb_l
+   route would add more than it takes off, so the step was left out, although it would cut the
+   feedback node. A hold-low and reset
+   stack in one strip on a shared vss contact needs each clock on both sides of that contact, which
+   takes nested poly loops about 1.8 um wide for rst_l, and it displaces the inverter NMOS from the
+   same contact. It was left out too. The se_l step depends on the latch move and was not tried,
+   nor was the ML. The schematic row with its planned loads is unchanged (run ``layout4/NS``).
+
 Line model and encoder
 ~~~~~~~~~~~~~~~~~~~~~~
 

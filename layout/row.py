@@ -445,6 +445,7 @@ def sense_core(pen):
     load_contacts = [-1.935] + [gate - LOAD_PITCH / 2 for gate in load_gates]
     input_gates = [-1.26 - INPUT_PITCH * k for k in range(3)]
     inverter_n, inverter_p = 0.66, -1.575
+    inverter_n_contact = 0.45
     clamp_fd, clamp_gate, clamp_ml = 1.58, 1.88, 2.18
 
     # hold-low stack
@@ -500,8 +501,10 @@ def sense_core(pen):
     column(pen, inverter_p, MLSA_INV_L, SENSE_BAR_Y, LOAD_Y)
     column(pen, inverter_n, MLSA_INV_L, INPUT_Y, SENSE_BAR_Y)
     gate_contact(pen, inverter_p, SENSE_BAR_Y, 0.16, 0.26)
-    gate_contact(pen, inverter_n, SENSE_BAR_Y, 0.16, 0.26)
-    m1(pen, [(-2.34, INPUT_Y), (-2.34, SENSE_BAR_Y), (inverter_n, SENSE_BAR_Y)])
+    # The NMOS gate is contacted on its left side, at the P-side riser, so the bar stops short of the
+    # feedback drain's riser.
+    gate_contact(pen, inverter_n_contact, SENSE_BAR_Y, 0.16, 0.26)
+    m1(pen, [(-2.34, INPUT_Y), (-2.34, SENSE_BAR_Y), (inverter_n_contact, SENSE_BAR_Y)])
     m1(pen, [(-0.90, INPUT_Y), (-0.90, SENSE_BAR_Y)])
     m1(pen, [(0.30, LOAD_Y), (0.30, SENSE_BAR_Y)])
 
