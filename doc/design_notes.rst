@@ -1257,19 +1257,25 @@ Compact sense cell
    input drain, because that would put the load switch's gate 0.6 um off the seb_l column and the
    pull-up's gate on the inverter PMOS drain.
 
-   Placing the latch's PMOS row on the load row needs the feedback switch and precharge rows off
-   the seb_l column. Every route for seb_l to such rows crosses the feedback column, the latch's
-   gate columns or the inverter PMOS gate in poly, so it would need a poly contact, about 2.5 um of
+   Placing the latch's PMOS row on the load row needs the feedback switch and precharge rows off the
+   seb_l column. Every route for seb_l to such rows crosses the feedback column, the latch's gate
+   columns or the inverter PMOS gate in poly, so it would need a poly contact, about 2.5 um of
    Metal1 and a second poly column of about 1.2 um, together with Metal2 for fs and the ML to the
    new rows. A probe drawing with the precharge-to-latch gap 0.5 um wider (run ``layout4/P``,
    extracted, typical) gave 0.057 fF more on the feedback node's wiring and 0.054 fF more on seb_l,
    so the 1.6 um that the move saves is worth about 0.18 fF on each. At that rate the new seb_l
    route would add more than it takes off, so the step was left out, although it would cut the
-   feedback node. A hold-low and reset
-   stack in one strip on a shared vss contact needs each clock on both sides of that contact, which
-   takes nested poly loops about 1.8 um wide for rst_l, and it displaces the inverter NMOS from the
-   same contact. It was left out too. The se_l step depends on the latch move and was not tried,
-   nor was the ML. The schematic row with its planned loads is unchanged (run ``layout4/NS``).
+   feedback node. A hold-low and reset stack in one strip on a shared vss contact needs each clock
+   on both sides of that contact, which takes nested poly loops about 1.8 um wide for rst_l, and it
+   displaces the inverter NMOS from the same contact. It was left out too. The se_l step depends on
+   the latch move and was not tried.
+
+   For the ML, a probe drawing ran the cells' ML line on Metal2, with a via under each cell's strap
+   and the kick's gate wire moved to Metal1 (extracted by ``signoff run signoff/row.toml --only
+   drc,lvs,pex``, with LVS matched and DRC failing, not cleaned). The line's part to vss fell from
+   5.99 to 5.63 fF, but its coupling to the Metal3 column lines rose (sl from 1.13 to 1.25 fF, slb
+   from 1.01 to 1.14 fF), and the ML's wiring rose from 10.29 to 11.03 fF, so it was left out. The schematic row with its planned loads
+   is unchanged (run ``layout4/NS``).
 
 Line model and encoder
 ~~~~~~~~~~~~~~~~~~~~~~
