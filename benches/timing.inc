@@ -3,7 +3,10 @@
 * SE rises once the search lines have settled: at slow they pass 90% 0.26 ns after the clock and
 * seb_l, one stage after SE, falls 0.29 ns after it and releases the ML (row_search, extracted row).
 .param tse_rise=0.15n
-.param tse_fall=1.7n
+* The strobe falls 1.8 ns after the clock, 0.35 ns after the slow corner's earliest correct strobe
+* (1.45 ns on the schematic with the drawn row's wire), which the 1.7 ns of the plan left 0.25 ns short of
+* the 0.3 ns margin. A missing line draws its charging current 0.1 ns longer for it.
+.param tse_fall=1.8n
 .param tedge=60p
 .param twrite=2n
 .param twl_rise=0.4n

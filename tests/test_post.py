@@ -1,6 +1,7 @@
 """Bench post-step tests."""
 
 import itertools
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,7 +10,7 @@ from violetmatchline import pattern, post, timing
 from violetmatchline.measure import MeasureError, expected_match_vector, priority_address
 from violetmatchline.search_bench import Search, bisect
 
-TIMING = timing.read_timing()
+TIMING = timing.read_timing(Path(__file__).resolve().parent / "cases" / "timing.inc")
 TCLK = TIMING["tclk"]
 RISE = TIMING["tse_rise"]
 FALL = TIMING["tse_fall"]

@@ -37,7 +37,7 @@ def test_reads_committed_file():
     timing = read_timing()
     assert timing["tclk"] == approx(4e-9)
     assert timing["tse_rise"] == approx(0.15e-9)
-    assert timing["tse_fall"] == approx(1.7e-9)
+    assert timing["tse_fall"] == approx(1.8e-9)
     assert timing["tedge"] == approx(60e-12)
     assert timing["twrite"] == approx(2e-9)
     assert timing["twl_rise"] == approx(0.4e-9)
