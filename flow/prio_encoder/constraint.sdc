@@ -16,8 +16,8 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
-# The MLSA latches take their decisions at the falling edge of SE, 1.7 ns into the cycle, and the
-# match vector must be valid 2.0 ns after the clock edge. search, rst_n and the outputs belong to
+# The MLSA latches close at the falling edge of SE, 1.8 ns into the cycle, and the match vector must
+# be valid 2.0 ns after the clock edge. search, rst_n and the outputs belong to
 # registered logic on the same clock.
 set inputs [all_inputs -no_clocks]
 set_input_delay -clock clk -max 2.0 $inputs
