@@ -212,3 +212,135 @@ kit's model files. Findings 11 to 20 came from those two readings.
      - The ``mlsa`` block table at five corners, with the charging current split and the
        sense-node charge.
 
+
+The first drawn row was then read as netlists and run from a clean clone: its search bench on the
+schematic row as well as on the extracted one, its energy and ratio benches with the first search
+changed to miss both lines, the schematic with the drawn row's wire capacitance added in a trial
+copy, and the MLSA with its ML forced by a source and swept in DC at all five corners. Findings 21
+to 28 came from that reading, and 29 to 33 from a review of the plan revised after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - At slow the schematic row decided 0.5 ns before the strobe while the extracted row lost its
+       match. The drawn sense block was a strip whose inner nodes ran its length (sense node
+       3.5 fF, feedback node 3.8 fF, 7.35 fF of seb_l a row), and the schematic carried none of
+       that wiring.
+     - high
+     - The sense end is redrawn as one compact cell under the row's end (``layout/row.py``), with each
+       phase and the feedback node on one poly column, and every node's extracted wire to ground and
+       coupling to the other nodes is carried by the schematic rows (``scripts/gen_levels.py``). The
+       sense end's devices and the compare stacks carry their drawn junctions with ``pre_layout=0``
+       (``scripts/drawn_junctions.py``), because the kit's own wiring estimate and default junctions
+       put about 3 fF more on the ML than the drawing. The node table is still missed on the ML, the
+       sense and feedback nodes and two phases (``signoff/pending``).
+     - The ``row_nodes`` bench on both views (rows ``row_ml_capacitance``, ``row_sense_node``,
+       ``row_sense_wire``, ``row_feedback_node`` and ``row_phase_wire`` of ``signoff/row.toml``),
+       and the ``search`` bench on both views at five corners (README).
+   * - 22
+     - The static trip (a forced ML swept in DC with SE high) lay at 96 mV to 117 mV, but a
+       matching line passed 0.19 V to 0.20 V before the feedback node fell. The common-gate input
+       hands its load current over across its VGS range, so the line overshot by about 80 mV with
+       no margin gained.
+     - high
+     - The ``mlsa`` bench sweeps the same MLSA's forced ML in DC with SE high and prints the static
+       trip, the overshoot and the time from the static trip to the feedback node at mid-supply. A
+       release kick (a gate capacitor on the load node) cut the time to the static trip, and a
+       narrower regeneration PMOS lightened the sense node. No change moved the overshoot, about
+       75 mV at slow (design notes).
+     - The ``mlsa`` block table at five corners in the design notes, with nine recorded attempts at
+       slow.
+   * - 23
+     - The reported sense margin was taken against the dynamic onset, which includes the
+       overshoot of finding 22, so it overstated the margin by about 80 mV.
+     - medium
+     - The sense margin is each sample's static trip, from a DC sweep of its own ML on the same
+       mismatch draw, less its miss level, and the dynamic onset's margin is printed beside it
+       (``onset_margin_mv``). The release kick left the onset unmeasurable at slow and sf.
+     - ``mismatch_errors`` and ``sense_margin`` over the samples at slow and fast, and the pytest
+       cases of ``static_trip`` and the sense post step.
+   * - 24
+     - After the strobe 0.44 ns passed before the last MATCH edge at slow on the schematic, through
+       se_l and the slave's two series devices, and fs missed 2.0 ns by 13 ps on the drawn row.
+     - high
+     - The MLSA's latch is ``follow_latch``: it follows the feedback node while SE is high and the
+       strobe only closes it, with its clock devices at the rails. A miss is timed at the closed latch
+       (seb_l and se_l past mid-supply).
+     - ``operating_delay`` at five corners and the project's row ``after_strobe`` at slow (0.2 ns),
+       on the extracted row.
+   * - 25
+     - The energy bench measured a cycle in which every line's latch flips, which a one-match
+       stream never gives, and the drawn latch's flip cost 11 fJ.
+     - medium
+     - *later*: the figure weights one matching line after a miss, one missing line after a match
+       and fourteen after a miss, each simulated, with the every-line-flips figure beside it.
+     - ``ml_energy`` and ``energy_ratio`` with their breakdown (``signoff/pending``).
+   * - 26
+     - se_driver drew 14.09 fJ a line on the drawn row, with 13 clocked gates and 7.35 fF of seb_l
+       wiring a row.
+     - medium
+     - Fewer clocked gates a row (11 against 13: the latch has four clocked devices against six) and
+       phase wires of 0.31 to 0.97 fF a row on the compact cell against 2.3 to 7.35 fF. The 9 fJ a
+       line is *later* (``signoff/pending``).
+     - The ``row_phase_wire`` row of ``signoff/row.toml``, and ``ml_energy`` with the se_driver
+       share (``signoff/pending``).
+   * - 27
+     - The search bench failed with ``--schematic``, because it saved inner nodes by their
+       extracted names.
+     - low
+     - The bench reads the drawn row's view from the netlist that it is given and takes the slice
+       and the inner node names of that view. The schematic view runs the row's schematic with the
+       wire loads of its extraction (``levels/tcam_row_wired.sp``).
+     - ``signoff sim signoff/violetmatchline.toml search --schematic`` at five corners (README), and the
+       pytest cases of the node table's view reading.
+   * - 28
+     - The whole CI run took 38.2 minutes and 134 core-minutes, about half of it in the 200
+       mismatch samples.
+     - low
+     - The mismatch sample runs a match and a one-bit miss without an opening search and ends 0.3 ns
+       after the last strobe, and the static trip and latch sweeps step 5 mV and 50 mV.
+     - The timing line of ``.ci/run`` on a clean clone (README).
+   * - 29
+     - The se_driver budget was under its own floor, and the energy slice gave the 14 other rows
+       only 0.75 fF of phase wire against the drawn row's 7.35 fF of seb_l.
+     - high
+     - *later* for the budget of 9 fJ a line. The slices now give every absent row the drawn row's
+       own phase wiring and gate load (``scripts/gen_levels.py``).
+     - ``ml_energy`` with the se_driver share (``signoff/pending``).
+   * - 30
+     - A following latch in the reference scheme would pulse on every missing reference line, and
+       a following latch's miss timed at its MATCH edge is timed before any decision.
+     - high
+     - The reference keeps the sampling ``ml_latch``. A miss of the MLSA's ``follow_latch`` is
+       timed at its closed latch.
+     - ``search_delay`` and ``operating_delay`` on the extracted row, and the pytest cases of
+       ``latch_close`` and ``settled_output``.
+   * - 31
+     - The sense-node budget of 2.5 fF left 0.2 fF of wire, and the slow budget of 1.05 ns was
+       faster than the schematic row's 1.20 ns.
+     - high
+     - Sense node at most 2.8 fF with at most 0.5 fF of wire, earliest strobe at most 1.3 ns at
+       slow on the drawn row.
+     - ``row_sense_node`` and ``row_sense_wire`` of ``signoff/row.toml``, and ``strobe_margin`` at slow
+       on the extracted row. The 1.3 ns at slow is missed (design notes), and the operating strobe
+       moved to 1.8 ns for the 0.3 ns margin.
+   * - 32
+     - In static terms the onset line failed: static trip less miss level 70 mV at fast and 52 mV
+       at fs, and the shared onset replica had about 20 mV of offset sigma.
+     - medium
+     - The onset replica is 25 fingers of the input's size in five strings of five (about 4 mV sigma,
+       the same two units), and the onset resistor is 76 kOhm of rppd.
+     - The ``mlsa`` block table at five corners (static trip less miss level at fast and fs), and
+       ``sense_margin`` over the mismatch samples.
+   * - 33
+     - Cutting a mismatch sample at 0.3 ns past the strobe saves only about 17 %.
+     - medium
+     - With the following latch the sample drops its opening search (see 28).
+     - The timing line of ``.ci/run`` on a clean clone (README).
