@@ -1176,7 +1176,7 @@ One-finger onset replica
 
 Compact sense cell
    The sense end is one cell of ``ml_precharge``, ``mlsa`` and the 12-device ``follow_latch``, about
-   11.3 um wide and 8.4 um deep under the row (the first compact drawing, with the 8-device latch,
+   11.3 um wide and 8.2 um deep under the row (the first compact drawing, with the 8-device latch,
    was 8.4 um wide and 9.9 um deep). Its node table at typical is in the README's Layout section,
    from ``signoff sim signoff/row.toml row_nodes --corner typical`` on the extracted row. The
    figures below are the extracted wiring of that run, coupling to other nets included.
@@ -1276,6 +1276,43 @@ Compact sense cell
    5.99 to 5.63 fF, but its coupling to the Metal3 column lines rose (sl from 1.13 to 1.25 fF, slb
    from 1.01 to 1.14 fF), and the ML's wiring rose from 10.29 to 11.03 fF, so it was left out. The schematic row with its planned loads
    is unchanged (run ``layout4/NS``).
+
+   The fifth pass draws the latch's input stacks in the circuit's new order, with the clock devices
+   at the rails and the data devices at the storage node (see Floating node in the latch's input
+   stack below). The seb_l and feedback columns reach the latch in that order from the left, so the
+   PMOS row now has its supply contact left of seb_l and the storage node right of the feedback
+   gate, followed by the keeper's se_l and sb gates. The NMOS row runs the other way round: the
+   keeper's sb and seb_l gates, the storage node, the feedback gate and se_l. seb_l and se_l then
+   each pass straight through both rows, so the seb_l step and the se_l path on Metal2 are gone.
+   The two storage node contacts are joined by one Metal1 jog that runs on to the forward
+   inverter's gate left of seb_l. The sb node runs on Metal2, and the gap between the latch rows is
+   0.17 um shorter, because it no longer holds the clock crossing.
+
+   The figures below are from ``row_nodes`` at typical on the extracted row (run ``layout5/N``),
+   against the fourth pass's drawing with the circuit of that revision restored for the run (run
+   ``layout5/N0``), because that drawing no longer matches the circuit in LVS.
+
+   ===============================  ==============  ==============
+   Node                             Fourth pass     Fifth pass
+   ===============================  ==============  ==============
+   Feedback node, total             2.71 fF         2.57 fF
+   Feedback node, wire              1.389 fF        1.373 fF
+   seb_l wire                       0.970 fF        0.869 fF
+   se_l wire                        0.765 fF        0.420 fF
+   Storage node s, wire             0.747 fF        0.740 fF
+   Storage node s to sb             0.098 fF        0.182 fF
+   sb, wire                         1.159 fF        1.265 fF
+   Sense node, total (wire)         3.04 (1.01) fF  3.06 (1.01) fF
+   ===============================  ==============  ==============
+
+   With the first gap height the feedback node's wire was 0.003 fF over the fourth pass, because se_l
+   now runs beside its column through the gap, and the shorter gap takes it back under. The storage
+   node's coupling to sb nearly doubled, and moving the forward inverter's sb contacts 0.06 um
+   further from its gate did not change it, so its source was not traced further. sb on Metal3 took
+   the storage node to 0.720 fF and its coupling to sb to 0.161 fF, but raised sb to 1.331 fF
+   through its via stacks, and it was left out. The sense node's total rose by 0.02 fF with its wire
+   unchanged, which was not looked into. C_ML is unchanged at 24.21 fF. No transient bench was run
+   on this drawing.
 
 Drawn row against the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

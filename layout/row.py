@@ -364,19 +364,25 @@ FB_CONTACT_Y = LOAD_Y + WIDE_ROOM / 2 + 0.24
 SWITCH_Y = FB_CONTACT_Y + 0.22 + WIDE_ROOM / 2
 SOURCE_Y = SWITCH_Y + WIDE_ROOM / 2 + 0.21 + PRE_SOURCE_W / 2
 LATCH_P_Y = SOURCE_Y + PRE_SOURCE_W / 2 + 0.54 + WIDE_ROOM / 2
-LATCH_N_Y = LATCH_P_Y + WIDE_ROOM / 2 + 1.065 + WIDE_ROOM / 2
+LATCH_N_Y = LATCH_P_Y + WIDE_ROOM / 2 + 0.895 + WIDE_ROOM / 2
 TOP_RAIL_Y = LATCH_N_Y + WIDE_ROOM / 2 + 0.70
 
 # latch columns
-LATCH_Q_X = -2.34
-LATCH_OUT_X = -1.92
-LATCH_VDD_X = -1.62
-LATCH_SB_X = -1.32
-LATCH_SE_X = -0.72
-LATCH_S_X = -0.36
-LATCH_VDD2_X = 0.90
-LATCH_FORWARD_X = 1.26
-LATCH_SB2_X = 1.68
+# The rows run in opposite orders about the feedback column, so that seb_l and se_l each pass straight
+# through both rows.
+LATCH_SB_DRAIN_X = -1.32
+LATCH_FORWARD_X = -0.96
+LATCH_RAIL_X = -0.66
+LATCH_KEEP_N_X = -0.36
+LATCH_S_N_X = 0.30
+LATCH_S_P_X = 0.90
+LATCH_SE_X = 1.20
+LATCH_RAIL2_X = 1.50
+LATCH_SB_X = 1.80
+LATCH_VDD2_X = 2.10
+LATCH_Q_N_X = 2.10
+LATCH_OUT_P_X = 2.40
+LATCH_Q_P_X = 2.70
 
 ML_DROP_X = 2.55
 SPINE_X = 2.95
@@ -587,71 +593,63 @@ def sense_supply(pen):
 
 
 def follow_latch(pen):
-    """Latch PMOS and NMOS rows with the seb_l and feedback columns running through."""
-    p_row = [("c", LATCH_Q_X), ("g", LATCH_OUT_X, LATCH_OUT_P_W, LATCH_L), ("c", LATCH_VDD_X),
-             ("g", LATCH_SB_X, LATCH_KEEP_W, LATCH_L), ("g", LATCH_SE_X, LATCH_KEEP_W, LATCH_L), ("c", LATCH_S_X),
-             ("g", SEB_X, LATCH_INPUT_P_W, LATCH_L), ("g", FB_X, LATCH_INPUT_P_W, LATCH_L), ("c", LATCH_VDD2_X),
-             ("g", LATCH_FORWARD_X, LATCH_FORWARD_P_W, LATCH_L), ("c", LATCH_SB2_X)]
-    n_row = [("c", LATCH_Q_X), ("g", LATCH_OUT_X, LATCH_OUT_N_W, LATCH_L), ("c", LATCH_VDD_X),
-             ("g", LATCH_SB_X, LATCH_KEEP_W, LATCH_L), ("g", LATCH_SE_X, LATCH_KEEP_W, LATCH_L), ("c", LATCH_S_X),
-             ("g", SEB_X, LATCH_INPUT_N_W, LATCH_L), ("g", FB_X, LATCH_INPUT_N_W, LATCH_L), ("c", LATCH_VDD2_X),
-             ("g", LATCH_FORWARD_X, LATCH_FORWARD_N_W, LATCH_L), ("c", LATCH_SB2_X)]
+    """Latch PMOS and NMOS rows with the seb_l, feedback and se_l columns running through."""
+    p_row = [("c", LATCH_SB_DRAIN_X), ("g", LATCH_FORWARD_X, LATCH_FORWARD_P_W, LATCH_L), ("c", LATCH_RAIL_X),
+             ("g", SEB_X, LATCH_INPUT_P_W, LATCH_L), ("g", FB_X, LATCH_INPUT_P_W, LATCH_L), ("c", LATCH_S_P_X),
+             ("g", LATCH_SE_X, LATCH_KEEP_W, LATCH_L), ("g", LATCH_SB_X, LATCH_KEEP_W, LATCH_L), ("c", LATCH_VDD2_X),
+             ("g", LATCH_OUT_P_X, LATCH_OUT_P_W, LATCH_L), ("c", LATCH_Q_P_X)]
+    n_row = [("c", LATCH_SB_DRAIN_X), ("g", LATCH_FORWARD_X, LATCH_FORWARD_N_W, LATCH_L), ("c", LATCH_RAIL_X),
+             ("g", LATCH_KEEP_N_X, LATCH_KEEP_W, LATCH_L), ("g", SEB_X, LATCH_KEEP_W, LATCH_L), ("c", LATCH_S_N_X),
+             ("g", FB_X, LATCH_INPUT_N_W, LATCH_L), ("g", LATCH_SE_X, LATCH_INPUT_N_W, LATCH_L),
+             ("c", LATCH_RAIL2_X), ("g", LATCH_SB_X, LATCH_OUT_N_W, LATCH_L), ("c", LATCH_Q_N_X)]
     mos_row(pen, LATCH_P_Y, p_row)
     mos_row(pen, LATCH_N_Y, n_row)
-    p_top = LATCH_P_Y + WIDE_ROOM / 2
+    gap = LATCH_P_Y + WIDE_ROOM / 2
+    s_y, sb_y, q_y, out_y = gap + 0.22, gap + 0.64, gap + 0.45, gap + 0.20
 
-    # shared columns: both sb gates of each pair, the forward inverter and the feedback node
-    for x in (LATCH_OUT_X, LATCH_SB_X, LATCH_FORWARD_X):
-        column(pen, x, LATCH_L, LATCH_P_Y, LATCH_N_Y)
+    # columns through both rows: seb_l, the feedback node, se_l, the forward inverter and one sb pair
+    column(pen, SEB_X, 0.13, HOLD_Y - 0.48, LATCH_N_Y)
     column(pen, FB_X, 0.13, LOAD_Y, LATCH_N_Y)
+    for x in (LATCH_FORWARD_X, LATCH_SB_X):
+        column(pen, x, LATCH_L, LATCH_P_Y, LATCH_N_Y)
 
-    # seb_l column up from the hold-low row
-    # It steps over to the keeper's clocked NMOS between the latch rows, because the two clock nets cross there.
-    jog_y = p_top + 0.64
-    column(pen, SEB_X, 0.13, HOLD_Y - 0.48, jog_y + 0.065)
-    pen.rect("poly", LATCH_SE_X - 0.065, jog_y - 0.065, SEB_X + 0.065, jog_y + 0.065)
-    column(pen, LATCH_SE_X, 0.13, jog_y - 0.065, LATCH_N_Y)
+    # se_l contacted over the NMOS row
+    se_y = LATCH_N_Y + WIDE_ROOM / 2 + 0.22
+    se_contact_x = LATCH_SE_X - 0.10
+    column(pen, LATCH_SE_X, LATCH_L, LATCH_P_Y, se_y)
+    gate_contact(pen, se_contact_x, se_y, 0.16, 0.26)
+    pen.rect("m1", se_contact_x - 0.40, se_y - 0.105, se_contact_x + 0.08, se_y + 0.105)
+    pen.label("m1", "se_l", se_contact_x, se_y, width=0.16)
 
-    # se_l: PMOS gate contacted under the seb_l step, NMOS gate over its row, joined on Metal2
-    # On Metal1 this path ran beside the storage node's riser and coupled 0.28 fF into it.
-    se_p_y, se_n_y = p_top + 0.245, LATCH_N_Y + WIDE_ROOM / 2 + 0.22
-    se_via_x = LATCH_SE_X - 0.08
-    column(pen, LATCH_SE_X, LATCH_L, LATCH_P_Y, se_p_y)
-    column(pen, SEB_X, LATCH_L, LATCH_N_Y, se_n_y)
-    gate_contact(pen, LATCH_SE_X, se_p_y, 0.16, 0.26)
-    gate_contact(pen, SEB_X, se_n_y, 0.16, 0.26)
-    pen.rect("m1", se_via_x - 0.20, se_p_y - 0.145, LATCH_SE_X + 0.08, se_p_y + 0.145)
-    via(pen, 1, se_via_x, se_p_y, above=(0.20, 0.29))
-    via(pen, 1, SEB_X, se_n_y, above=(0.20, 0.29))
-    pen.rect("m1", SEB_X - 0.145, se_n_y - 0.105, SEB_X + 0.33, se_n_y + 0.105)
-    m2(pen, [(se_via_x, se_p_y), (se_via_x, se_n_y), (SEB_X, se_n_y)])
-    pen.label("m1", "se_l", SEB_X, se_n_y, width=0.16)
+    # storage node: both input drains to the forward inverter's gate
+    m1(pen, [(LATCH_S_P_X, LATCH_P_Y), (LATCH_S_P_X, s_y), (LATCH_FORWARD_X, s_y)])
+    m1(pen, [(LATCH_S_N_X, s_y), (LATCH_S_N_X, LATCH_N_Y)])
+    gate_contact(pen, LATCH_FORWARD_X, s_y, 0.16, 0.26)
 
-    # storage node to the forward inverter's gate
-    gap_y = p_top + 0.27
-    m1(pen, [(LATCH_S_X, LATCH_P_Y), (LATCH_S_X, LATCH_N_Y)])
-    m1(pen, [(LATCH_S_X, gap_y), (LATCH_FORWARD_X, gap_y)])
-    gate_contact(pen, LATCH_FORWARD_X, gap_y, 0.16, 0.26)
-
-    # forward inverter output to both sb pairs on Metal3, over the storage node and se_l
-    pen.rect("poly", LATCH_OUT_X - 0.065, gap_y - 0.15, LATCH_SB_X + 0.065, gap_y + 0.15)
-    gate_contact(pen, LATCH_VDD_X, gap_y, 0.26, 0.36)
-    m1(pen, [(LATCH_SB2_X, LATCH_P_Y), (LATCH_SB2_X, LATCH_N_Y)])
-    for x in (LATCH_VDD_X, LATCH_SB2_X):
-        via(pen, 1, x, gap_y, below=(0.21, 0.29), above=(0.38, 0.38))
-        via(pen, 2, x, gap_y, above=(0.29, 0.29))
-    pen.rect("m3", LATCH_VDD_X, gap_y - 0.10, LATCH_SB2_X, gap_y + 0.10)
+    # sb: forward drains to the keeper and output gates on Metal2
+    # Both gate contacts sit off their columns, clear of the seb_l and se_l poly.
+    keep_contact_x, sb_contact_x = LATCH_KEEP_N_X - 0.09, LATCH_SB_X - 0.18
+    column(pen, LATCH_KEEP_N_X, LATCH_L, sb_y, LATCH_N_Y)
+    for y in (LATCH_P_Y, LATCH_N_Y):
+        via_m1(pen, LATCH_SB_DRAIN_X, y)
+    pen.rect("m2", LATCH_SB_DRAIN_X - 0.13, LATCH_P_Y - 0.18, LATCH_SB_DRAIN_X + 0.13, LATCH_N_Y + 0.18)
+    for x in (keep_contact_x, sb_contact_x):
+        poly_to_m2(pen, x, sb_y)
+    m2(pen, [(LATCH_SB_DRAIN_X, sb_y), (sb_contact_x, sb_y)])
+    column(pen, LATCH_OUT_P_X, LATCH_L, LATCH_P_Y, out_y)
+    pen.rect("poly", LATCH_SB_X - 0.065, out_y - 0.065, LATCH_OUT_P_X + 0.065, out_y + 0.065)
 
     # output
-    m1(pen, [(LATCH_Q_X, LATCH_P_Y), (LATCH_Q_X, LATCH_N_Y)])
-    pen.label("m1", "match", LATCH_Q_X, (LATCH_P_Y + LATCH_N_Y) / 2, width=0.16)
+    m1(pen, [(LATCH_Q_P_X, LATCH_P_Y), (LATCH_Q_P_X, q_y), (LATCH_Q_N_X, q_y), (LATCH_Q_N_X, LATCH_N_Y)])
+    pen.label("m1", "match", LATCH_Q_N_X, (q_y + LATCH_N_Y) / 2, width=0.16)
 
     # supplies: PMOS sources to vddml, NMOS sources to the upper vss rail
     vdd_y = SOURCE_Y + 0.42
-    m1(pen, [(LATCH_VDD_X, LATCH_P_Y), (LATCH_VDD_X, SOURCE_Y)])
-    m1(pen, [(LATCH_VDD2_X, LATCH_P_Y), (LATCH_VDD2_X, vdd_y)])
-    m1(pen, [(LATCH_VDD_X, vdd_y), (SPINE_X, vdd_y), (SPINE_X, SENSE_BAR_Y)])
-    for x in (LATCH_VDD_X, LATCH_VDD2_X):
+    vdd_drop_x = -1.62
+    m1(pen, [(vdd_drop_x, SOURCE_Y), (vdd_drop_x, vdd_y), (SPINE_X, vdd_y), (SPINE_X, SENSE_BAR_Y)])
+    for x in (LATCH_RAIL_X, LATCH_VDD2_X):
+        m1(pen, [(x, LATCH_P_Y), (x, vdd_y)])
+    for x in (LATCH_RAIL_X, LATCH_RAIL2_X):
         m1(pen, [(x, LATCH_N_Y), (x, TOP_RAIL_Y)])
 
 
@@ -668,13 +666,13 @@ def sense_block(pen, rail_start):
 
     # vss: rails at both ends, joined on the right
     tap_rail(pen, 0.0, rail_start, BLOCK_RIGHT + 0.15)
-    tap_rail(pen, TOP_RAIL_Y, LATCH_Q_X - 0.30, BLOCK_RIGHT + 0.15)
+    tap_rail(pen, TOP_RAIL_Y, LATCH_SB_DRAIN_X - 0.30, BLOCK_RIGHT + 0.15)
     pen.rect("m1", BLOCK_RIGHT - 0.15, 0.0, BLOCK_RIGHT + 0.15, TOP_RAIL_Y)
 
     # wells and implant
     well_bottom = LOAD_Y - MLSA_LOAD_W / 2 - 0.31
     well_top = LATCH_P_Y + WIDE_ROOM / 2 + 0.31
-    well_right = LATCH_SB2_X + 0.15 + 0.31
+    well_right = LATCH_Q_P_X + 0.15 + 0.31
     pen.rect("nwell", left - 0.31, well_bottom, well_right, well_top)
     pen.rect("psd", left - 0.33, well_bottom + 0.01, well_right + 0.02, SOURCE_Y - 0.35)
     pen.rect("psd", left - 0.33, SOURCE_Y + 0.33, well_right + 0.02, well_top - 0.01)

@@ -154,13 +154,13 @@ on GatPoly along the row, and the six column lines of each cell (bla, blb, sl, s
 Metal3. VDDC and VDDML have separate NWells.
 
 The sense end at bit 0 is one compact cell of `ml_precharge`, `mlsa` and its 12-device
-`follow_latch`, about 11.3 um wide and 8.4 um deep. It hangs below the cells' lower vss rail and is
+`follow_latch`, about 11.3 um wide and 8.2 um deep. It hangs below the cells' lower vss rail and is
 drawn mirrored, so that the input's outer ML contact sits 1.0 um from cell 0 and meets the cells' ML
 line with a short Metal1 riser. Every device is a short strip with vertical gates, and the strips are
-stacked so that the gates of one net line up. seb_l is one poly column through its seven devices,
-with one step between the latch rows where the two clock nets cross. rst_l is one column through
-both reset stacks, and the feedback node one column from the regenerative pull-up through the
-feedback switch and precharge rows to both latch input devices.
+stacked so that the gates of one net line up. seb_l is one straight poly column through its seven
+devices and se_l one through both latch rows. rst_l is one column through both reset stacks, and the
+feedback node one column from the regenerative pull-up through the feedback switch and precharge rows
+to both latch input devices.
 
 From the vss rail down you find the hold-low stack, then one strip with the input's three fingers,
 the sense reset stack and the inverter's NMOS on the reset stack's vss contact, with the clamp
@@ -171,13 +171,15 @@ the nearest load-node contact on Metal2, because the cells' ML line on Metal1 li
 One NWell follows, with the load's six fingers, the inverter's PMOS on the load's last supply
 contact, the load switch, the pull-up and the feedback source in one row, then the feedback switch,
 the precharge source and switch in line with the VDDML rail over the load fingers, and the latch's
-PMOS row. The latch's NMOS row sits on a second vss rail. The sense node is one Metal1 bar over the
-input row, which both inverter gates reach directly. The inverter NMOS gate is contacted on its left
-side, at the load switch's sense riser, so the bar ends there and not beside the feedback drain's
-riser. The ML contacts are joined on Metal2 under the input row, and that wire runs up the block's
-outer edge to the clamp and the precharge switch. The load node is joined on Metal2 over its row,
-se_l crosses the latch on Metal2 and the latch's sb node on Metal3. The phases, vbias, vref and
-match are Metal1 labels on the cell's own contacts.
+PMOS row. The latch's NMOS row sits on a second vss rail. Its input stacks have their clock devices
+at the rails and their data devices at the storage node, and its two rows run in opposite orders
+about the feedback column, so that neither clock crosses that column. The sense node is one Metal1
+bar over the input row, which both inverter gates reach directly. The inverter NMOS gate is
+contacted on its left side, at the load switch's sense riser, so the bar ends there and not beside
+the feedback drain's riser. The ML contacts are joined on Metal2 under the input row, and that wire
+runs up the block's outer edge to the clamp and the precharge switch. The load node is joined on
+Metal2 over its row, se_l is contacted over the latch's NMOS row, and the latch's sb node runs on
+Metal2. The phases, vbias, vref and match are Metal1 labels on the cell's own contacts.
 
 Every device width and length of the block is a named constant at the top of `layout/row.py`. The
 rows of the feedback devices and of the latch are spaced for widths up to 0.45 um (`WIDE_ROOM`), so
@@ -188,29 +190,30 @@ seb_l and se_l at the present sizes.
 
 | Drawn row | Figure | Source |
 |---|---|---|
-| Area (`tcam_row.area_um2`, the row's bounding box) | 939.1 um<sup>2</sup>, of which about 96 um<sup>2</sup> is the sense cell's own box | `signoff run signoff/row.toml --only drc,lvs,pex` |
+| Area (`tcam_row.area_um2`, the row's bounding box) | 928.2 um<sup>2</sup>, of which about 94 um<sup>2</sup> is the sense cell's own box | `signoff run signoff/row.toml --only drc,lvs,pex` |
 | Cell pitch and height | 3.40 um by 8.96 um | `layout/row.py` |
-| C_ML at typical, by a ramp | 24.21 fF extracted, 21.52 fF on the schematic row with its wire estimates (budget 23 fF) | `row_nodes` bench, runs `layout4/N` and `layout4/NS` below |
-| ML wiring | 10.29 fF in all, 5.99 fF of it to vss, 1.13 fF to the sl lines and 1.01 fF to the slb lines | the extraction of run `layout4/N` |
+| C_ML at typical, by a ramp | 24.21 fF extracted, 21.52 fF on the schematic row with its wire estimates (budget 23 fF) | `row_nodes` bench, runs `layout5/N` and `layout4/NS` below |
+| ML wiring | 10.29 fF in all, 5.93 fF of it to vss, 1.13 fF to the sl lines and 1.01 fF to the slb lines | the extraction of run `layout5/N` |
 
 The node table of the sense cell comes from the `row_nodes` bench at typical:
-`signoff sim signoff/row.toml row_nodes --corner typical` on the extracted row (run `layout4/N`),
-and the same command with `--schematic` on the schematic row with its planned wire loads (run
-`layout4/NS`). Both runs include the release kick and the 0.15 um regeneration PMOS. Each node's
+`signoff sim signoff/row.toml row_nodes --corner typical` on the extracted row (run `layout5/N`,
+with the latch's clock devices at the rails), and the same command with `--schematic` on the
+schematic row with its planned wire loads (run `layout4/NS`, before the latch's stacks were
+reordered). Both runs include the release kick and the 0.15 um regeneration PMOS. Each node's
 capacitance is measured by a ramp, and its wire is the extraction's capacitance on that net,
 coupling to the phases and the ML included.
 
 | Node | Budget | Extracted row | Schematic row with planned loads |
 |---|---|---|---|
 | ML (`ml_ff`) | at most 23 fF | 24.21 fF, 10.29 fF of it wire | 21.52 fF, 4.8 fF of it wire |
-| Sense node (`sense_ff`) | at most 2.8 fF, at most 0.5 fF of it wire | 3.04 fF, 1.01 fF of it wire | 2.69 fF, 0.5 fF of it wire |
-| Feedback node (`feedback_ff`) | at most 2.0 fF | 2.71 fF, 1.39 fF of it wire | 2.52 fF, 0.8 fF of it wire |
-| seb_l wiring | at most 0.5 fF | 0.97 fF | 0.5 fF |
-| se_l wiring | at most 0.5 fF | 0.77 fF | 0.5 fF |
+| Sense node (`sense_ff`) | at most 2.8 fF, at most 0.5 fF of it wire | 3.06 fF, 1.01 fF of it wire | 2.69 fF, 0.5 fF of it wire |
+| Feedback node (`feedback_ff`) | at most 2.0 fF | 2.57 fF, 1.37 fF of it wire | 2.52 fF, 0.8 fF of it wire |
+| seb_l wiring | at most 0.5 fF | 0.87 fF | 0.5 fF |
+| se_l wiring | at most 0.5 fF | 0.42 fF | 0.5 fF |
 | rst_l wiring | at most 0.5 fF | 0.31 fF | 0.5 fF |
 
-Only rst_l is within its budget on the drawn row. The design notes (Compact sense cell) list where
-each node's wire goes, and why the latch was not moved onto the load row.
+Only rst_l and se_l are within their budgets on the drawn row. The design notes (Compact sense cell)
+list where each node's wire goes, and why the latch was not moved onto the load row.
 
 ## Departures from the plan
 
