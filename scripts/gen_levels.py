@@ -11,20 +11,19 @@ ROWS = 16
 # to ground, and the coupling between two of the nodes, which swing against each other while sensing
 # From the drawn row's extraction: signoff sim signoff/row.toml row_nodes --corner typical (ml, the MLSA's
 # inner nodes and the phases), pairs under 0.01 fF folded into both nodes' ground.
-ROW_GROUND = {"ml": 9.46e-15, "sns": 0.533e-15, "fb": 0.827e-15, "ld": 1.1e-15, "fs": 0.105e-15,
-              "fd": 0.125e-15, "xlat.s": 0.463e-15, "xlat.sb": 0.885e-15, "se_l": 0.475e-15,
-              "seb_l": 0.606e-15, "rst_l": 0.21e-15}
-ROW_COUPLING = {("ml", "sns"): 0.16e-15, ("ml", "fb"): 0.0244e-15, ("ml", "ld"): 0.224e-15,
-                ("ml", "fs"): 0.157e-15, ("ml", "fd"): 0.222e-15, ("ml", "xlat.sb"): 0.0217e-15,
-                ("ml", "seb_l"): 0.015e-15, ("ml", "rst_l"): 0.0137e-15, ("sns", "fb"): 0.159e-15,
-                ("sns", "ld"): 0.067e-15, ("sns", "fs"): 0.0373e-15, ("sns", "seb_l"): 0.0579e-15,
+ROW_GROUND = {"ml": 9.43e-15, "sns": 0.539e-15, "fb": 0.809e-15, "ld": 1.1e-15, "fs": 0.104e-15,
+              "fd": 0.123e-15, "xlat.s": 0.487e-15, "xlat.sb": 0.903e-15, "se_l": 0.309e-15,
+              "seb_l": 0.526e-15, "rst_l": 0.21e-15}
+ROW_COUPLING = {("ml", "sns"): 0.16e-15, ("ml", "fb"): 0.0238e-15, ("ml", "ld"): 0.224e-15,
+                ("ml", "fs"): 0.157e-15, ("ml", "fd"): 0.222e-15, ("ml", "xlat.sb"): 0.0468e-15,
+                ("ml", "seb_l"): 0.0149e-15, ("ml", "rst_l"): 0.0137e-15, ("sns", "fb"): 0.131e-15,
+                ("sns", "ld"): 0.0671e-15, ("sns", "fs"): 0.0355e-15, ("sns", "seb_l"): 0.0653e-15,
                 ("sns", "rst_l"): 0.0123e-15, ("fb", "ld"): 0.0964e-15, ("fb", "fs"): 0.096e-15,
-                ("fb", "fd"): 0.0526e-15, ("fb", "xlat.s"): 0.0493e-15, ("fb", "se_l"): 0.0111e-15,
-                ("fb", "seb_l"): 0.0961e-15, ("ld", "fs"): 0.0551e-15, ("ld", "xlat.sb"): 0.0134e-15,
-                ("ld", "se_l"): 0.0109e-15, ("fs", "fd"): 0.0685e-15, ("xlat.s", "xlat.sb"): 0.0977e-15,
-                ("xlat.s", "se_l"): 0.104e-15, ("xlat.s", "seb_l"): 0.0334e-15,
-                ("xlat.sb", "se_l"): 0.113e-15, ("xlat.sb", "seb_l"): 0.0288e-15,
-                ("se_l", "seb_l"): 0.0515e-15, ("seb_l", "rst_l"): 0.0766e-15}
+                ("fb", "fd"): 0.0526e-15, ("fb", "xlat.s"): 0.024e-15, ("fb", "se_l"): 0.0341e-15,
+                ("fb", "seb_l"): 0.106e-15, ("ld", "fs"): 0.0551e-15, ("ld", "xlat.sb"): 0.0243e-15,
+                ("fs", "fd"): 0.0685e-15, ("xlat.s", "xlat.sb"): 0.181e-15, ("xlat.s", "se_l"): 0.0162e-15,
+                ("xlat.s", "seb_l"): 0.0308e-15, ("xlat.sb", "se_l"): 0.0601e-15,
+                ("xlat.sb", "seb_l"): 0.0496e-15, ("seb_l", "rst_l"): 0.0763e-15}
 ML_WIRE = ROW_GROUND["ml"] / 16
 
 # absent-cell load estimates, per cell pitch (F)
@@ -38,8 +37,8 @@ CELL_WL_LOAD = 1.10e-15
 ROW_VBIAS_LOAD = 30e-15
 ROW_VREF_LOAD = 2e-15
 
-# SE phase loads of one absent row, from the phase_load bench at typical (the matching row, the
-# larger one), less the 0.5 fF of its own phase wire that the bench's row carries and ROW_WIRE adds here
+# SE phase gate loads of one absent row, from the phase_load bench at typical (the matching row, the
+# larger one), less the phase wire that the bench's row carries, which row_wire() adds here
 ROW_PHASE_LOAD = {"se_l": 0.60e-15, "seb_l": 2.10e-15, "rst_l": 0.64e-15}
 
 # ref_sense row: the same latch plus the 0.4 um precharge gate on se_l, by gate count
