@@ -20,7 +20,7 @@ def quiet_line(**terms):
               "input": np.zeros((NODE.size, ML.size)), "load": np.zeros((NODE.size, ML.size)),
               "feedback": np.zeros((NODE.size, ML.size)), "regen": np.zeros((NODE.size, NODE.size)),
               "inverter": np.zeros((NODE.size, NODE.size)), "pullup": np.zeros((NODE.size, NODE.size)),
-              "c_ml": np.full(ML.size, 20e-15), "c_sense": 4e-15, "c_feedback": 4e-15}
+              "c_ml": np.full(ML.size, 20e-15), "c_sense": 4e-15, "c_feedback": 4e-15, "kick": 0.0}
     tables.update(terms)
     return Line(vdd=VDD, ml=ML, sense=NODE, feedback_node=NODE, bits=16, **tables)
 
@@ -35,6 +35,20 @@ def test_constant_source_charges_ml_linearly(capacitance):
     assert trace.ml[500] == pytest.approx(5e-6 * 0.5e-9 / capacitance, rel=1e-3)
     assert np.all(trace.sense == 0.0)
     assert np.all(trace.latch_input == VDD)
+
+
+@pytest.mark.parametrize("kick, capacitance", [(1e-15, 20e-15), (2e-15, 10e-15)])
+def test_release_kick_starts_the_line_at_its_charge_over_capacitance(kick, capacitance):
+    line = quiet_line(source=np.full(ML.size, 5e-6), c_ml=np.full(ML.size, capacitance), kick=kick)
+    trace = line.evaluate(0, 1e-9)
+    assert trace.ml[0] == pytest.approx(kick / capacitance, rel=1e-9)
+    assert trace.ml[-1] == pytest.approx((kick + 5e-6 * 1e-9) / capacitance, rel=1e-6)
+    assert trace.sense[0] == 0.0
+
+
+def test_release_kick_must_be_finite():
+    with pytest.raises(ModelError):
+        quiet_line(kick=float("nan"))
 
 
 def test_constant_load_charges_sense_node():
@@ -177,12 +191,29 @@ def test_search_without_a_match_or_with_a_false_match_fails():
 
 
 def test_parameter_file_round_trip(tmp_path):
-    line = quiet_line(source=np.full(ML.size, 1e-6))
+    line = quiet_line(source=np.full(ML.size, 1e-6), kick=1.2e-15)
     latch = line_model.LatchFit(threshold=0.6, setup=0.15e-9, delay=0.12e-9)
     model_bench.save_parameters(tmp_path / "line_model.json", line, TIMING, latch, {"von": 0.12})
     loaded, timing, fit, extra = line_model.load(tmp_path / "line_model.json")
     assert np.array_equal(loaded.source, line.source) and timing == TIMING and fit == latch
+    assert loaded.kick == line.kick
     assert extra["von"] == 0.12
+
+
+@pytest.mark.parametrize("bump", [1.5e-15, -0.5e-15])
+def test_kick_charge_is_the_current_beyond_the_steady_one(bump):
+    start = model_bench.KICK_RELEASE
+    time = np.linspace(0.0, start + model_bench.KICK_STEADY[1], 4001)
+    current = np.full(time.size, 5e-6)
+    pulse = (time >= start) & (time < start + 0.1e-9)
+    current[pulse] += bump / 0.1e-9
+    assert model_bench.kick_charge(time, current) == pytest.approx(bump, rel=2e-2)
+
+
+def test_kick_charge_needs_its_window():
+    time = np.linspace(0.0, 0.3e-9, 50)
+    with pytest.raises(MeasureError):
+        model_bench.kick_charge(time, np.full(time.size, 5e-6))
 
 
 def test_missing_or_garbled_parameter_file_fails(tmp_path):

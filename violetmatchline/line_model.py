@@ -116,7 +116,8 @@ class Line:
 
     V is the ML, Vs the sense node and Vf the feedback node, which the inverter pulls down once the
     sense node passes its trip point, and which is also the latch input. Tables of two variables are
-    indexed [row variable, column variable] as named in their attribute.
+    indexed [row variable, column variable] as named in their attribute. The release puts the charge
+    Q_kick, parked on the load node while SE is low, onto the line, which starts at Q_kick / C_ML(0).
     """
 
     vdd: float
@@ -135,6 +136,7 @@ class Line:
     c_ml: np.ndarray
     c_sense: float
     c_feedback: float
+    kick: float
     bits: int = 16
 
     def __post_init__(self):
@@ -152,6 +154,8 @@ class Line:
             setattr(self, name, _finite(name, getattr(self, name), shape))
         if np.any(self.c_ml <= 0) or not self.c_sense > 0 or not self.c_feedback > 0:
             raise ModelError("every capacitance must be positive")
+        if not np.isfinite(self.kick):
+            raise ModelError("the release kick must be a finite charge")
 
     def currents(self, v, vs, vf, mismatches):
         """Currents into the three nodes, and the current drawn from the supply."""
@@ -178,7 +182,7 @@ class Line:
         return slopes, i_supply
 
     def evaluate(self, mismatches, duration, step=STEP):
-        """Trace from the release of the line, the ML and sense node at ground, for duration."""
+        """Trace from the release of the line, the ML lifted by the kick and the sense node at ground."""
         if not 0 <= mismatches <= self.bits:
             raise ModelError(f"a line has 0 to {self.bits} mismatching bits, not {mismatches}")
         if duration <= 0 or step <= 0:
@@ -186,7 +190,7 @@ class Line:
         count = int(math.ceil(duration / step - 1e-6)) + 1
         states = np.zeros((count, 3))
         supply = np.zeros(count)
-        states[0] = (0.0, 0.0, self.vdd)
+        states[0] = (self.kick / lookup(self.ml, self.c_ml, 0.0), 0.0, self.vdd)
         for n in range(count - 1):
             # advance with Heun's method
             slope, supply[n] = self.rates(states[n], mismatches)
@@ -307,7 +311,7 @@ def load(path):
     try:
         record = json.loads(path.read_text())
         line = Line(vdd=record["vdd"], bits=record["bits"], c_sense=record["c_sense"],
-                    c_feedback=record["c_feedback"],
+                    c_feedback=record["c_feedback"], kick=record["kick"],
                     **{name: np.array(values) for name, values in record["tables"].items()})
         return line, Timing(**record["timing"]), LatchFit(**record["latch"]), record["extra"]
     except (KeyError, TypeError, json.JSONDecodeError) as error:

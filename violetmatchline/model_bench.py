@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import line_model, pattern
+from . import line_model, measure, pattern
 from .line_model import Line, ModelError, Timing
 from .measure import MeasureError, crossing, feedback_onset, latch_close, worst_delay
 from .post import check_log, report, supply
@@ -29,6 +29,9 @@ ESTIMATED_INPUT_CLOSE = 0.1e-9
 LEADS = tuple(lead * 1e-9 for lead in (0.05, 0.1, 0.13, 0.15, 0.17, 0.19, 0.22, 0.25, 0.28, 0.31, 0.4))
 PARAMETERS = "line_model.json"
 REPLAY_RESOLUTION = 20e-3
+# The release in the kick run, and the window after it over which the charging current is steady
+KICK_RELEASE = 0.5e-9
+KICK_STEADY = (0.8e-9, 1.2e-9)
 
 
 def header_lines(timing=True):
@@ -165,6 +168,36 @@ def capacitance_deck(vdd, view):
     lines += [f".tran 10p {0.2e-9 + 2 * RAMP + 0.1e-9:.4g}", ".control", f"save {saved}", "run",
               "set wr_singlescale", "set wr_vecnames", f"wrdata capacitance.txt {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def kick_deck(view, timing):
+    """A drawn row released with its ML held at ground, so that the source takes the release's charge."""
+    release = KICK_RELEASE
+    edge = timing["tedge"]
+    lines = ["violetmatchline model release kick of the drawn row"] + header_lines(timing=False) + [
+        *[f".include {path}" for path in view.levels],
+        "vhigh high 0 {vdd}",
+        *bias_lines(),
+
+        "* the phases of a search's release, the ML held at ground",
+        f"vsebl seb_l 0 pwl(0 {{vdd}} {release:.4g} {{vdd}} {release + edge:.4g} 0)",
+        f"vsel se_l 0 pwl(0 0 {release:.4g} 0 {release + edge:.4g} {{vdd}})",
+        row_instance("rk", {"vref": "vref", "vbias": "vbias", "seb_l": "seb_l", "se_l": "se_l", "ml": "mlk"}, view),
+        "vmlk mlk 0 0",
+    ]
+    lines += storage_ics("xrk", pattern.ROW0, view)
+    lines += [f".tran 5p {release + KICK_STEADY[1]:.4g}", ".control", "save i(vmlk)", "run", "set wr_singlescale",
+              "set wr_vecnames", "wrdata kick.txt i(vmlk)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def kick_charge(time, current):
+    """Charge that the release puts on the held ML beyond the steady charging current."""
+    steady = measure.mean_current(time, current, KICK_RELEASE + KICK_STEADY[0], KICK_RELEASE + KICK_STEADY[1])
+    window = (time >= KICK_RELEASE - 0.05e-9) & (time <= KICK_RELEASE + KICK_STEADY[0])
+    if window.sum() < 10:
+        raise MeasureError("the kick window holds too few points")
+    return float(np.trapezoid(current[window] - steady, time[window]))
 
 
 def replay(trace, start, shift, before, vdd):
@@ -332,12 +365,18 @@ def measure_line(folder, vdd, view):
     c_sense = ramp_capacitance(data["time"], data[nodes["sns"]], data["i(vsns)"], span, 0.2e-9, vdd).mean()
     c_feedback = ramp_capacitance(data["time"], data[nodes["fb"]], data["i(vfb)"], span, 0.2e-9, vdd).mean()
 
+    # charge that the load node parks while SE is low and the release dumps into the line
+    print("model: release kick of the drawn row", flush=True)
+    simulate(folder, "kick", kick_deck(view, read_timing()))
+    data = read_wrdata(folder / "kick.txt")
+    kick = kick_charge(data["time"], data["i(vmlk)"])
+
     line = Line(vdd=vdd, ml=ml, sense=node, feedback_node=node, source=-table["i(vmls)"][first],
                 stack=table["i(vmlx)"][first], leak=table["i(vmlm)"][first], input=input_current, load=load,
                 feedback=square(feedback["i(vml)"], node, ml, "feedback"), regen=regen,
                 inverter=square(inverter["i(vfbr)"], node, node, "inverter").T,
                 pullup=-square(inverter["i(vvsp)"], node, node, "inverter").T,
-                c_ml=c_ml, c_sense=float(c_sense), c_feedback=float(c_feedback), bits=pattern.BITS)
+                c_ml=c_ml, c_sense=float(c_sense), c_feedback=float(c_feedback), kick=kick, bits=pattern.BITS)
     return line, {"von": von, "vref": float(table["v(vref)"][0]), "latch_threshold": threshold}
 
 
@@ -407,6 +446,7 @@ def save_parameters(path, line, edges, latch, extra):
               ("ml", "sense", "feedback_node", "source", "stack", "leak", "input", "load", "feedback", "regen",
                "inverter", "pullup", "c_ml")}
     record = {"vdd": line.vdd, "bits": line.bits, "c_sense": line.c_sense, "c_feedback": line.c_feedback,
+              "kick": line.kick,
               "tables": arrays, "timing": vars(edges), "latch": vars(latch), "extra": extra}
     Path(path).write_text(json.dumps(record))
 
@@ -445,6 +485,7 @@ def main():
     report("c_ml_ff", float(np.interp(extra["von"], line.ml, line.c_ml)) * 1e15)
     report("c_sense_ff", line.c_sense * 1e15)
     report("c_feedback_ff", line.c_feedback * 1e15)
+    report("kick_fc", line.kick * 1e15)
     report("latch_threshold_mv", latch.threshold * 1e3)
     report("latch_setup_ns", latch.setup * 1e9)
     report("latch_delay_ns", latch.delay * 1e9)
