@@ -5,8 +5,8 @@ router line card, in IHP SG13G2 at 1.2 V (1.08 V to 1.32 V, -40 C to 85 C). Each
 NOR-type match line that idles at ground and is charged by a small current while the sense enable
 SE is high. Its active-feedback match-line sense amplifier (MLSA) adds charging current once the
 line passes a referenced onset voltage, so a matching line crosses quickly while a missing line
-only draws the small current. The 16 MLSA outputs form the match vector, latched at the falling
-edge of SE, and a registered priority encoder gives the address of the lowest matching entry
+only draws the small current. The 16 MLSA outputs form the match vector: each output follows its
+line's decision while SE is high and is held from the falling edge of SE, and a registered priority encoder gives the address of the lowest matching entry
 with a valid flag. The datasheet, `doc/datasheet.rst`, describes the macro as you use it.
 
 ```
@@ -128,8 +128,9 @@ Other targets:
 | `se_driver` | se se_l seb_l rst_l vdd vss | once per array on VDDSE: seb_l one stage from SE, se_l two, and the late phase rst_l, which rises four stages after se_l falls and falls three stages after SE rises |
 | `ml_precharge` | ml seb_l rst_l vbias vdd vss | hold-low of rst_l and seb_l in series, so it pulls the ML only after the latch has closed and lets go as SE rises; one bias unit of base current switched by seb_l |
 | `ml_bias` | vbias vref vdd vss | always-on threshold-referenced loop (VGS across rhigh, long-channel follower) with its start-up, the onset replica over rppd, 1 pF kit MIM capacitors on both outputs |
-| `mlsa` | ml se_l seb_l rst_l vref vbias match vdd vss | common-gate referenced input with a six-unit load, feedback source switched off by seb_l at the strobe, clamp, regeneration, sense-node reset, output latch |
-| `ml_latch` | d se_l seb_l q vdd vss | static master-slave latch, q takes the complement of d at the falling edge of se_l |
+| `mlsa` | ml se_l seb_l rst_l vref vbias match vdd vss | common-gate referenced input with a six-unit load and a release kick on the load node, feedback source switched off by seb_l at the strobe, clamp, regeneration, sense-node reset, `follow_latch` |
+| `follow_latch` | d se_l seb_l q vdd vss | q follows the complement of d while se_l is high and holds it while se_l is low: a clocked input inverter with its clock devices at the rails, a light storage node with a clocked keeper, and an output inverter for the next stage; four clocked devices |
+| `ml_latch` | d se_l seb_l q vdd vss | static master-slave latch, q takes the complement of d at the falling edge of se_l, for the reference scheme |
 | `ref_sense` | ml se_l seb_l match vdd vss | PMOS precharge, keeper, inverter sense and `ml_latch`, for the energy ratio only |
 | `tcam_row` | wl se_l seb_l rst_l vbias vref ml match vddml vddc vss and the 96 column lines | the critical row as drawn: 16 `tcam_cell`, `ml_precharge` and `mlsa`, bit 0 at the sense end |
 | `prio_encoder` (`rtl/prio_encoder.sv`) | clk rst_n search match[15:0] addr[3:0] valid | lowest index wins, outputs registered on clk with an asynchronous active-low reset, the search flag registered beside the match vector |
@@ -140,10 +141,12 @@ for `ml_precharge` and `mlsa`, VDDB for `ml_bias`, VDDSE for `se_driver`, VDDS f
 search-line drivers, VDDW for the write and wordline drivers and VDDC for the cells.
 
 A search is one 4.0 ns cycle. The key changes at the clock edge while every ML is held at ground,
-SE rises 0.15 ns later, once the search lines have settled, and falls at 1.7 ns, and the latch
-takes the decision at that falling edge.
-The feedback source is cut by seb_l at the same edge, and the late phase rst_l then pulls the ML
-and the sense node low. `benches/timing.inc` holds these times, and every bench reads it.
+SE rises 0.15 ns later, once the search lines have settled, and falls at 1.8 ns. While SE is high
+each output follows its MLSA's feedback node, so a match shows as soon as its line feeds back and a
+line that matched in the search before clears at the SE rise. The falling edge of SE closes the
+latch, and the outputs are final once it has closed. The feedback source is cut by seb_l at the
+same edge, and the late phase rst_l then pulls the ML and the sense node low. `benches/timing.inc`
+holds these times, and every bench reads it.
 
 ## Layout
 
@@ -192,25 +195,24 @@ seb_l and se_l at the present sizes.
 |---|---|---|
 | Area (`tcam_row.area_um2`, the row's bounding box) | 928.2 um<sup>2</sup>, of which about 94 um<sup>2</sup> is the sense cell's own box | `signoff run signoff/row.toml --only drc,lvs,pex` |
 | Cell pitch and height | 3.40 um by 8.96 um | `layout/row.py` |
-| C_ML at typical, by a ramp | 24.21 fF extracted, 21.52 fF on the schematic row with its wire estimates (budget 23 fF) | `row_nodes` bench, runs `layout5/N` and `layout4/NS` below |
-| ML wiring | 10.29 fF in all, 5.93 fF of it to vss, 1.13 fF to the sl lines and 1.01 fF to the slb lines | the extraction of run `layout5/N` |
+| C_ML at typical, by a 2 uA charge from ground | 24.21 fF extracted, 24.14 fF on the schematic row with the extracted wire (budget 23 fF) | `row_nodes` bench, below |
+| ML wiring | 10.29 fF in all, 5.93 fF of it to vss, 1.13 fF to the sl lines and 1.01 fF to the slb lines | the extraction that the `row_nodes` bench reads |
 
-The node table of the sense cell comes from the `row_nodes` bench at typical:
-`signoff sim signoff/row.toml row_nodes --corner typical` on the extracted row (run `layout5/N`,
-with the latch's clock devices at the rails), and the same command with `--schematic` on the
-schematic row with its planned wire loads (run `layout4/NS`, before the latch's stacks were
-reordered). Both runs include the release kick and the 0.15 um regeneration PMOS. Each node's
-capacitance is measured by a ramp, and its wire is the extraction's capacitance on that net,
-coupling to the phases and the ML included.
+The node table of the sense cell comes from the `row_nodes` bench at typical,
+`signoff sim signoff/row.toml row_nodes --corner typical` on the extracted row, and the same
+command with `--schematic` on the schematic row, which carries the extracted wire of every node and
+the drawn junctions of the sense end. Each node's capacitance is measured by a ramp, and its wire is
+the extraction's capacitance on that net, coupling to the phases and the ML included. The rows of
+`signoff/row.toml` hold the extracted figures to the plan's node table.
 
-| Node | Budget | Extracted row | Schematic row with planned loads |
+| Node | Budget | Extracted row | Schematic row |
 |---|---|---|---|
-| ML (`ml_ff`) | at most 23 fF | 24.21 fF, 10.29 fF of it wire | 21.52 fF, 4.8 fF of it wire |
-| Sense node (`sense_ff`) | at most 2.8 fF, at most 0.5 fF of it wire | 3.06 fF, 1.01 fF of it wire | 2.69 fF, 0.5 fF of it wire |
-| Feedback node (`feedback_ff`) | at most 2.0 fF | 2.57 fF, 1.37 fF of it wire | 2.52 fF, 0.8 fF of it wire |
-| seb_l wiring | at most 0.5 fF | 0.87 fF | 0.5 fF |
-| se_l wiring | at most 0.5 fF | 0.42 fF | 0.5 fF |
-| rst_l wiring | at most 0.5 fF | 0.31 fF | 0.5 fF |
+| ML (`ml_ff`) | at most 23 fF | 24.21 fF, 10.29 fF of it wire | 24.14 fF |
+| Sense node (`sense_ff`) | at most 2.8 fF, at most 0.5 fF of it wire | 3.06 fF, 1.01 fF of it wire | 3.00 fF |
+| Feedback node (`feedback_ff`) | at most 2.0 fF | 2.57 fF, 1.37 fF of it wire | 2.57 fF |
+| seb_l wiring | at most 0.5 fF | 0.87 fF | the same, from the extraction |
+| se_l wiring | at most 0.5 fF | 0.42 fF | the same |
+| rst_l wiring | at most 0.5 fF | 0.31 fF | the same |
 
 Only rst_l and se_l are within their budgets on the drawn row. The design notes (Compact sense cell)
 list where each node's wire goes, and why the latch was not moved onto the load row.
@@ -223,8 +225,29 @@ list where each node's wire goes, and why the latch was not moved onto the load 
 - `ml_precharge` takes seb_l and rst_l rather than se_l and seb_l. Its hold-low is a series stack
   of the two, so it starts only after the latch has closed and the feedback is cut, and lets go
   as soon as SE rises, without waiting for the late phase.
-- The output latch is its own leaf, `ml_latch`, shared by `mlsa` and `ref_sense`, so the two
-  schemes carry the same output stage.
+- The MLSA's output latch is its own leaf, `follow_latch`, which follows the feedback node while SE
+  is high and which the strobe only closes, so the latch's setup and clock-to-output times are off
+  the match's path. The reference scheme keeps the sampling `ml_latch`, because its lines start
+  every search looking like matches and a following latch would pulse on every missing line. A
+  miss is timed at the closed latch (seb_l and se_l past mid-supply) in the search and operating
+  delays.
+- The MLSA carries a release kick, a 0.50/0.30 um gate capacitor on its load node, which is at VDD
+  while SE is low and dumps its charge through the sense node into the line at the release. It is
+  sized at fast, where a larger one lifted the sense node past its trip by itself.
+- SE falls at 1.8 ns, not 1.7 ns. The slow corner's earliest correct strobe is 1.43 ns on the
+  extracted row, not the 1.3 ns of the plan, and the 0.3 ns margin needs the later strobe. A
+  missing line draws its charging current 0.1 ns longer for it.
+- The sense margin of the `mlsa` and `mismatch` benches is the sample's static trip, from a DC sweep
+  of its own ML on the same mismatch draw, less its one-bit-miss level at the strobe. The release
+  kick lifts a matching line steeply from ground, so the dynamic onset of the plan's first
+  definition can't be found at slow and sf; its margin is printed beside as `onset_margin_mv` where
+  it exists.
+- The schematic rows carry the drawn row's extracted wire on the ML, on every inner node of the
+  MLSA and latch and on the phases, with the couplings between them (`scripts/gen_levels.py`), and
+  the sense end's devices and the compare stacks carry their drawn junctions with `pre_layout=0`
+  (`scripts/drawn_junctions.py`), because the kit's pre-layout estimate would count the wiring twice.
+  The `search` bench's schematic view runs the drawn row's schematic inside `tcam_row_wired`, which
+  adds that wire.
 - The ratio, sense, hold and latch-hold slices hold every bitline at VDDC through 10 ohm and every
   wordline low through an idle `wl_driver`, because nothing is written in them, and set the stored
   pattern with `.ic` lines. The search and energy benches, which run the extracted row, store
@@ -237,7 +260,7 @@ list where each node's wire goes, and why the latch was not moved onto the load 
   and WL as estimated capacitance, with their own `ml_precharge` and `mlsa`. Their expected match
   bit follows from column 0 alone.
 - Where a slice holds fewer than 16 rows, the absent rows' gate loads on the SE phases (from the
-  `phase_load` bench) and 0.75 fF of phase wire per row are lumped on the phase nets, so
+  `phase_load` bench) and the drawn row's own phase wire are lumped on the phase nets, so
   `se_driver` always drives its full 16-row load.
 - Both bias outputs carry 1 pF, not 0.2 pF, because 0.2 pF let VREF move by 100 mV when all 16
   lines matched at once.
@@ -270,13 +293,13 @@ list where each node's wire goes, and why the latch was not moved onto the load 
 | Bench | Circuit | Figures |
 |---|---|---|
 | `macro` | whole circuit: writes 46 cells, then one unmeasured and five measured searches (one fully masked) and one idle cycle, with the priority encoder in Icarus on the MLSA outputs | `wrong_bits` (cells, match bits, encoder address and valid bits), `wrong_addr_bits`, `wrong_valid_bits`, `vbias_kick_mv`, `vref_kick_mv` |
-| `model` | block runs of the MLSA, precharge, cell and bias currents, the drawn row's node capacitances and its latch replaying the model's feedback node, then the line model's strobe search and the drawn row's, on either view | `delay_error_pct`, `model_delay_ns`, `row_delay_ns`, `charge_ua`, `onset_mv`, `latch_threshold_mv`, `latch_setup_ns`, `latch_delay_ns`, `line_energy_k0_fj` to `line_energy_k16_fj` |
+| `model` | block runs of the MLSA, precharge, cell and bias currents, the drawn row's node capacitances, its release kick and its latch replaying the model's feedback node, then the line model's strobe search and the drawn row's, on either view | `delay_error_pct`, `model_delay_ns`, `row_delay_ns`, `charge_ua`, `onset_mv`, `kick_fc`, `latch_threshold_mv`, `latch_setup_ns`, `latch_delay_ns`, `line_energy_k0_fj` to `line_energy_k16_fj` |
 | `encoder` (no corners) | `prio_encoder` in Icarus: a self-checking testbench around a reference model, and a reset test with the match vector unknown until the first search | `failures`, `reset_failures` |
 | `encoder_flow` (no corners) | `prio_encoder` through the kit's stock OpenROAD flow on `sg13g2_stdcell`, timed at the slow and fast Liberty corners with a 5 % derate | `setup_slack_ns`, `hold_slack_ns`, `violations`, `area_um2` |
-| `search` | two extracted rows with drivers, SE driver and bias; the measured search's strobe bisected on a 10 ps grid (eight runs a corner) | `delay_ns`, `operating_delay_ns`, `strobe_margin_ns`, `after_strobe_ns`, `output_change_ns` (clock edge to the first output move) |
+| `search` | two drawn rows with drivers, SE driver and bias, on the extracted view or with `--schematic` on the schematic with the extracted wire; the measured search's strobe bisected on a 10 ps grid (eight runs a corner) | `delay_ns`, `operating_delay_ns`, `strobe_margin_ns`, `after_strobe_ns`, `output_change_ns` (clock edge to the first output move) |
 | `energy` | the same two rows, one match and one one-bit miss at the operating timing | `fj_per_bit` and its parts per phase |
 | `ratio` | two schematic rows with wire loads beside two reference rows, each scheme with its own SE driver | `energy_ratio`, `reference_miss_line_fj`, `cml_vdd2_fj` |
-| `mlsa`, `mismatch` | one schematic row with its bias, SE driver and search-line drivers, match then far-end one-bit miss | `false_decisions`, `onset_mv`, `miss_level_mv`, `sense_margin_mv`, `time_to_von_ns`, `feedback_on_ns`, `charge_ua` |
+| `mlsa`, `mismatch` | one schematic row with its bias, SE driver and search-line drivers: a match, then a far-end one-bit miss to 0.3 ns past its strobe, then DC sweeps of the same MLSA's forced ML and of its latch input | `false_decisions`, `miss_level_mv`, `static_trip_mv`, `sense_margin_mv`, `release_to_trip_ns`, `trip_to_feedback_ns`, `onset_mv`, `overshoot_mv`, `onset_margin_mv`, `latch_input_margin_mv`, `static_sweep_s`, `charge_ua` |
 | `hold` | the same row, a one-bit miss held in evaluation for ten sense phases | `false_matches` |
 | `latch_hold` | two rows, a latched match and miss held 1 us with SE low at fast while the key changes | `hold_failures`, droop, phase edges |
 | `bias` | `ml_bias` with the mirrors of 16 rows | `unit_ua`, `headroom_mv`, VREF, VON |
@@ -284,11 +307,12 @@ list where each node's wire goes, and why the latch was not moved onto the load 
 | `leakage` | one idle cell in each stored state with its drivers, current in its vss pin | `cell_na` |
 | `phase_load` | the SE phase load of one row (no row; it feeds the slice estimates) | `se_l_ff`, `seb_l_ff`, `rst_l_ff` |
 | `noise` (no row, `make noise`) | one line held by one missing bit, its feedback node at VDD, `.noise` at that DC state from 1 kHz to 100 GHz | `miss_level_mv`, `ml_noise_uv`, `sense_noise_uv` |
-| `row_cml` (`signoff/row.toml`, no row) | the drawn and the schematic row, each charged from ground by 2 uA with its sources and compare stacks off | `cml_drawn_ff`, `cml_schematic_ff` |
+| `row_nodes` (`signoff/row.toml`) | the drawn row on either view: its ML charged from ground by 2 uA with its sources, stacks and input off, and voltage triangles on its sense and feedback nodes; the wire of each node from the extraction (or from the levels on the schematic view) | `ml_ff`, `sense_ff`, `feedback_ff`, each node's `*_wire_ff` and `*_ground_ff`, and the couplings between the nodes |
 | `row_search` (`signoff/row.toml`) | the extracted row alone with its fixtures: a write, then a miss, a match and a miss at the operating strobe | `wrong_decisions`, `operating_delay_ns`, `after_strobe_ns` |
 
-Every bench starts with one unmeasured search of the opposite outcome, because the latch has no
-reset. The inputs come from PWL sources with 60 ps edges through 500 ohm, and each MATCH output
+The two-row benches start with one unmeasured search of the opposite outcome, so that each
+measured output has an edge to time; the `mlsa` and `mismatch` benches do not, because the
+following latch keeps nothing from before a search. The inputs come from PWL sources with 60 ps edges through 500 ohm, and each MATCH output
 carries 2 fF for the next stage. The measurement code and the line model in `violetmatchline/`
 have pytest tests on synthetic waveforms and cases with known answers in `tests/`. Four faults are
 planted, each a patch that the check applies to a copy:
