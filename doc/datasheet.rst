@@ -11,8 +11,9 @@ Each entry has a NOR-type match line (ML) that idles at ground. While the sense 
 small current charges every ML, and any cared bit that differs from the key holds its line near
 ground through a compare stack. The active-feedback match-line sense amplifier (MLSA) of each line
 adds charging current once its line passes a referenced onset voltage, so a matching line crosses
-quickly while a missing line only draws the small current. The decision is latched at the falling
-edge of SE and held statically until the next strobe.
+quickly while a missing line only draws the small current. Each output follows its line's decision
+while SE is high, and the falling edge of SE closes its latch, which holds the decision statically
+until SE rises again.
 
 Every figure in this datasheet is untrimmed. Each names its source: *model* (the Python line model),
 *schematic* (block netlists with estimated wire loads) or *extracted* (the Magic extraction of the
@@ -50,8 +51,9 @@ Block diagram
      - one per array: buffers SE into the local phases se_l and seb_l of all 16 rows, and the late
        phase rst_l that ends the feedback after the latch has closed
    * - ``mlsa``
-     - referenced common-gate input, six-unit load, feedback source with clamp, feedback inverter,
-       regeneration and the static output latch ``ml_latch``
+     - referenced common-gate input, six-unit load with a release kick on its load node, feedback
+       source with clamp, feedback inverter, regeneration and the static output latch
+       ``follow_latch``, which follows the feedback node while SE is high and which the strobe closes
    * - ``prio_encoder``
      - 16-to-4 priority encoder in SystemVerilog, lowest index wins, registered outputs
 
@@ -81,7 +83,8 @@ Pins
      - sense enable; its falling edge is the strobe
    * - ``match[15:0]``
      - output
-     - match vector, one bit per entry, held statically between strobes
+     - match vector, one bit per entry, final once the strobe has closed the latch and held
+       statically until the next SE rise
    * - ``clk``, ``rst_n``
      - input
      - encoder clock, asynchronous active-low encoder reset
@@ -157,11 +160,13 @@ Search timing
 -------------
 
 A search is one clock cycle. You change the key at the rising clock edge while every ML is held at
-ground, raise SE once the search lines have settled, and drop SE at the strobe. MATCH changes only
-after the strobe: a miss after a match gives a falling edge, and MATCH stays valid while the clock
-is stopped. The encoder registers the match vector and the ``search`` flag at the next rising edge.
-The latch has no reset, so the match vector is undefined from power-up until the first strobe, and
-``valid`` stays low after any cycle without a search.
+ground, raise SE once the search lines have settled, and drop SE at the strobe. While SE is high
+each output follows its line: a line that matched in the search before clears at the SE rise, and
+a matching line's output rises as soon as its line feeds back. The strobe closes the latches, and
+the match vector is valid from then until the next SE rise, also while the clock is stopped. The
+encoder registers the match vector and the ``search`` flag at the next rising edge, before the next
+SE rise clears any output. The latch has no reset, so the match vector is undefined from power-up
+until the first strobe, and ``valid`` stays low after any cycle without a search.
 
 .. list-table::
    :header-rows: 1
@@ -172,8 +177,8 @@ The latch has no reset, so the match vector is undefined from power-up until the
      - key changes (60 ps edges through 500 ohm in the benches), MLs held at ground
    * - 0.15 ns
      - SE rises, the MLs are released and charged
-   * - 1.7 ns
-     - SE falls (strobe), the latch takes the decision, the MLs return to ground
+   * - 1.8 ns
+     - SE falls (strobe), the latches close, the MLs return to ground
    * - 4.0 ns
      - next search, the encoder registers the vector
 
