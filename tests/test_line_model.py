@@ -190,9 +190,25 @@ def test_search_without_a_match_or_with_a_false_match_fails():
     assert not search.right(1.7e-9)
 
 
+def test_latch_delay_follows_the_lead_and_holds_at_the_ends():
+    latch = line_model.LatchFit(threshold=0.6, setup=0.08e-9, delay=0.15e-9, leads=(0.1e-9, 0.2e-9, 0.4e-9),
+                                delays=(0.3e-9, 0.17e-9, 0.15e-9))
+    assert latch.delay_at(0.15e-9) == pytest.approx(0.235e-9)
+    assert latch.delay_at(0.09e-9) == pytest.approx(0.3e-9)
+    assert latch.delay_at(1e-9) == pytest.approx(0.15e-9)
+
+
+def test_latch_fit_keeps_each_kept_lead_in_order():
+    fit = line_model.fit_latch([0.2e-9, 0.05e-9, 0.1e-9], [True, False, True], [0.16e-9, None, 0.25e-9], 0.6)
+    assert fit.leads == pytest.approx((0.1e-9, 0.2e-9))
+    assert fit.delays == pytest.approx((0.25e-9, 0.16e-9))
+    assert fit.delay == pytest.approx(0.16e-9)
+
+
 def test_parameter_file_round_trip(tmp_path):
     line = quiet_line(source=np.full(ML.size, 1e-6), kick=1.2e-15)
-    latch = line_model.LatchFit(threshold=0.6, setup=0.15e-9, delay=0.12e-9)
+    latch = line_model.LatchFit(threshold=0.6, setup=0.15e-9, delay=0.12e-9, leads=(0.2e-9, 0.3e-9),
+                                delays=(0.2e-9, 0.12e-9))
     model_bench.save_parameters(tmp_path / "line_model.json", line, TIMING, latch, {"von": 0.12})
     loaded, timing, fit, extra = line_model.load(tmp_path / "line_model.json")
     assert np.array_equal(loaded.source, line.source) and timing == TIMING and fit == latch

@@ -62,12 +62,22 @@ class LatchFit:
 
     A match is kept when the feedback node has fallen through threshold at least setup before seb_l
     closes the input, so that the storage node passes the keeper's trip in time, and its MATCH edge
-    follows that crossing by delay. A miss is final once both clocks have closed the latch.
+    follows that crossing by a delay that grows as that lead shrinks toward setup, because the keeper
+    then resolves a barely formed decision. leads and delays are the replays that kept the match;
+    delay is the one at the longest lead.
     """
 
     threshold: float
     setup: float
     delay: float
+    leads: tuple = ()
+    delays: tuple = ()
+
+    def delay_at(self, lead):
+        """MATCH edge after the crossing for a crossing lead before the close, held at the end points."""
+        if not self.leads:
+            return self.delay
+        return float(np.interp(lead, self.leads, self.delays))
 
 
 def fit_latch(leads, right, delays, threshold):
@@ -83,7 +93,9 @@ def fit_latch(leads, right, delays, threshold):
     kept = [(lead, delay) for lead, delay, decided in zip(leads, delays, right) if decided]
     if any(delay is None or not math.isfinite(delay) or delay <= 0 for _, delay in kept):
         raise ModelError("a kept match needs a positive, finite delay")
-    return LatchFit(threshold=float(threshold), setup=float(setup), delay=float(max(kept)[1]))
+    kept.sort()
+    return LatchFit(threshold=float(threshold), setup=float(setup), delay=float(kept[-1][1]),
+                    leads=tuple(float(lead) for lead, _ in kept), delays=tuple(float(delay) for _, delay in kept))
 
 
 def effective_threshold(levels, right, side):
@@ -261,7 +273,7 @@ class Search:
     """The model's search pair at a strobe t_s, in times after the clock.
 
     t_x    = release + first fall of Vf through the latch threshold (inf for a line that never falls)
-    match  : kept if t_x <= t_s + input_close - setup, MATCH edge at t_x + delay
+    match  : kept if t_x <= t_s + input_close - setup, MATCH edge at t_x + delay(t_s + input_close - t_x)
     miss   : right if t_x > t_s + input_close - setup, final at t_s + close
     delay  = the later of the two, less sl
     """
@@ -285,7 +297,8 @@ class Search:
 
     def delays(self, strobe):
         """SL edge to the match's MATCH edge and to the miss's closed latch at a strobe."""
-        match = self.timing.release + self.crossings["match"] + self.latch.delay
+        crossed = self.timing.release + self.crossings["match"]
+        match = crossed + self.latch.delay_at(strobe + self.timing.input_close - crossed)
         miss = strobe + self.timing.close
         return {"match": match - self.timing.sl, "miss": miss - self.timing.sl}
 
@@ -313,6 +326,7 @@ def load(path):
         line = Line(vdd=record["vdd"], bits=record["bits"], c_sense=record["c_sense"],
                     c_feedback=record["c_feedback"], kick=record["kick"],
                     **{name: np.array(values) for name, values in record["tables"].items()})
-        return line, Timing(**record["timing"]), LatchFit(**record["latch"]), record["extra"]
+        latch = dict(record["latch"], leads=tuple(record["latch"]["leads"]), delays=tuple(record["latch"]["delays"]))
+        return line, Timing(**record["timing"]), LatchFit(**latch), record["extra"]
     except (KeyError, TypeError, json.JSONDecodeError) as error:
         raise ModelError(f"{path.name} is not a model parameter file: {error}") from None

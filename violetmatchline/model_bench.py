@@ -26,7 +26,8 @@ SPAN = (0.1, 0.9)
 # latch threshold to seb_l closing the latch's input.
 ESTIMATED_RELEASE = 0.1e-9
 ESTIMATED_INPUT_CLOSE = 0.1e-9
-LEADS = tuple(lead * 1e-9 for lead in (0.05, 0.1, 0.13, 0.15, 0.17, 0.19, 0.22, 0.25, 0.28, 0.31, 0.4))
+# Most leads lie near the setup time, where the latch's delay grows as it resolves a barely formed match.
+LEADS = tuple(lead * 1e-9 for lead in (0.05, 0.06, 0.07, 0.08, 0.09, 0.1, 0.12, 0.15, 0.2, 0.28, 0.4))
 PARAMETERS = "line_model.json"
 REPLAY_RESOLUTION = 20e-3
 # The release in the kick run, and the window after it over which the charging current is steady
