@@ -9,7 +9,7 @@ import numpy as np
 
 from . import measure, pattern
 from .measure import MeasureError
-from .model_bench import header_lines, ramp_capacitance, simulate, triangle
+from .model_bench import header_lines, ramp_capacitance, row_instance, simulate, triangle
 from .post import report, supply
 from .search_bench import ROOT, View, environment, write_spiceinit
 from .timing import TimingError, number
@@ -108,12 +108,12 @@ class Names:
     def __init__(self, netlist):
         self.view = View(netlist)
         if self.view.schematic:
-            self.cell, self.levels = "tcam_row_wired", [WIRED_ROW]
+            self.levels = [WIRED_ROW]
             lines = subckt_lines(WIRED_ROW.read_text(), "tcam_row_wired")
             flat = {"ml": "ml", **{f"xrow.xsa.{node}": node for node in (*INNER, *OTHER_INNER)},
                     **{p: p for p in PHASES}}
         else:
-            self.cell, self.levels = "tcam_row", []
+            self.levels = []
             lines = subckt_lines(Path(netlist).read_text(), "tcam_row")
             flat = {"ml": "ml", **{extracted(node): node for node in (*INNER, *OTHER_INNER)},
                     **{p: p for p in PHASES}}
@@ -133,15 +133,12 @@ class Names:
         return f"x{instance}.xrow.xsa.{name}" if self.view.schematic else f"x{instance}.xsa_{name}"
 
 
-def row_line(names, instance, nets):
-    ports = {"wl": "wl", "se_l": "0", "seb_l": "high", "rst_l": "rst_l", "vbias": "high", "vref": "0",
-             "ml": f"{instance}_ml", "match": f"{instance}_match", "vddml": "high", "vddc": "high", "vss": "0"}
-    ports.update(nets)
-    words = [ports[port] for port in ("wl", "se_l", "seb_l", "rst_l", "vbias", "vref", "ml", "match", "vddml",
-                                      "vddc", "vss")]
-    for bus in ("sl", "slb", "bla", "blab", "blb", "blbb"):
-        words += [f"{bus}{bit}" for bit in range(pattern.BITS)]
-    return f"x{instance} {' '.join(words)} {names.cell}"
+def written(nets):
+    """Ports of a row that the deck writes through its own bitlines, wordline and hold-low, and nets."""
+    ports = {"wl": "wl", "rst_l": "rst_l", **nets}
+    ports.update({f"{bus}{bit}": f"{bus}{bit}" for bus in ("sl", "slb", "bla", "blab", "blb", "blbb")
+                  for bit in range(pattern.BITS)})
+    return ports
 
 
 def deck(names, vdd):
@@ -163,15 +160,15 @@ def deck(names, vdd):
     sense, feedback = names.inner("rs", "sns"), names.inner("rf", "fb")
     lines += [
         "* ML charged from ground",
-        row_line(names, "rc", {}),
+        row_instance("rc", written({}), names.view),
         f"ich 0 rc_ml pwl(0 0 {CHARGE_START:.4g} 0 {CHARGE_START + 10e-12:.4g} {CHARGE:.4g})",
 
         "* sense node, ML held at ground",
-        row_line(names, "rs", {"ml": "0"}),
+        row_instance("rs", written({"ml": "0"}), names.view),
         f"vsns {sense} 0 {triangle(vdd, CHARGE_START)}",
 
         "* feedback node, sense node at mid-supply",
-        row_line(names, "rf", {"ml": "0"}),
+        row_instance("rf", written({"ml": "0"}), names.view),
         f"vsnsf {names.inner('rf', 'sns')} mid 0",
         f"vfb {feedback} 0 {triangle(vdd, CHARGE_START)}",
     ]
