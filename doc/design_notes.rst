@@ -1514,3 +1514,29 @@ Closed latch at its metastable point in the pull-up sweep
    deck now sets the latch's output low with a node set on its port, the current at the same point
    is 34 pA, and the model gives 18.64 fJ for a matching line and 12.61 fJ for a missing one
    (run ``m2_typ``).
+
+   Once the latch had its output inverter, a node set on the output no longer held the keeper loop,
+   and the same sweep drew 11.2 uA at every point, which put 33.97 fJ on a missing line. The deck
+   now sets the storage node low and its complement high as well, and the current is 0 where the
+   pull-up has no voltage across it (``model`` bench, typical, schematic).
+
+Release kick in the model
+   With the release kick in the MLSA, the model's earliest strobe at typical was 1.32 ns against the
+   extracted row's 1.04 ns, and its search delay 12.0 % long, because the model has no load node and
+   its line started from ground. A block run now releases the drawn row with its ML held at ground
+   by a source: the charge that source takes beyond the steady charging current is the kick, 2.01 fC
+   at typical, and the model's line starts at that charge over C_ML. The earliest strobe then agreed
+   (1.01 ns against 1.04 ns), but the search delay was 13.4 % short (1.044 ns against 1.206 ns).
+
+Latch delay at the setup boundary (open)
+   At its earliest strobe the row's feedback node crosses mid-supply 0.111 ns before seb_l rises,
+   and MATCH follows 0.312 ns after the crossing, against 0.164 ns at the operating strobe (``search``
+   bench, typical, extracted). The model now takes the latch's delay against that lead, from replays
+   placed mostly near the setup time, but the replayed latch answers within 0.177 ns even 0.01 ns
+   from its boundary, and the model gives 1.068 ns against 1.206 ns, 11.4 % short of the row, over the
+   10 % of ``model_delay``. The replays hold the feedback node to the model's own trace. On the row,
+   seb_l cuts the load at the strobe, the sense node drains through the input into the line, and
+   the feedback node climbs back while se_l still holds the latch's NMOS input open, so the keeper
+   resolves the match slowly. The model's operating delay (1.801 ns) and earliest strobe (1.03 ns)
+   agree with the row's (1.799 and 1.04 ns). The next step is a model trace that follows the sense
+   node past the strobe with the load and the feedback cut, and replays of that trace.
