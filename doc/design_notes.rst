@@ -671,7 +671,8 @@ Crossings
 ``make crossings`` runs the shortest bench of each block once at the crossings of the ranges:
 ss at -40 C and 1.32 V, ff at 85 C and 1.08 V, ff at -40 C and 1.32 V, ss at 85 C and 1.08 V, and
 tt transistors with the resistors and capacitors at wcs and at bcs. It is not part of CI. The table
-is from that run on the sources of this revision (schematic).
+is from that run on the sources of the revision before the following latch (schematic); the
+paragraph after it gives the rerun of the changed blocks.
 
 .. list-table::
    :header-rows: 1
@@ -747,6 +748,15 @@ device gets none of the rise that cold gives it at the slow corner, so the loop 
 The MLSA still decides there with 150 mV of onset margin and 0.49 ns from the onset to the strobe,
 so the case is listed in ``signoff/pending`` rather than mended. Note that the fs corner sits at
 0.83 of typical too, outside that row's corners.
+
+The table above is from the revision before the following latch. With the following latch, the
+release kick, the 76 kOhm onset resistor and the drawn row's wire on the schematic rows, the
+``mlsa``, ``hold`` and ``bias`` benches were run again at the six crossings
+(``python3 scripts/run_crossings.py mlsa hold bias``); ``startup`` and ``leakage`` were not, because
+neither block changed. Every MLSA decides at every crossing, with its static trip 72.9 mV (ff, 85 C,
+1.08 V) to 110.8 mV above its miss level and 0.30 ns to 0.55 ns from the static trip to the feedback
+node at mid-supply, no held miss flips, and the bias gives 0.7162 uA at typical transistors with wcs
+passives, the same case as above.
 
 Failures and fixes
 ------------------
