@@ -1550,3 +1550,16 @@ Latch delay at the setup boundary (open)
    resolves the match slowly. The model's operating delay (1.801 ns) and earliest strobe (1.03 ns)
    agree with the row's (1.799 and 1.04 ns). The next step is a model trace that follows the sense
    node past the strobe with the load and the feedback cut, and replays of that trace.
+
+Release kick grown by the load node's wire (open)
+   The whole CI run of this revision gave one false decision over the 200 mismatch samples: at fast,
+   sample 10, whose own static trip is 77 mV, latched its one-bit miss as a match, with the miss
+   level at 374 mV and the feedback on. In the same sample the matching line's feedback node fell
+   before the line reached the static trip, so the release kick set it off by itself. The kick
+   device (0.50/0.30 um) was sized at fast on the schematic before the schematic rows carried the
+   drawn row's wire, and the drawn load node adds 1.57 fF of wire to about 1.9 fF of devices, which
+   roughly doubles the charge parked there. A twice-larger kick tripped missing lines at fast in the
+   hand-over attempts, and the drawn row carries the same wire. The kick device is to be shrunk or
+   dropped in the drawn cell, with the load node's wire counted, and the mismatch run repeated at
+   fast. The ``mlsa`` and ``mismatch`` post step now reports the decisions of such a sample and
+   leaves out its hand-over times, where it stopped before.

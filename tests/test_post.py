@@ -455,6 +455,20 @@ def test_sense_fails_without_analysis_times(run_dir, capsys):
     assert "analyses" in err
 
 
+def test_sense_reports_decisions_when_the_kick_sets_the_feedback_off(run_dir, capsys):
+    # the feedback node falls while the line is still under its static trip
+    traces = sense_traces(1, 1)
+    traces["v(xdut.xrow.xsa.fb)"] = [(0.0, VDD), (RISE + 0.3 * NS, VDD), (RISE + 0.4 * NS, 0.0),
+                                     (FALL + 0.5 * NS, 0.0), (FALL + 0.6 * NS, VDD)]
+    write_sense(run_dir, traces, trip=0.28)
+    code, figures, err = run("sense", capsys)
+    assert code == 0, err
+    assert figures["false_decisions"] == 1
+    assert figures["static_trip_mv"] == approx(280.0)
+    assert "release_to_trip_ns" not in figures
+    assert "trip_to_feedback_ns" not in figures
+
+
 def test_sense_fails_when_run_ends_before_the_miss_latch_closes(run_dir, capsys):
     write_sense(run_dir, sense_traces(1, 0))
     write_wrdata(run_dir / "sense.txt", TCLK + FALL + 0.1 * NS, sense_traces(1, 0), step=20e-12)

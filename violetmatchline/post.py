@@ -309,9 +309,13 @@ def sense():
 
     # time the match from its release (seb_l at mid-supply) to the static trip and on to the feedback
     release = measure.crossing(time, data["v(xdut.seb_l)"], 0.5 * vdd, "fall", after=start)
-    tripped = measure.crossing(time, ml, trip, "rise", after=start, before=feedback_on)
-    report("release_to_trip_ns", (tripped - release) * 1e9)
-    report("trip_to_feedback_ns", (feedback_on - tripped) * 1e9)
+    try:
+        tripped = measure.crossing(time, ml, trip, "rise", after=start, before=feedback_on)
+        report("release_to_trip_ns", (tripped - release) * 1e9)
+        report("trip_to_feedback_ns", (feedback_on - tripped) * 1e9)
+    except MeasureError:
+        print("the feedback node fell before the line reached its static trip, so the release kick set it off "
+              "and no hand-over times are given")
     try:
         onset_time, onset = measure.feedback_onset(time, ml, released, strobe, window=0.2e-9)
     except measure.NoOnsetError as error:

@@ -58,21 +58,35 @@ The stretch rows (1.0 fJ per bit, 1.2 ns) are printed by the run and gate nothin
 passes the kit's KLayout DRC with no error and matches its schematic in netgen LVS. Each of the four
 planted faults (below, under Benches) fails its row in the run.
 
-The line model gives the search delay at typical within 1.1 % of the extracted row's, and over
-1000 random 16-entry searches (`make model-records`, seed 1) it decides no line wrongly. Its
-energy per line, from the release to the strobe, is 19.24 fJ for a match and 12.71 fJ for any
-count of mismatching bits from 1 to 16.
+The extracted row decides at all five corners, and its earliest correct strobe at slow is 1.43 ns,
+0.37 ns before the operating strobe at 1.8 ns. The schematic row, which carries the drawn row's
+extracted wire and junctions, predicts it within 0.3 % at slow and 6 % at typical on the search
+delay (`signoff sim signoff/violetmatchline.toml search --corner C --schematic`, table below). The
+plan's 1.3 ns at slow is missed: from the static trip to the feedback node at mid-supply the
+hand-over still takes 0.57 ns at slow, against 0.45 ns, so SE falls at 1.8 ns instead of 1.7 ns for
+the 0.3 ns margin. The sense cell's node table is missed on the ML, the sense and feedback nodes and
+seb_l (Layout, below). The energy per bit fell from 2.619 fJ to 2.155 fJ with the compact cell and
+the following latch, and the ratio sits at 0.748; both wait for the one-match stream of the plan.
 
-On the schematic row the MLSA decides at all five corners, and the whole circuit writes and
-searches its pattern with no wrong bit at any corner. The extracted row decides at typical, fast,
-sf and fs and loses its match at slow. There the feedback node, which carries 2.63 fF of
-wiring, crosses mid-supply only at the strobe, because the sense node rises slowly through the
-hand-over, and the latch's master node has not risen when seb_l closes it. At fs the operating
-delay is 2.013 ns, 13 ps over the limit, in the latch's slave path. The ML carries 25.62 fF
-against the 25 fF of the budget. On the extracted row a missing line draws 25.66 fJ against
-17.54 fJ on the schematic row, and the energy per bit is 2.619 fJ. The energy ratio sits over 0.7
-because the shared SE driver, counted at its measured load, adds overhead that both schemes share,
-and SE now rises 0.15 ns earlier. The design notes hold the block tables behind these figures.
+| Search bench at five corners | typical | slow | fast | sf | fs |
+|---|---|---|---|---|---|
+| Earliest correct strobe, extracted (schematic) | EX_T | EX_S | EX_F | EX_SF | EX_FS |
+| Search delay, extracted (schematic) | DL_T | DL_S | DL_F | DL_SF | DL_FS |
+| Operating delay, extracted (schematic) | OP_T | OP_S | OP_F | OP_SF | OP_FS |
+| Strobe margin, extracted (schematic) | SM_T | SM_S | SM_F | SM_SF | SM_FS |
+| SE at 50 % to the closed latch, extracted (schematic) | AS_T | AS_S | AS_F | AS_SF | AS_FS |
+
+The extracted figures are from the whole CI run, the schematic ones from `signoff sim` at each
+corner on the same sources.
+
+The line model finds the earliest correct strobe at typical within 0.01 ns of the extracted row's
+(1.03 ns against 1.04 ns) and the operating delay within 2 ps, but its search delay at that strobe
+is 11.4 % short (1.068 ns against 1.206 ns), over the 10 % of `model_delay`, which it met in the
+revision before. At its earliest strobe the row's latch resolves a match that formed at the last
+moment, and the model's latch replays don't reproduce that (design notes). Over 1000 random
+16-entry searches (`make model-records`, seed 1) the model decides no line wrongly, and its
+energy from the release to the strobe is 18.26 fJ for a matching line and 13.27 fJ for any count of
+mismatching bits from 1 to 16.
 
 In the fully masked search of the whole circuit, where all 16 lines feed back at once, VBIAS moves
 by 11 mV to 23 mV and VREF by 7.7 mV to 12.6 mV over the five corners (`vbias_kick_mv`,
