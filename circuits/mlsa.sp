@@ -9,9 +9,9 @@ xni sns vref ml vss sg13_lv_nmos w=0.45u l=0.25u ng=3 ad=0.1733p pd=2.31u as=0.2
 xpl ld  vbias vdd vdd sg13_lv_pmos w=3.12u l=0.50u ng=6 ad=0.5928p pd=5.4u as=0.6668p ps=6.265u pre_layout=0 ; six bias units, fingers 4% wide of the unit for its lower VDS
 * release kick
 * The gate capacitor holds charge on ld at VDD while SE is low, and the release dumps it through sns and
-* the input into the ML. Its swing on ld is 0.27 V at slow and 0.65 V at fast, so it is sized on fast, where
-* twice this size pulled a missing line's fb down to 0.97 V.
-xkick vss ld vss vss sg13_lv_nmos w=0.50u l=0.30u pre_layout=0 ; 0.15 um2 of gate, inverted over the whole swing
+* the input into the ML. Its swing on ld is 0.27 V at slow and 0.65 V at fast, so it is sized on fast, with
+* the drawn wire on ld counted, because that wire parks as much charge as the capacitor.
+xkick vss ld vss vss sg13_lv_nmos w=0.15u l=0.30u pre_layout=0 ; smallest gate; at 0.50 and 0.30 um a missing line tripped in a fast mismatch sample
 xpls sns seb_l ld vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.05775p pd=0.77u as=0.1027p ps=1.37u pre_layout=0 ; load switch, saturated while sensing, so ld's capacitance stays off sns
 
 * sense node reset

@@ -318,29 +318,31 @@ latch clocks, the SE driver and the bias, which the ``energy`` bench includes.
    * - Energy at typical
      - Figure
      - Source, run
-   * - Missing line, whole cycle, latch and phase wiring included
-     - 25.66 fJ
+   * - Missing line after a match, whole cycle, latch and phase wiring included
+     - 22.19 fJ
      - extracted, ``energy`` bench, CI
-   * - Matching line, whole cycle
-     - 42.34 fJ
+   * - Matching line after a miss, whole cycle
+     - 36.27 fJ
      - extracted, ``energy`` bench, CI
    * - SE driver per line, bias per line
-     - 14.09 fJ, 1.12 fJ
+     - 10.29 fJ, 1.11 fJ
      - schematic driver on the extracted rows, ``energy`` bench, CI
    * - One line with k mismatching bits, release to strobe
-     - 19.24 fJ at k = 0, 12.71 fJ at k = 1 to 16
+     - 18.26 fJ at k = 0, 13.27 fJ at k = 1 to 16
      - model, CI
    * - 1000 random 16-entry searches with a quarter of the stored bits don't care
-     - 0.806 fJ per bit per search (release to strobe), no wrong line
+     - 0.839 fJ per bit per search (release to strobe), no wrong line
      - model, ``make model-records`` with seed 1
 
 Mismatch
 --------
 
 One ML with its MLSA, drivers, SE driver and bias was simulated with 100 fixed-seed mismatch
-samples at slow and at fast. The sense margin of a sample is its feedback onset (the ML voltage at
-which the matching line's slope first reaches twice its starting slope) less its one-bit-miss level
-at the strobe. No sample decided wrongly.
+samples at slow and at fast. The sense margin of a sample is its static trip (the ML voltage at
+which its MLSA flips in a DC sweep of its own ML with SE held high, on the same mismatch draw) less
+its one-bit-miss level at the strobe. The earlier figure, taken against the dynamic onset, held the
+hand-over's overshoot of about 100 mV and overstated the margin. At fast one sample, whose static
+trip is 77 mV, latched its one-bit miss as a match (see Results).
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of
 this clocked circuit is only an estimate from ``.noise``. The ``noise`` bench takes the one state

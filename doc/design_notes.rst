@@ -1551,15 +1551,18 @@ Latch delay at the setup boundary (open)
    agree with the row's (1.799 and 1.04 ns). The next step is a model trace that follows the sense
    node past the strobe with the load and the feedback cut, and replays of that trace.
 
-Release kick grown by the load node's wire (open)
-   The whole CI run of this revision gave one false decision over the 200 mismatch samples: at fast,
+Release kick grown by the load node's wire
+   A whole CI run of this revision gave one false decision over the 200 mismatch samples: at fast,
    sample 10, whose own static trip is 77 mV, latched its one-bit miss as a match, with the miss
    level at 374 mV and the feedback on. In the same sample the matching line's feedback node fell
    before the line reached the static trip, so the release kick set it off by itself. The kick
    device (0.50/0.30 um) was sized at fast on the schematic before the schematic rows carried the
-   drawn row's wire, and the drawn load node adds 1.57 fF of wire to about 1.9 fF of devices, which
-   roughly doubles the charge parked there. A twice-larger kick tripped missing lines at fast in the
-   hand-over attempts, and the drawn row carries the same wire. The kick device is to be shrunk or
-   dropped in the drawn cell, with the load node's wire counted, and the mismatch run repeated at
-   fast. The ``mlsa`` and ``mismatch`` post step now reports the decisions of such a sample and
-   leaves out its hand-over times, where it stopped before.
+   drawn row's wire, and the drawn load node adds 1.57 fF of wire, which roughly doubles the charge
+   parked there. On the schematic with that wire, sample 10 still latched its miss with a
+   0.30/0.30 um kick and decided right with 0.15/0.30 um, with 40.2 mV of sense margin (``mismatch``
+   bench, fast, 20 samples). The kick is now 0.15/0.30 um in both views, its gate contact kept where
+   the 0.50 um gate put it and its contacts 0.01 um further out for the narrow gate's poly rule. On
+   the extracted row at slow the earliest correct strobe moved from 1.43 to 1.48 ns, 0.32 ns before
+   the strobe. The ``mlsa`` and ``mismatch`` post step now reports the decisions of a sample whose
+   kick sets its feedback off before the static trip and leaves out its hand-over times, where it
+   stopped before.

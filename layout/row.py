@@ -21,7 +21,7 @@ MLSA_REGEN_W = 0.15
 MLSA_FB_SWITCH_W = 0.30
 MLSA_FB_SOURCE_W = 0.30
 MLSA_CLAMP_W = 0.30
-MLSA_KICK_W = 0.50
+MLSA_KICK_W = 0.15
 MLSA_KICK_L = 0.30
 LATCH_INPUT_P_W = 0.45
 LATCH_INPUT_N_W = 0.15
@@ -494,8 +494,10 @@ def sense_core(pen):
 
     # release kick past the outer ML contact, under the edge of cell 0
     # Its gate reaches ld on Metal2, because the cells' ML line on Metal1 lies between it and the load row.
-    kick_contacts = (KICK_X - 0.36, KICK_X + 0.36)
-    kick_gate_y = KICK_Y + MLSA_KICK_W / 2 + 0.24
+    # 0.37 um keeps the narrow gate's poly 0.07 um from the contacts' wider diffusion (Gat.d)
+    kick_contacts = (KICK_X - 0.37, KICK_X + 0.37)
+    # the gate contact stays where a 0.50 um gate put it, clear of the contacts' Metal1 pads
+    kick_gate_y = KICK_Y + max(MLSA_KICK_W, 0.50) / 2 + 0.24
     mos_row(pen, KICK_Y, [("c", kick_contacts[0]), ("g", KICK_X, MLSA_KICK_W, MLSA_KICK_L), ("c", kick_contacts[1])])
     column(pen, KICK_X, MLSA_KICK_L, KICK_Y, kick_gate_y)
     poly_to_m2(pen, KICK_X, kick_gate_y)
