@@ -400,14 +400,14 @@ netgen LVS and is extracted with Magic.
      - Area
      - Basis
    * - Drawn row
-     - 949.7 um\ :sup:`2` (78.6 um by 12.1 um, the sense end on two device rows beside the cells)
+     - 928.2 um\ :sup:`2` (63.8 um by 14.5 um, the sense end one compact cell under the row's end)
      - ``tcam_row.area_um2`` from ``signoff run signoff/row.toml``, CI
    * - Priority encoder
      - 825.6 um\ :sup:`2` of cells, on a 60.0 um by 56.7 um core in a 95.5 um by 95.8 um die
      - ``encoder_flow`` bench, the kit's stock OpenROAD flow on ``sg13g2_stdcell``, CI
    * - Whole macro, estimate
      - about 0.022 mm\ :sup:`2`
-     - an estimate from the CI figures above: 16 drawn rows at their bounding box (15,195 um\ :sup:`2`), the encoder's core
+     - an estimate from the CI figures above: 16 drawn rows at their bounding box (14,851 um\ :sup:`2`), the encoder's core
        (3,402 um\ :sup:`2`), and about 3,800 um\ :sup:`2` for the 541 transistors of the drivers,
        the SE driver and the bias at twice the drawn row's 3.2 um\ :sup:`2` per transistor (their
        devices are wider) with the two bias resistors at three times their body area. The bias's
@@ -474,5 +474,5 @@ changed on the way to SG13G2:
   threshold.
 
 The measured saving of the thesis is not reproduced here: against a precharge-high line with an
-inverter sense, on the same array and timing, this macro saves 25 % (energy ratio 0.752, schematic,
+inverter sense, on the same array and timing, this macro saves 25 % (energy ratio 0.748, schematic,
 CI run), because the shared SE driver and the per-line latch clocks are common to both schemes.

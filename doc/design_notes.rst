@@ -1566,3 +1566,13 @@ Release kick grown by the load node's wire
    the strobe. The ``mlsa`` and ``mismatch`` post step now reports the decisions of a sample whose
    kick sets its feedback off before the static trip and leaves out its hand-over times, where it
    stopped before.
+
+Search delay at the earliest strobe on both views (open)
+   With the following latch the search delay at the earliest correct strobe depends on how close
+   that strobe lies to the latch's boundary. On the ``search`` bench at slow the earliest strobe is
+   1.48 ns on both views and the operating delay 1.794 ns extracted (CI run) against 1.812 ns on the
+   schematic with the extracted wire, but the search delay reads 1.593 ns against 2.191 ns, because
+   on the schematic the 10 ps grid met a match that formed at the last moment and the keeper took
+   about 0.6 ns to resolve it. At typical the two agree within 2.7 % (1.173 and 1.205 ns). The plan's
+   10 % between the views therefore holds at typical and not at slow. The same effect keeps the line
+   model's search delay 11 % short at typical (above).
