@@ -1576,3 +1576,61 @@ Search delay at the earliest strobe on both views (open)
    about 0.6 ns to resolve it. At typical the two agree within 2.7 % (1.173 and 1.205 ns). The plan's
    10 % between the views therefore holds at typical and not at slow. The same effect keeps the line
    model's search delay 11 % short at typical (above).
+
+MLSA at the five corners, final
+   The ``mlsa`` bench on the schematic with the drawn row's wire and junctions and the 0.15 um kick
+   (``signoff sim signoff/violetmatchline.toml mlsa --corner C`` on the sources of the last whole CI
+   run). The overshoot is the dynamic onset less the static trip; no dynamic onset is found at slow
+   and sf, where the kick lifts the line steeply from ground.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Miss level (mV)
+        - Static trip (mV)
+        - Static trip less miss (mV)
+        - Overshoot (mV)
+        - Release to static trip (ns)
+        - Static trip to feedback (ns)
+        - Charging current (uA)
+      * - typical
+        - 41.4
+        - 137.4
+        - 96.0
+        - 128.3
+        - 0.400
+        - 0.489
+        - 6.65
+      * - slow
+        - 48.8
+        - 132.5
+        - 83.7
+        - not found
+        - 0.514
+        - 0.576
+        - 5.81
+      * - fast
+        - 43.5
+        - 132.3
+        - 88.8
+        - 113.4
+        - 0.301
+        - 0.402
+        - 7.30
+      * - sf
+        - 55.6
+        - 142.5
+        - 86.9
+        - not found
+        - 0.423
+        - 0.485
+        - 7.10
+      * - fs
+        - 43.8
+        - 116.9
+        - 73.2
+        - 123.3
+        - 0.466
+        - 0.518
+        - 5.52

@@ -58,35 +58,38 @@ The stretch rows (1.0 fJ per bit, 1.2 ns) are printed by the run and gate nothin
 passes the kit's KLayout DRC with no error and matches its schematic in netgen LVS. Each of the four
 planted faults (below, under Benches) fails its row in the run.
 
-The extracted row decides at all five corners, and its earliest correct strobe at slow is 1.43 ns,
-0.37 ns before the operating strobe at 1.8 ns. The schematic row, which carries the drawn row's
-extracted wire and junctions, predicts it within 0.3 % at slow and 6 % at typical on the search
-delay (`signoff sim signoff/violetmatchline.toml search --corner C --schematic`, table below). The
+The extracted row decides at all five corners, and its earliest correct strobe at slow is 1.48 ns,
+0.32 ns before the operating strobe at 1.8 ns. The schematic row, which carries the drawn row's
+extracted wire and junctions, finds the same earliest strobe at slow and the operating delay within
+1 % at every corner (`signoff sim signoff/violetmatchline.toml search --corner C --schematic`, table
+below). Its search delay at the earliest strobe agrees within 2.7 % at typical but not at slow
+(2.191 ns against 1.593 ns): there the following latch resolves a match that formed at the last
+moment slowly, and the 10 ps grid lands at a different distance from each view's boundary. The
 plan's 1.3 ns at slow is missed: from the static trip to the feedback node at mid-supply the
-hand-over still takes 0.57 ns at slow, against 0.45 ns, so SE falls at 1.8 ns instead of 1.7 ns for
+hand-over still takes 0.58 ns at slow, against 0.45 ns, so SE falls at 1.8 ns instead of 1.7 ns for
 the 0.3 ns margin. The sense cell's node table is missed on the ML, the sense and feedback nodes and
-seb_l (Layout, below). The energy per bit fell from 2.619 fJ to 2.155 fJ with the compact cell and
-the following latch, and the ratio sits at 0.748; both wait for the one-match stream of the plan.
+seb_l (Layout, below). The energy per bit fell from 2.619 fJ to 2.114 fJ with the compact cell and
+the following latch, and the ratio sits at 0.734; both wait for the one-match stream of the plan.
 
-| Search bench at five corners | typical | slow | fast | sf | fs |
+| Search bench at five corners (ns) | typical | slow | fast | sf | fs |
 |---|---|---|---|---|---|
-| Earliest correct strobe, extracted (schematic) | EX_T | EX_S | EX_F | EX_SF | EX_FS |
-| Search delay, extracted (schematic) | DL_T | DL_S | DL_F | DL_SF | DL_FS |
-| Operating delay, extracted (schematic) | OP_T | OP_S | OP_F | OP_SF | OP_FS |
-| Strobe margin, extracted (schematic) | SM_T | SM_S | SM_F | SM_SF | SM_FS |
-| SE at 50 % to the closed latch, extracted (schematic) | AS_T | AS_S | AS_F | AS_SF | AS_FS |
+| Earliest correct strobe, extracted (schematic) | 1.14 (1.16) | 1.48 (1.48) | 0.89 (0.93) | 1.2 (1.22) | 1.27 (1.29) |
+| Search delay, extracted (schematic) | 1.173 (1.205) | 1.593 (2.191) | 0.908 (0.989) | 1.367 (1.289) | 1.326 (1.36) |
+| Operating delay, extracted (schematic) | 1.799 (1.812) | 1.794 (1.812) | 1.8 (1.808) | 1.798 (1.811) | 1.795 (1.812) |
+| Strobe margin, extracted (schematic) | 0.66 (0.64) | 0.32 (0.32) | 0.91 (0.87) | 0.6 (0.58) | 0.53 (0.51) |
+| SE at 50 % to the closed latch, extracted (schematic) | 0.107 (0.107) | 0.16 (0.16) | 0.079 (0.079) | 0.131 (0.131) | 0.13 (0.13) |
 
 The extracted figures are from the whole CI run, the schematic ones from `signoff sim` at each
 corner on the same sources.
 
-The line model finds the earliest correct strobe at typical within 0.01 ns of the extracted row's
-(1.03 ns against 1.04 ns) and the operating delay within 2 ps, but its search delay at that strobe
-is 11.4 % short (1.068 ns against 1.206 ns), over the 10 % of `model_delay`, which it met in the
-revision before. At its earliest strobe the row's latch resolves a match that formed at the last
-moment, and the model's latch replays don't reproduce that (design notes). Over 1000 random
-16-entry searches (`make model-records`, seed 1) the model decides no line wrongly, and its
-energy from the release to the strobe is 18.26 fJ for a matching line and 13.27 fJ for any count of
-mismatching bits from 1 to 16.
+The line model gives the search delay at typical within 2.0 % of the extracted row's (1.149 ns
+against 1.173 ns, earliest correct strobes 1.11 and 1.14 ns), with the release kick from its own
+block run and the latch's delay taken against the lead of the crossing before the close. With the
+0.50 um kick of an earlier run of this revision it was 11.4 % short, because the row's latch then
+resolved a match that formed at the last moment slowly (design notes). Over 1000 random 16-entry
+searches (`make model-records`, seed 1) the model decides no line wrongly, and its energy from the
+release to the strobe is 18.60 fJ for a matching line and 13.27 fJ for any count of mismatching
+bits from 1 to 16.
 
 In the fully masked search of the whole circuit, where all 16 lines feed back at once, VBIAS moves
 by 11 mV to 23 mV and VREF by 7.7 mV to 12.6 mV over the five corners (`vbias_kick_mv`,
