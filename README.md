@@ -30,28 +30,34 @@ marked **unmet** and stands in `signoff/pending` with its reason.
 |---|---|---|---|---|---|
 | Wrong bits of the whole circuit at typical alone, encoder address and valid bits included (`function_typical`) | 0 | typical | 0 | schematic, encoder in Icarus | met |
 | Wrong bits of the whole circuit, encoder included (`function`) | 0 | all five | 0 at every corner | schematic, encoder in Icarus | met |
-| Search delay at the earliest correct strobe (`search_delay`) | 2.0 ns | all five | 1.704 ns at typical, 1.433 ns at fast, 1.786 ns at sf, 1.993 ns at fs; none at slow, where the extracted row loses its match and the strobe search stops at its opening search | extracted | **unmet** |
-| Search delay at the operating strobe (`operating_delay`, the project's own row) | 2.0 ns | all five | 1.934, 1.863, 1.986 and 2.013 ns at typical, fast, sf and fs; none at slow | extracted | **unmet** |
-| Operating strobe less the earliest correct strobe (`strobe_margin`, the project's own row) | at least 0.3 ns | slow | none on the extracted row, which loses its match at slow (0.23 ns at typical, 0.2 ns at sf, 0.02 ns at fs) | extracted | **unmet** |
-| Match-line energy per bit per search (`ml_energy`) | 2.0 fJ | typical | 2.619 fJ | extracted | **unmet** |
-| Energy against the reference scheme (`energy_ratio`) | 0.7 | typical | 0.752 | schematic | **unmet** |
+| Search delay at the earliest correct strobe (`search_delay`) | 2.0 ns | all five | 1.173 ns at typical, 1.593 ns at slow, 0.908 ns at fast, 1.367 ns at sf, 1.326 ns at fs | extracted | met |
+| Search delay at the operating strobe (`operating_delay`, the project's own row) | 2.0 ns | all five | 1.799 ns at typical, 1.794 ns at slow, 1.8 ns at fast, 1.798 ns at sf, 1.795 ns at fs | extracted | met |
+| Operating strobe less the earliest correct strobe (`strobe_margin`, the project's own row) | at least 0.3 ns | slow | 0.32 ns | extracted | met |
+| SE at 50 % to the last MATCH edge or the closed latch (`after_strobe`, the project's own row) | 0.2 ns | slow | 0.16 ns | extracted | met |
+| Match-line energy per bit per search (`ml_energy`) | 2.0 fJ | typical | 2.114 fJ | extracted | **unmet** |
+| Energy against the reference scheme (`energy_ratio`) | 0.7 | typical | 0.734 | schematic | **unmet** |
 | False decisions over 100 mismatch samples each (`mismatch_errors`) | 0 | slow, fast | 0 of 100 at slow, 0 of 100 at fast | schematic | met |
-| Smallest sense margin over the samples (`sense_margin`, reported) | reported | slow, fast | 87.16 mV at slow, 95.38 mV at fast | schematic | stretch, printed |
+| Smallest sense margin over the samples, static trip less miss level (`sense_margin`, reported) | reported | slow, fast | 34 mV at slow, 40.2 mV at fast | schematic | stretch, printed |
 | One-bit miss held for ten sense phases (`feedback_stability`) | 0 | all five | 0 | schematic | met |
 | Idle cell leakage in its vss pin (`cell_leakage`) | 4 nA | fast | 2.884 nA | schematic | met |
-| MATCH held 1 us with SE low (`latch_hold`, the project's own row) | 0 | fast | 0 failures, 5 uV of droop | schematic | met |
-| Bias unit current, low side (`bias_current_low`, own row) | at least 0.784 uA (0.85 of typical) | typical, slow, sf | 0.9228, 0.8143, 0.9929 uA | schematic | met |
-| Bias unit current, high side (`bias_current_high`, own row) | at most 1.384 uA (1.5 of typical) | typical, fast, fs | 0.9228, 1.002, 0.7653 uA | schematic | met |
-| Bias headroom (`bias_headroom`, own row) | at least 50 mV | all five | 65.4 mV at slow, 317.7 mV at typical | schematic | met |
+| MATCH held 1 us with SE low (`latch_hold`, the project's own row) | 0 | fast | 0 failures | schematic | met |
+| Bias unit current, low side (`bias_current_low`, own row) | at least 0.784 uA (0.85 of typical) | typical, slow, sf | 0.9227, 0.8142, 0.9929 uA | schematic | met |
+| Bias unit current, high side (`bias_current_high`, own row) | at most 1.384 uA (1.5 of typical) | typical, fast, fs | 0.9227, 1.002, 0.765 uA | schematic | met |
+| Bias headroom (`bias_headroom`, own row) | at least 50 mV | all five | 65.4 mV at slow, 317.8 mV at typical | schematic | met |
 | Supply ramps that leave the bias without current (`startup`, own row) | 0 | all five | 0 of 2 at every corner | schematic | met |
-| Bias settling after the all-match kick (`bias_settling`, own row) | 4.0 ns | all five | 1.89 ns to 2.15 ns | schematic | met |
-| Wrong decisions of the drawn row alone (`row_wrong_decisions`, `signoff/row.toml`) | 0 | all five | 1 at slow, 0 at typical, fast, sf and fs | extracted | **unmet** |
-| Operating delay of the drawn row alone (`row_operating_delay`, `signoff/row.toml`) | 2.0 ns | all five | 1.924, 1.857, 1.97 and 2.003 ns at typical, fast, sf and fs; none at slow | extracted | **unmet** |
-| Model search delay against the extracted row's (`model_delay`) | 10 % | typical | 1.1 % (1.685 ns against 1.704 ns) | model, extracted | met |
-| Encoder testbench failures (`encoder_bench`) | 0 | typical | 0 of 661 checks | Icarus | met |
-| Unknown or wrong encoder outputs after reset (`encoder_reset`) | 0 | typical | 0 of 56 checks | Icarus | met |
-| Encoder setup slack, worst of slow and fast, 5 % derate (`encoder_setup_slack`) | at least 0 | typical | 0.680 ns (slow) | routed layout | met |
-| Encoder hold slack, worst of slow and fast, 5 % derate (`encoder_hold_slack`) | at least 0 | typical | 0.062 ns (fast) | routed layout | met |
+| Bias settling after the all-match kick (`bias_settling`, own row) | 4.0 ns | all five | 1.98 ns to 2.24 ns | schematic | met |
+| Wrong decisions of the drawn row alone (`row_wrong_decisions`, `signoff/row.toml`) | 0 | all five | 0 at every corner | extracted | met |
+| Operating delay of the drawn row alone (`row_operating_delay`, `signoff/row.toml`) | 2.0 ns | all five | 1.802 ns at typical, 1.799 ns at slow, 1.803 ns at fast, 1.801 ns at sf, 1.801 ns at fs | extracted | met |
+| ML of the drawn row (`row_ml_capacitance`, `signoff/row.toml`) | 23 fF | typical | 24.2 fF | extracted | **unmet** |
+| Sense node of the drawn row (`row_sense_node`, `signoff/row.toml`) | 2.8 fF | typical | 3.058 fF | extracted | **unmet** |
+| Sense node wiring of the drawn row (`row_sense_wire`, `signoff/row.toml`) | 0.5 fF | typical | 1.009 fF | extracted | **unmet** |
+| Feedback node of the drawn row (`row_feedback_node`, `signoff/row.toml`) | 2.0 fF | typical | 2.567 fF | extracted | **unmet** |
+| Largest phase wiring in the row of the drawn row (`row_phase_wire`, `signoff/row.toml`) | 0.5 fF | typical | 0.869 fF | extracted | **unmet** |
+| Model search delay against the extracted row's (`model_delay`) | 10 % | typical | 2.04 % | model, extracted | met |
+| Encoder testbench failures (`encoder_bench`) | 0 | typical | 0 | Icarus | met |
+| Unknown or wrong encoder outputs after reset (`encoder_reset`) | 0 | typical | 0 | Icarus | met |
+| Encoder setup slack, worst of slow and fast, 5 % derate (`encoder_setup_slack`) | at least 0 | typical | 0.68 ns | routed layout | met |
+| Encoder hold slack, worst of slow and fast, 5 % derate (`encoder_hold_slack`) | at least 0 | typical | 0.062 ns | routed layout | met |
 | Encoder detailed-route and antenna violations (`encoder_routing`) | 0 | typical | 0 | routed layout | met |
 
 The stretch rows (1.0 fJ per bit, 1.2 ns) are printed by the run and gate nothing. The drawn row
@@ -344,38 +350,33 @@ planted, each a patch that the check applies to a copy:
 ## Run times
 
 Wall time of each run in the whole CI run of this revision (`.ci/run` on a clean clone with an
-empty HOME, 8 cores, `signoff run` with four jobs, one thread per ngspice run), taken from the run
-folders. It took 38.2 minutes wall and 133.9 core-minutes (7,938 s user and 95 s system CPU time of
-every process the run waited for), and ended with both configurations `SIGNOFF OPEN`. That is over
-the 120 core-minutes that a 2-core CI machine allows within its 120 minutes. The same work took
-122.7 core-minutes in the run before, on an earlier commit that differs only in documents, in the
-`noise` bench, which no row runs, and in names and one input check of the model bench. On this machine an ngspice run takes 1.35
-times as long with four running at once and 1.9 times with eight (design notes), so a 2-core
-machine, which runs two at a time, spends fewer core-minutes on the same runs.
+empty HOME, 8 cores, `signoff run` with four jobs, one thread per ngspice run), taken from the file
+times of its run folders. It took 44.0 minutes wall and 153.0 core-minutes (9,082 s user and
+98 s system CPU time of every process the run waited for). For its last ten minutes, ten
+`signoff sim` runs of the schematic search and the `mlsa` bench shared the machine with it, which
+slowed the runs of that time (the `macro` bench at fs among them). The run of the same benches
+before the kick was narrowed, alone on the machine, took 30.8 minutes wall and 112.5 core-minutes.
 
 | Bench | typical | slow | fast | sf | fs |
 |---|---|---|---|---|---|
-| `macro` | 261 s | 254 s | 268 s | 256 s | 205 s |
-| `search` | 135 s | 21 s | 139 s | 149 s | 167 s |
-| `model` | 410 s |  |  |  |  |
-| `energy` | 22 s |  |  |  |  |
-| `ratio` | 46 s |  |  |  |  |
-| `hold` | 16 s | 14 s | 15 s | 15 s | 15 s |
-| `latch_hold` |  |  | 50 s |  |  |
+| `bias` | 44 s | 45 s | 39 s | 44 s | 41 s |
+| `encoder` | 0 s |  |  |  |  |
+| `encoder_flow` | 108 s |  |  |  |  |
+| `energy` | 33 s |  |  |  |  |
+| `hold` | 15 s | 13 s | 14 s | 15 s | 16 s |
+| `latch_hold` |  |  | 60 s |  |  |
 | `leakage` |  |  | 2 s |  |  |
-| `bias` | 45 s | 52 s | 54 s | 53 s | 56 s |
-| `startup` | 182 s | 184 s | 163 s | 183 s | 165 s |
-| `mismatch`, median per sample |  | 19 s | 20 s |  |  |
-| `encoder`, `encoder_flow` (no corners) | 1 s, 112 s |  |  |  |  |
-| `row_search` (`signoff/row.toml`) | 33 s | 37 s | 42 s | 50 s | 39 s |
+| `macro` | 291 s | 290 s | 316 s | 299 s | 564 s |
+| `mismatch` |  | 21 s a sample | 21 s a sample |  |  |
+| `model` | 511 s |  |  |  |  |
+| `ratio` | 63 s |  |  |  |  |
+| `search` | 253 s | 203 s | 220 s | 265 s | 220 s |
+| `startup` | 161 s | 164 s | 155 s | 160 s | 153 s |
 
-The `search` bench stops after its opening search at slow, where the extracted row loses its
-match, and bisects eight strobes at the other four corners. The `model` bench spends about half of
-its time on its own strobe search of the extracted row and about 120 s on five runs of the latch
-replays. The planted faults take 253 s (`swapped_search_lines`, the `macro` bench at typical),
-112 s (`wide_bias_diode`, the `bias` bench at typical, slow and sf), 1 s (`highest_index_wins`) and
-3 s (`row_missing_contact`), and the drawn row's DRC, LVS and extraction about 16 s. The 200
-mismatch samples (3,778 s in all) are about half of the CPU time.
+The `search` bench bisects eight strobes at each corner on the extracted row, and the `model`
+bench runs the same strobe search of the extracted row besides its block runs and six latch replays.
+The mismatch sample runs a match and a one-bit miss to 0.3 ns past the last strobe and two DC
+sweeps of the same MLSA.
 
 ## Design records
 
