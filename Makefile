@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/violetmatchline.toml
-CONFIGS := $(CONFIG) signoff/row.toml
+CONFIGS := $(CONFIG) signoff/row.toml signoff/passives.toml
 TYPICAL := build/typical
 
 .PHONY: all setup levels stimulus layout rtl picture tables test signoff check typical crossings encoder model-records plots noise clean

@@ -38,6 +38,7 @@ marked **unmet** and stands in `signoff/pending` with its reason.
 | Energy against the reference scheme (`energy_ratio`) | 0.7 | typical | 0.734 | schematic | **unmet** |
 | False decisions over 100 mismatch samples each (`mismatch_errors`) | 0 | slow, fast | 0 of 100 at slow, 0 of 100 at fast | schematic | met |
 | Smallest sense margin over the samples, static trip less miss level (`sense_margin`, reported) | reported | slow, fast | 34 mV at slow, 40.2 mV at fast | schematic | stretch, printed |
+| False decisions over 100 mismatch samples each at ff, 1.32 V and 85 C with typical and wcs passives (`mismatch_passives`, `signoff/passives.toml`) | 0 | fast_rc_typical, fast_rc_wcs | 1 of 100 at typical passives, 10 of 100 at wcs | schematic, `signoff sim signoff/passives.toml mismatch` | **unmet** |
 | One-bit miss held for ten sense phases (`feedback_stability`) | 0 | all five | 0 | schematic | met |
 | Idle cell leakage in its vss pin (`cell_leakage`) | 4 nA | fast | 2.884 nA | schematic | met |
 | MATCH held 1 us with SE low (`latch_hold`, the project's own row) | 0 | fast | 0 failures | schematic | met |
@@ -115,7 +116,7 @@ Icarus bridge for `d_cosim`, Icarus Verilog, Yosys, OpenROAD with the flow scrip
 | Command | What it does |
 |---|---|
 | `make typical` | installs the Python packages, draws the row, compiles the encoder, writes the pattern with don't-care bits into the whole circuit at typical and searches it, then prints each match vector and the encoder's address and valid flag beside the expected ones, the search delay and the energy per bit |
-| `make check` | installs the Python packages, runs the pytest suite, then `signoff run` whole on `signoff/violetmatchline.toml` and on `signoff/row.toml` |
+| `make check` | installs the Python packages, runs the pytest suite, then `signoff run` whole on `signoff/violetmatchline.toml`, `signoff/row.toml` and `signoff/passives.toml` |
 
 `make typical` also prints every row that its three benches feed, as `signoff sim` judges them at
 typical. It shows the row `strobe_margin` there too, though that row holds at slow alone. A missed
