@@ -346,14 +346,15 @@ def write_sweep(path, columns, start, stop, step):
 
 
 def write_sense(run_dir, traces, trip=STATIC_TRIP, threshold=LATCH_THRESHOLD, totals=ANALYSIS_TOTALS):
-    """The transient, both static sweeps and a log with ngspice's running analysis times."""
+    """The transient, the static sweeps (the latch's where a threshold is given) and ngspice's analysis times."""
     write_wrdata(run_dir / "sense.txt", SENSE_END, traces, step=20e-12)
     write_sweep(run_dir / "static.txt", {"v(xdut.xrow.ml0)": [(-0.2, -0.2), (0.3, 0.3)],
                                           "v(xdut.xrow.xsa.fb)": [(-0.2, VDD), (trip - 0.001, VDD), (trip + 0.001, 0.0)]},
                 -0.2, 0.3, 0.0025)
-    write_sweep(run_dir / "latch.txt", {"v(xdut.xrow.xsa.fb)": [(0.0, 0.0), (1.32, 1.32)],
-                                         "v(match)": [(0.0, VDD), (threshold - 0.05, VDD), (threshold + 0.05, 0.0)]},
-                0.0, 1.32, 0.02)
+    if threshold is not None:
+        write_sweep(run_dir / "latch.txt", {"v(xdut.xrow.xsa.fb)": [(0.0, 0.0), (1.32, 1.32)],
+                                             "v(match)": [(0.0, VDD), (threshold - 0.05, VDD), (threshold + 0.05, 0.0)]},
+                    0.0, 1.32, 0.02)
     log = "".join(f"Total analysis time (seconds) = {total}\n" for total in totals)
     (run_dir / "run.log").write_text("Initial Transient Solution\n" + log)
 
@@ -427,6 +428,25 @@ def test_sense_fails_without_sweep(run_dir, capsys, name):
     code, _, err = run("sense", capsys)
     assert code == 1
     assert name in err
+
+
+def test_mismatch_sample_has_no_latch_sweep(run_dir, capsys):
+    write_sense(run_dir, sense_traces(1, 0), threshold=None, totals=ANALYSIS_TOTALS[:2])
+    code, figures, err = run("mismatch", capsys)
+    assert code == 0, err
+    assert figures["false_decisions"] == 0
+    assert figures["sense_margin_mv"] == approx(30.0)
+    assert figures["static_sweep_s"] == approx(4.2)
+    assert figures["miss_feedback_low_mv"] == approx(VDD * 1e3)
+    assert "latch_threshold_mv" not in figures and "latch_input_margin_mv" not in figures
+
+
+@pytest.mark.parametrize("bench, analyses", [("mismatch", 3), ("sense", 2)])
+def test_sense_fails_on_the_other_bench_log(run_dir, capsys, bench, analyses):
+    write_sense(run_dir, sense_traces(1, 0), totals=ANALYSIS_TOTALS[:analyses])
+    code, _, err = run(bench, capsys)
+    assert code == 1
+    assert f"times {analyses} analyses" in err
 
 
 def test_sense_fails_on_garbled_sweep(run_dir, capsys):

@@ -248,7 +248,6 @@ SENSE_CLOSED = 0.25e-9
 
 # ngspice logs its running total after each analysis: the transient, the static sweep, the latch sweep
 ANALYSIS_TIME = re.compile(r"total analysis time \(seconds\) = ([0-9.eE+-]+)", re.IGNORECASE)
-SENSE_ANALYSES = 3
 
 
 def analysis_times(path):
@@ -257,11 +256,10 @@ def analysis_times(path):
     return list(np.diff([0.0] + totals))
 
 
-def sense():
+def sense(latch_sweep=True):
     timing, vdd = read_timing(), supply()
     data = load("sense.txt")
     static = read_wrdata(run_dir() / "static.txt")
-    latch = read_wrdata(run_dir() / "latch.txt")
     tclk, rise, fall, edge = timing["tclk"], timing["tse_rise"], timing["tse_fall"], timing["tedge"]
     time = data["time"]
     match_start, miss_start = 0.0, tclk
@@ -284,17 +282,20 @@ def sense():
     trip = measure.static_trip(static["v-sweep"], static["v(xdut.xrow.ml0)"], static["v(xdut.xrow.xsa.fb)"], vdd)
     report("static_trip_mv", trip * 1e3)
     report("sense_margin_mv", measure.sense_margin(trip, miss_level) * 1e3)
+    analyses = 3 if latch_sweep else 2
     durations = analysis_times(run_dir() / "run.log")
-    if len(durations) != SENSE_ANALYSES:
-        raise MeasureError(f"run.log times {len(durations)} analyses, not {SENSE_ANALYSES}")
+    if len(durations) != analyses:
+        raise MeasureError(f"run.log times {len(durations)} analyses, not {analyses}")
     report("static_sweep_s", durations[1])
 
     # a missing line's feedback node must stay above the latch's input threshold while SE is high
-    threshold = measure.input_threshold(latch["v-sweep"], latch["v(match)"], vdd)
     lowest = measure.lowest_value(time, data["v(xdut.xrow.xsa.fb)"], [(miss_start + rise, miss_start + fall + edge)])
-    report("latch_threshold_mv", threshold * 1e3)
     report("miss_feedback_low_mv", lowest * 1e3)
-    report("latch_input_margin_mv", (lowest - threshold) * 1e3)
+    if latch_sweep:
+        latch = read_wrdata(run_dir() / "latch.txt")
+        threshold = measure.input_threshold(latch["v-sweep"], latch["v(match)"], vdd)
+        report("latch_threshold_mv", threshold * 1e3)
+        report("latch_input_margin_mv", (lowest - threshold) * 1e3)
 
     # a match that never fed back has no onset, so its onset margin is left unmeasured
     if not decisions["match"]:
@@ -334,6 +335,10 @@ def sense():
     report("time_to_von_ns", (reached - start) * 1e9)
     report("feedback_on_ns", (feedback_on - reached) * 1e9)
     report("trip_mv", value_at(time, data["v(xdut.xrow.xsa.sns)"], feedback_on) * 1e3)
+
+
+def mismatch():
+    sense(latch_sweep=False)
 
 
 def hold():
@@ -585,9 +590,9 @@ def startup():
     report("settle_ns", settle * 1e9)
 
 
-BENCHES = {"macro": macro, "energy": energy, "ratio": ratio, "sense": sense, "hold": hold, "leakage": leakage,
-           "phase_load": phase_load, "latch_hold": latch_hold, "row_search": row_search, "bias": bias,
-           "startup": startup}
+BENCHES = {"macro": macro, "energy": energy, "ratio": ratio, "sense": sense, "mismatch": mismatch, "hold": hold,
+           "leakage": leakage, "phase_load": phase_load, "latch_hold": latch_hold, "row_search": row_search,
+           "bias": bias, "startup": startup}
 
 
 def main(argv=None):
