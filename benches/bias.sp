@@ -73,10 +73,10 @@ cmatch15 match15 0 {cnext}
 .option method=gear reltol=1e-4
 .tran 1n 2.5u
 .control
-save v(vddb) v(vbias) v(vref) v(xbias.von) v(xbias.kickb) i(vmlp) i(vmls) @n.xbias.xpd.nsg13_lv_pmos[vds] @n.xbias.xpd.nsg13_lv_pmos[vdss] @n.xbias.xpm.nsg13_lv_pmos[vds] @n.xbias.xpm.nsg13_lv_pmos[vdss] @n.xbias.xnv.nsg13_lv_nmos[vds] @n.xbias.xnv.nsg13_lv_nmos[vdss] @n.xbias.xnf.nsg13_lv_nmos[vds] @n.xbias.xnf.nsg13_lv_nmos[vdss]
+save v(vddb) v(vbias) v(vref) v(xbias.kickb) i(vmlp) i(vmls) @n.xbias.xpd.nsg13_lv_pmos[vds] @n.xbias.xpd.nsg13_lv_pmos[vdss] @n.xbias.xpm.nsg13_lv_pmos[vds] @n.xbias.xpm.nsg13_lv_pmos[vdss] @n.xbias.xnv.nsg13_lv_nmos[vds] @n.xbias.xnv.nsg13_lv_nmos[vdss] @n.xbias.xnf.nsg13_lv_nmos[vds] @n.xbias.xnf.nsg13_lv_nmos[vdss]
 run
 set wr_singlescale
 set wr_vecnames
-wrdata bias.txt v(vddb) v(vbias) v(vref) v(xbias.von) v(xbias.kickb) i(vmlp) i(vmls) @n.xbias.xpd.nsg13_lv_pmos[vds] @n.xbias.xpd.nsg13_lv_pmos[vdss] @n.xbias.xpm.nsg13_lv_pmos[vds] @n.xbias.xpm.nsg13_lv_pmos[vdss] @n.xbias.xnv.nsg13_lv_nmos[vds] @n.xbias.xnv.nsg13_lv_nmos[vdss] @n.xbias.xnf.nsg13_lv_nmos[vds] @n.xbias.xnf.nsg13_lv_nmos[vdss]
+wrdata bias.txt v(vddb) v(vbias) v(vref) v(xbias.kickb) i(vmlp) i(vmls) @n.xbias.xpd.nsg13_lv_pmos[vds] @n.xbias.xpd.nsg13_lv_pmos[vdss] @n.xbias.xpm.nsg13_lv_pmos[vds] @n.xbias.xpm.nsg13_lv_pmos[vdss] @n.xbias.xnv.nsg13_lv_nmos[vds] @n.xbias.xnv.nsg13_lv_nmos[vdss] @n.xbias.xnf.nsg13_lv_nmos[vds] @n.xbias.xnf.nsg13_lv_nmos[vdss]
 .endc
 .end

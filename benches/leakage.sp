@@ -12,7 +12,7 @@ vvddb vddb 0 {vdd}
 vidle idle_src 0 0
 ridle idle_src idle {rsource}
 xbias vbias vref vddb 0 ml_bias
-.nodeset v(vbias)={vdd-0.55} v(vref)=0.65 v(xbias.von)=0.15
+.nodeset v(vbias)={vdd-0.55} v(vref)=0.65
 xwd idle wl vddw 0 wl_driver
 
 * one cell for each stored value, each with its own vss pin

@@ -7,7 +7,7 @@ violetmatchline noise of a line held by one missing bit
 vvdd vdd 0 {vdd}
 vvddb vddb 0 {vdd}
 xbias vbias vref vddb 0 ml_bias
-.nodeset v(vbias)={vdd-0.55} v(vref)=0.65 v(xbias.von)=0.15
+.nodeset v(vbias)={vdd-0.55} v(vref)=0.65
 vsel se_l 0 {vdd}
 vsebl seb_l 0 0
 vrstl rst_l 0 0

@@ -11,7 +11,7 @@ vvddc vddc 0 {vdd}
 
 * bias
 xbias vbias vref vddb 0 ml_bias
-.nodeset v(vbias)={vdd-0.55} v(vref)=0.65 v(xbias.von)=0.15
+.nodeset v(vbias)={vdd-0.55} v(vref)=0.65
 
 * key bit 1 on column 0, bitlines idle high
 xsd vdds sl vdds 0 sl_driver

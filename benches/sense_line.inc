@@ -32,13 +32,13 @@ rhold_se hold_se se 1e15
 * The step is left free up to 50 ps, because the idle stretches of a sample cost more at 20 ps than its edges.
 .tran 20p {tclk+tse_fall+0.3n} 0 50p
 .control
-save v(se) v(match) v(vddml) v(xdut.seb_l) v(xdut.xrow.ml0) v(xdut.xrow.ml15) v(xdut.xrow.xsa.sns) v(xdut.xrow.xsa.fb) v(xdut.xbias.von) i(vvddml)
+save v(se) v(match) v(vddml) v(xdut.seb_l) v(xdut.xrow.ml0) v(xdut.xrow.ml15) v(xdut.xrow.xsa.sns) v(xdut.xrow.xsa.fb) i(vvddml)
 * log the running total of analysis time after each analysis, which times the static sweep
 run
 rusage time
 set wr_singlescale
 set wr_vecnames
-wrdata sense.txt v(se) v(match) v(vddml) v(xdut.seb_l) v(xdut.xrow.ml0) v(xdut.xrow.ml15) v(xdut.xrow.xsa.sns) v(xdut.xrow.xsa.fb) v(xdut.xbias.von) i(vvddml)
+wrdata sense.txt v(se) v(match) v(vddml) v(xdut.seb_l) v(xdut.xrow.ml0) v(xdut.xrow.ml15) v(xdut.xrow.xsa.sns) v(xdut.xrow.xsa.fb) i(vvddml)
 
 * static trip: SE held high, ML forced up through ground
 alter rhold_se 1

@@ -19,38 +19,52 @@ xnk kickb gate vss vss sg13_lv_nmos w=0.15u l=0.50u    ; ends the kick once the 
 xns vbias kickb vss vss sg13_lv_nmos w=0.50u l=0.50u   ; pulls VBIAS down during the kick
 
 * onset replica
-* VREF sits one gate-source drop above VON at the input device's current density. The MLSA input, with its
-* gate at VREF, then stops passing its load current when the ML reaches VON.
+* Two units run through three strings of thirteen input fingers, 4.3 times the input's current density.
+* The input passes its six-unit load only while the ML stays under the difference of the two gate-source
+* drops, about 0.14 V, so no resistor sets the onset. It falls by about a tenth where rhigh at wcs and
+* fast transistors take the unit current to 0.57 of typical.
+* Each finger is its own instance, so the 39 mismatch draws average to a shared offset of about 3.3 mV
+* sigma, where one finger gives 20 mV.
 xpr vref vbias vdd vdd sg13_lv_pmos w=1.00u l=0.50u ng=2 ; two units
-* Five parallel strings of five input fingers each keep the finger's W/L and current density. Each device
-* is its own instance, so the 25 mismatch draws average to a shared offset of about 4 mV sigma, where one
-* finger gave 20 mV.
-xnr11 vref vref r11 vss sg13_lv_nmos w=0.15u l=0.25u
-xnr12 r11 vref r12 vss sg13_lv_nmos w=0.15u l=0.25u
-xnr13 r12 vref r13 vss sg13_lv_nmos w=0.15u l=0.25u
-xnr14 r13 vref r14 vss sg13_lv_nmos w=0.15u l=0.25u
-xnr15 r14 vref von vss sg13_lv_nmos w=0.15u l=0.25u
-xnr21 vref vref r21 vss sg13_lv_nmos w=0.15u l=0.25u
-xnr22 r21 vref r22 vss sg13_lv_nmos w=0.15u l=0.25u
-xnr23 r22 vref r23 vss sg13_lv_nmos w=0.15u l=0.25u
-xnr24 r23 vref r24 vss sg13_lv_nmos w=0.15u l=0.25u
-xnr25 r24 vref von vss sg13_lv_nmos w=0.15u l=0.25u
-xnr31 vref vref r31 vss sg13_lv_nmos w=0.15u l=0.25u
-xnr32 r31 vref r32 vss sg13_lv_nmos w=0.15u l=0.25u
-xnr33 r32 vref r33 vss sg13_lv_nmos w=0.15u l=0.25u
-xnr34 r33 vref r34 vss sg13_lv_nmos w=0.15u l=0.25u
-xnr35 r34 vref von vss sg13_lv_nmos w=0.15u l=0.25u
-xnr41 vref vref r41 vss sg13_lv_nmos w=0.15u l=0.25u
-xnr42 r41 vref r42 vss sg13_lv_nmos w=0.15u l=0.25u
-xnr43 r42 vref r43 vss sg13_lv_nmos w=0.15u l=0.25u
-xnr44 r43 vref r44 vss sg13_lv_nmos w=0.15u l=0.25u
-xnr45 r44 vref von vss sg13_lv_nmos w=0.15u l=0.25u
-xnr51 vref vref r51 vss sg13_lv_nmos w=0.15u l=0.25u
-xnr52 r51 vref r52 vss sg13_lv_nmos w=0.15u l=0.25u
-xnr53 r52 vref r53 vss sg13_lv_nmos w=0.15u l=0.25u
-xnr54 r53 vref r54 vss sg13_lv_nmos w=0.15u l=0.25u
-xnr55 r54 vref von vss sg13_lv_nmos w=0.15u l=0.25u
-xron von vss vss rppd w=0.50u l=146u                   ; 76 kOhm of rppd, which moves 9% over the corners where rhigh moves 45%
+xnr1_1 vref vref r1_1 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr1_2 r1_1 vref r1_2 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr1_3 r1_2 vref r1_3 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr1_4 r1_3 vref r1_4 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr1_5 r1_4 vref r1_5 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr1_6 r1_5 vref r1_6 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr1_7 r1_6 vref r1_7 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr1_8 r1_7 vref r1_8 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr1_9 r1_8 vref r1_9 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr1_10 r1_9 vref r1_10 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr1_11 r1_10 vref r1_11 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr1_12 r1_11 vref r1_12 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr1_13 r1_12 vref vss vss sg13_lv_nmos w=0.15u l=0.25u
+xnr2_1 vref vref r2_1 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr2_2 r2_1 vref r2_2 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr2_3 r2_2 vref r2_3 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr2_4 r2_3 vref r2_4 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr2_5 r2_4 vref r2_5 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr2_6 r2_5 vref r2_6 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr2_7 r2_6 vref r2_7 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr2_8 r2_7 vref r2_8 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr2_9 r2_8 vref r2_9 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr2_10 r2_9 vref r2_10 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr2_11 r2_10 vref r2_11 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr2_12 r2_11 vref r2_12 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr2_13 r2_12 vref vss vss sg13_lv_nmos w=0.15u l=0.25u
+xnr3_1 vref vref r3_1 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr3_2 r3_1 vref r3_2 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr3_3 r3_2 vref r3_3 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr3_4 r3_3 vref r3_4 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr3_5 r3_4 vref r3_5 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr3_6 r3_5 vref r3_6 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr3_7 r3_6 vref r3_7 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr3_8 r3_7 vref r3_8 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr3_9 r3_8 vref r3_9 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr3_10 r3_9 vref r3_10 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr3_11 r3_10 vref r3_11 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr3_12 r3_11 vref r3_12 vss sg13_lv_nmos w=0.15u l=0.25u
+xnr3_13 r3_12 vref vss vss sg13_lv_nmos w=0.15u l=0.25u
 
 * decoupling
 xcb vdd vbias cap_cmim w=26u l=26u                     ; 1 pF against the per-cycle kick of 32 source drains

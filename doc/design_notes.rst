@@ -11,8 +11,9 @@ Bias
 
 ``ml_bias`` is a threshold-referenced loop: the VGS of a 1.5/0.5 um NMOS across 300 kOhm of rhigh,
 sensed by a 4/2 um long-channel follower, with VBIAS on the loop's own 0.5/0.5 um PMOS diode. The
-onset replica carries two units over 67 kOhm of rppd. The table is from the ``bias`` bench, with the
-mirrors of 16 rows on VBIAS.
+onset replica carries two units through three strings of thirteen input fingers to ground, at 4.3
+times the input's current density, and VREF is its gate-source drop. The table is from the ``bias``
+bench, with the mirrors of 16 rows on VBIAS, and the replica does not change it.
 
 .. list-table::
    :header-rows: 1
@@ -669,10 +670,12 @@ Crossings
 ---------
 
 ``make crossings`` runs the shortest bench of each block once at the crossings of the ranges:
-ss at -40 C and 1.32 V, ff at 85 C and 1.08 V, ff at -40 C and 1.32 V, ss at 85 C and 1.08 V, and
-tt transistors with the resistors and capacitors at wcs and at bcs. It is not part of CI. The table
-is from that run on the sources of the revision before the following latch (schematic); the
-paragraph after it gives the rerun of the changed blocks.
+ss at -40 C and 1.32 V, ff at 85 C and 1.08 V, ff at -40 C and 1.32 V, ss at 85 C and 1.08 V, tt
+transistors with the resistors and capacitors at wcs and at bcs, ff transistors at 1.32 V and 85 C
+with the passives at typical and at wcs, and ss transistors at 1.08 V and -40 C with the passives at
+typical and at bcs. It is not part of CI, and it runs no mismatch; the mismatch of the two ff
+crossings is held in ``signoff/passives.toml``. The table is from ``python3 scripts/run_crossings.py``
+on the sources of this revision (schematic, nominal).
 
 .. list-table::
    :header-rows: 1
@@ -682,81 +685,118 @@ paragraph after it gives the rerun of the changed blocks.
      - Bias headroom (mV)
      - Failed ramps, settling (ns)
      - MLSA decisions wrong
-     - Onset less miss (mV)
-     - Onset to strobe (ns)
+     - Static trip less miss (mV)
+     - Static trip to feedback (ns)
      - Hold false matches
      - Cell leakage (nA)
    * - ss, -40 C, 1.32 V
-     - 0.846 (0.92)
-     - 305
-     - 0, 1.94
+     - 0.8458 (0.92)
+     - 305.4
+     - 0, 2.04
      - 0
-     - 165
-     - 0.52
+     - 101.0
+     - 0.552
      - 0
      - 0.00472
    * - ff, 85 C, 1.08 V
-     - 0.977 (1.06)
-     - 221
-     - 0, 1.97
+     - 0.9771 (1.06)
+     - 220.9
+     - 0, 2.08
      - 0
-     - 150
-     - 0.69
+     - 102.7
+     - 0.409
      - 0
      - 2.55
    * - ff, -40 C, 1.32 V
-     - 1.100 (1.19)
-     - 322
-     - 0, 1.86
+     - 1.1 (1.19)
+     - 322.1
+     - 0, 1.96
      - 0
-     - 170
-     - 0.78
+     - 105.3
+     - 0.374
      - 0
      - 0.0609
    * - ss, 85 C, 1.08 V
-     - 0.834 (0.90)
-     - 158
-     - 0, 2.15
+     - 0.8334 (0.90)
+     - 158.0
+     - 0, 2.24
      - 0
-     - 151
-     - 0.37
+     - 94.3
+     - 0.562
      - 0
      - 0.03
    * - tt, 25 C, 1.2 V, passives wcs
-     - 0.717 (0.78)
-     - 317
-     - 0, 1.94
+     - 0.7162 (0.78)
+     - 316.6
+     - 0, 2.04
      - 0
-     - 150
-     - 0.49
+     - 100.5
+     - 0.593
      - 0
      - 0.0354
    * - tt, 25 C, 1.2 V, passives bcs
      - 1.281 (1.39)
-     - 272
-     - 0, 1.99
+     - 272.0
+     - 0, 2.09
      - 0
-     - 184
-     - 0.73
+     - 104.0
+     - 0.373
      - 0
      - 0.0354
+   * - ff, 85 C, 1.32 V, passives typical
+     - 0.6955 (0.75)
+     - 182.2
+     - 0, 1.96
+     - 0
+     - 112.2
+     - 0.542
+     - 0
+     - 2.88
+   * - ff, 85 C, 1.32 V, passives wcs
+     - 0.5246 (0.57)
+     - 155.8
+     - 0, 1.94
+     - 0
+     - 104.9
+     - 0.648
+     - 0
+     - 2.88
+   * - ss, -40 C, 1.08 V, passives typical
+     - 1.034 (1.12)
+     - 37.9
+     - 0, 2.28
+     - 0
+     - 74.4
+     - 0.487
+     - 0
+     - 0.00135
+   * - ss, -40 C, 1.08 V, passives bcs
+     - 1.409 (1.53)
+     - -2.1
+     - 0, 2.32
+     - 0
+     - 63.6
+     - 0.388
+     - 0
+     - 0.00135
 
-Every block works at every crossing. One project row is missed: the unit current at typical
-transistors with the resistors at wcs is 0.7165 uA, 0.78 of typical, under the 0.85 that
-``bias_current_low`` holds at slow and sf. There rhigh reads high while the VGS of the reference
-device gets none of the rise that cold gives it at the slow corner, so the loop can't compensate.
-The MLSA still decides there with 150 mV of onset margin and 0.49 ns from the onset to the strobe,
-so the case is listed in ``signoff/pending`` rather than mended. Note that the fs corner sits at
-0.83 of typical too, outside that row's corners.
+Every MLSA decides at every crossing, with its static trip 63.6 mV (ss, bcs passives) to 112.2 mV
+above its miss level, no held miss flips, every ramp starts the bias, and no cell leaks more than
+2.9 nA. The bias misses its own rows at five crossings, all set by rhigh's corner against the
+transistors' and none by this revision's replica:
 
-The table above is from the revision before the following latch. With the following latch, the
-release kick, the 76 kOhm onset resistor and the drawn row's wire on the schematic rows, the
-``mlsa``, ``hold`` and ``bias`` benches were run again at the six crossings
-(``python3 scripts/run_crossings.py mlsa hold bias``); ``startup`` and ``leakage`` were not, because
-neither block changed. Every MLSA decides at every crossing, with its static trip 72.9 mV (ff, 85 C,
-1.08 V) to 110.8 mV above its miss level and 0.30 ns to 0.55 ns from the static trip to the feedback
-node at mid-supply, no held miss flips, and the bias gives 0.7162 uA at typical transistors with wcs
-passives, the same case as above.
+* The unit current is 0.78 of typical at tt with wcs passives and 0.75 and 0.57 at ff, 1.32 V and
+  85 C with typical and wcs passives, under the 0.85 that ``bias_current_low`` holds at slow and sf.
+  There rhigh reads high while the reference device's VGS gets none of the rise that cold gives it at
+  the slow corner. The MLSA decides there with its onset held by the replica, over 100 mismatch
+  samples at the two ff crossings too.
+* At ss, 1.08 V and -40 C with bcs passives the unit current is 1.53 of typical, over the 1.5 of
+  ``bias_current_high``, and the long-channel follower ``xnf`` sits 2.1 mV out of saturation. With
+  typical passives it keeps 37.9 mV of headroom, under the 50 mV of ``bias_headroom``. A low rhigh
+  there raises the current through a loop whose VGS is already at its highest. The MLSA decides
+  there, with its one-bit-miss line at 88.9 mV and 63.6 mV of static margin.
+
+These cases stand in ``signoff/pending``.
 
 Failures and fixes
 ------------------
@@ -1582,10 +1622,11 @@ Search delay at the earliest strobe on both views (open)
    model's search delay 11 % short at typical (above).
 
 MLSA at the five corners, final
-   The ``mlsa`` bench on the schematic with the drawn row's wire and junctions and the 0.15 um kick
-   (``signoff sim signoff/violetmatchline.toml mlsa --corner C`` on the sources of the last whole CI
-   run). The overshoot is the dynamic onset less the static trip; no dynamic onset is found at slow
-   and sf, where the kick lifts the line steeply from ground.
+   The ``mlsa`` bench on the schematic with the drawn row's wire and junctions, the 0.15 um kick and
+   the onset replica at 4.3 times the input's current density (``signoff sim
+   signoff/violetmatchline.toml mlsa --corner C`` on the sources of this revision). The overshoot is
+   the dynamic onset less the static trip; no dynamic onset is found at slow and sf, where the kick
+   lifts the line steeply from ground.
 
    .. list-table::
       :header-rows: 1
@@ -1600,41 +1641,117 @@ MLSA at the five corners, final
         - Charging current (uA)
       * - typical
         - 41.4
-        - 137.4
-        - 96.0
-        - 128.3
-        - 0.400
-        - 0.489
+        - 142.4
+        - 101.0
+        - 124.3
+        - 0.417
+        - 0.493
         - 6.65
       * - slow
         - 48.8
-        - 132.5
-        - 83.7
+        - 127.5
+        - 78.8
         - not found
-        - 0.514
-        - 0.576
-        - 5.81
+        - 0.491
+        - 0.583
+        - 5.79
       * - fast
         - 43.5
-        - 132.3
-        - 88.8
-        - 113.4
-        - 0.301
-        - 0.402
-        - 7.30
+        - 162.0
+        - 118.5
+        - 127.0
+        - 0.375
+        - 0.417
+        - 7.28
       * - sf
         - 55.6
-        - 142.5
-        - 86.9
+        - 137.3
+        - 81.7
         - not found
-        - 0.423
-        - 0.485
+        - 0.406
+        - 0.474
         - 7.10
       * - fs
-        - 43.8
-        - 116.9
-        - 73.2
-        - 123.3
-        - 0.466
-        - 0.518
-        - 5.52
+        - 43.7
+        - 142.3
+        - 98.6
+        - 148.4
+        - 0.576
+        - 0.529
+        - 5.49
+
+Onset at fast transistors off the fast corner's passives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+False matches at fast transistors with typical and wcs passives
+   At ff, 1.32 V and 85 C the ``mismatch`` bench latched a one-bit miss as a match in 1 of 100
+   samples with the resistors and capacitors at typical and in 10 of 100 at wcs (``signoff sim
+   signoff/passives.toml mismatch`` on the revision before, schematic). No sample gave a false miss,
+   and the fast corner, whose bcs resistors the design was sized on, gave none. The unit current was
+   VGS(xnv) over rhigh and VON two units over rppd. At fast transistors and 85 C only a bcs rhigh
+   kept them up, so the unit current fell from 1.00 uA to 0.70 and 0.52 uA at typical and wcs
+   passives (``bias`` bench), and VON from a sample mean of 129 mV at the fast corner (10 samples) to
+   103 and 85 mV. VREF fell with them, and the input then passed the release kick's charge and the six-unit
+   load from the sense node into the line slowly. In a failing sample the sense node stood near 0.5 V
+   for about 0.3 ns while the line was at 20 to 40 mV, the feedback inverter turned over, and one
+   compare stack could not pull the line back.
+
+   The attempts below changed the revision before and ran 24 samples at fast transistors with wcs
+   passives (schematic). Each left the device count, and so every sample's draw, as it was. Sample
+   10 is a draw with a low VON, a low static trip and a strong load.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - False decisions of 24
+        - Mean VON (mV)
+      * - None (the revision before)
+        - 7
+        - 83
+      * - Onset resistor 1.3 times longer
+        - 1 (sample 10)
+        - 107
+      * - Onset resistor 1.6 times longer, which would slow the slow corner's onset as much
+        - 1 (sample 10)
+        - 132
+      * - Unit current 1.33 times higher, VON kept
+        - 1 (sample 10)
+        - 90
+      * - Unit current 1.33 times higher and VON 1.3 times
+        - 1 (sample 10)
+        - 117
+      * - Release kick removed
+        - 1 (sample 10)
+        - 83
+
+   The replica now runs its two units through three strings of thirteen input fingers to ground, at
+   4.3 times the input's current density, and VREF is its gate-source drop. The input passes its load
+   until the line reaches the difference of the two drops, so no resistor sets the onset, and it
+   falls only about a tenth where the unit current falls to 0.57 of typical. The static trip (``mlsa`` bench and ``make
+   crossings``, nominal) is 142.4 mV at typical, 127.5 mV at slow and 162.0 mV at fast, and 142 mV and
+   127 mV at fast transistors with typical and wcs passives, against 107 mV and 92 mV before. Over 100
+   samples each (``signoff sim`` on this revision) no decision is false at fast transistors with
+   typical or wcs passives, and the smallest sense margins are 82.3 mV and 79.8 mV. At slow and fast
+   the smallest are 51.6 mV and 88.5 mV, where the revision before gave 34 mV and 40.2 mV. The static
+   trip's sigma over the samples at typical passives fell from 13.3 mV to 11.2 mV. The replica
+   has more devices than before, so every later device's mismatch draw is renumbered, and the sample
+   figures compare populations, not draws.
+
+   At slow the static trip fell from 132.5 mV to 127.5 mV and the release to the static trip from
+   0.514 ns to 0.491 ns, and the extracted row's earliest correct strobe moved from 1.48 ns to 1.46 ns
+   (``signoff sim signoff/violetmatchline.toml search --corner slow``). At fs the static trip rose
+   from 116.9 mV to 142.3 mV and the release to the static trip from 0.466 ns to 0.576 ns.
+
+   The line model's block runs held the ML at VON for the inverter's sweep and the sense node's
+   capacitance. They now hold it at the input's own onset, the ML at which the input passes exactly
+   its load with the sense node at mid-supply, from the model's input sweep (151.2 mV at typical).
+
+Mismatch samples at four corners
+   The passives configuration doubled a CI run's mismatch samples to 400, and a sample took about
+   12 s alone, so the samples alone would have cost over 100 core-minutes. The one-line slice now
+   drives only the search lines of bits 0 and 15 with ``sl_driver`` and holds the other 28 at their
+   key through 1 kOhm, about a driver's output resistance at typical (0.9 kOhm low, 1.2 kOhm high),
+   which cut a fast sample from 12.0 s to 8.7 s. Its transient may step up to 50 ps where it is idle
+   (7.7 s, with its figures within 2 %), and the ``mismatch`` bench has its own deck without the
+   latch's input sweep, which stays in the ``mlsa`` bench.

@@ -30,9 +30,10 @@ stands in ``signoff/pending``.
        lifts a matching line about 0.25 V, against a threshold of 0.35 V to 0.6 V, so every match
        fails at slow and sf.
      - high
-     - The onset is referenced. The MLSA input is a common-gate NMOS whose gate sits at VREF, one
-       gate-source drop above VON from a replica in ``ml_bias``. It hands its load current to the
-       match line until the line reaches VON, whatever the corner.
+     - The onset is referenced. The MLSA input is a common-gate NMOS whose gate sits at VREF, the
+       gate-source drop of a replica in ``ml_bias`` at 4.3 times the input's current density. It
+       hands its load current to the match line until the line reaches the difference of the two
+       drops, about 0.14 V, whatever the corner.
      - The ``mlsa`` block bench at all five corners (onset, miss level and time to onset, table
        in the design notes), the ``hold`` bench (``feedback_stability``) and the ``mismatch``
        bench.
@@ -180,7 +181,8 @@ kit's model files. Findings 11 to 20 came from those two readings.
      - With VON = I_unit R_on and seven units charging the line, the time to the onset is
        C_ML R_on / 7 whatever the current, and rhigh moves 1.45 and 0.65 times at slow and fast.
      - high
-     - The onset resistor is rppd, which moves within 10 % over the corners.
+     - No resistor sets the onset now (see 34). It is the replica's gate-source drop at a higher
+       current density less the input's, which moves far less than rhigh.
      - The ``mlsa`` block table at five corners (time to onset, onset less miss level).
    * - 17
      - A constant-gm loop gives 0.26 to 0.72 of typical current at slow, and a minimum-length
@@ -305,7 +307,8 @@ to 28 came from that reading, and 29 to 33 from a review of the plan revised aft
        mismatch samples.
      - low
      - The mismatch sample runs a match and a one-bit miss without an opening search and ends 0.3 ns
-       after the last strobe, and the static trip and latch sweeps step 5 mV and 50 mV.
+       after the last strobe, its static sweep steps 5 mV, and its slice drives only the two end
+       search lines. The latch sweep stays in the ``mlsa`` bench alone.
      - The timing line of ``.ci/run`` on a clean clone (README).
    * - 29
      - The se_driver budget was under its own floor, and the energy slice gave the 14 other rows
@@ -335,8 +338,8 @@ to 28 came from that reading, and 29 to 33 from a review of the plan revised aft
      - In static terms the onset line failed: static trip less miss level 70 mV at fast and 52 mV
        at fs, and the shared onset replica had about 20 mV of offset sigma.
      - medium
-     - The onset replica is 25 fingers of the input's size in five strings of five (about 4 mV sigma,
-       the same two units), and the onset resistor is 76 kOhm of rppd.
+     - The onset replica is 39 fingers of the input's size in three strings of thirteen (about
+       3.3 mV sigma, the same two units), and sets the onset without a resistor (see 34).
      - The ``mlsa`` block table at five corners (static trip less miss level at fast and fs), and
        ``sense_margin`` over the mismatch samples.
    * - 33
@@ -344,3 +347,9 @@ to 28 came from that reading, and 29 to 33 from a review of the plan revised aft
      - medium
      - With the following latch the sample drops its opening search (see 28).
      - The timing line of ``.ci/run`` on a clean clone (README).
+   * - 34
+     - At ff, 1.32 V, 85 C with typical or wcs passives, 1 and 10 of 100 samples latched misses as
+       matches, as VON fell with rhigh.
+     - high
+     - The replica's density ratio, not a resistor, sets the onset.
+     - ``mismatch_passives``, ``signoff/passives.toml``

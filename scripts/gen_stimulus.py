@@ -78,7 +78,7 @@ def se_wave(cycles, start, hold_cycle=None, hold_phases=1, strobe_cycle=None, na
 
 def bias_nodeset(instance="xdut"):
     # hint the high-impedance bias nodes, where the slow operating point once failed without one
-    return [f".nodeset v({instance}.vbias)={{vdd-0.55}} v({instance}.vref)=0.65 v({instance}.xbias.von)=0.15"]
+    return [f".nodeset v({instance}.vbias)={{vdd-0.55}} v({instance}.vref)=0.65"]
 
 
 def emit(waves, extra=()):

@@ -18,6 +18,10 @@ CROSSINGS = [
     ("ss_hot_low", "slow", ["--at", "temp=85"]),
     ("tt_passives_wcs", "typical_rcwcs", []),
     ("tt_passives_bcs", "typical_rcbcs", []),
+    ("ff_passives_typical", "fast_rc_typical", []),
+    ("ff_passives_wcs", "fast_rc_wcs", []),
+    ("ss_passives_typical", "slow_rc_typical", []),
+    ("ss_passives_bcs", "slow_rc_bcs", []),
 ]
 
 

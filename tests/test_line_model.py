@@ -209,11 +209,11 @@ def test_parameter_file_round_trip(tmp_path):
     line = quiet_line(source=np.full(ML.size, 1e-6), kick=1.2e-15)
     latch = line_model.LatchFit(threshold=0.6, setup=0.15e-9, delay=0.12e-9, leads=(0.2e-9, 0.3e-9),
                                 delays=(0.2e-9, 0.12e-9))
-    model_bench.save_parameters(tmp_path / "line_model.json", line, TIMING, latch, {"von": 0.12})
+    model_bench.save_parameters(tmp_path / "line_model.json", line, TIMING, latch, {"onset": 0.12})
     loaded, timing, fit, extra = line_model.load(tmp_path / "line_model.json")
     assert np.array_equal(loaded.source, line.source) and timing == TIMING and fit == latch
     assert loaded.kick == line.kick
-    assert extra["von"] == 0.12
+    assert extra["onset"] == 0.12
 
 
 @pytest.mark.parametrize("bump", [1.5e-15, -0.5e-15])
@@ -374,3 +374,24 @@ def test_records_are_repeatable_and_count_wrong_lines(capsys):
             return count != 0, 1e-15
 
     assert records.run(Inverted(), 5, seed=3) == 5 * 16
+
+
+@pytest.mark.parametrize("onset", [0.13, 0.26])
+def test_input_onset_where_the_input_passes_its_load(onset):
+    ml = np.round(np.arange(0.0, VDD + 0.01, 0.02), 6)
+    sense = np.round(np.arange(0.0, VDD + 0.01, 0.02), 6)
+    load = np.full((sense.size, ml.size), 6e-6)
+    saturated = np.minimum(1.0, sense / 0.1)[:, None]
+    input_current = 6e-6 * np.exp((onset - ml[None, :]) / 0.04) * saturated
+    found = model_bench.input_onset(ml, sense, input_current, load, VDD / 2)
+    assert found == pytest.approx(onset, abs=2e-3)
+
+
+def test_input_onset_needs_a_hand_over():
+    ml = np.linspace(0.0, VDD, 61)
+    sense = np.linspace(0.0, VDD, 31)
+    load = np.full((sense.size, ml.size), 6e-6)
+    with pytest.raises(MeasureError, match="less than its load"):
+        model_bench.input_onset(ml, sense, load * 0.5, load, VDD / 2)
+    with pytest.raises(MeasureError, match="over the whole ML sweep"):
+        model_bench.input_onset(ml, sense, load * 2.0, load, VDD / 2)

@@ -307,7 +307,6 @@ SLOPE = 0.25 / NS
 KNEE = RISE + 0.8 * NS
 ONSET = 0.05 + SLOPE * (KNEE - RISE)
 MISS_LEVEL = 0.12
-VON = 0.15
 CHARGE = 5 * UA
 STATIC_TRIP = 0.15
 LATCH_THRESHOLD = 0.45
@@ -330,7 +329,7 @@ def sense_traces(first, second, miss_level=MISS_LEVEL):
                                  (TCLK + FALL, -80 * UA), (TCLK + FALL + 0.1 * NS, 0.0)])
     seb_l = [(0.0, VDD)] + ramp(VDD, 0.0, RELEASE)[1:] + [(FALL, 0.0), (FALL + 0.1 * NS, VDD)]
     return {"v(match)": output(VDD, first, second), "v(xdut.xrow.ml0)": ml, "v(xdut.xrow.xsa.fb)": fb,
-            "v(xdut.xrow.xsa.sns)": sns, "v(xdut.xbias.von)": [(0.0, VON)], "i(vvddml)": supply_current,
+            "v(xdut.xrow.xsa.sns)": sns, "i(vvddml)": supply_current,
             "v(xdut.seb_l)": seb_l}
 
 
@@ -384,10 +383,7 @@ def test_sense_known_values(run_dir, capsys):
     assert figures["time_to_onset_ns"] == approx(0.8, absolute=0.005)
     assert figures["timing_margin_ns"] == approx((FALL - RISE) / NS - 0.8, absolute=0.005)
 
-    # the line reaches VON 0.4 ns after SE rises and the feedback node falls 0.55 ns later
-    assert figures["von_mv"] == approx(150.0)
-    assert figures["time_to_von_ns"] == approx(0.4)
-    assert figures["feedback_on_ns"] == approx(0.55)
+    # the sense node stands at 0.65 V when the feedback node falls through mid-supply
     assert figures["trip_mv"] == approx(650.0)
     assert figures["charge_ua"] == approx(5.0)
 
@@ -636,7 +632,6 @@ def bias_traces(unit=0.75 * UA, load=3.6 * UA, margins=None):
         "v(vddb)": [(0.0, 0.0), (0.1e-6, VDD)],
         "v(vbias)": [(0.0, VDD), (1e-6, 0.73)],
         "v(vref)": [(0.0, 0.0), (1e-6, 0.56)],
-        "v(xbias.von)": [(0.0, 0.0), (1e-6, 0.14)],
         "v(xbias.kickb)": [(0.0, 0.0), (0.1e-6, VDD), (0.2e-6, 0.0)],
         "i(vmlp)": [(0.0, 0.0), (1e-6, 16 * unit)],
         "i(vmls)": [(0.0, 0.0), (1.6e-6, 16 * load)],
@@ -658,7 +653,6 @@ def test_bias_known_values(run_dir, capsys):
     assert figures["charge_ua"] == approx(4.35)
     assert figures["vbias_mv"] == approx(730.0)
     assert figures["vref_mv"] == approx(560.0)
-    assert figures["von_mv"] == approx(140.0)
     assert figures["headroom_xpm_mv"] == approx(250.0)
     assert figures["headroom_mv"] == approx(90.0)
 

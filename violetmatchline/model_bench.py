@@ -45,7 +45,7 @@ def header_lines(timing=True):
 def bias_lines(supply_net="vddb"):
     return [f"v{supply_net} {supply_net} 0 {{vdd}}",
             f"xbias vbias vref {supply_net} 0 ml_bias",
-            ".nodeset v(vbias)={vdd-0.55} v(vref)=0.65 v(xbias.von)=0.15"]
+            ".nodeset v(vbias)={vdd-0.55} v(vref)=0.65"]
 
 
 def follow(name, node, reference):
@@ -59,13 +59,19 @@ def cell_storage(cell, vdd, value="0"):
             f"vqb{cell} {cell}.qb 0 {qb * vdd}", f"vqbb{cell} {cell}.qbb 0 {(1 - qb) * vdd}"]
 
 
-def currents_decks(vdd):
-    """Three DC decks, each with only the copies that its sweep reads, to keep the sweeps short."""
-    common = header_lines(timing=False) + bias_lines() + [
+def common_lines():
+    return header_lines(timing=False) + bias_lines() + [
         "vsel se_l 0 {vdd}", "vsebl seb_l 0 0", "vrstl rst_l 0 0", "vhigh high 0 {vdd}"]
+
+
+def control_lines():
+    return [".control", "set wr_singlescale", "set wr_vecnames"]
+
+
+def currents_decks(vdd):
+    """Two DC decks, each with only the copies that its sweep reads, to keep the sweeps short."""
     full = f"0 {vdd:.4g}"
-    control = [".control", "set wr_singlescale", "set wr_vecnames"]
-    input_deck = ["violetmatchline model input, load, source and cells"] + common + [
+    input_deck = ["violetmatchline model input, load, source and cells"] + common_lines() + [
         "* MLSA with its feedback held off",
         "vvsa vsa 0 {vdd}",
         "xsa ml se_l seb_l rst_l vref vbias match vsa 0 mlsa",
@@ -84,21 +90,26 @@ def currents_decks(vdd):
 
         "* latch threshold: the output of the open latch against its input",
         "xla ml high 0 qa high 0 follow_latch",
-        *control, f"dc vml {full} {ML_STEP} vsns {full} {NODE_STEP}",
-        "wrdata input.txt v(xsa.sns) i(vml) i(vsns) i(vmls) i(vmlx) i(vmlm) v(qa) v(vbias) v(vref) v(xbias.von)",
+        *control_lines(), f"dc vml {full} {ML_STEP} vsns {full} {NODE_STEP}",
+        "wrdata input.txt v(xsa.sns) i(vml) i(vsns) i(vmls) i(vmlx) i(vmlm) v(qa) v(vbias) v(vref)",
         ".endc", ".end"]
-    feedback_deck = ["violetmatchline model feedback source"] + common + [
+    feedback_deck = ["violetmatchline model feedback source"] + common_lines() + [
         "* MLSA with no drop across its input",
         "vvsf vsf 0 {vdd}",
         "xsf ml se_l seb_l rst_l vref vbias matchf vsf 0 mlsa",
         "vml ml 0 0", *follow("snsf", "xsf.sns", "ml"), "vfbf xsf.fb 0 {vdd}",
-        *control, f"dc vml {full} {ML_STEP} vfbf {full} {NODE_STEP}", "wrdata feedback.txt v(xsf.fb) i(vml)",
+        *control_lines(), f"dc vml {full} {ML_STEP} vfbf {full} {NODE_STEP}", "wrdata feedback.txt v(xsf.fb) i(vml)",
         ".endc", ".end"]
-    inverter_deck = ["violetmatchline model regeneration and inverter"] + common + [
+    return {name: "\n".join(deck) + "\n" for name, deck in (("input", input_deck), ("feedback", feedback_deck))}
+
+
+def inverter_deck(vdd, onset):
+    full = f"0 {vdd:.4g}"
+    deck = ["violetmatchline model regeneration and inverter"] + common_lines() + [
         "* MLSA with the ML held at the onset",
         "vvsr vsr 0 {vdd}",
         "xsr mlr se_l seb_l rst_l vref vbias matchr vsr 0 mlsa",
-        *follow("mlr", "mlr", "xbias.von"), "vsnsr xsr.sns 0 0", "vfbr xsr.fb 0 {vdd}",
+        f"vmlr mlr 0 {onset:.4g}", "vsnsr xsr.sns 0 0", "vfbr xsr.fb 0 {vdd}",
 
         "* inverter pull-up alone, with the load and feedback switched off",
         "vvsp vsp 0 {vdd}",
@@ -108,10 +119,26 @@ def currents_decks(vdd):
         "xsp mlp 0 high 0 vref vbias matchp vsp 0 mlsa", "vmlp mlp 0 0",
         ".nodeset v(matchp)=0 v(xsp.xlat.s)=0 v(xsp.xlat.sb)={vdd}",
         *follow("snsp", "xsp.sns", "xsr.sns"), *follow("fbp", "xsp.fb", "xsr.fb"),
-        *control, f"dc vsnsr {full} {NODE_STEP} vfbr {full} {NODE_STEP}",
+        *control_lines(), f"dc vsnsr {full} {NODE_STEP} vfbr {full} {NODE_STEP}",
         "wrdata inverter.txt v(xsr.fb) i(vsnsr) i(vfbr) i(vvsp)", ".endc", ".end"]
-    return {name: "\n".join(deck) + "\n" for name, deck in
-            (("input", input_deck), ("feedback", feedback_deck), ("inverter", inverter_deck))}
+    return "\n".join(deck) + "\n"
+
+
+def input_onset(ml, sense, input_current, load, level):
+    """ML at which the input, its sense node at level, passes exactly the load's current.
+
+    Under it the input carries more than the load and holds the sense node down, so this is the onset
+    that VREF sets, without the feedback and the regeneration.
+    """
+    excess = np.array([line_model.lookup2(sense, ml, input_current - load, level, v) for v in ml])
+    if not excess[0] > 0:
+        raise MeasureError("the input passes less than its load with the ML at ground")
+    falls = np.flatnonzero((excess[:-1] > 0) & (excess[1:] <= 0))
+    if falls.size == 0:
+        raise MeasureError("the input passes more than its load over the whole ML sweep")
+    index = falls[0]
+    fraction = excess[index] / (excess[index] - excess[index + 1])
+    return float(ml[index] + fraction * (ml[index + 1] - ml[index]))
 
 
 def row_instance(name, ports, view):
@@ -142,7 +169,7 @@ def triangle(top, start=0.2e-9):
     return f"pwl(0 0 {start:.4g} 0 {start + RAMP:.4g} {top:.4g} {start + 2 * RAMP:.4g} 0)"
 
 
-def capacitance_deck(vdd, view):
+def capacitance_deck(vdd, view, onset):
     sense, feedback = view.inner("xrs", "xsa", "sns"), view.inner("xrf", "xsa", "fb")
     lines = ["violetmatchline model node capacitance of the drawn row"] + header_lines(timing=False) + [
         *[f".include {path}" for path in view.levels],
@@ -155,7 +182,7 @@ def capacitance_deck(vdd, view):
 
         "* sense node with the phases idle and the ML held at the onset",
         row_instance("rs", {"vref": "vref", "vbias": "vbias"}, view),
-        *follow("mls", "rs_ml", "xbias.von"),
+        f"vmls rs_ml 0 {onset:.4g}",
         f"vsns {sense} 0 {triangle(vdd)}",
 
         "* feedback node with the phases idle and the sense node at mid-supply",
@@ -233,7 +260,7 @@ def latch_deck(name, replays, vdd, timing, view):
         f".include {ROOT / 'levels' / 'rows.sp'}", *[f".include {path}" for path in view.levels],
         "vhigh high 0 {vdd}",
         *[f"v{net} {net} 0 {{vdd}}" for net in ("vddm", "vddx", "vddb", "vddse", "vdds", "vddc")],
-        ".nodeset v(xdut.vbias)={vdd-0.55} v(xdut.vref)=0.65 v(xdut.xbias.von)=0.15",
+        ".nodeset v(xdut.vbias)={vdd-0.55} v(xdut.vref)=0.65",
 
         "* SE from the bench timing, two searches, and one search-line edge",
         "vse se_src 0 pwl(0 0 {tse_rise} 0 {tse_rise+tedge} {vdd} {tse_fall} {vdd} {tse_fall+tedge} 0"
@@ -331,22 +358,23 @@ def measure_line(folder, vdd, view):
 
     # input, load, source and cells against the ML and the sense node
     table = read_table(folder / "input.txt", ["v-sweep", "v(xsa.sns)", "i(vml)", "i(vsns)", "i(vmls)", "i(vmlx)",
-                                               "i(vmlm)", "v(qa)", "v(vbias)", "v(vref)", "v(xbias.von)"])
+                                               "i(vmlm)", "v(qa)", "v(vbias)", "v(vref)"])
     check_axis("ML", square(table["v-sweep"], node, ml, "input")[0], ml)
     check_axis("sense", square(table["v(xsa.sns)"], node, ml, "input")[:, 0], node)
-    von = float(table["v(xbias.von)"][0])
-    if von < 0.05 or table["v(vbias)"][0] > vdd - 0.2:
+    if table["v(vbias)"][0] > vdd - 0.2:
         raise MeasureError("the bias holds no current in the DC sweep")
     first = slice(0, ml.size)
     input_current = square(table["i(vml)"], node, ml, "input")
     load = square(table["i(vsns)"], node, ml, "input") + input_current
     threshold = input_threshold(ml, table["v(qa)"][first], vdd)
+    onset = input_onset(ml, node, input_current, load, vdd / 2)
 
     # feedback source against the ML and the feedback node
     feedback = read_table(folder / "feedback.txt", ["v-sweep", "v(xsf.fb)", "i(vml)"])
     check_axis("feedback", square(feedback["v(xsf.fb)"], node, ml, "feedback")[:, 0], node)
 
     # regeneration, inverter and its pull-up against the sense and feedback nodes
+    simulate(folder, "inverter", inverter_deck(vdd, onset))
     inverter = read_table(folder / "inverter.txt", ["v-sweep", "v(xsr.fb)", "i(vsnsr)", "i(vfbr)", "i(vvsp)"])
     check_axis("inverter", square(inverter["v-sweep"], node, node, "inverter")[0], node)
     into_sense = square(inverter["i(vsnsr)"], node, node, "inverter").T
@@ -354,7 +382,7 @@ def measure_line(folder, vdd, view):
 
     # node capacitances of the drawn row
     print("model: node capacitance of the drawn row", flush=True)
-    simulate(folder, "capacitance", capacitance_deck(vdd, view))
+    simulate(folder, "capacitance", capacitance_deck(vdd, view, onset))
     data = read_wrdata(folder / "capacitance.txt")
     c_ml = ramp_capacitance(data["time"], data["v(rc_ml)"], data["i(vmlc)"], np.minimum(ml, 0.97 * ML_TOP),
                             0.2e-9, ML_TOP)
@@ -378,7 +406,7 @@ def measure_line(folder, vdd, view):
                 inverter=square(inverter["i(vfbr)"], node, node, "inverter").T,
                 pullup=-square(inverter["i(vvsp)"], node, node, "inverter").T,
                 c_ml=c_ml, c_sense=float(c_sense), c_feedback=float(c_feedback), kick=kick, bits=pattern.BITS)
-    return line, {"von": von, "vref": float(table["v(vref)"][0]), "latch_threshold": threshold}
+    return line, {"onset": onset, "vref": float(table["v(vref)"][0]), "latch_threshold": threshold}
 
 
 def measure_latch(folder, line, extra, timing, view):
@@ -480,10 +508,11 @@ def main():
     report("model_delay_ns", model_delay * 1e9)
     report("model_operating_delay_ns", model_operating * 1e9)
     report("model_earliest_strobe_ns", earliest * 1e9)
-    report("charge_ua", line.charging_current(extra["von"]) * 1e6)
+    report("charge_ua", line.charging_current(extra["onset"]) * 1e6)
     report("onset_mv", onset * 1e3)
     report("time_to_onset_ns", (onset_time + edges.release - timing["tse_rise"]) * 1e9)
-    report("c_ml_ff", float(np.interp(extra["von"], line.ml, line.c_ml)) * 1e15)
+    report("input_onset_mv", extra["onset"] * 1e3)
+    report("c_ml_ff", float(np.interp(extra["onset"], line.ml, line.c_ml)) * 1e15)
     report("c_sense_ff", line.c_sense * 1e15)
     report("c_feedback_ff", line.c_feedback * 1e15)
     report("kick_fc", line.kick * 1e15)

@@ -327,13 +327,6 @@ def sense(latch_sweep=True):
     report("time_to_onset_ns", (onset_time - start) * 1e9)
     report("timing_margin_ns", (strobe - onset_time) * 1e9)
     report("onset_margin_mv", measure.sense_margin(onset, miss_level) * 1e3)
-
-    # time the match to VON and the hand-over from VON to the feedback node's fall
-    von = value_at(time, data["v(xdut.xbias.von)"], start)
-    reached = measure.crossing(time, ml, von, "rise", after=start, before=strobe)
-    report("von_mv", von * 1e3)
-    report("time_to_von_ns", (reached - start) * 1e9)
-    report("feedback_on_ns", (feedback_on - reached) * 1e9)
     report("trip_mv", value_at(time, data["v(xdut.xrow.xsa.sns)"], feedback_on) * 1e3)
 
 
@@ -522,7 +515,6 @@ def bias():
     report("charge_ua", (unit + load_share) * 1e6)
     report("vbias_mv", measure.mean_value(time, data["v(vbias)"], start, stop) * 1e3)
     report("vref_mv", measure.mean_value(time, data["v(vref)"], start, stop) * 1e3)
-    report("von_mv", measure.mean_value(time, data["v(xbias.von)"], start, stop) * 1e3)
 
     # take the saturation headroom of every loop device from the transient
     headrooms = {}

@@ -23,7 +23,7 @@ with a valid flag. The datasheet, `doc/datasheet.rst`, describes the macro as yo
 
 The figures below come from ngspice with the kit's sg13_lv models. A figure marked *schematic*
 is from the block netlists with estimated wire loads, and one marked *extracted* is from the
-Magic extraction (capacitance only) of the drawn row. Unless a row says otherwise, the figures are from the whole CI run of this revision (`.ci/run`, which runs `signoff run` on `signoff/violetmatchline.toml` and on `signoff/row.toml`); `make check` repeats both runs. A limit that is not met is
+Magic extraction (capacitance only) of the drawn row. Unless a row says otherwise, the figures are from the whole CI run of this revision (`.ci/run`, which runs `signoff run` on `signoff/violetmatchline.toml`, `signoff/row.toml` and `signoff/passives.toml`); `make check` repeats those runs. A limit that is not met is
 marked **unmet** and stands in `signoff/pending` with its reason.
 
 | Row | Limit | Corner | Figure | Source | Status |
@@ -151,7 +151,7 @@ Other targets:
 | `wl_driver` | in wl vdd vss | two inverter stages per row |
 | `se_driver` | se se_l seb_l rst_l vdd vss | once per array on VDDSE: seb_l one stage from SE, se_l two, and the late phase rst_l, which rises four stages after se_l falls and falls three stages after SE rises |
 | `ml_precharge` | ml seb_l rst_l vbias vdd vss | hold-low of rst_l and seb_l in series, so it pulls the ML only after the latch has closed and lets go as SE rises; one bias unit of base current switched by seb_l |
-| `ml_bias` | vbias vref vdd vss | always-on threshold-referenced loop (VGS across rhigh, long-channel follower) with its start-up, the onset replica over rppd, 1 pF kit MIM capacitors on both outputs |
+| `ml_bias` | vbias vref vdd vss | always-on threshold-referenced loop (VGS across rhigh, long-channel follower) with its start-up, the onset replica at 4.3 times the input's current density, 1 pF kit MIM capacitors on both outputs |
 | `mlsa` | ml se_l seb_l rst_l vref vbias match vdd vss | common-gate referenced input with a six-unit load and a release kick on the load node, feedback source switched off by seb_l at the strobe, clamp, regeneration, sense-node reset, `follow_latch` |
 | `follow_latch` | d se_l seb_l q vdd vss | q follows the complement of d while se_l is high and holds it while se_l is low: a clocked input inverter with its clock devices at the rails, a light storage node with a clocked keeper, and an output inverter for the next stage; four clocked devices |
 | `ml_latch` | d se_l seb_l q vdd vss | static master-slave latch, q takes the complement of d at the falling edge of se_l, for the reference scheme |
@@ -192,7 +192,7 @@ to both latch input devices.
 From the vss rail down you find the hold-low stack, then one strip with the input's three fingers,
 the sense reset stack and the inverter's NMOS on the reset stack's vss contact, with the clamp
 beside it. The input gates are joined by a poly bar under their row and contacted below it (vref).
-The release kick (`xkick`, a 0.50/0.30 um NMOS gate capacitor) is placed past the input's outer ML
+The release kick (`xkick`, a 0.15/0.30 um NMOS gate capacitor) is placed past the input's outer ML
 contact, under the edge of cell 0, with both diffusions tied down to the vss rail. Its gate reaches
 the nearest load-node contact on Metal2, because the cells' ML line on Metal1 lies between the two.
 One NWell follows, with the load's six fingers, the inverter's PMOS on the load's last supply
@@ -246,6 +246,10 @@ list where each node's wire goes, and why the latch was not moved onto the load 
 - `mlsa` has a `vbias` port. Its load current is a mirror of the bias unit current, the same one
   that the onset replica in `ml_bias` carries, so the onset tracks the corner only if both come
   from VBIAS.
+- The onset is not VON = I R. The replica in `ml_bias` runs its two units at 4.3 times the input's
+  current density, and the input hands its load over once the line reaches the difference of the
+  two gate-source drops, about 0.14 V. An onset over a resistor fell with rhigh at fast transistors
+  whenever the resistors were not at bcs, where one-bit misses then latched as matches.
 - `ml_precharge` takes seb_l and rst_l rather than se_l and seb_l. Its hold-low is a series stack
   of the two, so it starts only after the latch has closed and the feedback is cut, and lets go
   as soon as SE rises, without waiting for the late phase.
@@ -255,7 +259,7 @@ list where each node's wire goes, and why the latch was not moved onto the load 
   every search looking like matches and a following latch would pulse on every missing line. A
   miss is timed at the closed latch (seb_l and se_l past mid-supply) in the search and operating
   delays.
-- The MLSA carries a release kick, a 0.50/0.30 um gate capacitor on its load node, which is at VDD
+- The MLSA carries a release kick, a 0.15/0.30 um gate capacitor on its load node, which is at VDD
   while SE is low and dumps its charge through the sense node into the line at the release. It is
   sized at fast, where a larger one lifted the sense node past its trip by itself.
 - SE falls at 1.8 ns, not 1.7 ns. The slow corner's earliest correct strobe is 1.43 ns on the
@@ -272,6 +276,10 @@ list where each node's wire goes, and why the latch was not moved onto the load 
   (`scripts/drawn_junctions.py`), because the kit's pre-layout estimate would count the wiring twice.
   The `search` bench's schematic view runs the drawn row's schematic inside `tcam_row_wired`, which
   adds that wire.
+- The one-line slice of the `mlsa`, `mismatch` and `hold` benches drives only the search lines of
+  bits 0 and 15 with `sl_driver`, where the keys change, and holds the other 28 at their key through
+  1 kOhm, about a driver's output resistance at typical, which keeps a mismatch sample at about 370
+  transistors.
 - The ratio, sense, hold and latch-hold slices hold every bitline at VDDC through 10 ohm and every
   wordline low through an idle `wl_driver`, because nothing is written in them, and set the stored
   pattern with `.ic` lines. The search and energy benches, which run the extracted row, store
@@ -317,16 +325,17 @@ list where each node's wire goes, and why the latch was not moved onto the load 
 | Bench | Circuit | Figures |
 |---|---|---|
 | `macro` | whole circuit: writes 46 cells, then one unmeasured and five measured searches (one fully masked) and one idle cycle, with the priority encoder in Icarus on the MLSA outputs | `wrong_bits` (cells, match bits, encoder address and valid bits), `wrong_addr_bits`, `wrong_valid_bits`, `vbias_kick_mv`, `vref_kick_mv` |
-| `model` | block runs of the MLSA, precharge, cell and bias currents, the drawn row's node capacitances, its release kick and its latch replaying the model's feedback node, then the line model's strobe search and the drawn row's, on either view | `delay_error_pct`, `model_delay_ns`, `row_delay_ns`, `charge_ua`, `onset_mv`, `kick_fc`, `latch_threshold_mv`, `latch_setup_ns`, `latch_delay_ns`, `line_energy_k0_fj` to `line_energy_k16_fj` |
+| `model` | block runs of the MLSA, precharge, cell and bias currents, the drawn row's node capacitances, its release kick and its latch replaying the model's feedback node, then the line model's strobe search and the drawn row's, on either view | `delay_error_pct`, `model_delay_ns`, `row_delay_ns`, `charge_ua`, `onset_mv`, `input_onset_mv`, `kick_fc`, `latch_threshold_mv`, `latch_setup_ns`, `latch_delay_ns`, `line_energy_k0_fj` to `line_energy_k16_fj` |
 | `encoder` (no corners) | `prio_encoder` in Icarus: a self-checking testbench around a reference model, and a reset test with the match vector unknown until the first search | `failures`, `reset_failures` |
 | `encoder_flow` (no corners) | `prio_encoder` through the kit's stock OpenROAD flow on `sg13g2_stdcell`, timed at the slow and fast Liberty corners with a 5 % derate | `setup_slack_ns`, `hold_slack_ns`, `violations`, `area_um2` |
 | `search` | two drawn rows with drivers, SE driver and bias, on the extracted view or with `--schematic` on the schematic with the extracted wire; the measured search's strobe bisected on a 10 ps grid (eight runs a corner) | `delay_ns`, `operating_delay_ns`, `strobe_margin_ns`, `after_strobe_ns`, `output_change_ns` (clock edge to the first output move) |
 | `energy` | the same two rows, one match and one one-bit miss at the operating timing | `fj_per_bit` and its parts per phase |
 | `ratio` | two schematic rows with wire loads beside two reference rows, each scheme with its own SE driver | `energy_ratio`, `reference_miss_line_fj`, `cml_vdd2_fj` |
-| `mlsa`, `mismatch` | one schematic row with its bias, SE driver and search-line drivers: a match, then a far-end one-bit miss to 0.3 ns past its strobe, then DC sweeps of the same MLSA's forced ML and of its latch input | `false_decisions`, `miss_level_mv`, `static_trip_mv`, `sense_margin_mv`, `release_to_trip_ns`, `trip_to_feedback_ns`, `onset_mv`, `overshoot_mv`, `onset_margin_mv`, `latch_input_margin_mv`, `static_sweep_s`, `charge_ua` |
+| `mlsa` | one schematic row with its bias, SE driver and the drivers of the search lines at both ends: a match, then a far-end one-bit miss to 0.3 ns past its strobe, then DC sweeps of the same MLSA's forced ML and of its latch input | `false_decisions`, `miss_level_mv`, `static_trip_mv`, `sense_margin_mv`, `release_to_trip_ns`, `trip_to_feedback_ns`, `onset_mv`, `overshoot_mv`, `onset_margin_mv`, `latch_input_margin_mv`, `static_sweep_s`, `charge_ua` |
+| `mismatch` | the `mlsa` deck without the latch sweep (`benches/mismatch.sp`), run as fixed-seed samples | the `mlsa` figures but the latch's |
 | `hold` | the same row, a one-bit miss held in evaluation for ten sense phases | `false_matches` |
 | `latch_hold` | two rows, a latched match and miss held 1 us with SE low at fast while the key changes | `hold_failures`, droop, phase edges |
-| `bias` | `ml_bias` with the mirrors of 16 rows | `unit_ua`, `headroom_mv`, VREF, VON |
+| `bias` | `ml_bias` with the mirrors of 16 rows | `unit_ua`, `headroom_mv`, `vbias_mv`, `vref_mv` |
 | `startup` | `ml_bias` from supply ramps of 1 us and 10 ns, then 16 matching rows switched on at once | `failed_ramps`, `settle_ns`, kicks |
 | `leakage` | one idle cell in each stored state with its drivers, current in its vss pin | `cell_na` |
 | `phase_load` | the SE phase load of one row (no row; it feeds the slice estimates) | `se_l_ff`, `seb_l_ff`, `rst_l_ff` |
