@@ -3,9 +3,9 @@
 * Junctions are the drawn row's, set with pre_layout=0 from its extraction by scripts/drawn_junctions.py.
 
 * referenced input
-* The common-gate input passes the load current into the ML while the ML is below VON. Above VON it can't,
-* so the sense node rises. The onset is set by the replica in ml_bias, not by a raw threshold.
-xni sns vref ml vss sg13_lv_nmos w=0.45u l=0.25u ng=3 ad=0.1733p pd=2.31u as=0.2182p ps=2.91u pre_layout=0 ; three fingers of the replica at its current density, sigma(VT) 12 mV
+* The common-gate input passes the load current into the ML while the ML is below the onset. Above it the
+* input can't, so the sense node rises. The onset is set by the replica in ml_bias, not by a raw threshold.
+xni sns vref ml vss sg13_lv_nmos w=0.45u l=0.25u ng=3 ad=0.1733p pd=2.31u as=0.2182p ps=2.91u pre_layout=0 ; three fingers of the replica's size at 1/4.3 of its current density, sigma(VT) 12 mV
 xpl ld  vbias vdd vdd sg13_lv_pmos w=3.12u l=0.50u ng=6 ad=0.5928p pd=5.4u as=0.6668p ps=6.265u pre_layout=0 ; six bias units, fingers 4% wide of the unit for its lower VDS
 * release kick
 * The gate capacitor holds charge on ld at VDD while SE is low, and the release dumps it through sns and

@@ -171,8 +171,9 @@ until the first strobe, and ``valid`` stays low after any cycle without a search
 The bias is self-biased and needs time to settle after power-up. Start the first search no sooner
 than 3 us after the supplies reach their level, so that VBIAS and VREF have settled. An earlier
 search can return false matches. The ``startup`` bench ramps the supplies from 0 V in 1 us and in
-10 ns and searches 3 us after the ramps begin, and at every corner the unit current of both ramps is
-within 5 % of its final value before that search (its ``start_*_ns`` figures, CI run).
+10 ns and searches 3 us after the ramps begin. At every corner the unit current of both ramps is
+within 5 % of its final value 1.37 us after they begin (its ``start_*_ns`` figures, schematic, CI
+run).
 
 .. list-table::
    :header-rows: 1
@@ -203,8 +204,8 @@ Results
 -------
 
 The specification's limits, each figure's source and the run that made it. *CI* is the whole CI
-run of this revision (``.ci/run``, which runs ``signoff run`` on ``signoff/violetmatchline.toml``
-and ``signoff/row.toml``). A missed limit is marked **unmet**.
+run of this revision (``.ci/run``, which runs ``signoff run`` on ``signoff/violetmatchline.toml``,
+``signoff/row.toml`` and ``signoff/passives.toml``). A missed limit is marked **unmet**.
 
 .. list-table::
    :header-rows: 1
@@ -227,11 +228,11 @@ and ``signoff/row.toml``). A missed limit is marked **unmet**.
      - schematic, CI
    * - Search delay at the earliest correct strobe
      - 2.0 ns
-     - 1.173 ns
-     - 1.593 ns
-     - 0.908 ns
-     - 1.367 ns
-     - 1.326 ns
+     - 1.201 ns
+     - 1.641 ns
+     - 1.031 ns
+     - 1.26 ns
+     - 1.475 ns
      - extracted, CI
    * - Search delay at the operating strobe
      - 2.0 ns
@@ -239,15 +240,15 @@ and ``signoff/row.toml``). A missed limit is marked **unmet**.
      - 1.794 ns
      - 1.8 ns
      - 1.798 ns
-     - 1.795 ns
+     - 1.794 ns
      - extracted, CI
    * - Operating strobe less the earliest correct strobe
      - 0.3 ns at slow
-     - 0.66 ns
-     - 0.32 ns
-     - 0.91 ns
-     - 0.6 ns
-     - 0.53 ns
+     - 0.64 ns
+     - 0.34 ns
+     - 0.81 ns
+     - 0.62 ns
+     - 0.41 ns
      - extracted, CI
    * - SE at 50 % to the closed latch
      - 0.2 ns at slow
@@ -284,8 +285,8 @@ and ``signoff/row.toml``). A missed limit is marked **unmet**.
    * - Smallest sense margin over the samples (static trip less miss level)
      - reported
      -
-     - 34 mV
-     - 40.2 mV
+     - 51.6 mV
+     - 88.5 mV
      -
      -
      - schematic, CI
@@ -299,18 +300,19 @@ and ``signoff/row.toml``). A missed limit is marked **unmet**.
      - schematic, CI
    * - Model search delay against the extracted row
      - 10 %
-     - 1.149 ns against 1.173 ns, 2.0 %
+     - 1.170 ns against 1.201 ns, 2.5 %
      -
      -
      -
      -
      - model and extracted, CI
 
-The extracted row decides at every corner. At slow its earliest correct strobe is 1.48 ns, so the
-strobe at 1.8 ns leaves 0.32 ns of margin; the plan's 1.7 ns strobe would have left 0.22 ns,
+The extracted row decides at every corner. At slow its earliest correct strobe is 1.46 ns, so the
+strobe at 1.8 ns leaves 0.34 ns of margin; the plan's 1.7 ns strobe would have left 0.24 ns,
 because from its static trip to the feedback node at mid-supply the hand-over still takes about
-0.57 ns at slow. The model's search delay at typical is within 2.0 % of the row's. The design notes hold the attempts made
-on each unmet figure.
+0.58 ns at slow. At ff, 1.32 V and 85 C with the resistors and capacitors at typical and at wcs no
+mismatch sample decides falsely either (Mismatch, below). The model's search delay at typical is
+within 2.5 % of the row's. The design notes hold the attempts made on each unmet figure.
 
 .. image:: delay.png
 
@@ -336,13 +338,13 @@ latch clocks, the SE driver and the bias, which the ``energy`` bench includes.
      - 21.55 fJ
      - extracted, ``energy`` bench, CI
    * - Matching line after a miss, whole cycle
-     - 35.73 fJ
+     - 35.64 fJ
      - extracted, ``energy`` bench, CI
    * - SE driver per line, bias per line
-     - 10.28 fJ, 1.11 fJ
+     - 10.29 fJ, 1.11 fJ
      - schematic driver on the extracted rows, ``energy`` bench, CI
    * - One line with k mismatching bits, release to strobe
-     - 18.60 fJ at k = 0, 13.27 fJ at k = 1 to 16
+     - 18.55 fJ at k = 0, 13.27 fJ to 13.28 fJ at k = 1 to 16
      - model, CI
    * - 1000 random 16-entry searches with a quarter of the stored bits don't care
      - 0.840 fJ per bit per search (release to strobe), no wrong line
@@ -351,11 +353,42 @@ latch clocks, the SE driver and the bias, which the ``energy`` bench includes.
 Mismatch
 --------
 
-One ML with its MLSA, drivers, SE driver and bias was simulated with 100 fixed-seed mismatch
-samples at slow and at fast. The sense margin of a sample is its static trip (the ML voltage at
-which its MLSA flips in a DC sweep of its own ML with SE held high, on the same mismatch draw) less
-its one-bit-miss level at the strobe. The earlier figure, taken against the dynamic onset, held the
-hand-over's overshoot of about 100 mV and overstated the margin.
+One ML with its MLSA, the drivers of its two end search lines, SE driver and bias was simulated with
+100 fixed-seed mismatch samples at slow and at fast, and at ff, 1.32 V and 85 C with the resistors
+and capacitors at typical and at wcs, where the fast corner's bcs resistors no longer hold the bias
+current up. The sense margin of a sample is its static trip (the ML voltage at which its MLSA flips
+in a DC sweep of its own ML with SE held high, on the same mismatch draw) less its one-bit-miss level
+at the strobe. The earlier figure, taken against the dynamic onset, held the hand-over's overshoot of
+about 100 mV and overstated the margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - False decisions
+     - Smallest sense margin
+     - Source, run
+   * - slow
+     - 0 of 100
+     - 51.6 mV
+     - schematic, CI
+   * - fast
+     - 0 of 100
+     - 88.5 mV
+     - schematic, CI
+   * - ff, 1.32 V, 85 C, typical passives
+     - 0 of 100
+     - 82.3 mV
+     - schematic, CI (``signoff/passives.toml``)
+   * - ff, 1.32 V, 85 C, wcs passives
+     - 0 of 100
+     - 79.8 mV
+     - schematic, CI (``signoff/passives.toml``)
+
+At fast transistors and 85 C with typical or wcs resistors the unit current falls to 0.75 or 0.57 of
+typical, because only a bcs rhigh keeps it up there. The onset is set by the replica's current
+density, not by a resistor, and the static trip stays at about 142 mV and 127 mV there (``make
+crossings``, schematic), so a one-bit miss decides as a miss at these corners too.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of
 this clocked circuit is only an estimate from ``.noise``. The ``noise`` bench takes the one state
@@ -373,27 +406,27 @@ corner on the sources of this revision (``make noise``), outside CI:
      - Noise on the sense node
    * - typical
      - 40.8 mV
-     - 0.57 mV rms
-     - 2.33 mV rms
+     - 0.63 mV rms
+     - 2.19 mV rms
    * - slow
      - 48.2 mV
-     - 0.56 mV rms
-     - 2.22 mV rms
+     - 0.62 mV rms
+     - 2.09 mV rms
    * - fast
      - 42.8 mV
-     - 0.62 mV rms
-     - 2.65 mV rms
+     - 0.68 mV rms
+     - 2.38 mV rms
    * - sf
      - 54.8 mV
-     - 0.57 mV rms
-     - 2.22 mV rms
+     - 0.63 mV rms
+     - 2.13 mV rms
    * - fs
      - 43.2 mV
-     - 0.64 mV rms
-     - 2.88 mV rms
+     - 0.70 mV rms
+     - 2.42 mV rms
 
-Against the smallest sense margin of 34 mV (slow, static trip less miss level) the ML's noise is more than 50 standard deviations
-away.
+Against the smallest sense margin of 51.6 mV (slow, static trip less miss level) the ML's noise is
+more than 80 standard deviations away.
 
 .. image:: margin.png
 
@@ -480,11 +513,11 @@ changed on the way to SG13G2:
 * The headroom is smaller. At slow, 1.08 V and -40 C, a raw ``sg13_lv`` threshold is about 0.6 V
   against 0.35 V at fast, while the base current lifts a matching line by only about 0.25 V in the
   sense window, so a minimum-length gate on the ML can't switch the feedback at every corner.
-* The onset is therefore referenced. VREF comes from a replica in ``ml_bias`` one gate-source drop
-  above VON at the input device's current density, and the common-gate input hands its load current
-  to the ML until the line reaches VON, whatever the corner. The bias holds its unit current within
-  0.83 to 1.09 of typical over the corners, and VON over rppd moves with the resistor, not the
-  threshold.
+* The onset is therefore referenced. VREF is the gate-source drop of a replica in ``ml_bias`` that
+  runs at 4.3 times the input device's current density, and the common-gate input passes its load
+  current into the ML until the line reaches the difference of the two drops, about 0.14 V, whatever
+  the corner. No resistor sets that difference, so it holds where rhigh moves the bias current. The bias
+  holds its unit current within 0.83 to 1.09 of typical over the five corners.
 
 The measured saving of the thesis is not reproduced here: against a precharge-high line with an
 inverter sense, on the same array and timing, this macro saves 27 % (energy ratio 0.734, schematic,

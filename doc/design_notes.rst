@@ -51,8 +51,9 @@ bench, with the mirrors of 16 rows on VBIAS, and the replica does not change it.
 
 The ``startup`` bench ramps the supplies from 0 V in 1 us and in 10 ns, each on its own copy of the
 bias, and then switches 16 matching rows on at once. No ramp failed to start at any corner or
-crossing. VBIAS and VREF settle within 2 mV and 5 mV in 1.74 ns to 1.99 ns after the SE rise, and
-the kick is 11 mV to 23 mV on VBIAS and 7.6 mV to 13 mV on VREF.
+crossing, and the unit current of every ramp is within 5 % of its final value 1.37 us after the
+ramps begin. VBIAS and VREF settle within 2 mV and 5 mV in 1.99 ns to 2.23 ns after the SE rise, and
+the kick is 9.5 mV to 18.6 mV on VBIAS and 6.2 mV to 10.4 mV on VREF (CI run of this revision).
 
 MLSA at the five corners
 ------------------------
@@ -1611,15 +1612,17 @@ Release kick grown by the load node's wire
    kick sets its feedback off before the static trip and leaves out its hand-over times, where it
    stopped before.
 
-Search delay at the earliest strobe on both views (open)
+Search delay at the earliest strobe on both views
    With the following latch the search delay at the earliest correct strobe depends on how close
-   that strobe lies to the latch's boundary. On the ``search`` bench at slow the earliest strobe is
-   1.48 ns on both views and the operating delay 1.794 ns extracted (CI run) against 1.812 ns on the
-   schematic with the extracted wire, but the search delay reads 1.593 ns against 2.191 ns, because
-   on the schematic the 10 ps grid met a match that formed at the last moment and the keeper took
-   about 0.6 ns to resolve it. At typical the two agree within 2.7 % (1.173 and 1.205 ns). The plan's
-   10 % between the views therefore holds at typical and not at slow. The same effect keeps the line
-   model's search delay 11 % short at typical (above).
+   that strobe lies to the latch's boundary. With the 25-finger replica, on the ``search`` bench at
+   slow, the earliest strobe was 1.48 ns on both views, but the search delay read 1.593 ns extracted
+   (CI run) against 2.191 ns on the schematic with the extracted wire, because on the schematic the
+   10 ps grid met a match that formed at the last moment and the keeper took about 0.6 ns to resolve
+   it. With the replica at 4.3 times the input's current density the two views agree within 4.5 % at
+   every corner, 1.0 % at slow (1.641 ns against 1.658 ns) and 3.2 % at typical (1.201 ns against
+   1.239 ns), from the CI run and ``signoff sim signoff/violetmatchline.toml search --corner C
+   --schematic`` on the same sources. The figure stays ill-conditioned near the latch's boundary, so a
+   later change can split the views again where the earliest strobes still agree.
 
 MLSA at the five corners, final
    The ``mlsa`` bench on the schematic with the drawn row's wire and junctions, the 0.15 um kick and

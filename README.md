@@ -30,15 +30,16 @@ marked **unmet** and stands in `signoff/pending` with its reason.
 |---|---|---|---|---|---|
 | Wrong bits of the whole circuit at typical alone, encoder address and valid bits included (`function_typical`) | 0 | typical | 0 | schematic, encoder in Icarus | met |
 | Wrong bits of the whole circuit, encoder included (`function`) | 0 | all five | 0 at every corner | schematic, encoder in Icarus | met |
-| Search delay at the earliest correct strobe (`search_delay`) | 2.0 ns | all five | 1.173 ns at typical, 1.593 ns at slow, 0.908 ns at fast, 1.367 ns at sf, 1.326 ns at fs | extracted | met |
-| Search delay at the operating strobe (`operating_delay`, the project's own row) | 2.0 ns | all five | 1.799 ns at typical, 1.794 ns at slow, 1.8 ns at fast, 1.798 ns at sf, 1.795 ns at fs | extracted | met |
-| Operating strobe less the earliest correct strobe (`strobe_margin`, the project's own row) | at least 0.3 ns | slow | 0.32 ns | extracted | met |
+| Search delay at the earliest correct strobe (`search_delay`) | 2.0 ns | all five | 1.201 ns at typical, 1.641 ns at slow, 1.031 ns at fast, 1.26 ns at sf, 1.475 ns at fs | extracted | met |
+| Search delay at the operating strobe (`operating_delay`, the project's own row) | 2.0 ns | all five | 1.799 ns at typical, 1.794 ns at slow, 1.8 ns at fast, 1.798 ns at sf, 1.794 ns at fs | extracted | met |
+| Operating strobe less the earliest correct strobe (`strobe_margin`, the project's own row) | at least 0.3 ns | slow | 0.34 ns | extracted | met |
 | SE at 50 % to the last MATCH edge or the closed latch (`after_strobe`, the project's own row) | 0.2 ns | slow | 0.16 ns | extracted | met |
 | Match-line energy per bit per search (`ml_energy`) | 2.0 fJ | typical | 2.114 fJ | extracted | **unmet** |
 | Energy against the reference scheme (`energy_ratio`) | 0.7 | typical | 0.734 | schematic | **unmet** |
 | False decisions over 100 mismatch samples each (`mismatch_errors`) | 0 | slow, fast | 0 of 100 at slow, 0 of 100 at fast | schematic | met |
-| Smallest sense margin over the samples, static trip less miss level (`sense_margin`, reported) | reported | slow, fast | 34 mV at slow, 40.2 mV at fast | schematic | stretch, printed |
-| False decisions over 100 mismatch samples each at ff, 1.32 V and 85 C with typical and wcs passives (`mismatch_passives`, `signoff/passives.toml`) | 0 | fast_rc_typical, fast_rc_wcs | 1 of 100 at typical passives, 10 of 100 at wcs | schematic, `signoff sim signoff/passives.toml mismatch` | **unmet** |
+| Smallest sense margin over the samples, static trip less miss level (`sense_margin`, reported) | reported | slow, fast | 51.6 mV at slow, 88.5 mV at fast | schematic | stretch, printed |
+| False decisions over 100 mismatch samples each at ff, 1.32 V and 85 C with typical and wcs passives (`mismatch_passives`, `signoff/passives.toml`) | 0 | fast_rc_typical, fast_rc_wcs | 0 of 100 at typical passives, 0 of 100 at wcs | schematic | met |
+| Smallest sense margin at those two corners (`sense_margin_passives`, `signoff/passives.toml`, reported) | reported | fast_rc_typical, fast_rc_wcs | 82.3 mV at typical passives, 79.8 mV at wcs | schematic | stretch, printed |
 | One-bit miss held for ten sense phases (`feedback_stability`) | 0 | all five | 0 | schematic | met |
 | Idle cell leakage in its vss pin (`cell_leakage`) | 4 nA | fast | 2.884 nA | schematic | met |
 | MATCH held 1 us with SE low (`latch_hold`, the project's own row) | 0 | fast | 0 failures | schematic | met |
@@ -46,7 +47,7 @@ marked **unmet** and stands in `signoff/pending` with its reason.
 | Bias unit current, high side (`bias_current_high`, own row) | at most 1.384 uA (1.5 of typical) | typical, fast, fs | 0.9227, 1.002, 0.765 uA | schematic | met |
 | Bias headroom (`bias_headroom`, own row) | at least 50 mV | all five | 65.4 mV at slow, 317.8 mV at typical | schematic | met |
 | Supply ramps that leave the bias without current (`startup`, own row) | 0 | all five | 0 of 2 at every corner | schematic | met |
-| Bias settling after the all-match kick (`bias_settling`, own row) | 4.0 ns | all five | 1.98 ns to 2.24 ns | schematic | met |
+| Bias settling after the all-match kick (`bias_settling`, own row) | 4.0 ns | all five | 1.99 ns to 2.23 ns | schematic | met |
 | Wrong decisions of the drawn row alone (`row_wrong_decisions`, `signoff/row.toml`) | 0 | all five | 0 at every corner | extracted | met |
 | Operating delay of the drawn row alone (`row_operating_delay`, `signoff/row.toml`) | 2.0 ns | all five | 1.802 ns at typical, 1.799 ns at slow, 1.803 ns at fast, 1.801 ns at sf, 1.801 ns at fs | extracted | met |
 | ML of the drawn row (`row_ml_capacitance`, `signoff/row.toml`) | 23 fF | typical | 24.2 fF | extracted | **unmet** |
@@ -54,7 +55,7 @@ marked **unmet** and stands in `signoff/pending` with its reason.
 | Sense node wiring of the drawn row (`row_sense_wire`, `signoff/row.toml`) | 0.5 fF | typical | 1.009 fF | extracted | **unmet** |
 | Feedback node of the drawn row (`row_feedback_node`, `signoff/row.toml`) | 2.0 fF | typical | 2.567 fF | extracted | **unmet** |
 | Largest phase wiring in the row of the drawn row (`row_phase_wire`, `signoff/row.toml`) | 0.5 fF | typical | 0.869 fF | extracted | **unmet** |
-| Model search delay against the extracted row's (`model_delay`) | 10 % | typical | 2.04 % | model, extracted | met |
+| Model search delay against the extracted row's (`model_delay`) | 10 % | typical | 2.52 % | model, extracted | met |
 | Encoder testbench failures (`encoder_bench`) | 0 | typical | 0 | Icarus | met |
 | Unknown or wrong encoder outputs after reset (`encoder_reset`) | 0 | typical | 0 | Icarus | met |
 | Encoder setup slack, worst of slow and fast, 5 % derate (`encoder_setup_slack`) | at least 0 | typical | 0.68 ns | routed layout | met |
@@ -65,46 +66,45 @@ The stretch rows (1.0 fJ per bit, 1.2 ns) are printed by the run and gate nothin
 passes the kit's KLayout DRC with no error and matches its schematic in netgen LVS. Each of the four
 planted faults (below, under Benches) fails its row in the run.
 
-The extracted row decides at all five corners, and its earliest correct strobe at slow is 1.48 ns,
-0.32 ns before the operating strobe at 1.8 ns. The schematic row, which carries the drawn row's
-extracted wire and junctions, finds the same earliest strobe at slow and the operating delay within
-1 % at every corner (`signoff sim signoff/violetmatchline.toml search --corner C --schematic`, table
-below). Its search delay at the earliest strobe agrees within 2.7 % at typical but not at slow
-(2.191 ns against 1.593 ns): there the following latch resolves a match that formed at the last
-moment slowly, and the 10 ps grid lands at a different distance from each view's boundary. The
-plan's 1.3 ns at slow is missed: from the static trip to the feedback node at mid-supply the
-hand-over still takes 0.58 ns at slow, against 0.45 ns, so SE falls at 1.8 ns instead of 1.7 ns for
-the 0.3 ns margin. The sense cell's node table is missed on the ML, the sense and feedback nodes and
-seb_l (Layout, below). The energy per bit fell from 2.619 fJ to 2.114 fJ with the compact cell and
-the following latch, and the ratio sits at 0.734; both wait for the one-match stream of the plan.
+The extracted row decides at all five corners, and its earliest correct strobe at slow is 1.46 ns,
+0.34 ns before the operating strobe at 1.8 ns. The schematic row, which carries the drawn row's
+extracted wire and junctions, finds its earliest strobe within 0.04 ns and its search delay within
+4.5 % of the extracted row's at every corner (3.2 % at typical, 1.0 % at slow), and its operating
+delay within 1 % (`signoff sim signoff/violetmatchline.toml search --corner C --schematic`, table
+below). The search delay at the earliest strobe is ill-conditioned with the following latch, because
+a match that formed at the last moment resolves slowly and the 10 ps grid lands at a different
+distance from each view's boundary. The plan's 1.3 ns at slow is missed: from the static trip to the
+feedback node at mid-supply the hand-over still takes 0.58 ns at slow, against 0.45 ns, so SE falls
+at 1.8 ns instead of 1.7 ns for the 0.3 ns margin. The sense cell's node table is missed on the ML,
+the sense and feedback nodes and seb_l (Layout, below). The energy per bit fell from 2.619 fJ to
+2.114 fJ with the compact cell and the following latch, and the ratio sits at 0.734; both wait for
+the one-match stream of the plan.
 
 | Search bench at five corners (ns) | typical | slow | fast | sf | fs |
 |---|---|---|---|---|---|
-| Earliest correct strobe, extracted (schematic) | 1.14 (1.16) | 1.48 (1.48) | 0.89 (0.93) | 1.2 (1.22) | 1.27 (1.29) |
-| Search delay, extracted (schematic) | 1.173 (1.205) | 1.593 (2.191) | 0.908 (0.989) | 1.367 (1.289) | 1.326 (1.36) |
-| Operating delay, extracted (schematic) | 1.799 (1.812) | 1.794 (1.812) | 1.8 (1.808) | 1.798 (1.811) | 1.795 (1.812) |
-| Strobe margin, extracted (schematic) | 0.66 (0.64) | 0.32 (0.32) | 0.91 (0.87) | 0.6 (0.58) | 0.53 (0.51) |
+| Earliest correct strobe, extracted (schematic) | 1.16 (1.18) | 1.46 (1.47) | 0.99 (1.03) | 1.18 (1.19) | 1.39 (1.41) |
+| Search delay, extracted (schematic) | 1.201 (1.239) | 1.641 (1.658) | 1.031 (1.051) | 1.26 (1.317) | 1.475 (1.496) |
+| Operating delay, extracted (schematic) | 1.799 (1.812) | 1.794 (1.812) | 1.8 (1.809) | 1.798 (1.811) | 1.794 (1.811) |
+| Strobe margin, extracted (schematic) | 0.64 (0.62) | 0.34 (0.33) | 0.81 (0.77) | 0.62 (0.61) | 0.41 (0.39) |
 | SE at 50 % to the closed latch, extracted (schematic) | 0.107 (0.107) | 0.16 (0.16) | 0.079 (0.079) | 0.131 (0.131) | 0.13 (0.13) |
 
 The extracted figures are from the whole CI run, the schematic ones from `signoff sim` at each
 corner on the same sources.
 
-The line model gives the search delay at typical within 2.0 % of the extracted row's (1.149 ns
-against 1.173 ns, earliest correct strobes 1.11 and 1.14 ns), with the release kick from its own
-block run and the latch's delay taken against the lead of the crossing before the close. With the
-0.50 um kick of an earlier run of this revision it was 11.4 % short, because the row's latch then
-resolved a match that formed at the last moment slowly (design notes). Over 1000 random 16-entry
-searches (`make model-records`, seed 1) the model decides no line wrongly, and its energy from the
-release to the strobe is 18.60 fJ for a matching line and 13.27 fJ for any count of mismatching
-bits from 1 to 16.
+The line model gives the search delay at typical within 2.5 % of the extracted row's (1.170 ns
+against 1.201 ns, earliest correct strobes 1.13 and 1.16 ns), with the release kick from its own
+block run and the latch's delay taken against the lead of the crossing before the close. Over 1000
+random 16-entry searches (`make model-records`, seed 1) the model decides no line wrongly, and its
+energy from the release to the strobe is 18.55 fJ for a matching line and 13.27 fJ to 13.28 fJ for
+any count of mismatching bits from 1 to 16.
 
 In the fully masked search of the whole circuit, where all 16 lines feed back at once, VBIAS moves
-by 11 mV to 23 mV and VREF by 7.7 mV to 12.6 mV over the five corners (`vbias_kick_mv`,
+by 9.5 mV to 18.6 mV and VREF by 6.2 mV to 10.4 mV over the five corners (`vbias_kick_mv`,
 `vref_kick_mv` of the `macro` bench). The reference scheme of the ratio is a precharge-high match
 line with an inverter sense and the same output latch and SE driver, on the same two rows and
 timing, with its customary search-line reset (both lines low while SE is low, the key applied at
-the SE rising edge). In the same run each of its missing lines draws 36.07 fJ per search,
-against C_ML VDD<sup>2</sup> = 28.8 fJ from its own restore charge.
+the SE rising edge). In the same run each of its missing lines draws 39.14 fJ per search,
+against C_ML VDD<sup>2</sup> = 31.76 fJ from its own restore charge.
 
 ## Using it
 
@@ -247,9 +247,9 @@ list where each node's wire goes, and why the latch was not moved onto the load 
   that the onset replica in `ml_bias` carries, so the onset tracks the corner only if both come
   from VBIAS.
 - The onset is not VON = I R. The replica in `ml_bias` runs its two units at 4.3 times the input's
-  current density, and the input hands its load over once the line reaches the difference of the
-  two gate-source drops, about 0.14 V. An onset over a resistor fell with rhigh at fast transistors
-  whenever the resistors were not at bcs, where one-bit misses then latched as matches.
+  current density, and the input passes its load current into the line until the line reaches the
+  difference of the two gate-source drops, about 0.14 V. No resistor sets it, so it does not fall
+  with rhigh at fast transistors with typical or wcs resistors.
 - `ml_precharge` takes seb_l and rst_l rather than se_l and seb_l. Its hold-low is a series stack
   of the two, so it starts only after the latch has closed and the feedback is cut, and lets go
   as soon as SE rises, without waiting for the late phase.
@@ -262,7 +262,7 @@ list where each node's wire goes, and why the latch was not moved onto the load 
 - The MLSA carries a release kick, a 0.15/0.30 um gate capacitor on its load node, which is at VDD
   while SE is low and dumps its charge through the sense node into the line at the release. It is
   sized at fast, where a larger one lifted the sense node past its trip by itself.
-- SE falls at 1.8 ns, not 1.7 ns. The slow corner's earliest correct strobe is 1.43 ns on the
+- SE falls at 1.8 ns, not 1.7 ns. The slow corner's earliest correct strobe is 1.46 ns on the
   extracted row, not the 1.3 ns of the plan, and the 0.3 ns margin needs the later strobe. A
   missing line draws its charging current 0.1 ns longer for it.
 - The sense margin of the `mlsa` and `mismatch` benches is the sample's static trip, from a DC sweep
@@ -361,32 +361,34 @@ planted, each a patch that the check applies to a copy:
 
 Wall time of each run in the whole CI run of this revision (`.ci/run` on a clean clone with an
 empty HOME, 8 cores, `signoff run` with four jobs, one thread per ngspice run), taken from the file
-times of its run folders. It took 44.0 minutes wall and 153.0 core-minutes (9,082 s user and
-98 s system CPU time of every process the run waited for). For its last ten minutes, ten
-`signoff sim` runs of the schematic search and the `mlsa` bench shared the machine with it, which
-slowed the runs of that time (the `macro` bench at fs among them). The run of the same benches
-before the kick was narrowed, alone on the machine, took 30.8 minutes wall and 112.5 core-minutes.
+times of its run folders. It took 31.3 minutes wall and 112.1 core-minutes (6,649 s user and 78 s
+system CPU time of every process the run waited for), alone on the machine. By that CPU time a
+machine with two cores needs about an hour, an estimate that was not run.
 
 | Bench | typical | slow | fast | sf | fs |
 |---|---|---|---|---|---|
-| `bias` | 44 s | 45 s | 39 s | 44 s | 41 s |
+| `bias` | 27 s | 27 s | 26 s | 28 s | 27 s |
 | `encoder` | 0 s |  |  |  |  |
-| `encoder_flow` | 108 s |  |  |  |  |
-| `energy` | 33 s |  |  |  |  |
-| `hold` | 15 s | 13 s | 14 s | 15 s | 16 s |
-| `latch_hold` |  |  | 60 s |  |  |
+| `encoder_flow` | 73 s |  |  |  |  |
+| `energy` | 21 s |  |  |  |  |
+| `hold` | 8 s | 8 s | 10 s | 9 s | 8 s |
+| `latch_hold` |  |  | 39 s |  |  |
 | `leakage` |  |  | 2 s |  |  |
-| `macro` | 291 s | 290 s | 316 s | 299 s | 564 s |
-| `mismatch` |  | 21 s a sample | 21 s a sample |  |  |
-| `model` | 511 s |  |  |  |  |
-| `ratio` | 63 s |  |  |  |  |
-| `search` | 253 s | 203 s | 220 s | 265 s | 220 s |
-| `startup` | 161 s | 164 s | 155 s | 160 s | 153 s |
+| `macro` | 207 s | 199 s | 213 s | 201 s | 387 s |
+| `mismatch` |  | 7.9 s a sample | 8.5 s a sample |  |  |
+| `model` | 356 s |  |  |  |  |
+| `ratio` | 40 s |  |  |  |  |
+| `search` | 191 s | 142 s | 169 s | 147 s | 136 s |
+| `startup` | 112 s | 116 s | 109 s | 108 s | 102 s |
+| `row_search` (`signoff/row.toml`) | 25 s | 31 s | 28 s | 31 s | 22 s |
+| `row_nodes` (`signoff/row.toml`) | 19 s |  |  |  |  |
 
-The `search` bench bisects eight strobes at each corner on the extracted row, and the `model`
-bench runs the same strobe search of the extracted row besides its block runs and six latch replays.
-The mismatch sample runs a match and a one-bit miss to 0.3 ns past the last strobe and two DC
-sweeps of the same MLSA.
+`signoff/passives.toml` runs the `mismatch` bench at ff, 1.32 V and 85 C with typical and wcs
+passives, 8.1 s and 7.8 s a sample. The `search` bench bisects eight strobes at each corner on the
+extracted row, and the `model` bench runs the same strobe search of the extracted row besides its
+block runs and six latch replays. The mismatch sample runs a match and a one-bit miss to 0.3 ns past
+the last strobe and one DC sweep of the same MLSA's ML, on a slice that drives only the two end
+search lines. The 400 mismatch samples take about 54 core-minutes of the run.
 
 ## Design records
 
