@@ -17,7 +17,7 @@ cnext match 0 {cnext}
 
 * static sweeps of the same MLSA
 * Each source reaches its node through 1e15 ohm, which the control section closes to 1 ohm for its sweep.
-* The nodes go by their flattened names, so both sweeps act on the transient's own devices and mismatch.
+* The nodes go by their flattened names, so each sweep acts on the transient's own devices and mismatch.
 * The ML sweep starts 0.2 V under ground, because with its ML at ground and SE high the MLSA is bistable and
 * the operating point settled on the tripped state at fs. Well under ground the input holds sns low alone.
 vforce_ml force_ml 0 0

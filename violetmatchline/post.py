@@ -246,7 +246,8 @@ CHARGE_START = 0.6e-9
 # from before a search, and ends once the miss's latch has closed, which takes about 0.2 ns at slow.
 SENSE_CLOSED = 0.25e-9
 
-# ngspice logs its running total after each analysis: the transient, the static sweep, the latch sweep
+# ngspice logs its running total after each analysis: the transient, the static sweep and, in the mlsa
+# deck alone, the latch sweep
 ANALYSIS_TIME = re.compile(r"total analysis time \(seconds\) = ([0-9.eE+-]+)", re.IGNORECASE)
 
 
