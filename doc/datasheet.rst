@@ -516,8 +516,8 @@ changed on the way to SG13G2:
 * The onset is therefore referenced. VREF is the gate-source drop of a replica in ``ml_bias`` that
   runs at 4.3 times the input device's current density, and the common-gate input passes its load
   current into the ML until the line reaches the difference of the two drops, about 0.14 V, whatever
-  the corner. No resistor sets that difference, so it holds where rhigh moves the bias current. The bias
-  holds its unit current within 0.83 to 1.09 of typical over the five corners.
+  the corner. No resistor sets that difference, so it holds where rhigh moves the bias current. The
+  bias holds its unit current within 0.83 to 1.09 of typical over the five corners.
 
 The measured saving of the thesis is not reproduced here: against a precharge-high line with an
 inverter sense, on the same array and timing, this macro saves 27 % (energy ratio 0.734, schematic,
