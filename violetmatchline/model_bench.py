@@ -133,12 +133,10 @@ def input_onset(ml, sense, input_current, load, level):
     excess = np.array([line_model.lookup2(sense, ml, input_current - load, level, v) for v in ml])
     if not excess[0] > 0:
         raise MeasureError("the input passes less than its load with the ML at ground")
-    falls = np.flatnonzero((excess[:-1] > 0) & (excess[1:] <= 0))
-    if falls.size == 0:
-        raise MeasureError("the input passes more than its load over the whole ML sweep")
-    index = falls[0]
-    fraction = excess[index] / (excess[index] - excess[index + 1])
-    return float(ml[index] + fraction * (ml[index + 1] - ml[index]))
+    try:
+        return crossing(ml, excess, 0.0, "fall")
+    except MeasureError:
+        raise MeasureError("the input passes more than its load over the whole ML sweep") from None
 
 
 def row_instance(name, ports, view):
